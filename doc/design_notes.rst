@@ -1,0 +1,92 @@
+Design notes
+============
+
+Each entry is a failure met while designing Odiram, with its cause and the fix
+taken. Figures come from schematic simulations at the corner named.
+
+Bitcell and column
+------------------
+
+Long MN2 against a floating bitline
+   A 3 to 5 um MN2 gave a static read margin of 179 mV at ss, but its gate
+   charge lifted a floating bitline by 0.19 to 0.47 V on a stored-1 read, enough
+   to flip RD at ss and sf, and a stored-0 read took 4.2 ns at fs. MN2 went back
+   to 0.42/0.5. The static butterfly with the bitline at VSS then has no Q-low
+   lobe (see the pending list), while the read bench shows Q of a stored 0 moving
+   by at most 10 mV during a read at every corner.
+
+Native-input read inverter
+   An nfet_03v3_nvt input brought the read inverter's trip down to 0.27 V at ss,
+   but it drew 28 to 50 uA per column with the bitline at VSS. The inverter uses an
+   lvt input instead, which trips near 0.64 V at ss and leaves 0.24 V under the
+   bitline ceiling, short of the 0.3 V budget.
+
+Keeper sense load gated by KEEP_N
+   With the sense stage's pull-up gated by KEEP_N, SENSE could stay low from the
+   previous read and fire the keeper at the start of the next one. The load's gate
+   now sits on VSS, so SENSE always returns high while the bitline is precharged.
+
+Butterfly sweep in the wrong unit
+   The first butterfly script took the DC sweep fraction (0 to 1) as volts, which
+   distorted every early margin. The deck now sweeps in volts up to the supply.
+   It was found by reading the raw curve files.
+
+Measure sentinels
+   A sentinel of -1 for a failed measure hid valid negative values, because Q of
+   a fresh 0 sits near -0.2 V just after WZ falls through the wide MN1. The benches
+   use -999 and turn a failed measure into a failing figure.
+
+Sensor
+------
+
+Replica voltage falls with temperature
+   The plan expected VLEAK to rise when the die heats. In this kit MP1's off
+   current is mostly gate current and GIDL, nearly flat with temperature and lower
+   at ff than at tt, while the lvt sink grows about 20 times from 27 C to 85 C.
+   Every k from 1 to 16 gave a falling VLEAK. The comparator's sense and the ladder
+   were reversed instead: WARN is high when VLEAK is below the tap, code 0 is the
+   highest tap, and the search walks down in voltage. With k = 1 VLEAK falls by
+   373 mV at ff from 27 C to 85 C, 3.8 fine steps.
+
+gmin swamped VLEAK
+   With ngspice's default gmin of 1 pS, the gmin current (about 1.4 pA) swamped
+   the femtoamp currents on VLEAK and set it near 1.4 V. Every deck that contains
+   the replica sets ``.option gmin=1e-15``.
+
+Comparator too slow for the two-cycle wait
+   A 2/2 gain stage with its Miller capacitance let the first stage slew only
+   about 5 mV/ns, so the search kept one code too far. The gain stage is 0.5/0.5.
+
+Hysteresis too large
+   The first hysteresis current, half the tail current, gave 130 mV. A 0.42/5
+   device gives 40 to 53 mV, about half a fine step.
+
+Offset bench on a two-state comparator
+   A DC sweep landed on either branch of the hysteresis. The offset is taken from
+   a slow transient ramp up and down instead.
+
+Cycles lost at reset release
+   An EN synchroniser reset low cost four cycles after RST_N. It resets high, so a
+   start with EN already high loses nothing, and a low EN still pauses the search
+   before the first decision.
+
+Benches and tools
+-----------------
+
+Transient step capped at the print step
+   ``.tran 20p`` limits ngspice's largest step to 20 ps, which took the calibration
+   bench past 10 minutes and the whole-macro march far past its budget. The long
+   benches print at 0.5 to 1 ns and let the step follow the truncation error.
+
+KLU on the whole macro
+   KLU ran the first 100 ns of the march about five times slower than the default
+   sparse solver (346 s against 67 s), so the benches keep the default.
+
+ngspice control traps
+   ``{vdd/2}`` is not substituted inside ``.control``, ``>`` is read as a
+   redirect (use ``gt``), vectors of the ``op`` plot are gone after ``tran``, and
+   a measure named like a node hides ``v()`` of that node afterwards.
+
+Icarus 13
+   ``$isunknown`` on a concatenation flagged known values, so the testbenches
+   use a reduction XOR compared with ``1'bx``.

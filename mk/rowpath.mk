@@ -1,0 +1,53 @@
+# Logic synthesis and row path
+YOSYS ?= yosys
+IVERILOG ?= iverilog
+VVP ?= vvp
+SC_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+SC_HD_LIB := $(SC_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+SC_HD_SPICE := $(SC_HD)/spice/sky130_fd_sc_hd.spice
+
+.PHONY: rtl-test
+.PRECIOUS: build/logic/%.json
+
+netlists: spice/rowdec.spice benches/rowdec.sp
+
+spice/rowdec.spice: spice/gen_rowdec.py
+	$(PYTHON) $< $@
+
+benches/rowdec.sp: benches/gen_rowdec.py
+	$(PYTHON) $< $@
+
+logic: $(patsubst rtl/%.sv,build/logic/%.spice,$(wildcard rtl/*.sv))
+
+# Constants go to tie cells and port-to-port wires get a buffer, so every
+# subcircuit port is its own node.
+build/logic/%.json: rtl/%.sv mk/rowpath.mk
+	@mkdir -p $(@D)
+	TMPDIR=/tmp $(YOSYS) -q -l build/logic/$*.log -p " \
+	  read_liberty -lib $(SC_HD_LIB); \
+	  read_slang $< --top $*; \
+	  hierarchy -top $*; \
+	  synth -top $* -flatten; \
+	  dfflibmap -liberty $(SC_HD_LIB) -dont_use *lpflow*; \
+	  abc -liberty $(SC_HD_LIB) -dont_use *lpflow*; \
+	  setundef -zero; \
+	  opt_clean -purge; \
+	  hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; \
+	  insbuf -buf sky130_fd_sc_hd__buf_2 A X; \
+	  opt_clean -purge; \
+	  check -assert; \
+	  stat -liberty $(SC_HD_LIB); \
+	  write_json $@"
+
+# The strobes run to the rows and to every write driver, and the address
+# flops set most of the decoder delay at ss. A size-4 flop is slower here.
+DRIVE_odiram_ctrl := a_q:2 acc_rd acc_wr
+
+build/logic/%.spice: build/logic/%.json rtl/%.sv scripts/yosys_to_spice.py
+	$(PYTHON) scripts/yosys_to_spice.py $< --top $* --rtl rtl/$*.sv --kit $(SC_HD_SPICE) \
+	  $(if $(DRIVE_$*),--drive $(DRIVE_$*)) -o $@
+
+rtl-test: rtl/odiram_ctrl.sv tb/odiram_ctrl_tb.sv
+	@mkdir -p build/rtl
+	$(IVERILOG) -g2012 -Wall -Wno-timescale -o build/rtl/odiram_ctrl_tb.vvp tb/odiram_ctrl_tb.sv rtl/odiram_ctrl.sv
+	$(VVP) -n build/rtl/odiram_ctrl_tb.vvp

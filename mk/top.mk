@@ -1,0 +1,16 @@
+# top level
+netlists: spice/odiram.spice
+
+spice/odiram.spice benches/odiram_split.inc &: spice/gen_odiram.py
+	$(PYTHON) spice/gen_odiram.py spice/odiram.spice benches/odiram_split.inc
+
+netlists: benches/march_stimulus.inc benches/power_stimulus.inc benches/idle_stimulus.inc
+
+benches/march_stimulus.inc: scripts/patterns.py
+	$(PYTHON) scripts/patterns.py stimulus march $@
+
+benches/power_stimulus.inc: scripts/patterns.py
+	$(PYTHON) scripts/patterns.py stimulus alternating $@
+
+benches/idle_stimulus.inc: scripts/patterns.py
+	$(PYTHON) scripts/patterns.py stimulus standby $@

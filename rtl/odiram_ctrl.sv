@@ -1,0 +1,64 @@
+// Odiram control: input registers, access strobes and output register.
+//
+// Inputs are registered at the rising edge of clk. The access strobes are
+// clock gates: a latch that is transparent while clk is low holds the kind of
+// the coming cycle, and the strobe is clk ANDed with it, so it is high for the
+// high half of an access cycle and cannot glitch. The data registers load only
+// on write cycles through the same kind of gate, and dout captures rd at the
+// falling edge, while the row is still driven.
+module odiram_ctrl (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        cs,
+    input  logic        we,
+    input  logic [3:0]  a,
+    input  logic [15:0] d,
+    input  logic [15:0] rd,
+    input  logic        keep_en,
+    output logic [3:0]  a_q,
+    output logic        acc_rd,
+    output logic        acc_wr,
+    output logic        keep_n,
+    output logic [15:0] d_q,
+    output logic [15:0] dout
+);
+
+    logic read_next, write_next;
+    logic read_cycle, write_cycle;
+    logic data_clk;
+
+    // address register
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) a_q <= '0;
+        else if (cs) a_q <= a;
+
+    // access strobes
+    assign read_next = cs && !we;
+    assign write_next = cs && we;
+
+    always_latch
+        if (!rst_n) begin
+            read_cycle = 1'b0;
+            write_cycle = 1'b0;
+        end else if (!clk) begin
+            read_cycle = read_next;
+            write_cycle = write_next;
+        end
+
+    assign acc_rd = clk && read_cycle;
+    assign acc_wr = clk && write_cycle;
+    assign keep_n = !(keep_en && acc_rd);
+
+    // data registers, clocked on writes only
+    assign data_clk = acc_wr;
+
+    always_ff @(posedge data_clk or negedge rst_n)
+        if (!rst_n) d_q <= '0;
+        else d_q <= d;
+
+    // output register
+    always_ff @(negedge clk or negedge rst_n)
+        if (!rst_n) dout <= '0;
+        else dout <= rd;
+
+endmodule

@@ -1,0 +1,167 @@
+#!/usr/bin/env python3
+"""Type out spice/rowdec.spice, the 4-to-16 row decoder with its line drivers."""
+
+import sys
+
+ROWS = 16
+NFET = "sky130_fd_pr__nfet_01v8"
+PFET = "sky130_fd_pr__pfet_01v8"
+NLVT = "sky130_fd_pr__nfet_01v8_lvt"
+
+# phase A delay line, in um
+RESISTOR_LENGTH = 95
+CAP_SIDE = 5
+
+lines = []
+count = {"n": 0, "p": 0}
+
+
+def fet(kind, drain, gate, source, width, length=0.15, model=None):
+    count[kind] += 1
+    name = f"XM{kind.upper()}{count[kind]}"
+    model = model or (NFET if kind == "n" else PFET)
+    body = "VSS" if kind == "n" else "VDD"
+    area = round(width * 0.29, 4)
+    perimeter = round(2 * (width + 0.29), 4)
+    lines.append(f"{name} {drain} {gate} {source} {body} {model} w={width} l={length} "
+                 f"ad={area} as={area} pd={perimeter} ps={perimeter}")
+
+
+def inv(out, inp, wn, wp, length=0.15):
+    fet("n", out, inp, "VSS", wn, length)
+    fet("p", out, inp, "VDD", wp, length)
+
+
+def nand(out, inputs, wn, wp, tag):
+    # first input sits next to the output
+    node = out
+    for index, inp in enumerate(inputs):
+        below = "VSS" if index == len(inputs) - 1 else f"{tag}_s{index}"
+        fet("n", node, inp, below, wn)
+        node = below
+    for inp in inputs:
+        fet("p", out, inp, "VDD", wp)
+
+
+def nor(out, inputs, wn, wp, tag):
+    node = out
+    for index, inp in enumerate(inputs):
+        above = "VDD" if index == len(inputs) - 1 else f"{tag}_s{index}"
+        fet("p", node, inp, above, wp)
+        node = above
+    for inp in inputs:
+        fet("n", out, inp, "VSS", wn)
+
+
+def wire(node, farads="10f"):
+    lines.append(f"C{node} {node} VSS {farads} $ wire estimate")
+
+
+def comment(text):
+    lines.append("")
+    lines.append(f"* {text}")
+
+
+def main(path):
+    ports = ([f"A{i}" for i in range(4)] + ["ACC_RD", "ACC_WR"]
+             + [f"WL{r}" for r in range(ROWS)] + [f"WZ{r}" for r in range(ROWS)]
+             + [f"WR{r}" for r in range(ROWS)] + ["PHB", "PRE", "VDD", "VSS"])
+
+    comment("address complements")
+    for bit in range(4):
+        inv(f"AB{bit}", f"A{bit}", 1.0, 2.0)
+
+    comment("predecode, low pair and high pair")
+    lines.append("* Each line drives twelve NAND3 inputs and the wire, so the series pfets are wide.")
+    for pair, prefix in ((0, "PL"), (2, "PH")):
+        for code in range(4):
+            literals = [f"A{pair + bit}" if not (code >> bit) & 1 else f"AB{pair + bit}" for bit in range(2)]
+            nor(f"{prefix}{code}", literals, 1.2, 6.0, f"{prefix}{code}")
+            wire(f"{prefix}{code}")
+
+    comment("strobe buffers")
+    lines.append("* The strobes arrive a gate after CLK, well before the address flops switch, so each")
+    lines.append("* enable is delayed to reach the row gates just after the old row is deselected. ACC_WR")
+    lines.append("* carries the data clocks and arrives later, so its chains are shorter.")
+    inv("READ_1", "ACC_RD", 0.65, 1.3)
+    inv("READ_2", "READ_1", 0.42, 0.84)
+    inv("READ_3", "READ_2", 1.0, 2.0)
+    inv("READ_4", "READ_3", 0.42, 0.84)
+    inv("READ_5", "READ_4", 0.42, 0.84)
+    inv("READ_6", "READ_5", 0.65, 1.3)
+    inv("READ_7", "READ_6", 1.0, 2.0)
+    inv("WRITE_1", "ACC_WR", 1.0, 2.0)
+    inv("WRITE_2", "WRITE_1", 0.65, 1.3)
+    inv("WRITE_3", "WRITE_2", 1.0, 2.0)
+    nand("ACTIVE", ["READ_3", "WRITE_1"], 2.0, 2.0, "ACTIVE")
+
+    comment("tail delays")
+    lines.append("* Only the end of an access is delayed, so PRE rises about 1 ns and WL falls about 3 ns")
+    lines.append("* after the strobe. Long channels set the delay.")
+    inv("TAIL_0", "ACTIVE", 0.42, 0.42)
+    inv("TAIL_1", "TAIL_0", 0.42, 0.42, 1.2)
+    chain = "TAIL_1"
+    for stage in range(2, 6):
+        inv(f"TAIL_{stage}", chain, 0.42, 0.42, 0.9)
+        chain = f"TAIL_{stage}"
+
+    comment("precharge driver")
+    lines.append("* PRE carries sixteen precharge gates, so the series pfets are wide.")
+    nor("PRE", ["ACTIVE", "TAIL_1"], 1.5, 4.0, "PRE")
+
+    comment("word line enable")
+    lines.append("* Each enable line carries sixteen NAND3 inputs and the wire.")
+    nor("WL_EN_B", ["ACTIVE", chain], 1.0, 3.0, "WLENB")
+    inv("WL_EN", "WL_EN_B", 2.0, 4.0)
+    wire("WL_EN")
+
+    comment("write phase delay")
+    lines.append("* The RC line charges through res_high_po into a MIM capacitor and is reset by an nfet,")
+    lines.append("* so phase A spreads with RC rather than gate delay and starts from VSS every write.")
+    lines.append("* About 88 kOhm into 53 fF sets phase A near 4 ns at tt.")
+    fet("p", "RC_TOP", "WRITE_3", "VDD", 4.0)
+    lines.append(f"XR1 RC_TOP RC_NODE VSS sky130_fd_pr__res_high_po w=0.35 l={RESISTOR_LENGTH}")
+    lines.append(f"XC1 RC_NODE VSS sky130_fd_pr__cap_mim_m3_1 w={CAP_SIDE} l={CAP_SIDE}")
+    fet("n", "RC_NODE", "WRITE_3", "VSS", 1.0)
+    lines.append("* slow ramp at the input, long channels limit the crowbar current")
+    inv("RC_SENSE", "RC_NODE", 0.42, 0.84, 0.5)
+    inv("PHASE_B", "RC_SENSE", 0.42, 0.84)
+
+    comment("WZ and WR enables")
+    nor("WZ_EN", ["WRITE_3", "PHASE_B"], 1.0, 4.0, "WZEN")
+    wire("WZ_EN")
+    nand("WR_EN", ["READ_7", "PHB_SENSE"], 2.0, 3.0, "WREN")
+    wire("WR_EN")
+
+    comment("WZ replica and PHB")
+    lines.append("* A copy of one WZ driver and its load tells when WZ is down. Its sense inverter trips")
+    lines.append("* low, so PHB rises only once the row's WZ is near VSS.")
+    nand("REPLICA_B", ["WZ_EN", "VDD", "VDD"], 1.0, 0.65, "REPB")
+    inv("WZ_REPLICA", "REPLICA_B", 1.2, 2.4)
+    for cell in range(ROWS):
+        fet("n", "VSS", "WZ_REPLICA", "VSS", 0.42, 0.15, NLVT)
+    wire("WZ_REPLICA")
+    inv("WZ_DOWN", "WZ_REPLICA", 1.0, 0.42, 0.3)
+    nand("PHB_B", ["WZ_DOWN", "PHASE_B", "WRITE_2"], 1.0, 0.65, "PHBB")
+    inv("PHB", "PHB_B", 1.5, 3.0)
+    inv("PHB_SENSE", "PHB", 0.42, 0.84)
+
+    comment("row drivers")
+    lines.append("* Each line carries sixteen cell gates and about 10 fF of wire. The NAND3 stays small")
+    lines.append("* to spare the predecode lines.")
+    for row in range(ROWS):
+        low, high = f"PL{row & 3}", f"PH{row >> 2}"
+        for line, enable in (("WL", "WL_EN"), ("WZ", "WZ_EN"), ("WR", "WR_EN")):
+            nand(f"{line}_B{row}", [enable, low, high], 1.0, 0.65, f"{line}{row}")
+            inv(f"{line}{row}", f"{line}_B{row}", 1.2, 2.4)
+
+    text = ["* generated by spice/gen_rowdec.py",
+            ".subckt rowdec " + " ".join(ports)]
+    text += lines
+    text += [".ends rowdec", ""]
+    with open(path, "w") as handle:
+        handle.write("\n".join(text))
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else "spice/rowdec.spice")
