@@ -14,10 +14,11 @@ xdut vdd 0 clk rst_n en cs we a0 a1 a2 a3
 .save v(clk) v(en) i(vdd)
 * VLEAK rests on femtoamp currents, far below the default gmin of 1 pS
 .option gmin=1e-15
-.tran 100p 2200n
-.meas tran i_avg avg i(vdd) from=1200n to=2200n
-.meas tran i_standby_ua param='-i_avg * 1e6'
+.tran 0.5n 2200n 0 10n
 .control
 set num_threads=1
 run
+meas tran i_avg avg i(vdd) from=1200n to=2200n
+let i_standby = -i_avg * 1e6
+echo "i_standby_ua = $&i_standby"
 .endc

@@ -16,10 +16,12 @@ xdut vdd 0 clk rst_n en cs we a0 a1 a2 a3
 * VLEAK rests on femtoamp currents, far below the default gmin of 1 pS
 .option gmin=1e-15
 .tran 0.5n 1420n
-.meas tran t_cal_done when v(cal_done)='vdd/2' rise=1
 .control
 set num_threads=1
 run
+meas tran clk_high max v(clk) from=0 to=40n
+let half = clk_high / 2
+meas tran t_cal_done when v(cal_done)=$&half rise=1
 wrdata dout.txt v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 + v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 .endc

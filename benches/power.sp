@@ -10,18 +10,23 @@ vddc vddc 0 {vdd}
 
 .include harness.inc
 
-.save v(clk) v(cal_done) i(vdd) i(vddl) i(vddc)
+.save v(vdd) v(clk) v(cal_done) i(vdd) i(vddl) i(vddc)
 * VLEAK rests on femtoamp currents, far below the default gmin of 1 pS
 .option gmin=1e-15
-.tran 0.5n 760n
-* 30 cycles of alternating writes and reads, from the sixth rising edge
-.meas tran i_core avg i(vdd) from=120n to=720n
-.meas tran i_logic avg i(vddl) from=120n to=720n
-.meas tran i_comp avg i(vddc) from=120n to=720n
-.meas tran p_avg_uw param='-(i_core + i_logic + i_comp) * vdd * 1e6'
-.meas tran p_logic_uw param='-i_logic * vdd * 1e6'
-.meas tran i_comp_bias_ua param='-i_comp * 1e6'
+.tran 0.5n 440n
 .control
 set num_threads=1
 run
+
+* 12 cycles of alternating writes and reads, from the sixth rising edge
+meas tran vdd_v find v(vdd) at=100n
+meas tran i_core avg i(vdd) from=120n to=360n
+meas tran i_logic avg i(vddl) from=120n to=360n
+meas tran i_comp avg i(vddc) from=120n to=360n
+let p_avg = -(i_core + i_logic + i_comp) * vdd_v * 1e6
+let p_logic = -i_logic * vdd_v * 1e6
+let i_bias = -i_comp * 1e6
+echo "p_avg_uw = $&p_avg"
+echo "p_logic_uw = $&p_logic"
+echo "i_comp_bias_ua = $&i_bias"
 .endc

@@ -145,8 +145,8 @@ simulated with the shortest bench that shows it where the part exists.
      - high
      - WR and WZ fall when the access ends, precharge starts with WL still high, and
        WL falls about 2 ns later, so X is discharged through the bitline every cycle.
-     - ``rowdec`` (t_wl_tail_ns); a hold row under continuous reads is not built yet
-     - partly
+     - ``hold_reads`` (flips, every corner), ``rowdec`` (t_wl_tail_ns)
+     - see README
    * - S2
      - The hold bench used nominal cells, while mismatch decides which of 256 cells
        holds, and its corner ran at 1.62 V rather than the weaker 1.98 V.
@@ -160,8 +160,9 @@ simulated with the shortest bench that shows it where the part exists.
        and no bench writes with keepers on.
      - high
      - KEEP_N = not(keep_en and acc_rd): the upper keeper conducts only during reads.
-     - ``march`` at 85 C with keepers on is not built yet
-     - partly
+     - ``tb/odiram_ctrl_tb.sv`` covers the gate; a march at 85 C with keepers on is
+       not built yet
+     - no
    * - S4
      - Stopping the clock high during a read leaves WL and WR up and precharge off,
        so every low node in the column loses its sink.
@@ -181,6 +182,7 @@ simulated with the shortest bench that shows it where the part exists.
      - The kept tap has no margin, so a later comparator kick can raise the warning
        at 27 C after calibration.
      - medium
-     - Raise the trip by half a fine step after the search.
-     - not built yet
-     - no
+     - The comparator has hysteresis of about half a fine step (40 to 53 mV), so a
+       kept tap needs VLEAK to move half a step past it before WARN changes.
+     - ``cal`` (warning_after); a run with VLEAK just short of a tap is not built yet
+     - partly

@@ -11,7 +11,7 @@ SC_HD_SPICE := $(SC_HD)/spice/sky130_fd_sc_hd.spice
 
 netlists: spice/rowdec.spice benches/rowdec.sp
 
-spice/rowdec.spice: spice/gen_rowdec.py
+spice/rowdec.spice: spice/gen_rowdec.py spice/bitcell.spice
 	$(PYTHON) $< $@
 
 benches/rowdec.sp: benches/gen_rowdec.py

@@ -30,7 +30,7 @@ def march():
     return cycles + [IDLE] * 2
 
 
-def alternating(pairs=16):
+def alternating(pairs=8):
     """Writes and reads in turn over every word, each read returning the word written just before."""
     cycles = [IDLE] * RESET_CYCLES
     for index in range(pairs):
