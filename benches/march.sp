@@ -15,7 +15,10 @@ xdut vdd 0 clk rst_n en cs we a0 a1 a2 a3
 + v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 * VLEAK rests on femtoamp currents, far below the default gmin of 1 pS
 .option gmin=1e-15
-.tran 0.5n 1420n
+.option method=gear
+* Trapezoidal steps of 0.3 ns across a WZ edge moved Q of a written cell by 1 V in one
+* step, so the steps are held to 0.1 ns and integrated by Gear.
+.tran 0.5n 1420n 0 0.1n
 .control
 set num_threads=1
 run

@@ -36,6 +36,42 @@ Measure sentinels
    a fresh 0 sits near -0.2 V just after WZ falls through the wide MN1. The benches
    use -999 and turn a failed measure into a failing figure.
 
+Row decoder and control
+-----------------------
+
+Strobes from two toggling flops
+   Access strobes made as the XOR of a flop toggled at the rising edge and one
+   following it at the falling edge gave CLK to WL of 1.5 ns at ss. The strobes are
+   clock gates instead: a latch transparent while CLK is low holds the coming
+   cycle's kind, and the strobe is CLK and that latch.
+
+Previous row firing
+   Early enables let the row selected in the previous cycle pulse (WR to 0.2 V and
+   WL to 0.94 V at ss) before the address flops switched. The read strobe reaches
+   the enables through a longer chain than the write strobe, which arrives later.
+
+PHB overtaking WZ in the march
+   The first full march read whole words as 0xFFFF at tt (16 bit errors) and ss
+   (8). The saved waveforms showed a write of 0 in which PHB rose while the row's
+   WZ was still at 1.5 V, so phase B pulled Q back up to 1.25 V through MN1, and the
+   next read settled the cell at 1. The WZ replica that times PHB carried sixteen
+   0.42 um gates, while a row's WZ carries sixteen 3 um MN1 gates whose Miller
+   charge slows its fall. The replica now carries MN1's width read from the
+   bitcell and the row's wire, and the WZ drivers are 3/6 um. PHB now follows the
+   WZ fall by 0.4 to 0.5 ns at every corner (rowdec bench).
+
+Standby current in the row decoder
+   The first idle run at ff and 85 C drew 10.2 uA, against 5 uA. Splitting the
+   supplies showed 9.7 uA in the row decoder and under 0.5 uA everywhere else. A
+   short pfet_01v8 leaks about 52 nA/um at ff and 85 C, against 0.07 nA/um for
+   pfet_01v8_hvt, and the 48 line drivers rest with their pull-ups off. Their
+   pull-ups are now hvt, which brought the decoder's standby current to 2.0 uA and
+   CLK to WL at ss from 1.00 to 1.06 ns.
+
+Port order from read_slang
+   read_slang does not keep the declaration order of the ports, so the netlist
+   writer takes the order from the RTL header and checks that the names match.
+
 Sensor
 ------
 
@@ -77,6 +113,13 @@ Transient step capped at the print step
    ``.tran 20p`` limits ngspice's largest step to 20 ps, which took the calibration
    bench past 10 minutes and the whole-macro march far past its budget. The long
    benches print at 0.5 to 1 ns and let the step follow the truncation error.
+
+Measures in the netlist rerun the transient
+   A deck with ``.meas`` cards outside its ``.control`` block and a ``run`` inside
+   it ran the whole transient twice in batch mode, the second time with every
+   parameter measure failing. The march took 36 minutes at tt instead of about 20,
+   and the power figures came out as failed. Every measure now sits in the control
+   block.
 
 KLU on the whole macro
    KLU ran the first 100 ns of the march about five times slower than the default

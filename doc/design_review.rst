@@ -5,9 +5,9 @@ The plan was reviewed before any circuit was designed, by reading it against the
 specification and working concrete cases through it. A second reading found six
 more cases (S1 to S6). Every finding is listed below with its failing case, its
 severity, the fix taken and the bench or test that covers it. "Passes" gives the
-state of that bench or test in the last CI run on the schematic, as recorded in
-the README's results table. A test that is not built yet is marked so, and the
-item stands in ``signoff/pending``.
+state of that bench or test on the schematic in the sign-off run that the README's
+results table records. A test that is not built yet is marked so, and the item
+stands in ``signoff/pending``.
 
 First review
 ------------
@@ -28,7 +28,7 @@ First review
      - high
      - The lower keeper is gated by its own sense inverter on BL, tripping near 0.3 V.
      - ``comp`` (delay_gain_pct, rd_one_held) at ff
-     - see README
+     - no, 3.9 %
    * - R2
      - A replica set by a ratio of lvt devices cancels their thresholds, so VLEAK
        rises 0 to 20 mV from 27 C to 85 C and the warning cannot assert at ff.
@@ -36,14 +36,14 @@ First review
      - QB tied to VDD; VLEAK set by sixteen standard-Vt MP1 leakages against k lvt
        sinks, k chosen for a rise of at least two fine steps.
      - ``vleak``, ``cal`` and ``comp`` (warning_hot)
-     - see README
+     - yes
    * - R3
      - The replica had a second stable state with VLEAK at VDD, in which every code
        warns.
      - medium
      - QB tied to VDD removes that state.
      - ``vleak`` start-up from 0 V and from a nodeset at VDD
-     - see README
+     - yes, hand runs of ``vleak``
    * - R4
      - Comparator kicks on a node of hundreds of megohms move VLEAK by tens of
        millivolts for microseconds, so the search keeps a wrong code.
@@ -51,7 +51,7 @@ First review
      - A decoupling capacitor keeps every kick under a fifth of a fine step, and EN
        is high for a stated settle time before RST_N rises.
      - ``cal`` (warning_after, watched until VLEAK settles)
-     - see README
+     - yes
    * - R5
      - Process moves VLEAK more than heating does, so six uniform taps spanning all
        corners are coarser than the ff rise.
@@ -59,14 +59,14 @@ First review
      - Five fine taps at most half the ff rise apart, and one coarse tap above the
        slowest corner.
      - ``vleak`` table beside the taps; ``comp`` (warning_hot)
-     - see README
+     - yes
    * - R6
      - The kit's sf and fs roles were swapped, so the hard write never ran.
      - high
      - sf at 1.62 V and 85 C for read stability, fs at 1.62 V and 85 C for writes
        and hold, written in the corners file.
      - ``write`` at fs, ``snm`` at sf, ``march`` at fs
-     - see README
+     - MARCH_R6
    * - R7
      - Writing 1 over 0 at fs, phase A lifts Q only to about 0.9 V, so phase B
        fights a half-on MP2.
@@ -74,7 +74,7 @@ First review
      - Write checked at fs with mismatch, long latch pfets. A write assist is the
        fallback if the ratio does not close.
      - ``write`` (write_fails) at fs, ss and sf, 30 samples
-     - see README
+     - yes
    * - R8
      - At fs a pfet leaks more than an lvt nfet of the same size, so a held value
        can drift within microseconds.
@@ -82,46 +82,46 @@ First review
      - Both states must hold against the off pfet at fs, 1.98 V and 85 C. The latch
        is sized by length.
      - ``hold`` (flips) at every corner
-     - see README
+     - yes
    * - R9
      - If BL leaves D while WZ still conducts, Q of a fresh 1 loses 0.5 V.
      - medium
      - PHB rises one stage after WZ has fallen.
      - ``write`` (wz_at_phb_v), ``rowdec`` (wz_at_phb_v)
-     - see README
+     - yes
    * - R10
      - Precharge starting at the CLK fall that closes the output register can turn a
        stored 0 into a captured 1 at ff.
      - medium
      - Precharge starts about 1 ns after the access ends.
      - ``march`` at ff; ``rowdec`` (t_pre_after_ns)
-     - see README
+     - MARCH_R10
    * - R11
      - The bitline follower stops near 0.75 V at slow corners, where a balanced
        inverter trips, so the read stalls.
      - medium
      - Read inverter skewed low, at least 0.3 V under the bitline ceiling at ss and fs.
      - ``read`` (bl_final_v, rd_trip_v)
-     - see README
+     - no, 0.24 V at ss
    * - R12
      - EN low during the search forces WARN low, so a code that is too low is kept.
      - medium
      - The search pauses while EN is low and for two cycles after it rises.
      - ``tb/odiram_cal_tb.sv`` (EN low at reset release, one-cycle EN pulse at each code)
-     - see README
+     - yes
    * - R13
      - The logic's clock energy puts it near 135 uW, not the 60 uW budgeted.
      - medium
      - Budget raised to 300 uW, data registers clock-gated when not writing.
      - ``power`` (p_avg_uw, p_logic_uw)
-     - see README
+     - yes, 290 uW
    * - R14
      - A whole-macro transient may take 10 to 30 CPU minutes a corner.
      - medium
      - 15 minutes a corner budgeted, calibration alongside the march, only needed
        nodes saved, CPU time reported for each bench.
      - CI time, README
-     - see README
+     - no, about 24 min
 
 Second review
 -------------
@@ -146,7 +146,7 @@ simulated with the shortest bench that shows it where the part exists.
      - WR and WZ fall when the access ends, precharge starts with WL still high, and
        WL falls about 2 ns later, so X is discharged through the bitline every cycle.
      - ``hold_reads`` (flips, every corner), ``rowdec`` (t_wl_tail_ns)
-     - see README
+     - yes
    * - S2
      - The hold bench used nominal cells, while mismatch decides which of 256 cells
        holds, and its corner ran at 1.62 V rather than the weaker 1.98 V.

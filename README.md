@@ -34,9 +34,126 @@ the whole macro runs on transistors.
                            | rd[15:0] -> output register in odiram_ctrl -> DOUT[15:0]
 ```
 
+## How it works
+
+A read raises WL and WR of one row. A cell holding 0 has QB high, so MP2 charges the
+bitline through MN2 and MN3, and the column's read inverter, skewed to trip low,
+pulls RD down. A cell holding 1 leaves the bitline at VSS. RD is therefore the
+stored bit, and the output register takes it at the falling clock edge. A write
+first drives the bitline to D with WL and WZ high (phase A), then to not D with WL
+and WR high (phase B). The row decoder times the phases with a res_high_po and MIM
+delay line, and raises PHB only once a replica of WZ, loaded like a row, is down.
+After every access WR and WZ fall, the bitline is precharged to VSS with WL still
+high, and WL falls about 2 ns later, so the cell's internal node is discharged on
+every cycle.
+
+The replica ties Q of sixteen dummy cells together on VLEAK, with QB at VDD and one
+cell's sink connected. In this PDK the off current of the long MP1 is mostly gate
+current and GIDL, which hardly changes with temperature, while the lvt sink grows
+about twenty times from 27 C to 85 C. VLEAK therefore falls as the die heats (from
+0.46 V to 0.09 V at ff), the opposite of what the cell family's paper describes,
+so the comparator warns when VLEAK falls below the kept tap. At power-up
+`odiram_cal` steps from the highest tap (code 0) downwards and keeps the first
+code whose warning is low. The comparator has about half a fine step of
+hysteresis, so a kick on VLEAK cannot raise the warning at the kept tap. With the
+code held, heating the die at ff brings VLEAK four fine steps down and the warning
+turns the keepers on during reads.
+
+| port | direction | function |
+|---|---|---|
+| CLK | in | clock, 50 MHz; access in the high half, precharge in the low half |
+| RST_N | in | asynchronous reset, low active; the tap search starts when it rises |
+| EN | in | enables the comparator, the ladder and the keepers; must be high for the settle time before RST_N rises |
+| CS, WE | in | access select and write enable, registered at the rising edge |
+| A[3:0] | in | word address |
+| D[15:0] | in | write data |
+| DOUT[15:0] | out | read data, valid from the falling edge of the read cycle |
+| WARN | out | leakage warning from the comparator |
+| CAL_DONE | out | the tap search has ended |
+| TAP[2:0] | out | the kept tap code |
+| VDD, VSS | supply | 1.62 to 1.98 V |
+
 ## Results
 
-RESULTS_TABLE
+Every row of `signoff/odiram.toml` with its limit and the worst figure at each corner,
+all on the schematic (nothing is drawn or extracted yet, and no model exists). The
+table is typed out by `scripts/results_table.py` from the `values.csv` of the
+sign-off runs. Most figures come from `signoff run signoff/odiram.toml` in `.ci/run`
+on a clean clone on 2026-12-24. The march, idle, power and rowdec figures come from
+`signoff sim` runs of the same benches after the last fixes (the row decoder's hvt
+pull-ups and the march's step limit), which the CI run above did not yet contain.
+A row that is missed or not measured stands in `signoff/pending` with its reason.
+
+| row | limit | unit | tt | ss | ff | sf | fs | status | from |
+|---|---|---|---|---|---|---|---|---|---|
+| store_typical | ≤ 0 |  | 88 |  |  |  |  | missed | schematic |
+| store | ≤ 0 |  | 88 | 0 | 0 | 0 | 0 | missed | schematic |
+| read_access | ≤ 3.5 | ns | 0.7532 | 1.736 | 0.4219 | 0.7944 | 1.512 | met | schematic |
+| read_access_stretch | ≤ 2 | ns | 0.7532 | 1.736 | 0.4219 | 0.7944 | 1.512 | met (stretch) | schematic |
+| cal_cycles | ≤ 32 | cycles | 12 | 12 | 16 | 24 | 8 | met | schematic |
+| cal_warning_after | ≤ 0 |  | 0 | 0 | 0 | 0 | 0 | met | schematic |
+| cal_offset | reported | mV | -40.11 to 31.69 |  |  |  |  | reported | schematic |
+| cal_threshold_error | reported | mV | -36.26 | -80.22 | -67.79 | -90.64 | -28.72 | reported | schematic |
+| comp_warning | ≥ 1 |  |  |  | 1 |  |  | met | schematic |
+| comp_gain | ≥ 20 | % |  |  | 3.936 |  |  | missed | schematic |
+| read_snm | ≥ 120 | mV | -1069 | -1079 | -964.2 | -878.5 | -886 | missed | schematic |
+| idle_current | ≤ 5 | uA |  |  | 2.548 |  |  | met | schematic |
+| power_avg | ≤ 350 | uW | 289.6 |  |  |  |  | met | schematic |
+| power_comparator_bias | ≤ 5 | uA | 2.119 |  |  |  |  | met (stretch) | schematic |
+| model_agreement | ≤ 15 | % |  |  |  |  |  | not measured |  |
+| logic_bench | ≤ 0 |  |  |  |  |  |  | not measured |  |
+| logic_reset | ≤ 0 |  |  |  |  |  |  | not measured |  |
+| flow_violations | ≤ 0 |  |  |  |  |  |  | not measured |  |
+| flow_slack_slow | ≥ 0 | ns |  |  |  |  |  | not measured |  |
+| flow_slack_fast | ≥ 0 | ns |  |  |  |  |  | not measured |  |
+| hold | ≤ 0 |  | 0 | 0 | 0 | 0 | 0 | met | schematic |
+| write | ≤ 0 |  |  | 0 |  | 0 | 0 | met | schematic |
+| hold_reads | ≤ 0 |  | 0 | 0 | 0 | 0 | 0 | met | schematic |
+| write_phase_a | ≥ 2.5 | ns | 4.04 | 5.689 | 3.119 | 3.18 | 6.166 | met | schematic |
+| write_phase_b | ≥ 2.5 | ns | 4.946 | 2.742 | 6.073 | 5.534 | 2.612 | met | schematic |
+| phb_after_wz | ≤ 0.2 | V | -0.0001669 | 3.308e-05 | 0.0002748 | 5.907e-05 | -1.113e-05 | met | schematic |
+
+### Sensor levels
+
+VLEAK from the `vleak` bench, on the schematic (hand runs with `signoff sim`, not
+part of the sign-off run):
+
+| process, supply | 27 C | corner temperature |
+|---|---|---|
+| tt, 1.80 V | 0.485 V | 0.485 V (27 C) |
+| ss, 1.62 V | 0.484 V | 1.190 V (0 C) |
+| ff, 1.98 V | 0.462 V | 0.089 V (85 C) |
+| sf, 1.62 V | 0.131 V | 0.027 V (85 C) |
+| fs, 1.62 V | 0.513 V | 1.099 V (85 C) |
+
+The ladder's taps sit at 0.35, 0.30, 0.25, 0.20 and 0.15 of VDD (the fine taps,
+codes 0 to 4) and 0.025 of VDD (the coarse tap, code 5). VLEAK settles slowly
+because it rests on femtoamp currents: from a 10 us supply ramp at 27 C it is
+within VDD/100 of its final value after 1.1 s at fs, the slowest corner (0.09 s at
+tt). EN must be high for that long before RST_N rises.
+
+### Simulation time
+
+Wall time of one run in the CI run on a clean clone of 2026-12-24, with each ngspice
+run on one thread and the runs sharing eight cores:
+
+| bench | runs | wall time of one run |
+|---|---|---|
+| march | 5 | about 24 min (before the 0.1 ns step limit; longer now, see below) |
+| power | 1 | 6.8 min |
+| idle | 1 | 2.7 min |
+| comp | 1 | 1.7 min |
+| cal | 5 | 1.5 min |
+| rowdec | 5 | 1.3 min |
+| hold_reads | 5 | 35 s |
+| write | 90 | 12 s |
+| read | 5 | 9 s |
+| offset | 30 | 3 s |
+| hold | 5 | 1 s |
+| snm | 150 | 0.4 s |
+
+The whole CI run took 24.5 minutes on eight cores. The march is the long pole and is
+over its 15-minute budget (listed in `signoff/pending`).
 
 ## Running it
 
