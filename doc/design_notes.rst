@@ -68,6 +68,16 @@ Standby current in the row decoder
    pull-ups are now hvt, which brought the decoder's standby current to 2.0 uA and
    CLK to WL at ss from 1.00 to 1.06 ns.
 
+Large steps across the WZ edge
+   With the WZ race mended, the CI march still read eleven words as 0xFFFF at tt
+   (88 bit errors). The saved waveforms of a write of 0 over 1 showed ngspice
+   stepping 0.33 ns across the fall of WZ, and in that one step Q of the cell
+   jumped from 0 to 0.96 V and QB to 2.09 V, above the supply, with the bitline
+   still at VSS. Nothing in the circuit drives Q there, so this is integration
+   error of the trapezoidal rule on the wide MN1's coupling. The march now
+   integrates by Gear with the step held to 0.1 ns, and it read back every bit at
+   tt, ff, sf and fs (signoff sim runs, schematic), at about twice the run time.
+
 Port order from read_slang
    read_slang does not keep the declaration order of the ports, so the netlist
    writer takes the order from the RTL header and checks that the names match.

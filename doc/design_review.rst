@@ -66,7 +66,7 @@ First review
      - sf at 1.62 V and 85 C for read stability, fs at 1.62 V and 85 C for writes
        and hold, written in the corners file.
      - ``write`` at fs, ``snm`` at sf, ``march`` at fs
-     - MARCH_R6
+     - partly: ``write`` and ``march`` pass at fs, ``snm`` misses at sf
    * - R7
      - Writing 1 over 0 at fs, phase A lifts Q only to about 0.9 V, so phase B
        fights a half-on MP2.
@@ -95,7 +95,7 @@ First review
      - medium
      - Precharge starts about 1 ns after the access ends.
      - ``march`` at ff; ``rowdec`` (t_pre_after_ns)
-     - MARCH_R10
+     - yes
    * - R11
      - The bitline follower stops near 0.75 V at slow corners, where a balanced
        inverter trips, so the read stalls.
@@ -121,7 +121,7 @@ First review
      - 15 minutes a corner budgeted, calibration alongside the march, only needed
        nodes saved, CPU time reported for each bench.
      - CI time, README
-     - no, about 24 min
+     - no, about 40 min
 
 Second review
 -------------

@@ -86,8 +86,8 @@ A row that is missed or not measured stands in `signoff/pending` with its reason
 
 | row | limit | unit | tt | ss | ff | sf | fs | status | from |
 |---|---|---|---|---|---|---|---|---|---|
-| store_typical | ≤ 0 |  | 88 |  |  |  |  | missed | schematic |
-| store | ≤ 0 |  | 88 | 0 | 0 | 0 | 0 | missed | schematic |
+| store_typical | ≤ 0 |  | 0 |  | 0 | 0 | 0 | met | schematic |
+| store | ≤ 0 |  | 0 | 0 | 0 | 0 | 0 | met | schematic |
 | read_access | ≤ 3.5 | ns | 0.7532 | 1.736 | 0.4219 | 0.7944 | 1.512 | met | schematic |
 | read_access_stretch | ≤ 2 | ns | 0.7532 | 1.736 | 0.4219 | 0.7944 | 1.512 | met (stretch) | schematic |
 | cal_cycles | ≤ 32 | cycles | 12 | 12 | 16 | 24 | 8 | met | schematic |
@@ -139,7 +139,7 @@ run on one thread and the runs sharing eight cores:
 
 | bench | runs | wall time of one run |
 |---|---|---|
-| march | 5 | about 24 min (before the 0.1 ns step limit; longer now, see below) |
+| march | 5 | about 24 min in the CI run; 38 to 43 min with the 0.1 ns step limit (`signoff sim`, five corners at once) |
 | power | 1 | 6.8 min |
 | idle | 1 | 2.7 min |
 | comp | 1 | 1.7 min |
