@@ -79,14 +79,16 @@ Every row of `signoff/odiram.toml` with its limit and the worst figure at each c
 all on the schematic (nothing is drawn or extracted yet, and no model exists). The
 table is typed out by `scripts/results_table.py` from the `values.csv` of the
 sign-off runs. Most figures come from `signoff run signoff/odiram.toml` in `.ci/run`
-on a clean clone on 2026-12-24. The march, idle, power and rowdec figures come from
-`signoff sim` runs of the same benches after the last fixes (the row decoder's hvt
-pull-ups and the march's step limit), which the CI run above did not yet contain.
+on a clean clone on 2026-12-24. The march at tt, ff, sf and fs, idle, power and the
+write-phase rows come from `signoff sim` runs of the same benches after the last
+fixes (the row decoder's hvt pull-ups and the march's step limit), which that CI run
+did not yet contain. The march at ss is the CI run's, before the step limit; its
+rerun with the limit had not finished when this table was made.
 A row that is missed or not measured stands in `signoff/pending` with its reason.
 
 | row | limit | unit | tt | ss | ff | sf | fs | status | from |
 |---|---|---|---|---|---|---|---|---|---|
-| store_typical | ≤ 0 |  | 0 |  | 0 | 0 | 0 | met | schematic |
+| store_typical | ≤ 0 |  | 0 |  |  |  |  | met | schematic |
 | store | ≤ 0 |  | 0 | 0 | 0 | 0 | 0 | met | schematic |
 | read_access | ≤ 3.5 | ns | 0.7532 | 1.736 | 0.4219 | 0.7944 | 1.512 | met | schematic |
 | read_access_stretch | ≤ 2 | ns | 0.7532 | 1.736 | 0.4219 | 0.7944 | 1.512 | met (stretch) | schematic |
