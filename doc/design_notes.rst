@@ -76,7 +76,7 @@ Large steps across the WZ edge
    still at VSS. Nothing in the circuit drives Q there, so this is integration
    error of the trapezoidal rule on the wide MN1's coupling. The march now
    integrates by Gear with the step held to 0.1 ns, and it read back every bit at
-   tt, ff, sf and fs (signoff sim runs, schematic), at about twice the run time.
+   every corner (signoff sim runs, schematic), at about twice the run time.
 
 Port order from read_slang
    read_slang does not keep the declaration order of the ports, so the netlist

@@ -79,11 +79,10 @@ Every row of `signoff/odiram.toml` with its limit and the worst figure at each c
 all on the schematic (nothing is drawn or extracted yet, and no model exists). The
 table is typed out by `scripts/results_table.py` from the `values.csv` of the
 sign-off runs. Most figures come from `signoff run signoff/odiram.toml` in `.ci/run`
-on a clean clone on 2026-12-24. The march at tt, ff, sf and fs, idle, power and the
+on a clean clone on 2026-12-24. The march at every corner, idle, power and the
 write-phase rows come from `signoff sim` runs of the same benches after the last
 fixes (the row decoder's hvt pull-ups and the march's step limit), which that CI run
-did not yet contain. The march at ss is the CI run's, before the step limit; its
-rerun with the limit had not finished when this table was made.
+did not yet contain.
 A row that is missed or not measured stands in `signoff/pending` with its reason.
 
 | row | limit | unit | tt | ss | ff | sf | fs | status | from |
