@@ -16,8 +16,8 @@ xdut vdd 0 clk rst_n en cs we a0 a1 a2 a3
 * VLEAK rests on femtoamp currents, far below the default gmin of 1 pS
 .option gmin=1e-15
 .option method=gear
-* Gear, because the trapezoidal rule rings on the nearly floating Q and QB nodes
-* across a WZ edge (design notes, large steps across the WZ edge).
+* Gear, because trapezoidal steps across a WZ edge moved Q of a written cell by 1 V
+* in one step (design notes, large steps across the WZ edge).
 .tran 0.5n 1420n
 .control
 set num_threads=1

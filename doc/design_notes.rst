@@ -84,16 +84,17 @@ Port order from read_slang
 
 Model copies in every kit device
    Without the kit's start-up lines (``set ngbehavior=hsa`` and ``set ng_nomodcheck``)
-   ngspice copied the binned models inside each kit device, and the march spent
-   about 8 of its 45 minutes expanding the netlist before its first step (rusage of
-   a 200 ns march at tt: 375 s of subcircuit expansion, 15 s with the lines). The
+   ngspice copied the binned models inside each kit device before the first time
+   step. In rusage of a 200 ns march at tt (hand run of the signoff deck,
+   schematic) that took 375 s of subcircuit expansion and 96 s of parsing, against
+   15 s and 5 s with the lines. The
    lines now sit in the configuration's ``[spice] init``. The read bench at tt gave
    identical figures with and without them.
 
 Gear without a step limit
    A march at tt by Gear with no step limit read back every bit (hand run of the
-   signoff deck, schematic), in 12510 time points against about twice that with the
-   0.1 ns limit. With the start-up lines the march took 35 minutes at tt and 30 at ss
+   signoff deck, schematic), in 12510 time points, where the 0.1 ns limit alone
+   forces at least 14200. With the start-up lines the march took 35 minutes at tt and 30 at ss
    on one thread, both with 0 bit errors (``signoff sim``), still over its budget.
 
 Sensor

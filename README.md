@@ -140,7 +140,7 @@ run on one thread and the runs sharing eight cores:
 
 | bench | runs | wall time of one run |
 |---|---|---|
-| march | 5 | about 24 min in the CI run; 38 to 43 min with the 0.1 ns step limit (`signoff sim`, five corners at once) |
+| march | 5 | about 24 min in the CI run; 35 min at tt and 30 at ss by Gear without a step limit and with the kit's ngspice start-up lines (`signoff sim`, two corners at once, schematic) |
 | power | 1 | 6.8 min |
 | idle | 1 | 2.7 min |
 | comp | 1 | 1.7 min |
