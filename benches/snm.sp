@@ -12,11 +12,11 @@ XCELL BL WL WZ WR VDD 0 bitcell
 * each storage node is forced in turn through a switched resistor
 VSWEEP SWEEP 0 0
 EQ FORCE_Q 0 SWEEP 0 1
-RQ FORCE_Q xcell.q 1e15
-EQB FORCE_QB 0 SWEEP 0 1
-RQB FORCE_QB xcell.qb 1e15
+RQ FORCE_Q xcell.q 1
+VRAMP RAMP 0 PWL(0 0 1000 {vdd})
+RQB RAMP xcell.qb 1e18
 
-* gmin lowered because the low node is held only by picoamp leakage
+* gmin lowered because the low node is held only by femtoamp leakage
 .option gmin=1e-15
 
 .control
@@ -24,13 +24,20 @@ set num_threads=1
 op
 let supply = v(vdd)
 set top = "$&supply"
-alter rq 1
 dc vsweep 0 $top 0.0025
 wrdata butterfly_qb_of_q.txt v(xcell.qb)
-alter rq 1e15
+
+* Q is held only by leakage and its curve is nearly vertical at the trip, where
+* a DC sweep fails and falls back to a transient op. QB is ramped over 1000 s
+* instead, against a Q time constant of tens of ms at ss and 0 C, so Q lags by
+* well under a millivolt of QB.
+alter rq 1e18
 alter rqb 1
-dc vsweep 0 $top 0.0025
-wrdata butterfly_q_of_qb.txt v(xcell.q)
+tran 0.5 1000 0 2.5
+let qb_in = v(xcell.qb)
+let q_out = v(xcell.q)
+setscale qb_in
+wrdata butterfly_q_of_qb.txt q_out
 .endc
 
 .end

@@ -7,6 +7,37 @@ taken. Figures come from schematic simulations at the corner named.
 Bitcell and column
 ------------------
 
+Rebalanced cell for a read margin
+   With MP2 at 1.26/0.5 QB fell to 0.42 V at tt during a read and the butterfly had
+   no stored-0 lobe (read_snm -1069 to -878 mV). Q has no pull-down, so in a read
+   it rises to X through MN1, and X is set by MN2 against MN3. The cell now has a
+   wide MP2 (12/0.4, two fingers on a shared QB drain), a longer MN2 (0.42/0.7), a
+   wide MN3 (2.52/0.15, two fingers) and a longer MN1 (3.0/0.35). The attempts, all
+   on the schematic, nominal DC runs unless stated:
+
+   * MP2 4/0.3, MN2 0.42/0.5: read margin -31 mV at ss, stored-1 sink at ff only
+     0.08 of the pull-up.
+   * MP2 8/0.3, MN2 0.42/1.0, MN3 2.52: 202 mV at ss, 182 mV at fs, but X of a
+     stored 1 rose to 0.18 V through the 3/0.15 MN1 and starved MN2's sink.
+   * MN1 at 0.25 and 0.35 um cut its drain-induced leakage into X 15 times at ff
+     and brought X of a stored 1 to about 0.03 V.
+   * A single-finger MP2 leaked about 2 pA into QB through its drain sidewall at
+     fs, 1.98 V and 85 C, more than MN2 sinks. Two fingers on a shared drain
+     removed it.
+   * Final cell: ``snm`` with 30 samples gives 234, 206, 234, 291 and 148 mV as
+     the least sample at tt, ss, ff, sf and fs, and 145 mV mean less three sigma
+     at fs, the worst corner. ``read`` gives 0.96, 2.26, 0.50, 0.98 and 2.01 ns,
+     ``write`` (30 samples at fs, ss and sf), ``hold``, ``hold`` at 1.98 V on ff
+     and fs, ``hold_reads`` and ``hold_mismatch`` have no failure.
+
+Butterfly op by transient fallback
+   The Q half-cell curve is nearly vertical at its trip because Q rests on
+   femtoamps, and four to seven points of the DC sweep converged only through
+   ngspice's transient op, off by up to 0.3 V. The 1e15 ohm "open" resistor also
+   injected about a femtoamp into Q. The bench now ramps QB over 1000 s in a
+   transient with the resistor at 1e18 ohm, which agreed within 1 mV with a
+   two-dimensional current grid at ss.
+
 Long MN2 against a floating bitline
    A 3 to 5 um MN2 gave a static read margin of 179 mV at ss, but its gate
    charge lifted a floating bitline by 0.19 to 0.47 V on a stored-1 read, enough

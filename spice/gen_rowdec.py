@@ -18,12 +18,12 @@ CAP_SIDE = 5
 BITCELL = Path(__file__).with_name("bitcell.spice")
 
 
-def access_width():
-    """MN1's width, so that the WZ replica carries the same gates as a row's WZ."""
-    found = re.search(r"(?m)^XMN1 .* w=([0-9.]+) ", BITCELL.read_text())
+def access_size():
+    """MN1's width and length, so that the WZ replica carries the same gates as a row's WZ."""
+    found = re.search(r"(?m)^XMN1 .* w=([0-9.]+) l=([0-9.]+) ", BITCELL.read_text())
     if not found:
-        raise SystemExit(f"{BITCELL}: no XMN1 with a width")
-    return float(found[1])
+        raise SystemExit(f"{BITCELL}: no XMN1 with a width and length")
+    return float(found[1]), float(found[2])
 
 
 lines = []
@@ -148,14 +148,14 @@ def main(path):
     wire("WR_EN")
 
     comment("WZ replica and PHB")
-    lines.append("* A copy of one WZ driver and its load (MN1's width from the bitcell, and the row wire)")
+    lines.append("* A copy of one WZ driver and its load (MN1's size from the bitcell, and the row wire)")
     lines.append("* tells when WZ is down. Its sense inverter trips")
     lines.append("* low, so PHB rises only once the row's WZ is near VSS.")
     nand("REPLICA_B", ["WZ_EN", "VDD", "VDD"], 2.0, 1.3, "REPB")
     inv("WZ_REPLICA", "REPLICA_B", 3.0, 6.0, pull_up=PHVT)
-    width = access_width()
+    width, length = access_size()
     for cell in range(ROWS):
-        fet("n", "VSS", "WZ_REPLICA", "VSS", width, 0.15, NLVT)
+        fet("n", "VSS", "WZ_REPLICA", "VSS", width, length, NLVT)
     wire("WZ_REPLICA", "14.4f")
     inv("WZ_DOWN", "WZ_REPLICA", 1.0, 0.42, 0.3)
     nand("PHB_B", ["WZ_DOWN", "PHASE_B", "WRITE_2"], 1.0, 0.65, "PHBB")
