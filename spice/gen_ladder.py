@@ -39,7 +39,7 @@ def write(out):
     for code in range(len(TAPS)):
         text.append(f"XMN{code + 2} VREF TAP_SEL{code} TAP{code} VSS sky130_fd_pr__nfet_01v8_lvt "
                     "w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42")
-    text += ["* mux wire, wire estimate", "C1 VREF VSS 5f", ".ends ladder"]
+    text.append(".ends ladder")
     Path(out).write_text("\n".join(text) + "\n")
 
 

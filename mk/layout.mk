@@ -1,0 +1,10 @@
+# core layout: comparator, ladder, replica and keeper, drawn from their netlists
+CORE_CELLS := comparator ladder replica keeper
+
+.PHONY: layout
+all: layout
+layout: $(patsubst %,build/gds/%.gds,$(CORE_CELLS))
+
+build/gds/%.gds: layout/draw_core.py spice/%.spice
+	@mkdir -p $(@D)
+	$(PYTHON) layout/draw_core.py $* --out $(@D)
