@@ -60,6 +60,7 @@ class Cell:
         self.ports = ports
         self.up = []     # (net, x, y) met1 stubs rising into the channel
         self.down = []   # (net, x, y) met1 stubs falling into the channel
+        self.quiet = []  # nets to keep away from other tracks
 
     def box(self, layer, x1, y1, x2, y2):
         index = self.layout.layer(*LAYERS[layer])
@@ -77,8 +78,9 @@ class Cell:
             self.box(layer, x - size / 2, y, x + size / 2, y + size)
         return start, start + count * size + (count - 1) * space
 
-    def label(self, net, x1, y1, x2, y2):
-        self.box("met2_pin", x1, y1, x2, y2)
+    def label(self, net, x1, y1, x2, y2, pin=True):
+        if pin:
+            self.box("met2_pin", x1, y1, x2, y2)
         index = self.layout.layer(*LAYERS["met2_label"])
         self.cell.shapes(index).insert(db.Text(net, db.Trans(um((x1 + x2) / 2), um((y1 + y2) / 2))))
 
@@ -396,33 +398,33 @@ def route(cell, bottom):
     nets = {}
     for net, x, _ in cell.up + cell.down:
         nets.setdefault(net, []).append(x)
-    spans = {}
-    for net, xs in nets.items():
-        low = 0.0 if net in cell.ports else min(xs) - 0.2
-        spans[net] = (low, max(xs) + 0.2)
+    spans = {net: (min(xs) - 0.2, max(xs) + 0.2) for net, xs in nets.items()}
     for port in cell.ports:
         if port not in spans:
             raise ValueError(f"port {port} has no connection")
-    rows = []
-    order = sorted(spans, key=lambda net: (net not in cell.ports, spans[net][0]))
-    track_row = {}
-    for net in order:
+    # A quiet net rides in the top rows between the supplies, so that no other
+    # track runs beside it and only supply stubs cross it.
+    top = [net for net in ["VSS"] + cell.quiet + ["VDD"] if net in spans]
+    rows, track_row = [], {}
+    for net in sorted((net for net in spans if net not in top), key=lambda net: spans[net][0]):
         low, high = spans[net]
         for index, row in enumerate(rows):
-            if net not in cell.ports and all(high + 0.3 < a or low - 0.3 > b for a, b, n in row if n not in cell.ports):
-                if not any(n in cell.ports for _, _, n in row):
-                    row.append((low, high, net))
-                    track_row[net] = index
-                    break
+            if all(high + 0.3 < a or low - 0.3 > b for a, b in row):
+                row.append((low, high))
+                track_row[net] = index
+                break
         else:
-            rows.append([(low, high, net)])
+            rows.append([(low, high)])
             track_row[net] = len(rows) - 1
+    for net in top:
+        rows.append([spans[net]])
+        track_row[net] = len(rows) - 1
     centre = {net: bottom + 0.4 + TRACK / 2 + track_row[net] * TRACK_PITCH for net in spans}
     for net, (low, high) in spans.items():
         y = centre[net]
         cell.box("met2", low, y - TRACK / 2, high, y + TRACK / 2)
-        if net in cell.ports:
-            cell.label(net, low, y - TRACK / 2, low + 0.4, y + TRACK / 2)
+        # inner nets are named too, so that benches can probe them as in the schematic
+        cell.label(net, low, y - TRACK / 2, low + 0.4, y + TRACK / 2, net in cell.ports)
     for net, x, y in cell.up:
         cell.box("met1", x - STUB / 2, y, x + STUB / 2, centre[net] + 0.16)
         cell.square("via", x, centre[net], 0.15)
@@ -444,6 +446,7 @@ SUPPLIES = {"n": "VSS", "p": "VDD"}
 def draw_comparator(layout, netlist):
     ports, devices = read_subckt(netlist, "comparator")
     cell = Cell(layout, "comparator", ports)
+    cell.quiet = ["VLEAK"]
     mos = {d[0]: d for d in devices if "fet" in d[2]}
     resistors = [d for d in devices if "res" in d[2]]
     row = Row()
@@ -476,6 +479,7 @@ def route_with_array(cell, channel, array, x0, vertical):
     array.draw(scratch, 0, 0)
     cell.layout.delete_cell(scratch.cell.cell_index())
     probe = Cell(cell.layout, "probe", cell.ports)
+    probe.quiet = cell.quiet
     probe.up, probe.down = list(cell.up), [(n, x + x0, 0) for n, x, _ in scratch.down]
     tracks_top = route(probe, channel)
     cell.layout.delete_cell(probe.cell.cell_index())
@@ -513,6 +517,7 @@ def draw_keeper(layout, netlist):
 def draw_replica(layout, netlist):
     ports, devices = read_subckt(netlist, "replica")
     cell = Cell(layout, "replica", ports)
+    cell.quiet = ["VLEAK"]
     cells = {}
     decap = None
     for device in devices:
@@ -538,6 +543,7 @@ def draw_replica(layout, netlist):
         scratch = Cell(layout, "scratch", [])
         decap.draw(scratch, 0, 0)
         probe = Cell(layout, "probe", ports)
+        probe.quiet = cell.quiet
         probe.up = list(cell.up)
         probe.down = [(n, x + row_end + 1.0, 0) for n, x, _ in scratch.down]
         tracks_top = route(probe, channel)

@@ -42,4 +42,4 @@ def test_ladder_has_every_strip_and_port():
     labels = layout.layer(*draw_core.LAYERS["met2_label"])
     resistors = [d for d in devices if "res" in d[2]]
     assert sum(1 for _ in cell.shapes(bodies).each()) == len(resistors) + 2
-    assert sorted(shape.text.string for shape in cell.shapes(labels).each()) == sorted(ports)
+    assert set(shape.text.string for shape in cell.shapes(labels).each()) >= set(ports) | {f"TAP{code}" for code in range(6)}
