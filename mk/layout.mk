@@ -8,3 +8,8 @@ layout: $(patsubst %,build/gds/%.gds,$(CORE_CELLS))
 build/gds/%.gds: layout/draw_core.py spice/%.spice
 	@mkdir -p $(@D)
 	$(PYTHON) layout/draw_core.py $* --out $(@D)
+
+# datasheet picture, committed
+.PHONY: core-picture
+core-picture: layout
+	$(PYTHON) layout/plot_core.py --gds build/gds --out doc/core_layout.png
