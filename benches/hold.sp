@@ -1,5 +1,7 @@
 * Odiram hold bench: one column holding both values with the clock stopped
 
+* the column is a parent of the drawn keeper, so it comes from its own file
+.include ../spice/column.spice
 VDD VDD 0 {vdd}
 
 * precharge on and every row line low, one stand-in driver for each line type

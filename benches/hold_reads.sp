@@ -1,4 +1,6 @@
 * Odiram read-hold bench: one word holding 0 read on every cycle for 4 us
+* the column is a parent of the drawn keeper, so it comes from its own file
+.include ../spice/column.spice
 VDD VDD 0 {vdd}
 
 * row 0 read every cycle with the row decoder's timing: WL and WR rise together,

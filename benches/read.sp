@@ -1,5 +1,7 @@
 * Odiram read bench: a stored 0 and a stored 1 read from row 0 of two columns
 
+* the column is a parent of the drawn keeper, so it comes from its own file
+.include ../spice/column.spice
 VDD VDD 0 {vdd}
 
 * row 0 and precharge drivers, stand-ins for rowdec

@@ -116,6 +116,31 @@ Cycles lost at reset release
    start with EN already high loses nothing, and a low EN still pauses the search
    before the first decision.
 
+Core layout
+-----------
+
+Latch-up distance in the comparator
+   The first comparator layout had one substrate tap at the start of the nfet
+   group and one well tap at the start of the pfet group, and Magic flagged 14
+   pdiff and 5 ndiff shapes more than 15 um from a tap (LU.2, LU.3). The drawing
+   script now repeats the group's tap after every 8 um of diffusion.
+
+Dummies of the input pair kept by LVS
+   The pair's end dummies first had their gates on VDD with both ends on N1. LVS
+   counts such a device, with source and drain shorted but its gate on another
+   net, as a live one, and found three pfet_01v8_lvt against two. The dummy gates
+   now sit on N1 too, so each dummy is shorted on every terminal and dropped.
+
+VLEAK beside VREF in the channel
+   With every port track running from the cell's left edge, VLEAK and VREF ran
+   side by side for about 60 um in the comparator, 5.9 fF apart. The core bench on
+   the extracted cells moved VLEAK by 0.19 to 0.33 of a fine step when the tap
+   changed (signoff run of the core configuration, every corner at 27 C), against
+   0.03 to 0.17 on the schematic and the limit of 0.2. Tracks now span only their
+   own stubs, and VLEAK rides in the top rows between the VSS and VDD tracks, so
+   only supply stubs cross it. The extracted kick is now 0.07 to 0.19 of a step,
+   0.19 at sf.
+
 Benches and tools
 -----------------
 

@@ -40,7 +40,16 @@ def delay_gain_pct(without_keepers, with_keepers):
 def body(deck):
     """A plain deck without its title line and .end, to follow our own header."""
     lines = Path(deck).read_text().split("\n")[1:]
-    return "\n".join(line for line in lines if line.strip().lower() != ".end")
+    kept = []
+    for line in lines:
+        if line.strip().lower() == ".end":
+            continue
+        fields = line.split()
+        # our decks run elsewhere, so their includes are taken from the deck's own folder
+        if len(fields) == 2 and fields[0].lower() == ".include" and not Path(fields[1]).is_absolute():
+            line = f".include {(Path(deck).parent / fields[1]).resolve()}"
+        kept.append(line)
+    return "\n".join(kept)
 
 
 def cal_deck(header, netlist):

@@ -45,3 +45,17 @@ def test_read_deck_that_changed_shape_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(comp, "READ_DECK", deck)
     with pytest.raises(ValueError):
         comp.read_deck("h", "n", 0, True)
+
+
+def test_relative_includes_point_at_the_deck_folder(tmp_path):
+    deck = tmp_path / "benches" / "bench.sp"
+    deck.parent.mkdir()
+    deck.write_text("title\n.include ../spice/column.spice\n.include /abs/kit.spice\n.end\n")
+    text = comp.body(deck)
+    assert f".include {(tmp_path / 'spice' / 'column.spice').resolve()}" in text
+    assert ".include /abs/kit.spice" in text and ".end" not in text
+
+
+def test_read_deck_brings_the_column_with_it():
+    text = comp.read_deck("header.spice", "cells.spice", 2, False)
+    assert f".include {comp.ROOT / 'spice' / 'column.spice'}" in text

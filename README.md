@@ -76,7 +76,7 @@ turns the keepers on during reads.
 ## Results
 
 Every row of `signoff/odiram.toml` with its limit and the worst figure at each corner,
-all on the schematic (nothing is drawn or extracted yet, and no model exists). The
+all on the schematic (the table predates the core layout below, and no model exists). The
 table is typed out by `scripts/results_table.py` from the `values.csv` of the
 sign-off runs. Most figures come from `signoff run signoff/odiram.toml` in `.ci/run`
 on a clean clone on 2026-12-24. The march at every corner, idle, power and the
@@ -132,6 +132,38 @@ codes 0 to 4) and 0.025 of VDD (the coarse tap, code 5). VLEAK settles slowly
 because it rests on femtoamp currents: from a 10 us supply ramp at 27 C it is
 within VDD/100 of its final value after 1.1 s at fs, the slowest corner (0.09 s at
 tt). EN must be high for that long before RST_N rises.
+
+### Core layout
+
+The replica, comparator, ladder and keeper are drawn by `layout/draw_core.py` with
+klayout.db from the sizes in their committed netlists (`make layout` writes
+build/gds). Each cell is one row of transistors under a met2 channel, with the
+resistor arrays and the MIM decap above it. The comparator's input pair is split
+into two fingers each, placed ABBA in one diffusion with a shorted dummy at each
+end, and VLEAK runs between the supply tracks. Each ladder is one res_high_po
+array with a shorted dummy strip at each end, and the replica's sixteen cells sit
+in a row, every other one mirrored, with a dummy cell at each end. The bitcells
+follow the ordinary logic rules. `signoff run signoff/core.toml` (run on its own
+in this worktree) finds every cell clean in Magic DRC, matched by netgen and
+extracted, and the planted layout fault fails LVS.
+
+| cell | area (um^2) |
+|---|---|
+| replica | 3084.0 |
+| comparator | 2228.2 |
+| ladder | 2327.7 |
+| keeper (one column) | 67.5 |
+| core with sixteen keepers | 8719 |
+
+The core's own row is the kick on VLEAK when the comparator is enabled and the
+tap moves from code 0 to 5, at 27 C. On the extracted cells it is 0.07 to 0.19 of
+a fine step (0.19 at sf), against a limit of 0.2. `signoff/odiram.toml` simulates
+the four cells as extracted wherever a bench places them directly. With the
+extracted keeper, `signoff sim` gives a read access of 0.81 ns at tt, 1.88 ns at
+ss and 1.64 ns at fs, and the comp bench gives a delay gain of 2.3% at ff. The
+whole-macro benches place `odiram`, which holds the schematic of every cell.
+
+![core layout](doc/core_layout.png)
 
 ### Simulation time
 
