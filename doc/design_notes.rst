@@ -57,6 +57,41 @@ Keeper sense load gated by KEEP_N
    previous read and fire the keeper at the start of the next one. The load's gate
    now sits on VSS, so SENSE always returns high while the bitline is precharged.
 
+Keeper that fires with the read inverter
+   The first keeper's sense stage (an lvt nfet of 2 um against an hvt 0.42/4 load)
+   let SENSE cross half the supply 447 ps after WL, with BL already at 0.59 V, so
+   the keeper turned on as RD fell and saved 2.8% at ff (hand run below) and 0.74%
+   in ``comp`` at ff with the keeper extracted. The long load's channel put about
+   10 fF on SENSE. The hand runs below are the read bench at ff, 1.98 V, 85 C with
+   the keeper on the schematic and KEEP_N driven low through a kit buffer 1 ns
+   before WL, without mismatch. The read with the keepers held off takes 0.503 ns.
+
+   * Sense trip. A dynamic SENSE precharged through PRE (an inverter inside the
+     keeper) and discharged by the lvt nfet, with two skewed inverters to the
+     keeper's gate, saved 1.7%. SENSE still crossed half at 464 ps, with BL at
+     0.59 V. A cascode on the sense nfet (0.6%), a 3 um pfet in the first inverter
+     (0.2%) and a half-latch on SENSE (0.4%) did no better.
+   * Keeper size. Keepers of 2 um with a 4 um sense nfet and the old load saved
+     5.4% of a read that their drains had slowed from 0.503 to 0.535 ns. Keepers
+     of 4 um behind the inverter chain lost 0.6 to 1.2%.
+   * Keeper gating. The dynamic SENSE drives the lower keeper directly and the
+     upper keeper is 2 um wide, so MID stays near VDD when the lower one opens.
+     This saved 9.5% (0.455 ns, SENSE at half 378 ps after WL with BL at
+     0.55 V). A 1 um sense nfet saved 4.1%. A 3 um one saved 8.5% but lifted BL of
+     a stored 1 to 0.25 V and let SENSE sag to 1.49 V. A 1.26 um lower keeper
+     saved 9.6%. This is the keeper now used, with a 2 um sense nfet.
+
+   The limit is the sense device. A 1 um nfet_01v8_lvt at ff and 85 C conducts
+   0.06 uA at 0.3 V, 0.42 uA at 0.4 V and 2.6 uA at 0.5 V (DC sweep, schematic).
+   Swinging even a femtofarad node within 50 ps takes tens of microamps, so any
+   gate on BL reacts near 0.5 to 0.55 V. The read inverter has the same device
+   and RD crosses half when BL is near 0.62 V, so the keeper can lead it by only
+   60 to 100 ps. The nfet_03v3_nvt conducts 34 uA at zero gate voltage at ff and
+   gives no threshold between a stored 1's lift (0.15 V at ff) and 0.3 V. A 20%
+   gain would need a biased or clocked sense, such as an offset-cancelled
+   inverter or a latch fired a fixed time after WL, at the cost of a bias current
+   or a timing signal for every column.
+
 Butterfly sweep in the wrong unit
    The first butterfly script took the DC sweep fraction (0 to 1) as volts, which
    distorted every early margin. The deck now sweeps in volts up to the supply.

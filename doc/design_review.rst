@@ -26,9 +26,10 @@ First review
      - A lower keeper gated by RD turns on only when the read is nearly over, so it
        saves 5 to 13% of the read at ff and 85 C, short of 20%.
      - high
-     - The lower keeper is gated by its own sense inverter on BL, tripping near 0.3 V.
+     - The lower keeper is gated by its own sense node, precharged with PRE and
+       discharged by an lvt nfet on BL.
      - ``comp`` (delay_gain_pct, rd_one_held) at ff
-     - no, 3.9 %
+     - no, 7.9 % in a ``signoff sim`` run (pending list)
    * - R2
      - A replica set by a ratio of lvt devices cancels their thresholds, so VLEAK
        rises 0 to 20 mV from 27 C to 85 C and the warning cannot assert at ff.

@@ -9,7 +9,13 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CAL_DECK = ROOT / "benches" / "cal.sp"
 READ_DECK = ROOT / "benches" / "read.sp"
-TAPS = 6
+# the search state is taken in a low clock phase after calibration, and the hot read
+# follows three clock cycles in which the warning passes the synchroniser
+STATE_TIME = "3.185u"
+SYNC_NS = 15
+SYNC_EDGES = (2.1, 7.1, 12.1)
+# the hot read may take 25 ps steps, and so does the read with the keepers held off
+MAX_STEP = "25p"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|Timestep too small|no such vector|failed!$", re.I | re.M)
 
@@ -22,12 +28,6 @@ def value(text, name):
     if not re.fullmatch(NUMBER, found[-1]):
         raise ValueError(f"{name} = {found[-1]} is not a number")
     return float(found[-1])
-
-
-def one_hot(code):
-    if not 0 <= code < TAPS or code != int(code):
-        raise ValueError(f"tap code {code} is outside 0 to {TAPS - 1}")
-    return [int(index == code) for index in range(TAPS)]
 
 
 def delay_gain_pct(without_keepers, with_keepers):
@@ -52,38 +52,137 @@ def body(deck):
     return "\n".join(kept)
 
 
-def cal_deck(header, netlist):
-    return f"* calibration at 27 C\n.include {header}\n.include {netlist}\n.temp 27\n{body(CAL_DECK)}\n.end\n"
+def subckt(netlist_text, name):
+    """Ports and device lines of one subcircuit in a netlist."""
+    match = re.search(rf"(?ims)^\.subckt\s+{re.escape(name)}\s+([^\n]*)\n(.*?)^\.ends", netlist_text)
+    if not match:
+        raise ValueError(f"the netlist has no subcircuit {name}")
+    lines = [line for line in match.group(2).split("\n") if line.strip() and not line.startswith("*")]
+    return match.group(1).split(), lines
 
 
-def read_deck(header, netlist, code, keepers):
-    """The read bench with both columns' KEEP_N taken from the sensor's warning, or held high."""
-    text = body(READ_DECK)
-    if keepers:
-        columns = re.findall(r"(?im)^(XCOL\d+ \S+ \S+) VDD (\S+ VDD 0 column)$", text)
-        if len(columns) != 2:
-            raise ValueError("the read bench no longer has two columns with KEEP_N tied to VDD")
-        text = re.sub(r"(?im)^(XCOL\d+ \S+ \S+) VDD (\S+ VDD 0 column)$", r"\1 KEEP_N \2", text)
-        levels = one_hot(code)
-        sensor = [
-            "* sensor with the 27 C code held",
-            "VEN EN_SRC 0 {vdd}",
-            "XBEN EN_SRC 0 0 VDD VDD EN sky130_fd_sc_hd__buf_2",
-            *(f"VTS{tap} TS{tap}_SRC 0 {'{vdd}' if level else '0'}\n"
-              f"XBTS{tap} TS{tap}_SRC 0 0 VDD VDD TAP_SEL{tap} sky130_fd_sc_hd__buf_2" for tap, level in enumerate(levels)),
-            "XREP VLEAK VDD 0 replica",
-            "XLAD TAP_SEL0 TAP_SEL1 TAP_SEL2 TAP_SEL3 TAP_SEL4 TAP_SEL5 EN VREF VDD 0 ladder",
-            "XCMP VLEAK VREF EN WARN VDD 0 comparator",
-            "* keeper enable during the read, as the control logic forms it",
-            "VACC ACC_SRC 0 PWL(0 0 2.9n 0 3n {vdd} 12n {vdd} 12.1n 0)",
-            "XBACC ACC_SRC 0 0 VDD VDD ACC_RD sky130_fd_sc_hd__buf_2",
-            "XKEEP WARN ACC_RD 0 0 VDD VDD KEEP_N sky130_fd_sc_hd__nand2_1",
-            ".option gmin=1e-15",
-            ".save v(warn) v(vleak) v(vref)",
-        ]
-        text = text.replace(".control", "\n".join(sensor) + "\n.control", 1)
-        text = text.replace(".endc", "meas tran warn_v find v(warn) at=2n\necho \"warn_level_v = $&warn_v\"\n.endc", 1)
-    return f"* read, keepers {'on' if keepers else 'held off'}\n.include {header}\n.include {netlist}\n{text}\n.end\n"
+def state_nodes(netlist_text, instance="xcal", block="odiram_cal"):
+    """Inner nodes of every flop and latch in a synthesised block, as the deck names them."""
+    _, lines = subckt(netlist_text, block)
+    nodes = []
+    for line in lines:
+        fields = line.split()
+        cell = fields[-1]
+        if not re.match(r"sky130_fd_sc_\w+__(df|dl|sdf)", cell):
+            continue
+        ports, devices = subckt(netlist_text, cell)
+        inner = sorted({node for device in devices for node in device.split()[1:5]} - set(ports))
+        nodes += [f"{instance}.{fields[0]}.{node}".lower() for node in inner]
+    if not nodes:
+        raise ValueError(f"{block} has no flop to hold its state")
+    return nodes
+
+
+def cal_deck(header, netlist, nodes):
+    """The calibration bench, printing every flop node of the search once the clock is low at the end."""
+    text = body(CAL_DECK)
+    saves = "\n".join(f".save v({node})" for node in nodes)
+    measures = "\n".join(f"meas tran state{index} find v({node}) at={STATE_TIME}\necho \"state{index} = $&state{index}\""
+                          for index, node in enumerate(nodes))
+    text = text.replace(".control", saves + "\n.control", 1).replace(".endc", measures + "\n.endc", 1)
+    return f"* calibration at 27 C\n.include {header}\n.include {netlist}\n.temp 27\n{text}\n.end\n"
+
+
+def shift(line, delay_ns):
+    """A source or measure line with every time in nanoseconds moved later."""
+    return re.sub(r"(?<![\w.])(\d+\.?\d*)n\b", lambda m: f"{float(m.group(1)) + delay_ns:g}n", line)
+
+
+def clock():
+    """Clock points: three short cycles, then the read cycle whose rising edge starts the precharge's release."""
+    points = ["0 0"]
+    for edge in SYNC_EDGES:
+        points += [f"{edge:g}n 0", f"{edge + 0.1:g}n {{vdd}}", f"{edge + 2.5:g}n {{vdd}}", f"{edge + 2.6:g}n 0"]
+    read_edge = SYNC_NS + 2.1
+    points += [f"{read_edge:g}n 0", f"{read_edge + 0.1:g}n {{vdd}}", f"{read_edge + 10:g}n {{vdd}}", f"{read_edge + 10.1:g}n 0"]
+    return " ".join(points)
+
+
+def step_limit(text):
+    """Both reads get the same step limit, so their delays compare."""
+    text, count = re.subn(r"(?im)^(\.tran\s+\S+\s+\S+)\s*$", rf"\1 0 {MAX_STEP}", text)
+    if count != 1:
+        raise ValueError("the read bench no longer has one plain .tran line")
+    return text
+
+
+def ports(netlist_text, block, nets):
+    """An instance's nets in port order, from a map of port name to net."""
+    names, _ = subckt(netlist_text, block)
+    missing = [name for name in names if name.lower() not in nets]
+    if missing:
+        raise ValueError(f"{block} has ports the bench does not drive: {' '.join(missing)}")
+    return " ".join(nets[name.lower()] for name in names)
+
+
+def read_deck(header, netlist, keepers, netlist_text="", state=None):
+    """The read bench, or with keepers a later copy of it behind the calibration logic and the control gate."""
+    text = step_limit(body(READ_DECK))
+    if not keepers:
+        return f"* read, keepers held off\n.include {header}\n.include {netlist}\n{text}\n.end\n"
+
+    pattern = r"(?im)^(XCOL\d+ \S+ \S+) VDD (\S+ VDD 0 column)$"
+    if len(re.findall(pattern, text)) != 2:
+        raise ValueError("the read bench no longer has two columns with KEEP_N tied to VDD")
+    text = re.sub(pattern, r"\1 KEEP_N \2", text)
+    text = "\n".join(shift(line, SYNC_NS) if re.match(r"(?i)\s*(v\w+ .*pwl|meas |\.tran )", line) else line
+                     for line in text.split("\n"))
+
+    cal_nets = {"clk": "CLK", "rst_n": "RST_N", "en": "EN", "warn": "WARN", "keep_en": "KEEP_EN", "cal_done": "CAL_DONE",
+                "cal_fail": "CAL_FAIL", "vdd": "VDD", "vss": "0"}
+    cal_nets.update({f"tap_sel_{tap}": f"TAP_SEL{tap}" for tap in range(6)})
+    cal_nets.update({f"tap_{bit}": f"TAP{bit}" for bit in range(3)})
+    ctrl_nets = {"clk": "CLK", "rst_n": "RST_N", "cs": "CS", "we": "0", "keep_en": "KEEP_EN", "acc_rd": "ACC_RD",
+                 "acc_wr": "ACC_WR", "keep_n": "KEEP_N", "vdd": "VDD", "vss": "0"}
+    ctrl_nets.update({f"a_{bit}": "0" for bit in range(4)})
+    ctrl_nets.update({f"a_q_{bit}": f"AQ{bit}" for bit in range(4)})
+    for bit in range(16):
+        ctrl_nets.update({f"d_{bit}": "0", f"d_q_{bit}": f"DQ{bit}", f"dout_{bit}": f"DOUT{bit}",
+                          f"rd_{bit}": f"RD{bit}" if bit < 2 else "0"})
+    logic = [
+        "* clock, reset and enable",
+        "* The warning is high from the start, so only the three edges that carry it through the",
+        "* synchroniser come before the read cycle. They are 5 ns apart to keep the run short.",
+        f"VCLK CLK_SRC 0 PWL({clock()})",
+        "XBCLK CLK_SRC 0 0 VDD VDD CLK sky130_fd_sc_hd__buf_4",
+        "VEN EN_SRC 0 {vdd}",
+        "XBEN EN_SRC 0 0 VDD VDD EN sky130_fd_sc_hd__buf_2",
+        "VRST_N RST_N_SRC 0 {vdd}",
+        "XBRST_N RST_N_SRC 0 0 VDD VDD RST_N sky130_fd_sc_hd__buf_2",
+        f"VCS CS_SRC 0 PWL(0 0 {SYNC_NS}n 0 {SYNC_NS + 0.1}n {{vdd}})",
+        "XBCS CS_SRC 0 0 VDD VDD CS sky130_fd_sc_hd__buf_2",
+        "",
+        "* sensor, and the search logic holding the code it found at 27 C",
+        "XREP VLEAK VDD 0 replica",
+        "XLAD TAP_SEL0 TAP_SEL1 TAP_SEL2 TAP_SEL3 TAP_SEL4 TAP_SEL5 EN VREF VDD 0 ladder",
+        "XCMP VLEAK VREF EN WARN VDD 0 comparator",
+        f"XCAL {ports(netlist_text, 'odiram_cal', cal_nets)} odiram_cal",
+        f"XCTRL {ports(netlist_text, 'odiram_ctrl', ctrl_nets)} odiram_ctrl",
+        "",
+        "* KEEP_N also drives the keepers of the other 14 columns",
+        *(f"XKLOAD{bit} 0 PRE KEEP_N VDD 0 keeper" for bit in range(2, 16)),
+        "CKEEP_N KEEP_N 0 20f $ wire estimate",
+        "CACC_RD ACC_RD 0 10f $ wire estimate",
+        "",
+        *(f".ic v({node})={level:.4g}" for node, level in (state or {}).items()),
+        ".option gmin=1e-15",
+        ".save v(warn) v(vleak) v(vref) v(keep_n) v(keep_en) v(cal_done)",
+    ]
+    text = text.replace(".control", "\n".join(logic) + "\n.control", 1)
+    read_start = SYNC_NS + 3
+    text = text.replace(".endc", f"""let warn_v = -999
+let keep_n_v = -999
+meas tran warn_v find v(warn) at={read_start}n
+meas tran keep_n_v find v(keep_n) at={read_start}n
+echo "warn_level_v = $&warn_v"
+echo "keep_n_level_v = $&keep_n_v"
+.endc""", 1)
+    return f"* read with the keepers on\n.include {header}\n.include {netlist}\n{text}\n.end\n"
 
 
 def simulate(deck_text, path):
@@ -101,16 +200,21 @@ def simulate(deck_text, path):
 def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     folder, vdd = Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
+    netlist_text = Path(netlist).read_text()
+    nodes = state_nodes(netlist_text)
 
-    cal = simulate(cal_deck(header, netlist), folder / "cal27.sp")
-    code = int(value(cal, "code"))
-    print(f"code = {code}")
+    cal = simulate(cal_deck(header, netlist, nodes), folder / "cal27.sp")
+    print(f"code = {int(value(cal, 'code'))}")
     print(f"vleak_27_v = {value(cal, 'vleak'):.6g}")
+    if value(cal, "cal_fail") != 0:
+        raise ValueError("the search at 27 C failed")
+    state = {node: value(cal, f"state{index}") for index, node in enumerate(nodes)}
 
-    hot = simulate(read_deck(header, netlist, code, True), folder / "read_on.sp")
-    cold = simulate(read_deck(header, netlist, code, False), folder / "read_off.sp")
+    hot = simulate(read_deck(header, netlist, True, netlist_text, state), folder / "read_on.sp")
+    cold = simulate(read_deck(header, netlist, False), folder / "read_off.sp")
     with_keepers, without_keepers = value(hot, "t_access_ns"), value(cold, "t_access_ns")
     print(f"warning_hot = {int(value(hot, 'warn_level_v') > vdd / 2)}")
+    print(f"keepers_enabled = {int(0 <= value(hot, 'keep_n_level_v') < vdd / 2)}")
     print(f"t_access_on_ns = {with_keepers:.6g}")
     print(f"t_access_off_ns = {without_keepers:.6g}")
     print(f"delay_gain_pct = {delay_gain_pct(without_keepers, with_keepers):.6g}")

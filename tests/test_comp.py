@@ -1,6 +1,10 @@
+from pathlib import Path
+
 import pytest
 
 from scripts import comp
+
+LOGIC = Path(__file__).parent / "cases" / "comp" / "logic.spice"
 
 
 def test_value_takes_the_last_figure():
@@ -24,27 +28,72 @@ def test_delay_gain_known_answers():
         comp.delay_gain_pct(0.0, 1.0)
 
 
-def test_one_hot():
-    assert comp.one_hot(0) == [1, 0, 0, 0, 0, 0]
-    assert comp.one_hot(5) == [0, 0, 0, 0, 0, 1]
+def test_state_nodes_are_the_inner_nodes_of_each_flop():
+    nodes = comp.state_nodes(LOGIC.read_text())
+    assert nodes == ["xcal.x36.a_1108_47#", "xcal.x36.a_27_47#", "xcal.x37.a_1108_47#", "xcal.x37.a_27_47#"]
+
+
+def test_a_block_without_flops_or_missing_fails():
+    text = LOGIC.read_text()
     with pytest.raises(ValueError):
-        comp.one_hot(6)
+        comp.state_nodes(text, block="odiram_ctrl")
+    with pytest.raises(ValueError):
+        comp.state_nodes(text, block="odiram_rowdec")
+    with pytest.raises(ValueError):
+        comp.state_nodes(text.replace(".subckt sky130_fd_sc_hd__dfrtp_1", ".subckt other_dfrtp_1"))
 
 
-def test_read_deck_drives_both_keepers_from_the_warning():
-    text = comp.read_deck("header.spice", "cells.spice", 2, True)
-    assert text.count(" KEEP_N ") >= 2
-    assert "VTS2 TS2_SRC 0 {vdd}" in text and "VTS1 TS1_SRC 0 0" in text
-    held = comp.read_deck("header.spice", "cells.spice", 2, False)
-    assert "KEEP_N" not in held and "replica" not in held
+def test_shift_moves_nanoseconds_only():
+    line = "VWL WL_SRC 0 PWL(0 0 3n 0 3.1n {vdd} 15n {vdd}) $ 5p n1"
+    assert comp.shift(line, 15) == "VWL WL_SRC 0 PWL(0 0 18n 0 18.1n {vdd} 30n {vdd}) $ 5p n1"
+    assert comp.shift("meas tran x find v(bl0) at=11.9n", 15) == "meas tran x find v(bl0) at=26.9n"
+
+
+def test_step_limit_needs_one_plain_tran():
+    assert comp.step_limit("x\n.tran 5p 16n\n.end") == f"x\n.tran 5p 16n 0 {comp.MAX_STEP}\n.end"
+    with pytest.raises(ValueError):
+        comp.step_limit("x\n.end")
+
+
+def test_clock_has_the_sync_edges_then_the_read_edge():
+    points = comp.clock().split()
+    rises = [float(points[index][:-1]) for index in range(2, len(points) - 2, 2)
+             if points[index + 1] == "0" and points[index + 3] == "{vdd}"]
+    assert rises == [2.1, 7.1, 12.1, comp.SYNC_NS + 2.1]
+
+
+def test_read_deck_drives_both_keepers_from_the_logic():
+    state = {"xcal.x36.a_1108_47#": 1.98, "xcal.x37.a_1108_47#": 0.0}
+    text = comp.read_deck("header.spice", "cells.spice", True, LOGIC.read_text(), state)
+    assert text.count("RD0 VDD 0 column") == 1 and " KEEP_N RD0 " in text and " KEEP_N RD1 " in text
+    assert "XCAL CLK RST_N EN WARN TAP_SEL0 " in text and " KEEP_EN CAL_DONE CAL_FAIL VDD 0 odiram_cal" in text
+    assert " RD0 RD1 0 0 " in text and " KEEP_EN AQ0 " in text and " ACC_RD ACC_WR KEEP_N DQ0 " in text
+    assert ".ic v(xcal.x36.a_1108_47#)=1.98" in text and ".ic v(xcal.x37.a_1108_47#)=0" in text
+    # the read starts after the synchroniser's edges, with WL rising at 3 ns in the read bench
+    assert f"{3 + comp.SYNC_NS:g}n" in next(line for line in text.split("\n") if line.startswith("VWL"))
+    assert "nand2" not in text
+
+
+def test_read_deck_held_off_is_the_read_bench():
+    held = comp.read_deck("header.spice", "cells.spice", False)
+    assert "KEEP_N" not in held and "replica" not in held and "odiram_cal" not in held
+    assert f".include {comp.ROOT / 'spice' / 'column.spice'}" in held
 
 
 def test_read_deck_that_changed_shape_fails(tmp_path, monkeypatch):
     deck = tmp_path / "read.sp"
-    deck.write_text("title\nXCOL0 BL0 PRE KEEP RD0 VDD 0 column\n.control\n.endc\n")
+    deck.write_text("title\nXCOL0 BL0 PRE KEEP RD0 VDD 0 column\n.tran 5p 16n\n.control\n.endc\n")
     monkeypatch.setattr(comp, "READ_DECK", deck)
     with pytest.raises(ValueError):
-        comp.read_deck("h", "n", 0, True)
+        comp.read_deck("h", "n", True, LOGIC.read_text(), {})
+
+
+def test_a_logic_port_that_the_bench_does_not_drive_fails():
+    text = LOGIC.read_text().replace("keep_en cal_done cal_fail", "keep_en cal_done cal_fail scan_in")
+    with pytest.raises(ValueError):
+        comp.ports(text, "odiram_cal", {"clk": "CLK"})
+    with pytest.raises(ValueError):
+        comp.read_deck("h", "n", True, text, {})
 
 
 def test_relative_includes_point_at_the_deck_folder(tmp_path):
@@ -56,6 +105,8 @@ def test_relative_includes_point_at_the_deck_folder(tmp_path):
     assert ".include /abs/kit.spice" in text and ".end" not in text
 
 
-def test_read_deck_brings_the_column_with_it():
-    text = comp.read_deck("header.spice", "cells.spice", 2, False)
-    assert f".include {comp.ROOT / 'spice' / 'column.spice'}" in text
+def test_cal_deck_prints_each_state_node_in_a_low_clock_phase():
+    text = comp.cal_deck("header.spice", "cells.spice", ["xcal.x36.a_1108_47#", "xcal.x37.a_27_47#"])
+    assert ".save v(xcal.x36.a_1108_47#)" in text and ".temp 27" in text
+    assert f"meas tran state1 find v(xcal.x37.a_27_47#) at={comp.STATE_TIME}" in text
+    assert 'echo "state1 = $&state1"' in text
