@@ -161,9 +161,9 @@ simulated with the shortest bench that shows it where the part exists.
        and no bench writes with keepers on.
      - high
      - KEEP_N = not(keep_en and acc_rd): the upper keeper conducts only during reads.
-     - ``tb/odiram_ctrl_tb.sv`` covers the gate; a march at 85 C with keepers on is
-       not built yet
-     - no
+     - ``tb/odiram_ctrl_tb.sv`` covers the gate, and ``keepers_on`` writes and reads
+       one column through it at ff, sf and fs
+     - yes, ``signoff sim`` runs of ``keepers_on``
    * - S4
      - Stopping the clock high during a read leaves WL and WR up and precharge off,
        so every low node in the column loses its sink.
