@@ -92,6 +92,17 @@ Keeper that fires with the read inverter
    inverter or a latch fired a fixed time after WL, at the cost of a bias current
    or a timing signal for every column.
 
+Sense node wiring in the drawn keeper
+   The keeper drawn from the new netlist by the core's row drawer puts 4.2 fF of
+   wiring on SENSE (1.4 fF to BL, 1.4 fF to VDD, 0.7 fF to VSS) and 3.4 fF on BL.
+   SENSE is a dynamic node of about 3 fF that the sense nfet discharges with a few
+   microamps, so ``comp`` at ff fell from 7.9% with the keeper on the schematic to
+   0.6% with it extracted, and the read with the keepers held off slowed from
+   0.499 to 0.544 ns. A hand run of the read bench at ff with the extracted keeper
+   and the 1.4 fF from BL to SENSE removed still saved only 3.2%. SENSE must be
+   drawn as a short local net between the sense nfet, the precharge pfet and the
+   lower keeper's gate, away from BL and the supply tracks.
+
 Butterfly sweep in the wrong unit
    The first butterfly script took the DC sweep fraction (0 to 1) as volts, which
    distorted every early margin. The deck now sweeps in volts up to the supply.

@@ -1,0 +1,100 @@
+* Odiram stored-1 read with the keepers enabled, for mismatch samples
+
+* the column is a parent of the drawn keeper, so it comes from its own file
+.include ../spice/column.spice
+VDD VDD 0 {vdd}
+
+* row 0, precharge and keeper enable, stand-ins for rowdec and the control gate
+* KEEP_N falls with the precharge's release at the clock edge, 0.9 ns before WL.
+VPRE PRE_SRC 0 PWL(0 {vdd} 2.1n {vdd} 2.2n 0)
+VKEEP KEEP_SRC 0 PWL(0 {vdd} 2.1n {vdd} 2.2n 0)
+VWL WL_SRC 0 PWL(0 0 3n 0 3.1n {vdd})
+VWR WR_SRC 0 PWL(0 0 3n 0 3.1n {vdd})
+XBPRE PRE_SRC 0 0 VDD VDD PRE sky130_fd_sc_hd__buf_4
+XBKEEP KEEP_SRC 0 0 VDD VDD KEEP_N sky130_fd_sc_hd__buf_4
+XBWL WL_SRC 0 0 VDD VDD WL0 sky130_fd_sc_hd__buf_4
+XBWR WR_SRC 0 0 VDD VDD WR0 sky130_fd_sc_hd__buf_4
+XBWZ 0 0 0 VDD VDD WZ0 sky130_fd_sc_hd__buf_4
+
+* wire estimate, row 0 lines over 96 um, PRE and KEEP_N across 16 columns
+CWL0 WL0 0 14.4f
+CWR0 WR0 0 14.4f
+CWZ0 WZ0 0 14.4f
+CPRE PRE 0 30f
+CKEEP_N KEEP_N 0 20f
+
+* row 0 holds 1, and rows 1 to 15 hold 0 so that their idle access devices leak into BL
+XCELL0 BL WL0 WZ0 WR0 VDD 0 bitcell
+XCELL1 BL 0 0 0 VDD 0 bitcell
+XCELL2 BL 0 0 0 VDD 0 bitcell
+XCELL3 BL 0 0 0 VDD 0 bitcell
+XCELL4 BL 0 0 0 VDD 0 bitcell
+XCELL5 BL 0 0 0 VDD 0 bitcell
+XCELL6 BL 0 0 0 VDD 0 bitcell
+XCELL7 BL 0 0 0 VDD 0 bitcell
+XCELL8 BL 0 0 0 VDD 0 bitcell
+XCELL9 BL 0 0 0 VDD 0 bitcell
+XCELL10 BL 0 0 0 VDD 0 bitcell
+XCELL11 BL 0 0 0 VDD 0 bitcell
+XCELL12 BL 0 0 0 VDD 0 bitcell
+XCELL13 BL 0 0 0 VDD 0 bitcell
+XCELL14 BL 0 0 0 VDD 0 bitcell
+XCELL15 BL 0 0 0 VDD 0 bitcell
+* wire estimate, bitline over 80 um
+CBL BL 0 12f
+
+* row 0 in the other 15 columns, as gate load on the row lines
+XLOAD1 0 WL0 WZ0 WR0 VDD 0 bitcell
+XLOAD2 0 WL0 WZ0 WR0 VDD 0 bitcell
+XLOAD3 0 WL0 WZ0 WR0 VDD 0 bitcell
+XLOAD4 0 WL0 WZ0 WR0 VDD 0 bitcell
+XLOAD5 0 WL0 WZ0 WR0 VDD 0 bitcell
+XLOAD6 0 WL0 WZ0 WR0 VDD 0 bitcell
+XLOAD7 0 WL0 WZ0 WR0 VDD 0 bitcell
+XLOAD8 0 WL0 WZ0 WR0 VDD 0 bitcell
+XLOAD9 0 WL0 WZ0 WR0 VDD 0 bitcell
+XLOAD10 0 WL0 WZ0 WR0 VDD 0 bitcell
+XLOAD11 0 WL0 WZ0 WR0 VDD 0 bitcell
+XLOAD12 0 WL0 WZ0 WR0 VDD 0 bitcell
+XLOAD13 0 WL0 WZ0 WR0 VDD 0 bitcell
+XLOAD14 0 WL0 WZ0 WR0 VDD 0 bitcell
+XLOAD15 0 WL0 WZ0 WR0 VDD 0 bitcell
+
+XCOL BL PRE KEEP_N RD VDD 0 column
+XWDRV BL 0 0 0 VDD 0 wdrv
+XREG 0 RD 0 0 VDD VDD RD_Q sky130_fd_sc_hd__dfxtp_1
+* wire estimate, RD to the output register
+CRD RD 0 5f
+
+.ic v(xcell0.q)={vdd} v(xcell0.qb)=0 v(xcell1.q)=0 v(xcell1.qb)={vdd} v(xcell2.q)=0 v(xcell2.qb)={vdd} v(xcell3.q)=0 v(xcell3.qb)={vdd}
+.ic v(xcell4.q)=0 v(xcell4.qb)={vdd} v(xcell5.q)=0 v(xcell5.qb)={vdd} v(xcell6.q)=0 v(xcell6.qb)={vdd} v(xcell7.q)=0 v(xcell7.qb)={vdd}
+.ic v(xcell8.q)=0 v(xcell8.qb)={vdd} v(xcell9.q)=0 v(xcell9.qb)={vdd} v(xcell10.q)=0 v(xcell10.qb)={vdd} v(xcell11.q)=0 v(xcell11.qb)={vdd}
+.ic v(xcell12.q)=0 v(xcell12.qb)={vdd} v(xcell13.q)=0 v(xcell13.qb)={vdd} v(xcell14.q)=0 v(xcell14.qb)={vdd} v(xcell15.q)=0 v(xcell15.qb)={vdd}
+
+.save v(VDD) v(BL) v(RD) v(xcol.xkeep.sense)
+* the read lasts the whole high half of the clock, 10 ns from the edge at 2.1 ns
+.tran 5p 12.1n 0 25p
+
+.control
+set num_threads=1
+run
+let half = v(vdd)[0] / 2
+* a measure that fails keeps its old value, so each starts at -999
+let rd_min = -999
+let bl_max = -999
+let sense_min = -999
+meas tran rd_min min v(rd) from=3n to=12.1n
+meas tran bl_max max v(bl) from=3n to=12.1n
+meas tran sense_min min v(xcol.xkeep.sense) from=3n to=12.1n
+if rd_min < -100
+  let flips = 1
+else
+  let flips = rd_min lt half
+end
+echo "flips = $&flips"
+echo "rd_one_min_v = $&rd_min"
+echo "bl_one_max_v = $&bl_max"
+echo "sense_min_v = $&sense_min"
+.endc
+
+.end
