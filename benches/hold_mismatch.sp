@@ -1,5 +1,8 @@
 * Odiram hold with mismatch: a column holding both values, and the sink against the pull-up
 
+* the column is a parent of the drawn keeper, so it comes from its own file
+.include ../spice/column.spice
+
 VDD VDD 0 {vdd}
 
 * precharge on and every row line low, one stand-in driver for each line type

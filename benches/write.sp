@@ -1,5 +1,8 @@
 * Odiram write bench: one cell written 0 to 1, then 1 to 0, through the write driver
 
+* the column is a parent of the drawn keeper, so it comes from its own file
+.include ../spice/column.spice
+
 VDD VDD 0 {vdd}
 
 * row 0, phase and precharge drivers, stand-ins for rowdec

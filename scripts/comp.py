@@ -84,6 +84,7 @@ def cal_deck(header, netlist, nodes):
     saves = "\n".join(f".save v({node})" for node in nodes)
     measures = "\n".join(f"meas tran state{index} find v({node}) at={STATE_TIME}\necho \"state{index} = $&state{index}\""
                           for index, node in enumerate(nodes))
+    measures += f"\nlet state_clk = -999\nmeas tran state_clk find v(clk) at={STATE_TIME}\necho \"state_clk_v = $&state_clk\""
     text = text.replace(".control", saves + "\n.control", 1).replace(".endc", measures + "\n.endc", 1)
     return f"* calibration at 27 C\n.include {header}\n.include {netlist}\n.temp 27\n{text}\n.end\n"
 
@@ -208,6 +209,8 @@ def main():
     print(f"vleak_27_v = {value(cal, 'vleak'):.6g}")
     if value(cal, "cal_fail") != 0:
         raise ValueError("the search at 27 C failed")
+    if not 0 <= value(cal, "state_clk_v") < vdd / 2:
+        raise ValueError("the clock is not low where the search state is taken")
     state = {node: value(cal, f"state{index}") for index, node in enumerate(nodes)}
 
     hot = simulate(read_deck(header, netlist, True, netlist_text, state), folder / "read_on.sp")

@@ -110,3 +110,4 @@ def test_cal_deck_prints_each_state_node_in_a_low_clock_phase():
     assert ".save v(xcal.x36.a_1108_47#)" in text and ".temp 27" in text
     assert f"meas tran state1 find v(xcal.x37.a_27_47#) at={comp.STATE_TIME}" in text
     assert 'echo "state1 = $&state1"' in text
+    assert f"meas tran state_clk find v(clk) at={comp.STATE_TIME}" in text
