@@ -103,6 +103,16 @@ Sense node wiring in the drawn keeper
    drawn as a short local net between the sense nfet, the precharge pfet and the
    lower keeper's gate, away from BL and the supply tracks.
 
+Sense node sags in a long access
+   SENSE floats during an access. With a stored 1 at ff and 85 C it is coupled up
+   to 2.15 V as WL rises and then sags by 15 to 20 mV/ns while BL sits at 0.16 V,
+   until the keeper opens and RD falls about 30 ns after WL (a ``keepers_one`` run
+   held open for 40 ns, one mismatch sample, keeper drawn and extracted). At
+   50 MHz the access lasts 10 ns and SENSE ends no lower than 1.93 V over 30
+   samples, so the keepers are safe only while every access ends within about
+   20 ns. The time-out that ends an access when the clock stops high must stay
+   under that, or SENSE needs a weak holder that does not load it.
+
 Butterfly sweep in the wrong unit
    The first butterfly script took the DC sweep fraction (0 to 1) as volts, which
    distorted every early margin. The deck now sweeps in volts up to the supply.
