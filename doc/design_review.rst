@@ -29,7 +29,8 @@ First review
      - The lower keeper is gated by its own sense node, precharged with PRE and
        discharged by an lvt nfet on BL.
      - ``comp`` (delay_gain_pct, rd_one_held) at ff
-     - no, 7.9 % in a ``signoff sim`` run (pending list)
+     - no, 7.9 % with the keeper on the schematic and 0.6 % with it drawn and
+       extracted, in ``signoff sim`` runs (pending list)
    * - R2
      - A replica set by a ratio of lvt devices cancels their thresholds, so VLEAK
        rises 0 to 20 mV from 27 C to 85 C and the warning cannot assert at ff.
