@@ -1,5 +1,6 @@
 * Odiram hold with mismatch: a column holding both values, and the sink against the pull-up
 
+* the column is a parent of the drawn keeper, so it comes from its own file
 .include ../spice/column.spice
 
 VDD VDD 0 {vdd}

@@ -26,9 +26,11 @@ First review
      - A lower keeper gated by RD turns on only when the read is nearly over, so it
        saves 5 to 13% of the read at ff and 85 C, short of 20%.
      - high
-     - The lower keeper is gated by its own sense inverter on BL, tripping near 0.3 V.
+     - The lower keeper is gated by its own sense node, precharged with PRE and
+       discharged by an lvt nfet on BL.
      - ``comp`` (delay_gain_pct, rd_one_held) at ff
-     - no, 3.9 %
+     - no, 7.9 % with the keeper on the schematic and 0.6 % with it drawn and
+       extracted, in ``signoff sim`` runs (pending list)
    * - R2
      - A replica set by a ratio of lvt devices cancels their thresholds, so VLEAK
        rises 0 to 20 mV from 27 C to 85 C and the warning cannot assert at ff.
@@ -160,9 +162,9 @@ simulated with the shortest bench that shows it where the part exists.
        and no bench writes with keepers on.
      - high
      - KEEP_N = not(keep_en and acc_rd): the upper keeper conducts only during reads.
-     - ``tb/odiram_ctrl_tb.sv`` covers the gate; a march at 85 C with keepers on is
-       not built yet
-     - no
+     - ``tb/odiram_ctrl_tb.sv`` covers the gate, and ``keepers_on`` writes and reads
+       one column through it at ff, sf and fs
+     - yes, ``signoff sim`` runs of ``keepers_on``
    * - S4
      - Stopping the clock high during a read leaves WL and WR up and precharge off,
        so every low node in the column loses its sink.
