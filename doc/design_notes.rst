@@ -184,6 +184,33 @@ Gear without a step limit
    forces at least 14200. With the start-up lines the march took 35 minutes at tt and 30 at ss
    on one thread, both with 0 bit errors (``signoff sim``), still over its budget.
 
+Looser tolerances on the march
+   The march holds 23409 equations, because every kit MOSFET brings five inner
+   nodes (a body network and source and drain resistance) and the macro has about
+   4300 of them. We tried to cut its 60600 Newton iterations at tt with looser
+   integration, comparing every edge of DOUT in full marches at tt against a run
+   at the default tolerances (hand runs of the signoff deck, schematic, before
+   the keeper's sense node). ``reltol`` 5e-3 with a 2 ns print step took 28000
+   iterations, but the output register of every even bit changed 6 ns before the
+   clock fell in two read cycles. ``trtol`` 100 with the default ``reltol`` took
+   22700 iterations (16 minutes), but DOUT pulsed and flipped early during write
+   cycles. ``reltol`` 1e-2 took 22900 iterations and happened to match. All three
+   read back every bit, yet a tolerance that lets a latch settle on a wrong
+   solution cannot judge a march, so the march keeps the default tolerances.
+
+The kit's start-up lines and the transient
+   With ``set ngbehavior=hsa`` each Newton iteration of the macro took about 1.7
+   times as long (a 200 ns march window at tt: 137.7 s of analysis against
+   82.6 s for the same 2950 iterations), while the setup fell from 430 s to 20 s.
+   A full march at tt with the lines took 48 minutes of CPU on a loaded machine.
+   A full march without them was not run, so the lines stay until one is.
+
+Write bench at a 5 ps step
+   ``.tran 5p 40n`` forced 8000 steps on the write bench, which made its 90
+   mismatch runs the second longest item of the sign-off (23 minutes). By Gear
+   with a 50 ps ceiling, ten samples at fs gave Q within 1 mV and the bitline
+   edges within 2 ps of the old runs, in a quarter of the time.
+
 Sensor
 ------
 
