@@ -2,10 +2,11 @@
 //
 // Inputs are registered at the rising edge of clk. The access strobes are
 // clock gates: a latch that is transparent while clk is low holds the kind of
-// the coming cycle, and the strobe is clk ANDed with it, so it is high for the
-// high half of an access cycle and cannot glitch. The data registers load only
-// on write cycles through the same kind of gate, and dout captures rd at the
-// falling edge, while the row is still driven.
+// the coming cycle, and the strobe is the access window ANDed with it, so it
+// cannot glitch. The window is the high half of clk, cut short by the analog
+// timer if clk stays high too long, and its fall is the only end of an access:
+// it closes the output register, releases keep_n, and through the row decoder
+// starts the precharge and then drops the word line.
 module odiram_ctrl (
     input  logic        clk,
     input  logic        rst_n,
@@ -15,6 +16,7 @@ module odiram_ctrl (
     input  logic [15:0] d,
     input  logic [15:0] rd,
     input  logic        keep_en,
+    input  logic        timeout,
     output logic [3:0]  a_q,
     output logic        acc_rd,
     output logic        acc_wr,
@@ -25,6 +27,7 @@ module odiram_ctrl (
 
     logic read_next, write_next;
     logic read_cycle, write_cycle;
+    logic window;
     logic data_clk;
 
     // address register
@@ -45,8 +48,11 @@ module odiram_ctrl (
             write_cycle = write_next;
         end
 
-    assign acc_rd = clk && read_cycle;
-    assign acc_wr = clk && write_cycle;
+    // The timer rises only after the fastest corner's high half, so in normal
+    // operation the clock's fall ends every access.
+    assign window = clk && !timeout;
+    assign acc_rd = window && read_cycle;
+    assign acc_wr = window && write_cycle;
     assign keep_n = !(keep_en && acc_rd);
 
     // data registers, clocked on writes only
@@ -56,8 +62,8 @@ module odiram_ctrl (
         if (!rst_n) d_q <= '0;
         else d_q <= d;
 
-    // output register
-    always_ff @(negedge clk or negedge rst_n)
+    // output register, closed by the end of a read
+    always_ff @(negedge acc_rd or negedge rst_n)
         if (!rst_n) dout <= '0;
         else dout <= rd;
 

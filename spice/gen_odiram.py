@@ -14,9 +14,12 @@ def bus(name, width):
 def instances(logic_supply, comparator_supply, ground):
     lines = [
         "* control and calibration logic",
-        f"xctrl CLK RST_N CS WE {bus('A', 4)} {bus('D', BITS)} {bus('RD', BITS)} KEEP_EN {bus('AQ', 4)} ACC_RD ACC_WR KEEP_N "
+        f"xctrl CLK RST_N CS WE {bus('A', 4)} {bus('D', BITS)} {bus('RD', BITS)} KEEP_EN TIMEOUT {bus('AQ', 4)} ACC_RD ACC_WR KEEP_N "
         f"{bus('DQ', BITS)} {bus('DOUT', BITS)} {logic_supply} {ground} odiram_ctrl",
         f"xcal CLK RST_N EN WARN {bus('TAP_SEL', 6)} {bus('TAP', 3)} KEEP_EN CAL_DONE CAL_FAIL {logic_supply} {ground} odiram_cal",
+        "",
+        "* access timer, ends an access if CLK stays high",
+        f"xtim CLK TIMEOUT VDD {ground} timer",
         "",
         "* rows and array",
         f"xrow {bus('AQ', 4)} ACC_RD ACC_WR {bus('WL', ROWS)} {bus('WZ', ROWS)} {bus('WR', ROWS)} PHB PRE VDD {ground} rowdec",
