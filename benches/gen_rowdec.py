@@ -11,8 +11,10 @@ PERIOD = 20
 EDGE = 0.1
 
 # cycle plan: (start of cycle in ns, cs, we, address)
-CYCLES = [(20, 1, 1, OTHER), (40, 1, 0, ROW), (60, 1, 1, ROW), (80, 0, 0, OTHER)]
-STOP = 100
+# The last read has the clock held high for STOPPED ns, so the timer ends it.
+CYCLES = [(20, 1, 1, OTHER), (40, 1, 0, ROW), (60, 1, 1, ROW), (80, 0, 0, OTHER), (100, 1, 0, ROW)]
+STOPPED = 40
+STOP = 150
 
 
 def pwl(name, events, initial):
@@ -36,7 +38,9 @@ def main(path):
 
     # Inputs change 5 ns after the falling edge that precedes their cycle.
     out.append("* clock and inputs through kit buffers")
-    clock = [(edge, 1 if (edge % PERIOD) == 0 and edge > 0 else 0) for edge in range(0, STOP, PERIOD // 2)]
+    stopped_start = CYCLES[-1][0]
+    clock = [(edge, 1 if (edge % PERIOD) == 0 and edge > 0 else 0) for edge in range(0, stopped_start + 1, PERIOD // 2)]
+    clock.append((stopped_start + STOPPED, 0))
     out.append(pwl("CLK", clock, 0))
     out.append(pwl("RST_N", [(12, 1)], 0))
     signals = {"CS": [], "WE": []} | {f"A{bit}": [] for bit in range(4)}
@@ -59,8 +63,9 @@ def main(path):
     a_q = " ".join(f"AQ{bit}" for bit in range(4))
     d_q = " ".join(f"DQ{bit}" for bit in range(BITS))
     dout = " ".join(f"DOUT{bit}" for bit in range(BITS))
-    out.append(f"XCTRL CLK RST_N CS WE A0 A1 A2 A3 {data} {read} 0 {a_q} ACC_RD ACC_WR KEEP_N "
+    out.append(f"XCTRL CLK RST_N CS WE A0 A1 A2 A3 {data} {read} 0 TIMEOUT {a_q} ACC_RD ACC_WR KEEP_N "
                f"{d_q} {dout} VDD 0 odiram_ctrl")
+    out.append("XTIM CLK TIMEOUT VDD 0 timer")
     out.append("XTIE 0 0 VDD VDD DBIT1 DBIT0 sky130_fd_sc_hd__conb_1")
     out.append("")
 
@@ -94,7 +99,7 @@ def main(path):
 
     others = " ".join(f"v({kind}{row})" for kind in ("WL", "WZ", "WR") for row in (OTHER, 0, 15))
     out.append(f".save v(VDD) v(CLK) v(ACC_RD) v(ACC_WR) v(PRE) v(PHB) v(WL{ROW}) v(WZ{ROW}) v(WR{ROW}) "
-               f"v(AQ0) {others}")
+               f"v(AQ0) v(TIMEOUT) {others}")
     out.append(f".tran 50p {STOP}n")
     out.append("")
 
@@ -131,10 +136,18 @@ def main(path):
         f"meas tran pre_rise_wr when v(PRE)=$&mid rise=1 td={write_start + half - 1}n",
         f"meas tran wl_end_wr when v(WL{ROW})=$&mid fall=1 td={write_start + half - 1}n",
         "",
+        "* read with the clock stopped high",
+        f"meas tran clk_stop when v(CLK)=$&mid rise=1 td={stopped_start - 1}n",
+        f"meas tran acc_end_stop when v(ACC_RD)=$&mid fall=1 td={stopped_start}n",
+        f"meas tran pre_rise_stop when v(PRE)=$&mid rise=1 td={stopped_start + 1}n",
+        f"meas tran wl_end_stop when v(WL{ROW})=$&mid fall=1 td={stopped_start + 1}n",
+        f"meas tran pre_stopped min v(PRE) from={stopped_start + STOPPED - 5}n to={stopped_start + STOPPED}n",
+        f"meas tran wl_stopped max v(WL{ROW}) from={stopped_start + STOPPED - 5}n to={stopped_start + STOPPED}n",
+        "",
         "* lines of unselected rows",
-        f"meas tran quiet_other max v(WL{OTHER}) from={read_start - 1}n to={STOP}n",
-        f"meas tran quiet_wz max v(WZ{OTHER}) from={read_start - 1}n to={STOP}n",
-        f"meas tran quiet_wr max v(WR{OTHER}) from={read_start - 1}n to={STOP}n",
+        f"meas tran quiet_other max v(WL{OTHER}) from={read_start - 1}n to={STOP - 1}n",
+        f"meas tran quiet_wz max v(WZ{OTHER}) from={read_start - 1}n to={STOP - 1}n",
+        f"meas tran quiet_wr max v(WR{OTHER}) from={read_start - 1}n to={STOP - 1}n",
         f"meas tran quiet_row max v(WL{ROW}) from={other_start}n to={read_start - 1}n",
         f"meas tran quiet_row_wz max v(WZ{ROW}) from={other_start}n to={read_start - 1}n",
         f"meas tran quiet_row_wr max v(WR{ROW}) from={other_start}n to={read_start - 1}n",
@@ -147,8 +160,11 @@ def main(path):
         "let t_phase_a_ns = 1e9 * (wz_down - wz_up)",
         "let t_phase_b_ns = 1e9 * (min(wr_down, phb_down) - max(wr_up, phb_up))",
         "let wz_at_phb_v = wz_at_phb",
-        "let t_pre_after_ns = 1e9 * max(pre_rise_rd - acc_end_rd, pre_rise_wr - acc_end_wr)",
-        "let t_wl_tail_ns = 1e9 * min(wl_end_rd - pre_rise_rd, wl_end_wr - pre_rise_wr)",
+        "let t_pre_after_ns = 1e9 * max(max(pre_rise_rd - acc_end_rd, pre_rise_wr - acc_end_wr), pre_rise_stop - acc_end_stop)",
+        "let t_wl_tail_ns = 1e9 * min(min(wl_end_rd - pre_rise_rd, wl_end_wr - pre_rise_wr), wl_end_stop - pre_rise_stop)",
+        "let t_timeout_ns = 1e9 * (acc_end_stop - clk_stop)",
+        "let stopped_pre_v = pre_stopped",
+        "let stopped_wl_v = wl_stopped",
         "let t_pre_before_wl_ns = 1e9 * min(wl_rd - pre_fall_rd, wl_wr - pre_fall_wr)",
         "let unselected_wl_v = max(quiet_first, max(quiet_other, quiet_row))",
         "let unselected_wz_wr_v = max(max(quiet_first_wz, quiet_first_wr), max(max(quiet_wz, quiet_wr), max(quiet_row_wz, quiet_row_wr)))",
@@ -160,6 +176,9 @@ def main(path):
         "echo \"t_wl_tail_ns = $&t_wl_tail_ns\"",
         "echo \"t_pre_before_wl_ns = $&t_pre_before_wl_ns\"",
         "echo \"unselected_wl_v = $&unselected_wl_v\"",
+        "echo \"t_timeout_ns = $&t_timeout_ns\"",
+        "echo \"stopped_pre_v = $&stopped_pre_v\"",
+        "echo \"stopped_wl_v = $&stopped_wl_v\"",
         "echo \"unselected_wz_wr_v = $&unselected_wz_wr_v\"",
         ".endc",
         ".end",
