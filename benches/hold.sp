@@ -1,5 +1,7 @@
 * Odiram hold bench: two columns holding both values with the clock stopped low and high
 
+* the column is a parent of the drawn keeper, so it comes from its own file
+.include ../spice/column.spice
 VDD VDD 0 {vdd}
 
 * clock stopped low: precharge on and every row line low, one stand-in driver for each line type

@@ -7,6 +7,37 @@ taken. Figures come from schematic simulations at the corner named.
 Bitcell and column
 ------------------
 
+Rebalanced cell for a read margin
+   With MP2 at 1.26/0.5 QB fell to 0.42 V at tt during a read and the butterfly had
+   no stored-0 lobe (read_snm -1069 to -878 mV). Q has no pull-down, so in a read
+   it rises to X through MN1, and X is set by MN2 against MN3. The cell now has a
+   wide MP2 (12/0.4, two fingers on a shared QB drain), a longer MN2 (0.42/0.7), a
+   wide MN3 (2.52/0.15, two fingers) and a longer MN1 (3.0/0.35). The attempts, all
+   on the schematic, nominal DC runs unless stated:
+
+   * MP2 4/0.3, MN2 0.42/0.5: read margin -31 mV at ss, stored-1 sink at ff only
+     0.08 of the pull-up.
+   * MP2 8/0.3, MN2 0.42/1.0, MN3 2.52: 202 mV at ss, 182 mV at fs, but X of a
+     stored 1 rose to 0.18 V through the 3/0.15 MN1 and starved MN2's sink.
+   * MN1 at 0.25 and 0.35 um cut its drain-induced leakage into X 15 times at ff
+     and brought X of a stored 1 to about 0.03 V.
+   * A single-finger MP2 leaked about 2 pA into QB through its drain sidewall at
+     fs, 1.98 V and 85 C, more than MN2 sinks. Two fingers on a shared drain
+     removed it.
+   * Final cell: ``snm`` with 30 samples gives 234, 206, 234, 291 and 148 mV as
+     the least sample at tt, ss, ff, sf and fs, and 145 mV mean less three sigma
+     at fs, the worst corner. ``read`` gives 0.96, 2.26, 0.50, 0.98 and 2.01 ns,
+     ``write`` (30 samples at fs, ss and sf), ``hold``, ``hold`` at 1.98 V on ff
+     and fs, ``hold_reads`` and ``hold_mismatch`` have no failure.
+
+Butterfly op by transient fallback
+   The Q half-cell curve is nearly vertical at its trip because Q rests on
+   femtoamps, and four to seven points of the DC sweep converged only through
+   ngspice's transient op, off by up to 0.3 V. The 1e15 ohm "open" resistor also
+   injected about a femtoamp into Q. The bench now ramps QB over 1000 s in a
+   transient with the resistor at 1e18 ohm, which agreed within 1 mV with a
+   two-dimensional current grid at ss.
+
 Long MN2 against a floating bitline
    A 3 to 5 um MN2 gave a static read margin of 179 mV at ss, but its gate
    charge lifted a floating bitline by 0.19 to 0.47 V on a stored-1 read, enough
@@ -82,6 +113,21 @@ Port order from read_slang
    read_slang does not keep the declaration order of the ports, so the netlist
    writer takes the order from the RTL header and checks that the names match.
 
+Model copies in every kit device
+   Without the kit's start-up lines (``set ngbehavior=hsa`` and ``set ng_nomodcheck``)
+   ngspice copied the binned models inside each kit device before the first time
+   step. In rusage of a 200 ns march at tt (hand run of the signoff deck,
+   schematic) that took 375 s of subcircuit expansion and 96 s of parsing, against
+   15 s and 5 s with the lines. The
+   lines now sit in the configuration's ``[spice] init``. The read bench at tt gave
+   identical figures with and without them.
+
+Gear without a step limit
+   A march at tt by Gear with no step limit read back every bit (hand run of the
+   signoff deck, schematic), in 12510 time points, where the 0.1 ns limit alone
+   forces at least 14200. With the start-up lines the march took 35 minutes at tt and 30 at ss
+   on one thread, both with 0 bit errors (``signoff sim``), still over its budget.
+
 Sensor
 ------
 
@@ -115,6 +161,31 @@ Cycles lost at reset release
    An EN synchroniser reset low cost four cycles after RST_N. It resets high, so a
    start with EN already high loses nothing, and a low EN still pauses the search
    before the first decision.
+
+Core layout
+-----------
+
+Latch-up distance in the comparator
+   The first comparator layout had one substrate tap at the start of the nfet
+   group and one well tap at the start of the pfet group, and Magic flagged 14
+   pdiff and 5 ndiff shapes more than 15 um from a tap (LU.2, LU.3). The drawing
+   script now repeats the group's tap after every 8 um of diffusion.
+
+Dummies of the input pair kept by LVS
+   The pair's end dummies first had their gates on VDD with both ends on N1. LVS
+   counts such a device, with source and drain shorted but its gate on another
+   net, as a live one, and found three pfet_01v8_lvt against two. The dummy gates
+   now sit on N1 too, so each dummy is shorted on every terminal and dropped.
+
+VLEAK beside VREF in the channel
+   With every port track running from the cell's left edge, VLEAK and VREF ran
+   side by side for about 60 um in the comparator, 5.9 fF apart. The core bench on
+   the extracted cells moved VLEAK by 0.19 to 0.33 of a fine step when the tap
+   changed (signoff run of the core configuration, every corner at 27 C), against
+   0.03 to 0.17 on the schematic and the limit of 0.2. Tracks now span only their
+   own stubs, and VLEAK rides in the top rows between the VSS and VDD tracks, so
+   only supply stubs cross it. The extracted kick is now 0.07 to 0.19 of a step,
+   0.19 at sf.
 
 Benches and tools
 -----------------
