@@ -50,6 +50,8 @@ def ic_lines(cells):
 def main(path):
     out = ["* Odiram hold bench: two columns holding both values with the clock stopped low and high",
            "",
+           "* the column is a parent of the drawn keeper, so it comes from its own file",
+           ".include ../spice/column.spice",
            "VDD VDD 0 {vdd}",
            ""]
 
