@@ -13,6 +13,12 @@ HOLD_US = 100
 CLOCK = [(20, 1), (30, 0), (40, 1)]
 STOPPED_NS = 40
 
+# After the quiet stretch of a stopped clock, ngspice takes nanosecond steps across the
+# timer's end of the access and misplaces its edges. Extra clock points at a constant
+# level, every GRID_NS from 8 to 36 ns into the stop, hold the step down there.
+GRID_NS = 0.2
+GRID_SPAN_NS = (8, 36)
+
 CELL_IC = "v(x{name}.q)={q} v(x{name}.qb)={qb}"
 
 
@@ -20,14 +26,22 @@ def level(bit):
     return "{vdd}" if bit else "0"
 
 
-def pwl(events, initial=0):
+def pwl(events, initial=0, grid=()):
     points = [(0, initial)]
     now = initial
     for time, value in events:
         if value != now:
             points += [(time, now), (time + EDGE, value)]
             now = value
-    return "PWL(" + " ".join(f"{t:g}n {level(v)}" for t, v in points) + ")"
+    last = points[-1][0]
+    points += [(time, now) for time in grid if time > last]
+    return "PWL(" + " ".join(f"{t:.4g}n {level(v)}" for t, v in points) + ")"
+
+
+def clock_grid():
+    first, last = GRID_SPAN_NS
+    count = round((last - first) / GRID_NS)
+    return [STOPPED_NS + first + index * GRID_NS for index in range(count + 1)]
 
 
 def stored(column, row):
@@ -84,7 +98,7 @@ def main(path):
     address = [(ROW >> bit) & 1 for bit in range(4)]
     out += [
         f"* clock stopped high in a read of row {ROW}, keepers enabled",
-        f"VCLK CLK_SRC 0 {pwl(CLOCK)}",
+        f"VCLK CLK_SRC 0 {pwl(CLOCK, grid=clock_grid())}",
         f"VRST_N RST_N_SRC 0 {pwl([(12, 1)])}",
         f"VCS CS_SRC 0 {pwl([(15, 1)])}",
         "VWE WE_SRC 0 0",
@@ -146,7 +160,8 @@ def main(path):
     out += [
         f".save v(VDD) v(CLK) v(ACC_RD) v(TIMEOUT) v(KEEP_N) v(PRES) v(WL{ROW}) v(WR{ROW}) v(BLA) v(BLB) "
         f"v(DOUTA) v(DOUTB) {saves}",
-        f".tran 100n {HOLD_US}u 0 100n",
+        "* Steps of up to 1 us are enough for the slow leakage drift, and keep the logic cheap.",
+        f".tran 100n {HOLD_US}u 0 1u",
         "",
         ".control",
         "set num_threads=1",
@@ -172,15 +187,26 @@ def main(path):
         "* and the word read into DOUT",
         "let t_clk = -999",
         "let t_end = -999",
+        "let t_keep_off = -999",
+        "let t_pre_on = -999",
         "let bl_high = -999",
         f"meas tran t_clk when v(CLK)=$&half rise=1 td={STOPPED_NS - 1}n",
         f"meas tran t_end when v(ACC_RD)=$&half fall=1 td={STOPPED_NS}n",
         f"meas tran bl_high max v(BLA) from={STOPPED_NS}n to={STOPPED_NS + 10}n",
+        f"meas tran t_keep_off when v(KEEP_N)=$&half rise=1 td={STOPPED_NS}n",
+        f"meas tran t_pre_on when v(PRES)=$&half rise=1 td={STOPPED_NS}n",
         "let stopped_fails = 0",
-        "if (t_clk > 0) & (t_end > t_clk)",
+        "if (t_clk gt 0) & (t_end gt t_clk)",
         "  let t_timeout_ns = (t_end - t_clk) * 1e9",
         "else",
         "  let t_timeout_ns = -999",
+        "  let stopped_fails = stopped_fails + 1",
+        "end",
+        "* the keepers must let go before the precharge starts",
+        "if (t_keep_off gt t_end) & (t_pre_on gt t_keep_off)",
+        "  let t_keep_to_pre_ns = (t_pre_on - t_keep_off) * 1e9",
+        "else",
+        "  let t_keep_to_pre_ns = -999",
         "  let stopped_fails = stopped_fails + 1",
         "end",
         "let stopped_fails = stopped_fails + (v(pres)[last] lt half) + (v(keep_n)[last] lt half)",
@@ -194,6 +220,7 @@ def main(path):
         "echo \"stopped_fails = $&stopped_fails\"",
         "echo \"t_timeout_ns = $&t_timeout_ns\"",
         "echo \"bl_read_v = $&bl_read_v\"",
+        "echo \"t_keep_to_pre_ns = $&t_keep_to_pre_ns\"",
         ".endc",
         "",
         ".end",

@@ -100,7 +100,9 @@ def main(path):
     others = " ".join(f"v({kind}{row})" for kind in ("WL", "WZ", "WR") for row in (OTHER, 0, 15))
     out.append(f".save v(VDD) v(CLK) v(ACC_RD) v(ACC_WR) v(PRE) v(PHB) v(WL{ROW}) v(WZ{ROW}) v(WR{ROW}) "
                f"v(AQ0) v(TIMEOUT) {others}")
-    out.append(f".tran 50p {STOP}n")
+    out.append("* The print step would cap every step at 50 ps. Steps of up to 0.2 ns moved no figure")
+    out.append("* by more than 1% and run in a third of the time.")
+    out.append(f".tran 50p {STOP}n 0 0.2n")
     out.append("")
 
     read_start, write_start = CYCLES[1][0], CYCLES[2][0]

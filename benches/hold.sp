@@ -38,7 +38,7 @@ XREG 0 RD 0 0 VDD VDD RD_Q sky130_fd_sc_hd__dfxtp_1
 CRD RD 0 5f
 
 * clock stopped high in a read of row 5, keepers enabled
-VCLK CLK_SRC 0 PWL(0n 0 20n 0 20.1n {vdd} 30n {vdd} 30.1n 0 40n 0 40.1n {vdd})
+VCLK CLK_SRC 0 PWL(0n 0 20n 0 20.1n {vdd} 30n {vdd} 30.1n 0 40n 0 40.1n {vdd} 48n {vdd} 48.2n {vdd} 48.4n {vdd} 48.6n {vdd} 48.8n {vdd} 49n {vdd} 49.2n {vdd} 49.4n {vdd} 49.6n {vdd} 49.8n {vdd} 50n {vdd} 50.2n {vdd} 50.4n {vdd} 50.6n {vdd} 50.8n {vdd} 51n {vdd} 51.2n {vdd} 51.4n {vdd} 51.6n {vdd} 51.8n {vdd} 52n {vdd} 52.2n {vdd} 52.4n {vdd} 52.6n {vdd} 52.8n {vdd} 53n {vdd} 53.2n {vdd} 53.4n {vdd} 53.6n {vdd} 53.8n {vdd} 54n {vdd} 54.2n {vdd} 54.4n {vdd} 54.6n {vdd} 54.8n {vdd} 55n {vdd} 55.2n {vdd} 55.4n {vdd} 55.6n {vdd} 55.8n {vdd} 56n {vdd} 56.2n {vdd} 56.4n {vdd} 56.6n {vdd} 56.8n {vdd} 57n {vdd} 57.2n {vdd} 57.4n {vdd} 57.6n {vdd} 57.8n {vdd} 58n {vdd} 58.2n {vdd} 58.4n {vdd} 58.6n {vdd} 58.8n {vdd} 59n {vdd} 59.2n {vdd} 59.4n {vdd} 59.6n {vdd} 59.8n {vdd} 60n {vdd} 60.2n {vdd} 60.4n {vdd} 60.6n {vdd} 60.8n {vdd} 61n {vdd} 61.2n {vdd} 61.4n {vdd} 61.6n {vdd} 61.8n {vdd} 62n {vdd} 62.2n {vdd} 62.4n {vdd} 62.6n {vdd} 62.8n {vdd} 63n {vdd} 63.2n {vdd} 63.4n {vdd} 63.6n {vdd} 63.8n {vdd} 64n {vdd} 64.2n {vdd} 64.4n {vdd} 64.6n {vdd} 64.8n {vdd} 65n {vdd} 65.2n {vdd} 65.4n {vdd} 65.6n {vdd} 65.8n {vdd} 66n {vdd} 66.2n {vdd} 66.4n {vdd} 66.6n {vdd} 66.8n {vdd} 67n {vdd} 67.2n {vdd} 67.4n {vdd} 67.6n {vdd} 67.8n {vdd} 68n {vdd} 68.2n {vdd} 68.4n {vdd} 68.6n {vdd} 68.8n {vdd} 69n {vdd} 69.2n {vdd} 69.4n {vdd} 69.6n {vdd} 69.8n {vdd} 70n {vdd} 70.2n {vdd} 70.4n {vdd} 70.6n {vdd} 70.8n {vdd} 71n {vdd} 71.2n {vdd} 71.4n {vdd} 71.6n {vdd} 71.8n {vdd} 72n {vdd} 72.2n {vdd} 72.4n {vdd} 72.6n {vdd} 72.8n {vdd} 73n {vdd} 73.2n {vdd} 73.4n {vdd} 73.6n {vdd} 73.8n {vdd} 74n {vdd} 74.2n {vdd} 74.4n {vdd} 74.6n {vdd} 74.8n {vdd} 75n {vdd} 75.2n {vdd} 75.4n {vdd} 75.6n {vdd} 75.8n {vdd} 76n {vdd})
 VRST_N RST_N_SRC 0 PWL(0n 0 12n 0 12.1n {vdd})
 VCS CS_SRC 0 PWL(0n 0 15n 0 15.1n {vdd})
 VWE WE_SRC 0 0
@@ -190,7 +190,8 @@ CKEEPN KEEP_N 0 30f $ wire estimate, with the other 14 keepers
 .ic v(xsb12.q)={vdd} v(xsb12.qb)=0 v(xsb13.q)=0 v(xsb13.qb)={vdd} v(xsb14.q)={vdd} v(xsb14.qb)=0 v(xsb15.q)=0 v(xsb15.qb)={vdd}
 
 .save v(VDD) v(CLK) v(ACC_RD) v(TIMEOUT) v(KEEP_N) v(PRES) v(WL5) v(WR5) v(BLA) v(BLB) v(DOUTA) v(DOUTB) v(xcell0.q) v(xcell1.q) v(xcell2.q) v(xcell3.q) v(xcell4.q) v(xcell5.q) v(xcell6.q) v(xcell7.q) v(xcell8.q) v(xcell9.q) v(xcell10.q) v(xcell11.q) v(xcell12.q) v(xcell13.q) v(xcell14.q) v(xcell15.q) v(xsa0.q) v(xsa1.q) v(xsa2.q) v(xsa3.q) v(xsa4.q) v(xsa5.q) v(xsa6.q) v(xsa7.q) v(xsa8.q) v(xsa9.q) v(xsa10.q) v(xsa11.q) v(xsa12.q) v(xsa13.q) v(xsa14.q) v(xsa15.q) v(xsb0.q) v(xsb1.q) v(xsb2.q) v(xsb3.q) v(xsb4.q) v(xsb5.q) v(xsb6.q) v(xsb7.q) v(xsb8.q) v(xsb9.q) v(xsb10.q) v(xsb11.q) v(xsb12.q) v(xsb13.q) v(xsb14.q) v(xsb15.q)
-.tran 100n 100u 0 100n
+* Steps of up to 1 us are enough for the slow leakage drift, and keep the logic cheap.
+.tran 100n 100u 0 1u
 
 .control
 set num_threads=1
@@ -397,15 +398,26 @@ end
 * and the word read into DOUT
 let t_clk = -999
 let t_end = -999
+let t_keep_off = -999
+let t_pre_on = -999
 let bl_high = -999
 meas tran t_clk when v(CLK)=$&half rise=1 td=39n
 meas tran t_end when v(ACC_RD)=$&half fall=1 td=40n
 meas tran bl_high max v(BLA) from=40n to=50n
+meas tran t_keep_off when v(KEEP_N)=$&half rise=1 td=40n
+meas tran t_pre_on when v(PRES)=$&half rise=1 td=40n
 let stopped_fails = 0
-if (t_clk > 0) & (t_end > t_clk)
+if (t_clk gt 0) & (t_end gt t_clk)
   let t_timeout_ns = (t_end - t_clk) * 1e9
 else
   let t_timeout_ns = -999
+  let stopped_fails = stopped_fails + 1
+end
+* the keepers must let go before the precharge starts
+if (t_keep_off gt t_end) & (t_pre_on gt t_keep_off)
+  let t_keep_to_pre_ns = (t_pre_on - t_keep_off) * 1e9
+else
+  let t_keep_to_pre_ns = -999
   let stopped_fails = stopped_fails + 1
 end
 let stopped_fails = stopped_fails + (v(pres)[last] lt half) + (v(keep_n)[last] lt half)
@@ -419,6 +431,7 @@ echo "q_high_worst_v = $&high_worst"
 echo "stopped_fails = $&stopped_fails"
 echo "t_timeout_ns = $&t_timeout_ns"
 echo "bl_read_v = $&bl_read_v"
+echo "t_keep_to_pre_ns = $&t_keep_to_pre_ns"
 .endc
 
 .end

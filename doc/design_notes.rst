@@ -109,6 +109,47 @@ Large steps across the WZ edge
    integrates by Gear with the step held to 0.1 ns, and it read back every bit at
    every corner (signoff sim runs, schematic), at about twice the run time.
 
+Access held open by a stopped clock
+   The access strobes were plain clock gates, so a clock stopped high left WL and
+   WR up and the precharge off. On a read of a 0 with the keepers enabled, KEEP_N
+   stayed low and the keepers held the bitline at VDD for the whole stop. The
+   access now ends on a window in ``odiram_ctrl``, CLK gated by the access timer
+   (``timer``), a res_high_po and MIM ramp that rises once CLK has been high for
+   13.9 to 29.6 ns. The window's fall is the only end of an access. It drops the
+   strobes, which release KEEP_N and close the output register at once, and the
+   row decoder's tail then starts the precharge and drops WL about 2 ns later.
+   The time-out is longer than the 10 ns high half at every corner, so the clock's
+   fall still ends every normal access. The figures below come from the rowdec
+   and hold benches (``signoff sim``, one run a corner, schematic).
+
+   ========  ========  ==================
+   corner    time-out  KEEP_N up to PRE up
+   ========  ========  ==================
+   tt        19.3 ns   0.69 ns
+   ss        26.5 ns   0.92 ns
+   ff        15.2 ns   0.52 ns
+   ff, 0 C   13.9 ns   not run
+   sf        14.7 ns   0.85 ns
+   fs        29.6 ns   0.90 ns
+   ========  ========  ==================
+
+Write phase B short at fs after the cell change
+   With the rebalanced cell, MN1 is 0.35 um long, so the WZ replica that times PHB
+   carries more than twice the gate charge, and PHB rises later. Phase B fell to
+   2.44 ns at fs (rowdec bench, schematic, 2.46 ns with the old 50 ps step), under
+   its 2.5 ns. The delay line's resistor went from 95 to 90 um, which shortens
+   phase A by about 5% at every corner. Phase B is now 2.68 ns at fs, and phase A
+   2.77 ns at ff and 0 C, the shortest.
+
+Timer edges misplaced after a stopped clock
+   The hold bench lets the step grow to 1 us over its 100 us hold. After the quiet
+   stretch of the stop, ngspice crossed the timer's end of the access in
+   nanosecond steps, so PRE seemed to rise 0.1 ns before KEEP_N. Extra clock
+   points at a constant level, every 0.2 ns around the end, hold the step down
+   there, and PRE then follows KEEP_N by 0.5 to 0.9 ns. The rowdec bench, whose
+   print step had capped every step at 50 ps, now caps the step at 0.2 ns. That
+   moved no figure by more than 1% at ff and cut the run from 168 s to 66 s.
+
 Port order from read_slang
    read_slang does not keep the declaration order of the ports, so the netlist
    writer takes the order from the RTL header and checks that the names match.

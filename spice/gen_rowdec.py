@@ -12,7 +12,7 @@ NLVT = "sky130_fd_pr__nfet_01v8_lvt"
 PHVT = "sky130_fd_pr__pfet_01v8_hvt"
 
 # phase A delay line, in um
-RESISTOR_LENGTH = 95
+RESISTOR_LENGTH = 90
 CAP_SIDE = 5
 
 BITCELL = Path(__file__).with_name("bitcell.spice")
@@ -132,7 +132,7 @@ def main(path):
     comment("write phase delay")
     lines.append("* The RC line charges through res_high_po into a MIM capacitor and is reset by an nfet,")
     lines.append("* so phase A spreads with RC rather than gate delay and starts from VSS every write.")
-    lines.append("* About 88 kOhm into 53 fF sets phase A near 4 ns at tt.")
+    lines.append("* About 83 kOhm into 53 fF sets phase A near 3.8 ns at tt.")
     fet("p", "RC_TOP", "WRITE_3", "VDD", 4.0)
     lines.append(f"XR1 RC_TOP RC_NODE VSS sky130_fd_pr__res_high_po w=0.35 l={RESISTOR_LENGTH}")
     lines.append(f"XC1 RC_NODE VSS sky130_fd_pr__cap_mim_m3_1 w={CAP_SIDE} l={CAP_SIDE}")
