@@ -203,6 +203,34 @@ Cycles lost at reset release
    start with EN already high loses nothing, and a low EN still pauses the search
    before the first decision.
 
+Slow VLEAK settling with the rebalanced cell
+   The rebalanced cell lowered the femtoamp currents on VLEAK, and its settle time
+   from a 10 us supply ramp at 27 C, to within VDD/100 of the final value, grew from
+   1.1 s at fs to the figures below (vleak bench, ``signoff sim`` at each corner
+   with the temperature set to 27 C, replica extracted). From VLEAK at VDD it takes
+   about 1.4 times as long. EN must be high for the worst of these, 3.8 s, before
+   RST_N rises. A start-up preset of VLEAK would shorten it, but it adds a device
+   to the drawn replica and was not tried.
+
+   ======  ========  ==========
+   corner  VLEAK     settle
+   ======  ========  ==========
+   tt      0.390 V   1.02 s
+   ss      0.342 V   2.88 s
+   ff      0.418 V   0.39 s
+   sf      0.083 V   0.34 s
+   fs      0.343 V   3.84 s
+   ======  ========  ==========
+
+Search keeps a tap one step low
+   Over 30 mismatch samples at ff (cal_mismatch bench, core extracted) the search
+   kept code 4 every time, with VLEAK 83 to 161 mV above that tap, although VLEAK
+   lay above tap 3 in many samples by up to 62 mV. A warning takes longer than the
+   search's 40 ns wait to clear. From the highest tap with 100 mV of overdrive it
+   cleared only after 54 ns at tt (hand run of the trip_margin deck). The hot
+   warning still has 225 to 262 mV of margin, so compensation works, but the
+   threshold error is about one fine step larger than the offset alone.
+
 Core layout
 -----------
 
@@ -251,6 +279,15 @@ ngspice control traps
    ``{vdd/2}`` is not substituted inside ``.control``, ``>`` is read as a
    redirect (use ``gt``), vectors of the ``op`` plot are gone after ``tran``, and
    a measure named like a node hides ``v()`` of that node afterwards.
+
+One mismatch draw at two temperatures
+   The sign-off passes a sample to a command bench as ``MC_MM_SWITCH=1`` and
+   ``.option seed=N`` in ``$SIGNOFF_HEADER``. The kit draws each device's mismatch
+   as its instance is expanded, so two runs whose decks hold the same instances in
+   the same order get the same draw. The cal_mismatch bench places the replica,
+   ladder and comparator first, changes only sources and ``.temp`` between its
+   runs, and fails when VLEAK before enable differs by more than 0.1 mV between
+   its search run and its held run.
 
 Icarus 13
    ``$isunknown`` on a concatenation flagged known values, so the testbenches

@@ -39,13 +39,16 @@ the whole macro runs on transistors.
 A read raises WL and WR of one row. A cell holding 0 has QB high, so MP2 charges the
 bitline through MN2 and MN3, and the column's read inverter, skewed to trip low,
 pulls RD down. A cell holding 1 leaves the bitline at VSS. RD is therefore the
-stored bit, and the output register takes it at the falling clock edge. A write
+stored bit, and the output register takes it at the end of the access. A write
 first drives the bitline to D with WL and WZ high (phase A), then to not D with WL
 and WR high (phase B). The row decoder times the phases with a res_high_po and MIM
 delay line, and raises PHB only once a replica of WZ, loaded like a row, is down.
 After every access WR and WZ fall, the bitline is precharged to VSS with WL still
 high, and WL falls about 2 ns later, so the cell's internal node is discharged on
-every cycle.
+every cycle. The access ends when CLK falls, or, if CLK stays high, when a small
+RC timer runs out after 14 to 30 ns. That one end closes the output register,
+releases the keepers and starts the precharge, so a stopped clock never leaves a
+row open.
 
 The replica ties Q of sixteen dummy cells together on VLEAK, with QB at VDD and one
 cell's sink connected. In this PDK the off current of the long MP1 is mostly gate
@@ -67,7 +70,7 @@ turns the keepers on during reads.
 | CS, WE | in | access select and write enable, registered at the rising edge |
 | A[3:0] | in | word address |
 | D[15:0] | in | write data |
-| DOUT[15:0] | out | read data, valid from the falling edge of the read cycle |
+| DOUT[15:0] | out | read data, valid from the end of the read access (the falling edge, or the time-out if CLK stays high) |
 | WARN | out | leakage warning from the comparator |
 | CAL_DONE | out | the tap search has ended |
 | TAP[2:0] | out | the kept tap code |
@@ -130,8 +133,8 @@ part of the sign-off run):
 The ladder's taps sit at 0.35, 0.30, 0.25, 0.20 and 0.15 of VDD (the fine taps,
 codes 0 to 4) and 0.025 of VDD (the coarse tap, code 5). VLEAK settles slowly
 because it rests on femtoamp currents: from a 10 us supply ramp at 27 C it is
-within VDD/100 of its final value after 1.1 s at fs, the slowest corner (0.09 s at
-tt). EN must be high for that long before RST_N rises.
+within VDD/100 of its final value after 3.8 s at fs, the slowest corner (1.0 s at
+tt, replica extracted). EN must be high for that long before RST_N rises.
 
 ### Core layout
 
