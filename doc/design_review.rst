@@ -167,22 +167,27 @@ simulated with the shortest bench that shows it where the part exists.
      - Stopping the clock high during a read leaves WL and WR up and precharge off,
        so every low node in the column loses its sink.
      - high
-     - A self-timed access pulse that ends the access whatever the CLK level.
-     - not built yet
-     - no
+     - The access ends at the CLK fall or on a time-out of 14 to 30 ns from an RC
+       timer, whichever comes first. That one end closes the output register,
+       releases KEEP_N, starts the precharge and then drops WL.
+     - ``hold`` (clock_stopped_high, every corner), ``rowdec`` (access_timeout,
+       write_phase_a, write_phase_b, every corner), ``tb/odiram_ctrl_tb.sv``
+     - yes
    * - S5
      - The fine taps leave no room for replica and comparator mismatch, so some fast
        dies never warn when hot.
      - medium
      - Size replica and comparator for three sigma inside the fine taps, and a row
        running calibration and hot warning over mismatch samples.
-     - not built yet
-     - no
+     - ``cal_mismatch`` (cal_mismatch, cal_mismatch_quiet, 30 samples at ff, core
+       extracted)
+     - yes
    * - S6
      - The kept tap has no margin, so a later comparator kick can raise the warning
        at 27 C after calibration.
      - medium
      - The comparator has hysteresis of about half a fine step (40 to 53 mV), so a
        kept tap needs VLEAK to move half a step past it before WARN changes.
-     - ``cal`` (warning_after); a run with VLEAK just short of a tap is not built yet
-     - partly
+     - ``cal`` (warning_after), ``trip_margin`` (VLEAK 2 mV short of the kept tap's
+       trip, kicked by EN and a tap change, every corner at 27 C)
+     - yes
