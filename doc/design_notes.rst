@@ -209,8 +209,16 @@ Slow VLEAK settling with the rebalanced cell
    1.1 s at fs to the figures below (vleak bench, ``signoff sim`` at each corner
    with the temperature set to 27 C, replica extracted). From VLEAK at VDD it takes
    about 1.4 times as long. EN must be high for the worst of these, 3.8 s, before
-   RST_N rises. A start-up preset of VLEAK would shorten it, but it adds a device
-   to the drawn replica and was not tried.
+   RST_N rises.
+
+   A preset that pulls VLEAK to about 0.21 of VDD at start-up would land within
+   10 mV of the settled level at four corners. Its switch is harmless when off. An
+   nfet_01v8 0.42/0.15 with its gate at VSS and 0.1 V across leaks 1 fA at tt and
+   27 C, while the replica restores VLEAK with 0.38 pA from 50 mV below its level
+   (hand run of the extracted replica), so VLEAK moves by about 0.1 mV. The preset
+   was not built, because nothing in the macro marks power-up. Fired by EN, it
+   would pull a hot VLEAK up to the 27 C level on every later EN rise and hold the
+   warning low until VLEAK settled again. It needs a power-on pulse of its own.
 
    ======  ========  ==========
    corner  VLEAK     settle
@@ -229,7 +237,12 @@ Search keeps a tap one step low
    search's 40 ns wait to clear. From the highest tap with 100 mV of overdrive it
    cleared only after 54 ns at tt (hand run of the trip_margin deck). The hot
    warning still has 225 to 262 mV of margin, so compensation works, but the
-   threshold error is about one fine step larger than the offset alone.
+   threshold error is about one fine step larger than the offset alone. The cal
+   bench at tt (``signoff sim``, core extracted) shows the same, with code 4 kept
+   in 20 cycles and VLEAK 31 mV above tap 3. A slow ramp of the tap finds the
+   warning clearing when the tap falls within 1 to 10 mV of VLEAK (trip_margin
+   bench), so the lost step comes from the wait and not the offset. A third wait
+   cycle would cost six cycles of the 32 allowed.
 
 Core layout
 -----------
