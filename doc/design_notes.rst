@@ -241,8 +241,11 @@ Search keeps a tap one step low
    bench at tt (``signoff sim``, core extracted) shows the same, with code 4 kept
    in 20 cycles and VLEAK 31 mV above tap 3. A slow ramp of the tap finds the
    warning clearing when the tap falls within 1 to 10 mV of VLEAK (trip_margin
-   bench), so the lost step comes from the wait and not the offset. A third wait
-   cycle would cost six cycles of the 32 allowed.
+   bench), so the lost step comes from the wait and not the offset. With the 31 mV
+   of the tt case, the warning clears 88 ns after the change from tap 2 to tap 3
+   (hand run of the cal_mismatch deck at tt, nominal). Waiting that long would take
+   seven cycles a code and 42 in all, past the 32 allowed, so a faster comparator
+   is the lever.
 
 Core layout
 -----------
