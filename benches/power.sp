@@ -7,6 +7,8 @@ vdd vdd 0 {vdd}
 vddl vddl 0 {vdd}
 vddc vddc 0 {vdd}
 .include odiram_split.inc
+* the column is a parent of the drawn keeper, so it comes from its own file
+.include ../spice/column.spice
 
 .include harness.inc
 
