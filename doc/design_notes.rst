@@ -119,8 +119,12 @@ Access held open by a stopped clock
    strobes, which release KEEP_N and close the output register at once, and the
    row decoder's tail then starts the precharge and drops WL about 2 ns later.
    The time-out is longer than the 10 ns high half at every corner, so the clock's
-   fall still ends every normal access. The figures below come from the rowdec
-   and hold benches (``signoff sim``, one run a corner, schematic).
+   fall still ends every normal access. The timer draws 6.3 uW at tt and 50 MHz
+   (hand run, schematic). The power bench now gives 343 uW at tt against the 350
+   uW limit (``signoff sim``, schematic), up from 290 uW before the rebalanced cell
+   and the timer, and idle current at ff is unchanged at 2.55 uA. The figures below
+   come from the rowdec and hold benches (``signoff sim``, one run a corner,
+   schematic).
 
    ========  ========  ==================
    corner    time-out  KEEP_N up to PRE up
