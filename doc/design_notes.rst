@@ -126,16 +126,16 @@ Access held open by a stopped clock
    come from the rowdec and hold benches (``signoff sim``, one run a corner,
    schematic).
 
-   ========  ========  ==================
+   ========  ========  ===================
    corner    time-out  KEEP_N up to PRE up
-   ========  ========  ==================
+   ========  ========  ===================
    tt        19.3 ns   0.69 ns
    ss        26.5 ns   0.92 ns
    ff        15.2 ns   0.52 ns
    ff, 0 C   13.9 ns   not run
    sf        14.7 ns   0.85 ns
    fs        29.6 ns   0.90 ns
-   ========  ========  ==================
+   ========  ========  ===================
 
 Write phase B short at fs after the cell change
    With the rebalanced cell, MN1 is 0.35 um long, so the WZ replica that times PHB
