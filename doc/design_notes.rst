@@ -122,7 +122,9 @@ Access held open by a stopped clock
    fall still ends every normal access. The timer draws 6.3 uW at tt and 50 MHz
    (hand run, schematic). The power bench now gives 343 uW at tt against the 350
    uW limit (``signoff sim``, schematic), up from 290 uW before the rebalanced cell
-   and the timer, and idle current at ff is unchanged at 2.55 uA. The figures below
+   and the timer, and idle current at ff is unchanged at 2.55 uA. The march read
+   back every bit at tt, ff and fs with the new end (``signoff sim``); ss and sf
+   were not run. The figures below
    come from the rowdec and hold benches (``signoff sim``, one run a corner,
    schematic).
 
