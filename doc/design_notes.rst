@@ -165,6 +165,53 @@ Large steps across the WZ edge
    integrates by Gear with the step held to 0.1 ns, and it read back every bit at
    every corner (signoff sim runs, schematic), at about twice the run time.
 
+Access held open by a stopped clock
+   The access strobes were plain clock gates, so a clock stopped high left WL and
+   WR up and the precharge off. On a read of a 0 with the keepers enabled, KEEP_N
+   stayed low and the keepers held the bitline at VDD for the whole stop. The
+   access now ends on a window in ``odiram_ctrl``, CLK gated by the access timer
+   (``timer``), a res_high_po and MIM ramp that rises once CLK has been high for
+   13.9 to 29.6 ns. The window's fall is the only end of an access. It drops the
+   strobes, which release KEEP_N and close the output register at once, and the
+   row decoder's tail then starts the precharge and drops WL about 2 ns later.
+   The time-out is longer than the 10 ns high half at every corner, so the clock's
+   fall still ends every normal access. The timer draws 6.3 uW at tt and 50 MHz
+   (hand run, schematic). The power bench now gives 343 uW at tt against the 350
+   uW limit (``signoff sim``, schematic), up from 290 uW before the rebalanced cell
+   and the timer, and idle current at ff is unchanged at 2.55 uA. The march read
+   back every bit at tt, ff and fs with the new end (``signoff sim``); ss and sf
+   were not run. The figures below
+   come from the rowdec and hold benches (``signoff sim``, one run a corner,
+   schematic).
+
+   ========  ========  ===================
+   corner    time-out  KEEP_N up to PRE up
+   ========  ========  ===================
+   tt        19.3 ns   0.69 ns
+   ss        26.5 ns   0.92 ns
+   ff        15.2 ns   0.52 ns
+   ff, 0 C   13.9 ns   not run
+   sf        14.7 ns   0.85 ns
+   fs        29.6 ns   0.90 ns
+   ========  ========  ===================
+
+Write phase B short at fs after the cell change
+   With the rebalanced cell, MN1 is 0.35 um long, so the WZ replica that times PHB
+   carries more than twice the gate charge, and PHB rises later. Phase B fell to
+   2.44 ns at fs (rowdec bench, schematic, 2.46 ns with the old 50 ps step), under
+   its 2.5 ns. The delay line's resistor went from 95 to 90 um, which shortens
+   phase A by about 5% at every corner. Phase B is now 2.68 ns at fs, and phase A
+   2.77 ns at ff and 0 C, the shortest.
+
+Timer edges misplaced after a stopped clock
+   The hold bench lets the step grow to 1 us over its 100 us hold. After the quiet
+   stretch of the stop, ngspice crossed the timer's end of the access in
+   nanosecond steps, so PRE seemed to rise 0.1 ns before KEEP_N. Extra clock
+   points at a constant level, every 0.2 ns around the end, hold the step down
+   there, and PRE then follows KEEP_N by 0.5 to 0.9 ns. The rowdec bench, whose
+   print step had capped every step at 50 ps, now caps the step at 0.2 ns. That
+   moved no figure by more than 1% at ff and cut the run from 168 s to 66 s.
+
 Port order from read_slang
    read_slang does not keep the declaration order of the ports, so the netlist
    writer takes the order from the RTL header and checks that the names match.
@@ -245,6 +292,50 @@ Cycles lost at reset release
    start with EN already high loses nothing, and a low EN still pauses the search
    before the first decision.
 
+Slow VLEAK settling with the rebalanced cell
+   The rebalanced cell lowered the femtoamp currents on VLEAK, and its settle time
+   from a 10 us supply ramp at 27 C, to within VDD/100 of the final value, grew from
+   1.1 s at fs to the figures below (vleak bench, ``signoff sim`` at each corner
+   with the temperature set to 27 C, replica extracted). From VLEAK at VDD it takes
+   about 1.4 times as long. EN must be high for the worst of these, 3.8 s, before
+   RST_N rises.
+
+   A preset that pulls VLEAK to about 0.21 of VDD at start-up would land within
+   10 mV of the settled level at four corners. Its switch is harmless when off. An
+   nfet_01v8 0.42/0.15 with its gate at VSS and 0.1 V across leaks 1 fA at tt and
+   27 C, while the replica restores VLEAK with 0.38 pA from 50 mV below its level
+   (hand run of the extracted replica), so VLEAK moves by about 0.1 mV. The preset
+   was not built, because nothing in the macro marks power-up. Fired by EN, it
+   would pull a hot VLEAK up to the 27 C level on every later EN rise and hold the
+   warning low until VLEAK settled again. It needs a power-on pulse of its own.
+
+   ======  ========  ==========
+   corner  VLEAK     settle
+   ======  ========  ==========
+   tt      0.390 V   1.02 s
+   ss      0.342 V   2.88 s
+   ff      0.418 V   0.39 s
+   sf      0.083 V   0.34 s
+   fs      0.343 V   3.84 s
+   ======  ========  ==========
+
+Search keeps a tap one step low
+   Over 30 mismatch samples at ff (cal_mismatch bench, core extracted) the search
+   kept code 4 every time, with VLEAK 83 to 161 mV above that tap, although VLEAK
+   lay above tap 3 in many samples by up to 62 mV. A warning takes longer than the
+   search's 40 ns wait to clear. From the highest tap with 100 mV of overdrive it
+   cleared only after 54 ns at tt (hand run of the trip_margin deck). The hot
+   warning still has 225 to 262 mV of margin, so compensation works, but the
+   threshold error is about one fine step larger than the offset alone. The cal
+   bench at tt (``signoff sim``, core extracted) shows the same, with code 4 kept
+   in 20 cycles and VLEAK 31 mV above tap 3. A slow ramp of the tap finds the
+   warning clearing when the tap falls within 1 to 10 mV of VLEAK (trip_margin
+   bench), so the lost step comes from the wait and not the offset. With the 31 mV
+   of the tt case, the warning clears 88 ns after the change from tap 2 to tap 3
+   (hand run of the cal_mismatch deck at tt, nominal). Waiting that long would take
+   seven cycles a code and 42 in all, past the 32 allowed, so a faster comparator
+   is the lever.
+
 Core layout
 -----------
 
@@ -293,6 +384,15 @@ ngspice control traps
    ``{vdd/2}`` is not substituted inside ``.control``, ``>`` is read as a
    redirect (use ``gt``), vectors of the ``op`` plot are gone after ``tran``, and
    a measure named like a node hides ``v()`` of that node afterwards.
+
+One mismatch draw at two temperatures
+   The sign-off passes a sample to a command bench as ``MC_MM_SWITCH=1`` and
+   ``.option seed=N`` in ``$SIGNOFF_HEADER``. The kit draws each device's mismatch
+   as its instance is expanded, so two runs whose decks hold the same instances in
+   the same order get the same draw. The cal_mismatch bench places the replica,
+   ladder and comparator first, changes only sources and ``.temp`` between its
+   runs, and fails when VLEAK before enable differs by more than 0.1 mV between
+   its search run and its held run.
 
 Icarus 13
    ``$isunknown`` on a concatenation flagged known values, so the testbenches
