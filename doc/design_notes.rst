@@ -249,8 +249,10 @@ The kit's start-up lines and the transient
    With ``set ngbehavior=hsa`` each Newton iteration of the macro took about 1.7
    times as long (a 200 ns march window at tt: 137.7 s of analysis against
    82.6 s for the same 2950 iterations), while the setup fell from 430 s to 20 s.
-   A full march at tt with the lines took 48 minutes of CPU on a loaded machine.
-   A full march without them was not run, so the lines stay until one is.
+   A full march at tt took 48 minutes of CPU with the lines and 38 without them
+   (hand runs on the same loaded machine). The lines are kept for now, because
+   without them every other bench that places the macro's logic pays the setup
+   again, and no whole sign-off has been timed both ways.
 
 Write bench at a 5 ps step
    ``.tran 5p 40n`` forced 8000 steps on the write bench, which made its 90
