@@ -187,6 +187,17 @@ VLEAK beside VREF in the channel
    only supply stubs cross it. The extracted kick is now 0.07 to 0.19 of a step,
    0.19 at sf.
 
+Fingers dropped from the replica
+   After the cell was rebalanced, the drawing script ignored ``nf`` and drew the
+   replica's MP2 as one 12 um finger and MN3 as one 2.52 um finger. Magic DRC and
+   netgen still passed, because LVS compares the merged width, so no check caught
+   it. The drawn cell was 25 um tall and its MP2 had one wide drain strip where the
+   netlist's junction areas assume two fingers on a shared one. The script now
+   draws ``nf`` fingers, and with an even count it shares the terminal that the
+   netlist gives the smaller junction area. The replica is now 224 x 19 um
+   (4294.5 um^2) and the extracted kick on VLEAK is 0.036 to 0.064 of a fine step
+   (signoff run of the core configuration, every corner at 27 C).
+
 Benches and tools
 -----------------
 

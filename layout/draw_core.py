@@ -159,17 +159,35 @@ class Tap:
         return x0 + 0.41
 
 
-def fold(items, model, nodes, length, width, bulk):
-    """Add one transistor, sharing a diffusion column with the string before it where possible."""
+def fingers(name, nodes, params):
+    """Diffusion columns, gates and finger width of one transistor.
+
+    With an even finger count the terminal with the smaller junction area in the
+    netlist is the shared inner one, as the schematic's ad and as assume.
+    """
     drain, gate, source = nodes
+    count = params.get("nf", 1)
+    if count < 1 or count != int(count):
+        raise ValueError(f"{name}: nf={count} is not a finger count")
+    count = int(count)
+    outer, inner = source, drain
+    if count % 2 == 0 and params.get("ad", 0) > params.get("as", 0):
+        outer, inner = drain, source
+    columns = [outer if index % 2 == 0 else inner for index in range(count + 1)]
+    return columns, [(gate, params["l"])] * count, params["w"] / count
+
+
+def fold(items, model, columns, gates, width):
+    """Add one transistor, sharing a diffusion column with the string before it where possible."""
     last = items[-1] if items else None
     if isinstance(last, String) and last.model == model and last.width == width:
-        if last.columns[-1] in (drain, source):
-            other = source if last.columns[-1] == drain else drain
-            last.columns.append(other)
-            last.gates.append((gate, length))
+        if last.columns[-1] != columns[0] and last.columns[-1] == columns[-1]:
+            columns, gates = columns[::-1], gates[::-1]
+        if last.columns[-1] == columns[0]:
+            last.columns.extend(columns[1:])
+            last.gates.extend(gates)
             return
-    items.append(String(model, width, [source, drain], [(gate, length)]))
+    items.append(String(model, width, list(columns), list(gates)))
 
 
 def with_taps(items, kind, supply):
@@ -205,7 +223,7 @@ class Row:
         name, nodes, model, params = device
         kind = "p" if "pfet" in model else "n"
         items = self.group(kind, supplies[kind])
-        fold(items, model, nodes[:3], params["l"], params["w"], nodes[3])
+        fold(items, model, *fingers(name, nodes[:3], params))
 
     def height(self):
         return max(item.width for _, items in self.groups for item in items)

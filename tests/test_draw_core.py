@@ -43,3 +43,51 @@ def test_ladder_has_every_strip_and_port():
     resistors = [d for d in devices if "res" in d[2]]
     assert sum(1 for _ in cell.shapes(bodies).each()) == len(resistors) + 2
     assert set(shape.text.string for shape in cell.shapes(labels).each()) >= set(ports) | {f"TAP{code}" for code in range(6)}
+
+
+def test_two_fingers_share_the_smaller_terminal():
+    # the shared strip carries half the junction area of the two outer ones
+    inner_drain = {"w": 12.0, "l": 0.4, "nf": 2, "ad": 1.74, "as": 3.48}
+    columns, gates, width = draw_core.fingers("XMP2", ["QB", "Q", "VDD"], inner_drain)
+    assert columns == ["VDD", "QB", "VDD"] and gates == [("Q", 0.4)] * 2 and width == 6.0
+    inner_source = {"w": 2.52, "l": 0.15, "nf": 2, "ad": 0.731, "as": 0.365}
+    columns, _, width = draw_core.fingers("XMN3", ["X", "WL", "BL"], inner_source)
+    assert columns == ["X", "BL", "X"] and width == 1.26
+
+
+def test_single_finger_runs_source_to_drain():
+    columns, gates, width = draw_core.fingers("XM1", ["D", "G", "S"], {"w": 0.84, "l": 0.15})
+    assert columns == ["S", "D"] and gates == [("G", 0.15)] and width == 0.84
+
+
+def test_broken_finger_count_fails():
+    for count in (0, 1.5):
+        with pytest.raises(ValueError, match="not a finger count"):
+            draw_core.fingers("XM1", ["D", "G", "S"], {"w": 1.0, "l": 0.15, "nf": count})
+
+
+def test_fingers_join_a_string_from_either_end():
+    items = []
+    draw_core.fold(items, "nfet", ["A", "B"], [("G1", 0.15)], 1.0)
+    draw_core.fold(items, "nfet", ["B", "C", "B"], [("G2", 0.15)] * 2, 1.0)
+    draw_core.fold(items, "nfet", ["D", "B"], [("G3", 0.15)], 1.0)
+    assert len(items) == 1
+    assert items[0].columns == ["A", "B", "C", "B", "D"]
+    assert [gate for gate, _ in items[0].gates] == ["G1", "G2", "G2", "G3"]
+    draw_core.fold(items, "nfet", ["E", "F"], [("G4", 0.15)], 2.0)
+    assert len(items) == 2
+
+
+def test_replica_draws_every_finger():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = draw_core.draw_replica(layout, ROOT / "spice" / "replica.spice").cell
+    ports, devices = draw_core.read_subckt(ROOT / "spice" / "replica.spice", "replica")
+    # one poly gate per finger, the two end dummies included
+    fets = [d for d in devices if "fet" in d[2]]
+    per_cell = sum(int(d[3].get("nf", 1)) for d in fets) // 16
+    diffusion = db.Region(cell.begin_shapes_rec(layout.layer(*draw_core.LAYERS["diff"])))
+    poly = db.Region(cell.begin_shapes_rec(layout.layer(*draw_core.LAYERS["poly"])))
+    assert (poly & diffusion).count() == per_cell * 18
+    labels = layout.layer(*draw_core.LAYERS["met2_label"])
+    assert {shape.text.string for shape in cell.shapes(labels).each()} >= set(ports)

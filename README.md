@@ -138,30 +138,59 @@ tt). EN must be high for that long before RST_N rises.
 The replica, comparator, ladder and keeper are drawn by `layout/draw_core.py` with
 klayout.db from the sizes in their committed netlists (`make layout` writes
 build/gds). Each cell is one row of transistors under a met2 channel, with the
-resistor arrays and the MIM decap above it. The comparator's input pair is split
+resistor arrays and the MIM decap above it. A device with `nf` is drawn as that
+many fingers in one diffusion, and with an even count the terminal that the
+netlist gives the smaller junction area is the shared inner strip (MP2's VDD side
+in the replica, as QB in the array cell). The comparator's input pair is split
 into two fingers each, placed ABBA in one diffusion with a shorted dummy at each
 end, and VLEAK runs between the supply tracks. Each ladder is one res_high_po
 array with a shorted dummy strip at each end, and the replica's sixteen cells sit
 in a row, every other one mirrored, with a dummy cell at each end. The bitcells
-follow the ordinary logic rules. `signoff run signoff/core.toml` (run on its own
-in this worktree) finds every cell clean in Magic DRC, matched by netgen and
-extracted, and the planted layout fault fails LVS.
+follow the ordinary logic rules. The keeper is placed from its netlist alone, so
+a keeper with new sizes redraws without changes to the script. `signoff run
+signoff/core.toml` (run on its own in this worktree) finds every cell clean in
+Magic DRC, matched by netgen and extracted, and the planted layout fault fails LVS.
 
-| cell | area (um^2) |
-|---|---|
-| replica | 3084.0 |
-| comparator | 2228.2 |
-| ladder | 2327.7 |
-| keeper (one column) | 67.5 |
-| core with sixteen keepers | 8719 |
+| cell | size (um) | area (um^2) |
+|---|---|---|
+| replica | 224.1 x 19.2 | 4294.5 |
+| comparator | 104.6 x 21.3 | 2228.2 |
+| ladder | 61.8 x 37.6 | 2327.7 |
+| keeper (one column) | 11.6 x 5.8 | 67.5 |
+| core with sixteen keepers | | 9930 |
+
+The replica grew from 3084 um^2 with the rebalanced cell, because each dummy cell
+now carries a 12 um MP2 in two 6 um fingers and a 3 um MN1.
 
 The core's own row is the kick on VLEAK when the comparator is enabled and the
-tap moves from code 0 to 5, at 27 C. On the extracted cells it is 0.07 to 0.19 of
-a fine step (0.19 at sf), against a limit of 0.2. `signoff/odiram.toml` simulates
-the four cells as extracted wherever a bench places them directly. With the
-extracted keeper, `signoff sim` gives a read access of 0.81 ns at tt, 1.88 ns at
-ss and 1.64 ns at fs, and the comp bench gives a delay gain of 2.3% at ff. The
+tap moves from code 0 to 5, at 27 C. On the extracted cells it is 0.036 to 0.064
+of a fine step (0.064 at sf), against a limit of 0.2. The sixteen MP2 gates of
+the replica load VLEAK far more than the old cell's did. `signoff/odiram.toml`
+simulates the four cells as extracted wherever a bench places them directly. The
 whole-macro benches place `odiram`, which holds the schematic of every cell.
+
+The cal bench at tt and 27 C (`signoff sim`, no mismatch) gives these figures
+with the replica, ladder and comparator extracted, and on the schematic for
+comparison:
+
+| figure | extracted | schematic |
+|---|---|---|
+| VLEAK at the end | 0.407 V | 0.407 V |
+| taps, codes 0 to 5 | 0.629, 0.539, 0.449, 0.359, 0.270, 0.045 V | the same |
+| code kept | 4 | 3 |
+| threshold error | -137.7 mV | -47.7 mV |
+| cycles from reset | 20 | 16 |
+| warning after the search | 0 | 0 |
+| largest kick on VLEAK | 3.4 mV | 1.9 mV |
+
+VLEAK now sits 48 mV above tap 3. The schematic keeps code 3, while the extracted
+comparator still warns there, so the search goes one code further and the
+threshold lies more than a fine step (90 mV) under VLEAK. The cause has not been
+found yet.
+
+Before the rebalanced cell, with the extracted keeper, `signoff sim` gave a read
+access of 0.81 ns at tt, 1.88 ns at ss and 1.64 ns at fs, and the comp bench gave a
+delay gain of 2.3% at ff. Those runs have not been repeated with the new cell.
 
 ![core layout](doc/core_layout.png)
 
