@@ -233,6 +233,10 @@ make march       # builds everything and runs the march at tt, printing its figu
 make test        # builds everything and runs the pytest and Icarus tests
 ```
 
+`make crossings` runs each block's shortest bench once at the crossings of the
+supply, temperature and passive ranges that the sign-off corners leave out. It is
+not part of CI, and its results and failures are kept in the Crossings document.
+
 `bash .ci/run` is what CI runs: it installs what it needs, builds from source, runs
 `make test`, runs `signoff run` on every configuration in `signoff/`, and prints
 `signoff/pending`.
