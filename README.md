@@ -183,10 +183,14 @@ comparison:
 | warning after the search | 0 | 0 |
 | largest kick on VLEAK | 3.4 mV | 1.9 mV |
 
-VLEAK now sits 48 mV above tap 3. The schematic keeps code 3, while the extracted
-comparator still warns there, so the search goes one code further and the
-threshold lies more than a fine step (90 mV) under VLEAK. The cause has not been
-found yet.
+VLEAK now sits 48 mV above tap 3, so code 3 is the right one. The extracted core
+keeps code 4, and its threshold lies more than a fine step (90 mV) under VLEAK.
+The waveforms of the same two runs, saved from a copy of each deck, show why.
+After the tap moves to code 3, the schematic comparator drops WARN 13 ns later,
+while the extracted one takes 71 ns, longer than the search's two-cycle wait, so
+the search reads a stale warning and steps on. The tap itself settles within 3 mV
+in 20 ns extracted and 14 ns on the schematic, so the comparator, not the ladder,
+is what is slow.
 
 Before the rebalanced cell, with the extracted keeper, `signoff sim` gave a read
 access of 0.81 ns at tt, 1.88 ns at ss and 1.64 ns at fs, and the comp bench gave a
