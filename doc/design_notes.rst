@@ -198,6 +198,48 @@ Fingers dropped from the replica
    (4294.5 um^2) and the extracted kick on VLEAK is 0.036 to 0.064 of a fine step
    (signoff run of the core configuration, every corner at 27 C).
 
+Slow release of the extracted comparator
+   With the extracted core the search kept code 4 at tt where code 3 is right. A
+   hand-run deck of the ladder and comparator, with VLEAK held at 0.407 V and the
+   tap moved from code 2 to 3 (tt, 27 C), showed WARN falling 69 ns after the tap
+   on the extracted cell and 12 ns on the schematic, beyond the search's 40 ns
+   wait. N1 and N2, the outputs of the first stage and of the gain stage, are
+   high-impedance nodes, and the extraction put 14.4 fF of wire on N1 and 11.6 fF
+   on N2. The input pair sat at the far end of the pfet group, so N1 ran 47 um
+   and N2 30 um in met2 beside NM, ENB and WARN, and the pair's shorted dummies
+   added two lvt gates and 0.7 um^2 of junction on N1. Taking the wire off N1 and
+   N2 in the deck brought the extracted cell back to 14 ns, so the wire was
+   nearly all of the delay.
+
+   The pair is now placed BAAB with its ends and dummies on NM, the diode side of
+   the mirror, so N1 is the single centre strip. The devices on N1 and N2 have
+   groups of their own beside the pair, the two nets take the bottom rows of the
+   channel with an empty row on each side, and every stub is 0.14 um wide between
+   its contacts and its via. N1 now carries 3.2 fF and N2 4.2 fF of wire, and the
+   same deck gives a release of 27.9 ns extracted at tt (33.4 ns against 14.5 ns
+   on the schematic at ss, 1.62 V, 27 C with res high).
+
+   That is still 2.3 times the schematic. Each fF on N1 or N2 costs about 1.8 ns,
+   because N1 is slewed only by the pair's differential current (about 0.1 uA at
+   the 48 mV overdrive of this step) and N2 rises on MP8's current. Reaching 1.5
+   times would need less than 2.2 fF on both nets together, less than any wire
+   that joins four devices on each, so the rest is the circuit's. With this
+   layout the cal bench (``signoff sim``, extracted core, no mismatch, 27 C) kept
+   the right code at tt, ff, sf and fs but code 4 at ss. A copy of the ss deck
+   with its waveforms saved showed the tap settling slowly through the high
+   resistors and WARN falling 38.6 ns after the tap moved, on the edge that
+   samples it.
+
+   The bias resistor is now twelve strips instead of twenty, which raises the bias
+   from 0.57 to 0.92 uA at tt (hand deck, schematic). The hand deck gives a release
+   of 19.4 ns extracted and 8.8 ns on the schematic at tt, and 23.1 and 10.1 ns at
+   ss, 1.62 V, 27 C with res high. The cal bench now keeps the right code at every
+   corner. The offset row at tt (``signoff sim``, 30 samples, extracted) gives a
+   3 sigma range of -47.3 to 46.0 mV, against -45.7 to 42.0 mV with twenty strips,
+   and the hysteresis stays at 40.6 to 50.6 mV. The idle current at ff
+   (``signoff sim``, schematic) is 2.54 uA, as before, because the disabled
+   comparator draws no bias.
+
 Benches and tools
 -----------------
 

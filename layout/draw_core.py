@@ -21,6 +21,7 @@ DIFF_GAP = 0.34        # between diffusions in a row, above diff.3 so that met1 
 GROUP_GAP = 0.9        # ndiff to nwell 0.34 plus nwell over pdiff 0.18, with room
 CONTACT_TO_GATE = 0.43 # S/D contact column to gate centre, so the gate's met1 stub fits between
 STUB = 0.26            # met1 stub width, via.4a on both sides of a 0.15 via
+THIN = 0.14            # met1 stub width between the contacts and the via
 TRACK = 0.26           # met2 track height
 TRACK_PITCH = 0.46
 RES_PITCH = 0.56       # poly.2 between precision resistors is 0.21
@@ -61,6 +62,7 @@ class Cell:
         self.up = []     # (net, x, y) met1 stubs rising into the channel
         self.down = []   # (net, x, y) met1 stubs falling into the channel
         self.quiet = []  # nets to keep away from other tracks
+        self.slow = []   # high-impedance nets, to keep short and light
 
     def box(self, layer, x1, y1, x2, y2):
         index = self.layout.layer(*LAYERS[layer])
@@ -123,6 +125,7 @@ class String:
             low, high = min(low - 0.08, 0.0), max(high + 0.08, w)
             cell.box("li", x - 0.085, low, x + 0.085, high)
             low, high = cell.cuts("mcon", x, low, high, 0.17, 0.19, 0.0)
+            cell.box("met1", x - STUB / 2, low - 0.06, x + STUB / 2, high + 0.06)
             cell.up.append((net, x, low - 0.06))
         for x, (net, length) in zip(gate_centres, self.gates):
             cell.box("poly", x - length / 2, -0.13, x + length / 2, w + 0.2)
@@ -155,6 +158,7 @@ class Tap:
         cell.square("licon", x, 0.205, 0.17)
         cell.box("li", x - 0.085, 0.0, x + 0.085, 0.41)
         cell.square("mcon", x, 0.205, 0.17)
+        cell.box("met1", x - STUB / 2, 0.06, x + STUB / 2, 0.35)
         cell.up.append((self.net, x, 0.205 - 0.145))
         return x0 + 0.41
 
@@ -423,10 +427,20 @@ def route(cell, bottom):
     # A quiet net rides in the top rows between the supplies, so that no other
     # track runs beside it and only supply stubs cross it.
     top = [net for net in ["VSS"] + cell.quiet + ["VDD"] if net in spans]
+    # A slow net takes a bottom row of its own, so that its stubs from the devices
+    # are short, and empty rows keep it from the other tracks.
     rows, track_row = [], {}
-    for net in sorted((net for net in spans if net not in top), key=lambda net: spans[net][0]):
+    for net in (net for net in cell.slow if net in spans):
+        if rows:
+            rows.append([])
+        rows.append([spans[net]])
+        track_row[net] = len(rows) - 1
+    if rows:
+        rows.append([])
+    bottom_rows = len(rows)
+    for net in sorted((net for net in spans if net not in top and net not in track_row), key=lambda net: spans[net][0]):
         low, high = spans[net]
-        for index, row in enumerate(rows):
+        for index, row in enumerate(rows[bottom_rows:], bottom_rows):
             if all(high + 0.3 < a or low - 0.3 > b for a, b in row):
                 row.append((low, high))
                 track_row[net] = index
@@ -444,7 +458,10 @@ def route(cell, bottom):
         # inner nets are named too, so that benches can probe them as in the schematic
         cell.label(net, low, y - TRACK / 2, low + 0.4, y + TRACK / 2, net in cell.ports)
     for net, x, y in cell.up:
-        cell.box("met1", x - STUB / 2, y, x + STUB / 2, centre[net] + 0.16)
+        # A thin stub keeps the coupling to its neighbours low, and only the via's
+        # landing is full width.
+        cell.box("met1", x - THIN / 2, y, x + THIN / 2, centre[net])
+        cell.box("met1", x - STUB / 2, centre[net] - 0.16, x + STUB / 2, centre[net] + 0.16)
         cell.square("via", x, centre[net], 0.15)
     for net, x, y in cell.down:
         cell.box("met1", x - STUB / 2, centre[net] - 0.16, x + STUB / 2, y)
@@ -465,22 +482,33 @@ def draw_comparator(layout, netlist):
     ports, devices = read_subckt(netlist, "comparator")
     cell = Cell(layout, "comparator", ports)
     cell.quiet = ["VLEAK"]
+    cell.slow = ["N1", "N2"]
     mos = {d[0]: d for d in devices if "fet" in d[2]}
     resistors = [d for d in devices if "res" in d[2]]
     row = Row()
-    for name in ("XMN1", "XMN3", "XMN2", "XMN4", "XMN7", "XMN5", "XMN6", "XMN8", "XMN9"):
+    # bias and enable
+    for name in ("XMN1", "XMN3", "XMN2", "XMN4", "XMN5"):
         row.add(mos.pop(name), SUPPLIES)
-    for name in ("XMP10", "XMP9", "XMP12", "XMP1", "XMP2", "XMP4", "XMP11", "XMP3", "XMP5", "XMP8"):
+    for name in ("XMP1", "XMP2", "XMP4", "XMP3", "XMP5", "XMP11", "XMP12"):
         row.add(mos.pop(name), SUPPLIES)
+
     # input pair, common centroid in one diffusion with a shorted dummy at each end
+    # The ends and dummies sit on the mirror's diode side, so N1 is the single
+    # centre strip and carries no dummy.
     first, second = mos.pop("XMP6"), mos.pop("XMP7")
     (drain_a, gate_a, tail, _), (drain_b, gate_b, _, _) = first[1], second[1]
     length, width = first[3]["l"], first[3]["w"] / 2
     items = row.group("p", "VDD")
     items.append(String(first[2], width,
-                        [drain_a, drain_a, tail, drain_b, tail, drain_a, drain_a],
-                        [(drain_a, length), (gate_a, length), (gate_b, length),
-                         (gate_b, length), (gate_a, length), (drain_a, length)]))
+                        [drain_b, drain_b, tail, drain_a, tail, drain_b, drain_b],
+                        [(drain_b, length), (gate_b, length), (gate_a, length),
+                         (gate_a, length), (gate_b, length), (drain_b, length)]))
+
+    # N1 and N2 are high-impedance, so their devices follow the pair in groups of their own
+    for name in ("XMN7", "XMN6", "XMN8", "XMN9"):
+        row.add(mos.pop(name), SUPPLIES)
+    for name in ("XMP8", "XMP9", "XMP10"):
+        row.add(mos.pop(name), SUPPLIES)
     for device in mos.values():
         row.add(device, SUPPLIES)
     row_end = row.draw(cell, 3.0)
@@ -497,7 +525,7 @@ def route_with_array(cell, channel, array, x0, vertical):
     array.draw(scratch, 0, 0)
     cell.layout.delete_cell(scratch.cell.cell_index())
     probe = Cell(cell.layout, "probe", cell.ports)
-    probe.quiet = cell.quiet
+    probe.quiet, probe.slow = cell.quiet, cell.slow
     probe.up, probe.down = list(cell.up), [(n, x + x0, 0) for n, x, _ in scratch.down]
     tracks_top = route(probe, channel)
     cell.layout.delete_cell(probe.cell.cell_index())

@@ -91,3 +91,48 @@ def test_replica_draws_every_finger():
     assert (poly & diffusion).count() == per_cell * 18
     labels = layout.layer(*draw_core.LAYERS["met2_label"])
     assert {shape.text.string for shape in cell.shapes(labels).each()} >= set(ports)
+
+
+def tracks(layout, cell):
+    """Met2 track of each labelled net as (left, right, centre height)."""
+    labels = layout.layer(*draw_core.LAYERS["met2_label"])
+    metal = layout.layer(*draw_core.LAYERS["met2"])
+    boxes = [shape.box for shape in cell.shapes(metal).each() if shape.box.height() < 300]
+    found = {}
+    for shape in cell.shapes(labels).each():
+        point = shape.text.trans.disp
+        for box in boxes:
+            if box.contains(point):
+                found[shape.text.string] = (box.left, box.right, (box.top + box.bottom) // 2)
+    return found
+
+
+def test_comparator_keeps_slow_nets_apart():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = draw_core.draw_comparator(layout, ROOT / "spice" / "comparator.spice").cell
+    found = tracks(layout, cell)
+    pitch = draw_core.um(draw_core.TRACK_PITCH)
+    for net in ("N1", "N2"):
+        left, right, height = found[net]
+        assert height <= min(y for _, _, y in found.values()) + 2 * pitch
+        for other, (a, b, y) in found.items():
+            if other != net and a < right and b > left:
+                assert abs(y - height) >= 2 * pitch, (net, other)
+
+
+def test_slow_net_takes_the_bottom_row():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = draw_core.Cell(layout, "probe", ["A", "B"])
+    cell.up = [("A", 1.0, 0.0), ("A", 5.0, 0.0), ("B", 2.0, 0.0), ("B", 4.0, 0.0)]
+    cell.slow = ["B"]
+    draw_core.route(cell, 1.0)
+    found = tracks(layout, cell.cell)
+    assert found["B"][2] < found["A"][2] - draw_core.um(draw_core.TRACK_PITCH)
+    cell.slow = []
+    other = draw_core.Cell(layout, "plain", ["A", "B"])
+    other.up = list(cell.up)
+    draw_core.route(other, 1.0)
+    found = tracks(layout, other.cell)
+    assert found["A"][2] < found["B"][2]

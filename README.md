@@ -142,9 +142,12 @@ resistor arrays and the MIM decap above it. A device with `nf` is drawn as that
 many fingers in one diffusion, and with an even count the terminal that the
 netlist gives the smaller junction area is the shared inner strip (MP2's VDD side
 in the replica, as QB in the array cell). The comparator's input pair is split
-into two fingers each, placed ABBA in one diffusion with a shorted dummy at each
-end, and VLEAK runs between the supply tracks. Each ladder is one res_high_po
-array with a shorted dummy strip at each end, and the replica's sixteen cells sit
+into two fingers each, placed BAAB in one diffusion with a shorted dummy at each
+end on the mirror's diode side, so the first stage's output (N1) is the single
+centre strip. N1 and N2, the high-impedance nodes, take the bottom rows of the
+channel with an empty row on each side, and VLEAK runs between the supply tracks.
+Each ladder is one res_high_po array with a shorted dummy strip at each end, and
+the replica's sixteen cells sit
 in a row, every other one mirrored, with a dummy cell at each end. The bitcells
 follow the ordinary logic rules. The keeper is placed from its netlist alone, so
 a keeper with new sizes redraws without changes to the script. `signoff run
@@ -154,10 +157,10 @@ Magic DRC, matched by netgen and extracted, and the planted layout fault fails L
 | cell | size (um) | area (um^2) |
 |---|---|---|
 | replica | 224.1 x 19.2 | 4294.5 |
-| comparator | 104.6 x 21.3 | 2228.2 |
+| comparator | 104.6 x 17.8 | 1855.9 |
 | ladder | 61.8 x 37.6 | 2327.7 |
 | keeper (one column) | 11.6 x 5.8 | 67.5 |
-| core with sixteen keepers | | 9930 |
+| core with sixteen keepers | | 9557 |
 
 The replica grew from 3084 um^2 with the rebalanced cell, because each dummy cell
 now carries a 12 um MP2 in two 6 um fingers and a 3 um MN1.
@@ -169,28 +172,27 @@ the replica load VLEAK far more than the old cell's did. `signoff/odiram.toml`
 simulates the four cells as extracted wherever a bench places them directly. The
 whole-macro benches place `odiram`, which holds the schematic of every cell.
 
-The cal bench at tt and 27 C (`signoff sim`, no mismatch) gives these figures
-with the replica, ladder and comparator extracted, and on the schematic for
-comparison:
+The cal bench at 27 C (`signoff sim` at every corner, no mismatch) gives these
+figures with the replica, ladder and comparator extracted:
 
-| figure | extracted | schematic |
-|---|---|---|
-| VLEAK at the end | 0.407 V | 0.407 V |
-| taps, codes 0 to 5 | 0.629, 0.539, 0.449, 0.359, 0.270, 0.045 V | the same |
-| code kept | 4 | 3 |
-| threshold error | -137.7 mV | -47.7 mV |
-| cycles from reset | 20 | 16 |
-| warning after the search | 0 | 0 |
-| largest kick on VLEAK | 3.4 mV | 1.9 mV |
+| corner | VLEAK | code kept | threshold error | cycles | warning after | largest kick |
+|---|---|---|---|---|---|---|
+| tt | 0.407 V | 3 | -48.1 mV | 16 | 0 | 3.4 mV |
+| ss | 0.367 V | 3 | -43.9 mV | 16 | 0 | 3.1 mV |
+| ff | 0.427 V | 3 | -31.9 mV | 16 | 0 | 4.1 mV |
+| sf | 0.085 V | 5 | -44.3 mV | 24 | 0 | 5.2 mV |
+| fs | 0.378 V | 3 | -55.0 mV | 16 | 0 | 3.0 mV |
 
-VLEAK now sits 48 mV above tap 3, so code 3 is the right one. The extracted core
-keeps code 4, and its threshold lies more than a fine step (90 mV) under VLEAK.
-The waveforms of the same two runs, saved from a copy of each deck, show why.
-After the tap moves to code 3, the schematic comparator drops WARN 13 ns later,
-while the extracted one takes 71 ns, longer than the search's two-cycle wait, so
-the search reads a stale warning and steps on. The tap itself settles within 3 mV
-in 20 ns extracted and 14 ns on the schematic, so the comparator, not the ladder,
-is what is slow.
+Every corner keeps the highest tap below VLEAK. The first drawn comparator kept
+code 4 at tt, because it dropped WARN 69 ns after the tap moved, against 12 ns on
+the schematic, and the search's wait is two cycles. Its high-impedance nodes N1
+and N2 carried 14 and 12 fF of wire. With the placement and routing described
+above they carry 3 and 4 fF, and the bias resistor was cut from twenty strips to
+twelve (0.57 to 0.92 uA at tt), so the drawn comparator now releases in 19.4 ns
+at tt and 23.1 ns at ss, against 8.8 and 10.1 ns on the schematic. These release
+times come from a hand-run deck of the ladder and comparator with VLEAK held
+0.044 to 0.048 V above tap 3 and the tap moved from code 2 to 3 (ss at 1.62 V and
+27 C). The Design notes give the steps.
 
 Before the rebalanced cell, with the extracted keeper, `signoff sim` gave a read
 access of 0.81 ns at tt, 1.88 ns at ss and 1.64 ns at fs, and the comp bench gave a
