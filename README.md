@@ -51,7 +51,7 @@ The replica ties Q of sixteen dummy cells together on VLEAK, with QB at VDD and 
 cell's sink connected. In this PDK the off current of the long MP1 is mostly gate
 current and GIDL, which hardly changes with temperature, while the lvt sink grows
 about twenty times from 27 C to 85 C. VLEAK therefore falls as the die heats (from
-0.46 V to 0.09 V at ff), the opposite of what the cell family's paper describes,
+0.43 V to 0.05 V at ff), the opposite of what the cell family's paper describes,
 so the comparator warns when VLEAK falls below the kept tap. At power-up
 `odiram_cal` steps from the highest tap (code 0) downwards and keeps the first
 code whose warning is low. The comparator has about half a fine step of
@@ -116,22 +116,23 @@ A row that is missed or not measured stands in `signoff/pending` with its reason
 
 ### Sensor levels
 
-VLEAK from the `vleak` bench, on the schematic (hand runs with `signoff sim`, not
-part of the sign-off run):
+VLEAK from the `vleak` bench with the replica extracted (hand runs with
+`signoff sim` on 2026-12-24, at each sign-off corner and again with `--at
+temp=27`, not part of the sign-off run):
 
 | process, supply | 27 C | corner temperature |
 |---|---|---|
-| tt, 1.80 V | 0.485 V | 0.485 V (27 C) |
-| ss, 1.62 V | 0.484 V | 1.190 V (0 C) |
-| ff, 1.98 V | 0.462 V | 0.089 V (85 C) |
-| sf, 1.62 V | 0.131 V | 0.027 V (85 C) |
-| fs, 1.62 V | 0.513 V | 1.099 V (85 C) |
+| tt, 1.80 V | 0.407 V | 0.407 V (27 C) |
+| ss, 1.62 V | 0.367 V | 0.629 V (0 C) |
+| ff, 1.98 V | 0.426 V | 0.052 V (85 C) |
+| sf, 1.62 V | 0.084 V | 0.012 V (85 C) |
+| fs, 1.62 V | 0.378 V | 0.102 V (85 C) |
 
 The ladder's taps sit at 0.35, 0.30, 0.25, 0.20 and 0.15 of VDD (the fine taps,
 codes 0 to 4) and 0.025 of VDD (the coarse tap, code 5). VLEAK settles slowly
 because it rests on femtoamp currents: from a 10 us supply ramp at 27 C it is
-within VDD/100 of its final value after 1.1 s at fs, the slowest corner (0.09 s at
-tt). EN must be high for that long before RST_N rises.
+within VDD/100 of its final value after 5.4 s at fs, the slowest corner (1.2 s at
+tt, same runs). EN must be high for that long before RST_N rises.
 
 ### Core layout
 
