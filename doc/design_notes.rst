@@ -223,22 +223,28 @@ Slow release of the extracted comparator
    because N1 is slewed only by the pair's differential current (about 0.1 uA at
    the 48 mV overdrive of this step) and N2 rises on MP8's current. Reaching 1.5
    times would need less than 2.2 fF on both nets together, less than any wire
-   that joins four devices on each, so the rest is the circuit's. With this
-   layout the cal bench (``signoff sim``, extracted core, no mismatch, 27 C) kept
-   the right code at tt, ff, sf and fs but code 4 at ss. A copy of the ss deck
-   with its waveforms saved showed the tap settling slowly through the high
-   resistors and WARN falling 38.6 ns after the tap moved, on the edge that
-   samples it.
+   that joins four devices on each. With this layout the cal bench (``signoff
+   sim``, extracted core, no mismatch, 27 C) keeps the right code at tt, ff, sf
+   and fs but code 4 at ss. A copy of the ss deck with its waveforms saved showed
+   the tap settling slowly through the high resistors and WARN falling 38.6 ns
+   after the tap moved, on the edge that samples it.
 
-   The bias resistor is now twelve strips instead of twenty, which raises the bias
-   from 0.57 to 0.92 uA at tt (hand deck, schematic). The hand deck gives a release
-   of 19.4 ns extracted and 8.8 ns on the schematic at tt, and 23.1 and 10.1 ns at
-   ss, 1.62 V, 27 C with res high. The cal bench now keeps the right code at every
-   corner. The offset row at tt (``signoff sim``, 30 samples, extracted) gives a
-   3 sigma range of -47.3 to 46.0 mV, against -45.7 to 42.0 mV with twenty strips,
-   and the hysteresis stays at 40.6 to 50.6 mV. The idle current at ff
-   (``signoff sim``, schematic) is 2.54 uA, as before, because the disabled
-   comparator draws no bias.
+   Two sizing attempts on the comparator followed, and neither was kept:
+
+   * Bias resistor of twelve strips instead of twenty, which raised the bias from
+     0.57 to 0.92 uA at tt (hand deck, schematic). The release fell to 19.4 ns
+     extracted at tt and 23.1 ns at ss (8.8 and 10.1 ns on the schematic), and the
+     cal bench kept the right code at every corner. The offset row at tt (30
+     samples, extracted) gave a 3 sigma range of -47.3 to 46.0 mV and the
+     hysteresis stayed at 40.6 to 50.6 mV, and the idle current at ff stayed at
+     2.54 uA. The power bench at tt, however, gave 351.2 uW against the limit of
+     350 uW, with 3.64 uA in the comparator.
+   * Tail, gain-stage load and hysteresis source 1.5 times wider, with the twenty
+     strips. The release only fell from 27.9 to 26.1 ns at tt and from 33.4 to
+     31.4 ns at ss (hand deck, extracted), so the tail and load currents alone
+     do not set the release.
+
+   The comparator keeps its sizes, and the ss code stays in the pending list.
 
 Benches and tools
 -----------------

@@ -8,8 +8,7 @@
 XMP1 ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMN1 ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* bias, about 0.9 uA at tt from 1.1 Mohm of res_high_po into a long nfet diode
-* Less current let the drawn comparator miss the search's two-cycle wait at ss.
+* bias, about 0.4 uA at tt from 1.9 Mohm of res_high_po into a long nfet diode
 XMP2 RT ENB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XR1 RT R1 VSS sky130_fd_pr__res_high_po w=0.35 l=100
 XR2 R1 R2 VSS sky130_fd_pr__res_high_po w=0.35 l=100
@@ -22,7 +21,15 @@ XR8 R7 R8 VSS sky130_fd_pr__res_high_po w=0.35 l=100
 XR9 R8 R9 VSS sky130_fd_pr__res_high_po w=0.35 l=100
 XR10 R9 R10 VSS sky130_fd_pr__res_high_po w=0.35 l=100
 XR11 R10 R11 VSS sky130_fd_pr__res_high_po w=0.35 l=100
-XR12 R11 NB VSS sky130_fd_pr__res_high_po w=0.35 l=100
+XR12 R11 R12 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+XR13 R12 R13 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+XR14 R13 R14 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+XR15 R14 R15 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+XR16 R15 R16 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+XR17 R16 R17 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+XR18 R17 R18 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+XR19 R18 R19 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+XR20 R19 NB VSS sky130_fd_pr__res_high_po w=0.35 l=100
 XMN2 NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMN3 NB ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 

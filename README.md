@@ -158,17 +158,17 @@ Magic DRC, matched by netgen and extracted, and the planted layout fault fails L
 | cell | size (um) | area (um^2) |
 |---|---|---|
 | replica | 224.1 x 19.2 | 4294.5 |
-| comparator | 104.6 x 17.8 | 1855.9 |
+| comparator | 104.6 x 22.2 | 2324.4 |
 | ladder | 61.8 x 37.6 | 2327.7 |
 | keeper (one column) | 11.6 x 5.8 | 67.5 |
-| core with sixteen keepers | | 9557 |
+| core with sixteen keepers | | 10026 |
 
 The replica grew from 3084 um^2 with the rebalanced cell, because each dummy cell
 now carries a 12 um MP2 in two 6 um fingers and a 3 um MN1.
 
 The core's own row is the kick on VLEAK when the comparator is enabled and the
-tap moves from code 0 to 5, at 27 C. On the extracted cells it is 0.036 to 0.064
-of a fine step (0.064 at sf), against a limit of 0.2. The sixteen MP2 gates of
+tap moves from code 0 to 5, at 27 C. On the extracted cells it is 0.033 to 0.060
+of a fine step (0.060 at sf), against a limit of 0.2. The sixteen MP2 gates of
 the replica load VLEAK far more than the old cell's did. `signoff/odiram.toml`
 simulates the four cells as extracted wherever a bench places them directly. The
 whole-macro benches place `odiram`, which holds the schematic of every cell.
@@ -178,22 +178,24 @@ figures with the replica, ladder and comparator extracted:
 
 | corner | VLEAK | code kept | threshold error | cycles | warning after | largest kick |
 |---|---|---|---|---|---|---|
-| tt | 0.407 V | 3 | -48.1 mV | 16 | 0 | 3.4 mV |
-| ss | 0.367 V | 3 | -43.9 mV | 16 | 0 | 3.1 mV |
-| ff | 0.427 V | 3 | -31.9 mV | 16 | 0 | 4.1 mV |
-| sf | 0.085 V | 5 | -44.3 mV | 24 | 0 | 5.2 mV |
-| fs | 0.378 V | 3 | -55.0 mV | 16 | 0 | 3.0 mV |
+| tt | 0.407 V | 3 | -48.0 mV | 16 | 0 | 3.1 mV |
+| ss | 0.367 V | 4 | -124.6 mV | 20 | 0 | 2.8 mV |
+| ff | 0.427 V | 3 | -31.8 mV | 16 | 0 | 3.8 mV |
+| sf | 0.085 V | 5 | -44.2 mV | 24 | 0 | 4.9 mV |
+| fs | 0.378 V | 3 | -54.9 mV | 16 | 0 | 2.7 mV |
 
-Every corner keeps the highest tap below VLEAK. The first drawn comparator kept
-code 4 at tt, because it dropped WARN 69 ns after the tap moved, against 12 ns on
-the schematic, and the search's wait is two cycles. Its high-impedance nodes N1
-and N2 carried 14 and 12 fF of wire. With the placement and routing described
-above they carry 3 and 4 fF, and the bias resistor was cut from twenty strips to
-twelve (0.57 to 0.92 uA at tt), so the drawn comparator now releases in 19.4 ns
-at tt and 23.1 ns at ss, against 8.8 and 10.1 ns on the schematic. These release
-times come from a hand-run deck of the ladder and comparator with VLEAK held
-0.044 to 0.048 V above tap 3 and the tap moved from code 2 to 3 (ss at 1.62 V and
-27 C). The Design notes give the steps.
+The right code is the highest tap below VLEAK, and every corner but ss keeps it.
+At ss VLEAK lies 44 mV above tap 3, and the search steps on to code 4. The first
+drawn comparator kept code 4 at tt too, because it dropped WARN 69 ns after the
+tap moved, against 12 ns on the schematic, while the search waits two cycles. Its
+high-impedance nodes N1 and N2 carried 14 and 12 fF of wire. With the placement
+and routing described above they carry 3 and 4 fF, and the drawn comparator
+releases in 27.9 ns at tt and 33.4 ns at ss, against 12.3 and 14.5 ns on the
+schematic. These release times come from a hand-run deck of the ladder and
+comparator with VLEAK held 44 to 48 mV above tap 3 and the tap moved from code 2
+to 3 (ss at 1.62 V and 27 C with res high). At ss the ladder's tap also settles
+slowly, and in the cal bench WARN fell on the very edge that samples it. The
+Design notes give the steps and the sizing attempts.
 
 Before the rebalanced cell, with the extracted keeper, `signoff sim` gave a read
 access of 0.81 ns at tt, 1.88 ns at ss and 1.64 ns at fs, and the comp bench gave a
