@@ -84,6 +84,8 @@ write-phase rows come from `signoff sim` runs of the same benches after the last
 fixes (the row decoder's hvt pull-ups and the march's step limit), which that CI run
 did not yet contain.
 A row that is missed or not measured stands in `signoff/pending` with its reason.
+A later `signoff sim` run of the power bench at tt, with the rebalanced cell and
+the drawn keeper, gave 348.9 uW on average and 2.36 uA in the comparator.
 
 | row | limit | unit | tt | ss | ff | sf | fs | status | from |
 |---|---|---|---|---|---|---|---|---|---|
@@ -219,7 +221,7 @@ run on one thread and the runs sharing eight cores:
 | hold_reads | 5 | 35 s |
 | write | 90 | 12 s |
 | read | 5 | 9 s |
-| offset | 30 | 3 s |
+| offset | 30 | 3 s in the CI run; about 6 s with the 150 mV ramp (`signoff sim`, one thread) |
 | hold | 5 | 1 s |
 | snm | 150 | 0.4 s |
 
