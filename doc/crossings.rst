@@ -41,7 +41,13 @@ The four benches and their netlists:
 * ``offset`` (sensor) simulates the extracted comparator and ladder, with the
   row's 30 fixed-seed mismatch samples at each crossing.
 
-The whole run took 14 minutes on two cores, on 2026-12-24.
+The whole run took 14 minutes on two cores, on 2026-12-24. The offset bench was
+run again at every crossing after its ramp was widened to 150 mV either side of
+the tap and the comparator was redrawn (``signoff sim`` on one thread, about
+6 s a sample). ``sf_0c`` was run once more after the bench began to take each trip
+on its own half of the ramp, and the other six crossings, which had no wobble,
+come from the run before that change. The read and hold figures come from the first run, whose keeper
+was drawn with full-width stubs.
 
 Results
 -------
@@ -74,23 +80,21 @@ corner          t_clk_wl_ns  t_phase_a_ns  t_phase_b_ns  wz_at_phb_v  t_pre_afte
 ``fs_1v98``     0.663        5.640         3.412         0.00006      0.749           1.927         0.233               0.0023           0.00073
 ==============  ===========  ============  ============  ===========  ==============  ============  ==================  ===============  ==================
 
-Comparator offset, 30 mismatch samples (mV). A sample gives no value when the
-ramp of 80 mV either side of the tap does not reach both trip points:
+Comparator offset, 30 mismatch samples (mV). Every sample crossed both trip
+points, and the lowest lower trip lay 87 mV under the tap (``fs_0c``), 63 mV
+inside the ramp:
 
 ==============  ========  =============  ====  =======  ================
 corner          measured  vos range      mean  3 sigma  hysteresis range
 ==============  ========  =============  ====  =======  ================
-``ss_1v98``     30        -30.6 to 25.1  -2.4  39.9     39.9 to 51.1
-``ff_1v62``     29        -31.3 to 22.5  -3.7  37.0     40.8 to 51.1
-``sf_0c``       30        -29.9 to 25.8  -1.7  40.0     39.0 to 50.3
-``fs_0c``       28        -24.9 to 21.6  -4.2  34.6     42.8 to 58.8
-``ff_rc_high``  30        -31.5 to 23.8  -3.1  39.4     41.6 to 51.6
-``ss_rc_low``   30        -30.8 to 24.8  -2.6  39.8     40.6 to 52.3
-``fs_1v98``     29        -33.7 to 20.5  -5.7  37.0     40.4 to 50.6
+``ss_1v98``     30        -28.2 to 20.4  -1.9  44.5     37.4 to 49.4
+``ff_1v62``     30        -28.9 to 18.2  -3.3  43.7     40.5 to 51.1
+``sf_0c``       30        -27.9 to 21.0  -1.5  44.6     36.3 to 48.3
+``fs_0c``       30        -29.7 to 17.7  -4.1  44.0     44.0 to 63.1
+``ff_rc_high``  30        -28.3 to 18.9  -2.6  43.6     39.9 to 49.7
+``ss_rc_low``   30        -28.4 to 19.9  -2.2  44.3     37.9 to 50.5
+``fs_1v98``     30        -30.6 to 16.5  -5.1  43.6     41.0 to 51.2
 ==============  ========  =============  ====  =======  ================
-
-The statistics cover the measured samples only. The sign-off prints the row as
-not measured, because 4 of the 210 runs gave no value.
 
 Hold, both stored values with the clock stopped: no flip at any crossing. The
 worst low Q was 0.0126 V (``ss_1v98``), and every high Q stayed at the supply.
@@ -99,15 +103,20 @@ What failed
 -----------
 
 Offset bench at ``ff_1v62``, ``fs_0c`` and ``fs_1v98``
-   Four samples gave no offset. In sample 11 at ``ff_1v62`` and samples 7 and 11
-   at ``fs_0c`` the warning fell on the rising ramp 34, 33 and 36 mV under the tap,
-   and never rose again on the falling ramp, whose bottom lies 80 mV under the
-   tap. The lower trip is the offset less about 50 mV of hysteresis, so it lies
-   below the ramp. In sample 11 at ``fs_1v98`` the operating point put the warning
-   low with VLEAK 80 mV under the tap, and it stayed low for the whole ramp, which
-   fits the same case with the comparator starting on its low branch. The
-   comparator itself switched in every other sample. The runs are in
-   ``build/crossings/spec/offset``. These crossings stand in the pending list.
+   In the first run, with a ramp of 80 mV either side of the tap, four samples
+   gave no offset. In three of them the warning fell 33 to 36 mV under the tap on
+   the rising ramp, so its lower trip, about 50 mV of hysteresis further down,
+   lay below the ramp. In the fourth the operating point started on the low
+   branch. The ramp now spans 150 mV either side, and all 210 samples give a
+   value (table above).
+
+Offset bench at ``sf_0c``, hysteresis near zero
+   With the wider ramp and the redrawn comparator, nine samples at ``sf_0c`` gave
+   a hysteresis of -0.1 to 0 mV. The saved waveform of sample 15 showed WARN
+   falling slowly through half the supply on the rising ramp, rising back above
+   it for about 2 ns while VREF was kicked by 5 mV, and then falling for good.
+   The bench took that wobble as the lower trip. Each trip is now measured on
+   its own half of the ramp, and the 30 samples give 36.3 to 48.3 mV.
 
 Read at ``fs_0c`` and ``ss_rc_low``
    The read access met the 3.5 ns limit everywhere, but at 2.31 and 2.40 ns it

@@ -238,7 +238,8 @@ Slow release of the extracted comparator
      samples, extracted) gave a 3 sigma range of -47.3 to 46.0 mV and the
      hysteresis stayed at 40.6 to 50.6 mV, and the idle current at ff stayed at
      2.54 uA. The power bench at tt, however, gave 351.2 uW against the limit of
-     350 uW, with 3.64 uA in the comparator.
+     350 uW, with 3.64 uA in the comparator (348.9 uW and 2.36 uA with twenty
+     strips, same bench).
    * Tail, gain-stage load and hysteresis source 1.5 times wider, with the twenty
      strips. The release only fell from 27.9 to 26.1 ns at tt and from 33.4 to
      31.4 ns at ss (hand deck, extracted), so the tail and load currents alone
@@ -248,6 +249,22 @@ Slow release of the extracted comparator
 
 Benches and tools
 -----------------
+
+Offset ramp short of the lower trip
+   The offset bench first ramped VLEAK 80 mV either side of the tap. The lower
+   trip lies about 50 mV of hysteresis under the offset, so in three crossing
+   samples with an offset near -35 mV the warning never rose again on the falling
+   ramp, and in one at fs, 1.98 V, 85 C the operating point started on the low
+   branch and never switched. Those samples gave no value (make crossings,
+   comparator and ladder extracted). The ramp now spans 150 mV either side of the
+   tap at the same 16 mV/us, so every sample starts outside the hysteresis and
+   crosses both trips. At sf, 1.62 V, 0 C the drawn comparator's WARN then
+   wobbled back across half the supply for about 2 ns during its slow fall,
+   because the switching kicks VREF, and the bench read that as the lower trip
+   (hysteresis near 0 mV in nine samples). Each trip is now measured on its own
+   half of the ramp. The offset row at tt (``signoff sim``, 30 samples, comparator
+   and ladder extracted) gives a value in every sample, -27.7 to 19.8 mV with a
+   3 sigma range of -45.7 to 42.0 mV and 38.7 to 50.3 mV of hysteresis.
 
 Transient step capped at the print step
    ``.tran 20p`` limits ngspice's largest step to 20 ps, which took the calibration
