@@ -363,8 +363,84 @@ VLEAK beside VREF in the channel
    only supply stubs cross it. The extracted kick is now 0.07 to 0.19 of a step,
    0.19 at sf.
 
+Fingers dropped from the replica
+   After the cell was rebalanced, the drawing script ignored ``nf`` and drew the
+   replica's MP2 as one 12 um finger and MN3 as one 2.52 um finger. Magic DRC and
+   netgen still passed, because LVS compares the merged width, so no check caught
+   it. The drawn cell was 25 um tall and its MP2 had one wide drain strip where the
+   netlist's junction areas assume two fingers on a shared one. The script now
+   draws ``nf`` fingers, and with an even count it shares the terminal that the
+   netlist gives the smaller junction area. The replica is now 224 x 19 um
+   (4294.5 um^2) and the extracted kick on VLEAK is 0.036 to 0.064 of a fine step
+   (signoff run of the core configuration, every corner at 27 C).
+
+Slow release of the extracted comparator
+   With the extracted core the search kept code 4 at tt where code 3 is right. A
+   hand-run deck of the ladder and comparator, with VLEAK held at 0.407 V and the
+   tap moved from code 2 to 3 (tt, 27 C), showed WARN falling 69 ns after the tap
+   on the extracted cell and 12 ns on the schematic, beyond the search's 40 ns
+   wait. N1 and N2, the outputs of the first stage and of the gain stage, are
+   high-impedance nodes, and the extraction put 14.4 fF of wire on N1 and 11.6 fF
+   on N2. The input pair sat at the far end of the pfet group, so N1 ran 47 um
+   and N2 30 um in met2 beside NM, ENB and WARN, and the pair's shorted dummies
+   added two lvt gates and 0.7 um^2 of junction on N1. Taking the wire off N1 and
+   N2 in the deck brought the extracted cell back to 14 ns, so the wire was
+   nearly all of the delay.
+
+   The pair is now placed BAAB with its ends and dummies on NM, the diode side of
+   the mirror, so N1 is the single centre strip. The devices on N1 and N2 have
+   groups of their own beside the pair, the two nets take the bottom rows of the
+   channel with an empty row on each side, and every stub is 0.14 um wide between
+   its contacts and its via. N1 now carries 3.2 fF and N2 4.2 fF of wire, and the
+   same deck gives a release of 27.9 ns extracted at tt (33.4 ns against 14.5 ns
+   on the schematic at ss, 1.62 V, 27 C with res high).
+
+   That is still 2.3 times the schematic. Each fF on N1 or N2 costs about 1.8 ns,
+   because N1 is slewed only by the pair's differential current (about 0.1 uA at
+   the 48 mV overdrive of this step) and N2 rises on MP8's current. Reaching 1.5
+   times would need less than 2.2 fF on both nets together, less than any wire
+   that joins four devices on each. With this layout the cal bench (``signoff
+   sim``, extracted core, no mismatch, 27 C) keeps the right code at tt, ff, sf
+   and fs but code 4 at ss. A copy of the ss deck with its waveforms saved showed
+   the tap settling slowly through the high resistors and WARN falling 38.6 ns
+   after the tap moved, on the edge that samples it.
+
+   Two sizing attempts on the comparator followed, and neither was kept:
+
+   * Bias resistor of twelve strips instead of twenty, which raised the bias from
+     0.57 to 0.92 uA at tt (hand deck, schematic). The release fell to 19.4 ns
+     extracted at tt and 23.1 ns at ss (8.8 and 10.1 ns on the schematic), and the
+     cal bench kept the right code at every corner. The offset row at tt (30
+     samples, extracted) gave a 3 sigma range of -47.3 to 46.0 mV and the
+     hysteresis stayed at 40.6 to 50.6 mV, and the idle current at ff stayed at
+     2.54 uA. The power bench at tt, however, gave 351.2 uW against the limit of
+     350 uW, with 3.64 uA in the comparator (348.9 uW and 2.36 uA with twenty
+     strips, same bench).
+   * Tail, gain-stage load and hysteresis source 1.5 times wider, with the twenty
+     strips. The release only fell from 27.9 to 26.1 ns at tt and from 33.4 to
+     31.4 ns at ss (hand deck, extracted), so the tail and load currents alone
+     do not set the release.
+
+   The comparator keeps its sizes, and the ss code stays in the pending list.
+
 Benches and tools
 -----------------
+
+Offset ramp short of the lower trip
+   The offset bench first ramped VLEAK 80 mV either side of the tap. The lower
+   trip lies about 50 mV of hysteresis under the offset, so in three crossing
+   samples with an offset near -35 mV the warning never rose again on the falling
+   ramp, and in one at fs, 1.98 V, 85 C the operating point started on the low
+   branch and never switched. Those samples gave no value (make crossings,
+   comparator and ladder extracted). The ramp now spans 150 mV either side of the
+   tap at the same 16 mV/us, so every sample starts outside the hysteresis and
+   crosses both trips. At sf, 1.62 V, 0 C the drawn comparator's WARN then
+   wobbled back across half the supply for about 2 ns during its slow fall,
+   because the switching kicks VREF, and the bench read that as the lower trip
+   (hysteresis near 0 mV in nine samples). Each trip is now measured on its own
+   half of the ramp. The offset row at tt (``signoff sim``, 30 samples, comparator
+   and ladder extracted) gives a value in every sample, -27.7 to 19.8 mV with a
+   3 sigma range of -45.7 to 42.0 mV and 38.7 to 50.3 mV of hysteresis.
 
 Transient step capped at the print step
    ``.tran 20p`` limits ngspice's largest step to 20 ps, which took the calibration

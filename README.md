@@ -54,7 +54,7 @@ The replica ties Q of sixteen dummy cells together on VLEAK, with QB at VDD and 
 cell's sink connected. In this PDK the off current of the long MP1 is mostly gate
 current and GIDL, which hardly changes with temperature, while the lvt sink grows
 about twenty times from 27 C to 85 C. VLEAK therefore falls as the die heats (from
-0.46 V to 0.09 V at ff), the opposite of what the cell family's paper describes,
+0.43 V to 0.05 V at ff), the opposite of what the cell family's paper describes,
 so the comparator warns when VLEAK falls below the kept tap. At power-up
 `odiram_cal` steps from the highest tap (code 0) downwards and keeps the first
 code whose warning is low. The comparator has about half a fine step of
@@ -87,6 +87,8 @@ write-phase rows come from `signoff sim` runs of the same benches after the last
 fixes (the row decoder's hvt pull-ups and the march's step limit), which that CI run
 did not yet contain.
 A row that is missed or not measured stands in `signoff/pending` with its reason.
+A later `signoff sim` run of the power bench at tt, with the rebalanced cell and
+the drawn keeper, gave 348.9 uW on average and 2.36 uA in the comparator.
 
 | row | limit | unit | tt | ss | ff | sf | fs | status | from |
 |---|---|---|---|---|---|---|---|---|---|
@@ -119,52 +121,90 @@ A row that is missed or not measured stands in `signoff/pending` with its reason
 
 ### Sensor levels
 
-VLEAK from the `vleak` bench, on the schematic (hand runs with `signoff sim`, not
-part of the sign-off run):
+VLEAK from the `vleak` bench with the replica extracted (hand runs with
+`signoff sim` on 2026-12-24, at each sign-off corner and again with `--at
+temp=27`, not part of the sign-off run):
 
 | process, supply | 27 C | corner temperature |
 |---|---|---|
-| tt, 1.80 V | 0.485 V | 0.485 V (27 C) |
-| ss, 1.62 V | 0.484 V | 1.190 V (0 C) |
-| ff, 1.98 V | 0.462 V | 0.089 V (85 C) |
-| sf, 1.62 V | 0.131 V | 0.027 V (85 C) |
-| fs, 1.62 V | 0.513 V | 1.099 V (85 C) |
+| tt, 1.80 V | 0.407 V | 0.407 V (27 C) |
+| ss, 1.62 V | 0.367 V | 0.629 V (0 C) |
+| ff, 1.98 V | 0.426 V | 0.052 V (85 C) |
+| sf, 1.62 V | 0.084 V | 0.012 V (85 C) |
+| fs, 1.62 V | 0.378 V | 0.102 V (85 C) |
 
 The ladder's taps sit at 0.35, 0.30, 0.25, 0.20 and 0.15 of VDD (the fine taps,
 codes 0 to 4) and 0.025 of VDD (the coarse tap, code 5). VLEAK settles slowly
 because it rests on femtoamp currents: from a 10 us supply ramp at 27 C it is
-within VDD/100 of its final value after 3.8 s at fs, the slowest corner (1.0 s at
-tt, replica extracted). EN must be high for that long before RST_N rises.
+within VDD/100 of its final value after 5.4 s at fs, the slowest corner (1.2 s at
+tt, same runs). EN must be high for that long before RST_N rises.
 
 ### Core layout
 
 The replica, comparator, ladder and keeper are drawn by `layout/draw_core.py` with
 klayout.db from the sizes in their committed netlists (`make layout` writes
 build/gds). Each cell is one row of transistors under a met2 channel, with the
-resistor arrays and the MIM decap above it. The comparator's input pair is split
-into two fingers each, placed ABBA in one diffusion with a shorted dummy at each
-end, and VLEAK runs between the supply tracks. Each ladder is one res_high_po
-array with a shorted dummy strip at each end, and the replica's sixteen cells sit
+resistor arrays and the MIM decap above it. A device with `nf` is drawn as that
+many fingers in one diffusion, and with an even count the terminal that the
+netlist gives the smaller junction area is the shared inner strip (MP2's VDD side
+in the replica, as QB in the array cell). The comparator's input pair is split
+into two fingers each, placed BAAB in one diffusion with a shorted dummy at each
+end on the mirror's diode side, so the first stage's output (N1) is the single
+centre strip. N1 and N2, the high-impedance nodes, take the bottom rows of the
+channel with an empty row on each side, and VLEAK runs between the supply tracks.
+Each ladder is one res_high_po array with a shorted dummy strip at each end, and
+the replica's sixteen cells sit
 in a row, every other one mirrored, with a dummy cell at each end. The bitcells
-follow the ordinary logic rules. `signoff run signoff/core.toml` (run on its own
-in this worktree) finds every cell clean in Magic DRC, matched by netgen and
-extracted, and the planted layout fault fails LVS.
+follow the ordinary logic rules. The keeper is placed from its netlist alone, so
+a keeper with new sizes redraws without changes to the script. `signoff run
+signoff/core.toml` (run on its own in this worktree) finds every cell clean in
+Magic DRC, matched by netgen and extracted, and the planted layout fault fails LVS.
 
-| cell | area (um^2) |
-|---|---|
-| replica | 3084.0 |
-| comparator | 2228.2 |
-| ladder | 2327.7 |
-| keeper (one column) | 67.5 |
-| core with sixteen keepers | 8719 |
+| cell | size (um) | area (um^2) |
+|---|---|---|
+| replica | 224.1 x 19.2 | 4294.5 |
+| comparator | 104.6 x 22.2 | 2324.4 |
+| ladder | 61.8 x 37.6 | 2327.7 |
+| keeper (one column) | 11.6 x 5.8 | 67.5 |
+| core with sixteen keepers | | 10026 |
+
+The replica grew from 3084 um^2 with the rebalanced cell, because each dummy cell
+now carries a 12 um MP2 in two 6 um fingers and a 3 um MN1.
 
 The core's own row is the kick on VLEAK when the comparator is enabled and the
-tap moves from code 0 to 5, at 27 C. On the extracted cells it is 0.07 to 0.19 of
-a fine step (0.19 at sf), against a limit of 0.2. `signoff/odiram.toml` simulates
-the four cells as extracted wherever a bench places them directly. With the
-extracted keeper, `signoff sim` gives a read access of 0.81 ns at tt, 1.88 ns at
-ss and 1.64 ns at fs, and the comp bench gives a delay gain of 2.3% at ff. The
+tap moves from code 0 to 5, at 27 C. On the extracted cells it is 0.033 to 0.060
+of a fine step (0.060 at sf), against a limit of 0.2. The sixteen MP2 gates of
+the replica load VLEAK far more than the old cell's did. `signoff/odiram.toml`
+simulates the four cells as extracted wherever a bench places them directly. The
 whole-macro benches place `odiram`, which holds the schematic of every cell.
+
+The cal bench at 27 C (`signoff sim` at every corner, no mismatch) gives these
+figures with the replica, ladder and comparator extracted:
+
+| corner | VLEAK | code kept | threshold error | cycles | warning after | largest kick |
+|---|---|---|---|---|---|---|
+| tt | 0.407 V | 3 | -48.0 mV | 16 | 0 | 3.1 mV |
+| ss | 0.367 V | 4 | -124.6 mV | 20 | 0 | 2.8 mV |
+| ff | 0.427 V | 3 | -31.8 mV | 16 | 0 | 3.8 mV |
+| sf | 0.085 V | 5 | -44.2 mV | 24 | 0 | 4.9 mV |
+| fs | 0.378 V | 3 | -54.9 mV | 16 | 0 | 2.7 mV |
+
+The right code is the highest tap below VLEAK, and every corner but ss keeps it.
+At ss VLEAK lies 44 mV above tap 3, and the search steps on to code 4. The first
+drawn comparator kept code 4 at tt too, because it dropped WARN 69 ns after the
+tap moved, against 12 ns on the schematic, while the search waits two cycles. Its
+high-impedance nodes N1 and N2 carried 14 and 12 fF of wire. With the placement
+and routing described above they carry 3 and 4 fF, and the drawn comparator
+releases in 27.9 ns at tt and 33.4 ns at ss, against 12.3 and 14.5 ns on the
+schematic. These release times come from a hand-run deck of the ladder and
+comparator with VLEAK held 44 to 48 mV above tap 3 and the tap moved from code 2
+to 3 (ss at 1.62 V and 27 C with res high). At ss the ladder's tap also settles
+slowly, and in the cal bench WARN fell on the very edge that samples it. The
+Design notes give the steps and the sizing attempts.
+
+Before the rebalanced cell, with the extracted keeper, `signoff sim` gave a read
+access of 0.81 ns at tt, 1.88 ns at ss and 1.64 ns at fs, and the comp bench gave a
+delay gain of 2.3% at ff. Those runs have not been repeated with the new cell.
 
 ![core layout](doc/core_layout.png)
 
@@ -184,7 +224,7 @@ run on one thread and the runs sharing eight cores:
 | hold_reads | 5 | 35 s |
 | write | 90 | 12 s |
 | read | 5 | 9 s |
-| offset | 30 | 3 s |
+| offset | 30 | 3 s in the CI run; about 6 s with the 150 mV ramp (`signoff sim`, one thread) |
 | hold | 5 | 1 s |
 | snm | 150 | 0.4 s |
 
@@ -206,6 +246,10 @@ from the project's root:
 make march       # builds everything and runs the march at tt, printing its figures
 make test        # builds everything and runs the pytest and Icarus tests
 ```
+
+`make crossings` runs each block's shortest bench once at the crossings of the
+supply, temperature and passive ranges that the sign-off corners leave out. It is
+not part of CI, and its results and failures are kept in the Crossings document.
 
 `bash .ci/run` is what CI runs: it installs what it needs, builds from source, runs
 `make test`, runs `signoff run` on every configuration in `signoff/`, and prints
