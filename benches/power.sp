@@ -1,5 +1,4 @@
 Odiram power: alternating reads and writes at 50 MHz
-.include ../spice/column.spice
 .include power_stimulus.inc
 
 * The macro's instances with the logic and the comparator on supplies of their own, so their
