@@ -62,6 +62,11 @@ hysteresis, so a kick on VLEAK cannot raise the warning at the kept tap. With th
 code held, heating the die at ff brings VLEAK four fine steps down and the warning
 turns the keepers on during reads.
 
+Each column's keeper is two PMOS in series from VDD to the bitline. The upper one
+conducts during reads while the warning is kept (KEEP_N low). The lower one is
+driven by a sense node that PRE precharges high and an lvt nfet on the bitline
+discharges, so the keeper joins a rising bitline without any static current.
+
 | port | direction | function |
 |---|---|---|
 | CLK | in | clock, 50 MHz; access in the high half, precharge in the low half |
