@@ -1,10 +1,10 @@
 """Calibration at 27 C and the hot warning, on one mismatch sample of the sensor."""
 
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
+
+from scripts.ngspice_run import simulate, value
 
 TAPS = 6
 EDGE_NS = 0.1
@@ -13,8 +13,6 @@ RESET_NS = 600
 STOP_NS = 3200
 HOT_WATCH_NS = 1000
 SAME_DRAW_MV = 0.1
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|Timestep too small|no such vector|failed!$", re.I | re.M)
 
 
 def code_times():
@@ -129,32 +127,6 @@ def deck(header, netlist, temp, last_code):
     lines += [f'echo "warn_{code}_v = $&warn_{code}"' for code in range(TAPS)]
     lines += [".endc", "", ".end", ""]
     return "\n".join(lines)
-
-
-def value(text, name):
-    """The last 'name = number' that a run printed. A missing figure, or a measure left at
-    its -999 start, raises."""
-    found = re.findall(rf"(?im)^\s*{re.escape(name)}\s*=\s*(\S+)", text)
-    if not found:
-        raise ValueError(f"the run printed no {name}")
-    if not re.fullmatch(NUMBER, found[-1]):
-        raise ValueError(f"{name} = {found[-1]} is not a number")
-    number = float(found[-1])
-    if number == -999:
-        raise ValueError(f"the measure behind {name} failed")
-    return number
-
-
-def simulate(text, path):
-    path = Path(path)
-    path.write_text(text)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    path.with_suffix(".log").write_text(log)
-    if done.returncode != 0 or ERROR.search(log):
-        line = next((line for line in log.split("\n") if ERROR.search(line)), f"exit code {done.returncode}")
-        raise RuntimeError(f"{path.name}: {line.strip()}")
-    return log
 
 
 def main():

@@ -2,9 +2,10 @@
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
+
+from scripts.ngspice_run import simulate, value
 
 ROOT = Path(__file__).resolve().parent.parent
 CAL_DECK = ROOT / "benches" / "cal.sp"
@@ -16,18 +17,6 @@ SYNC_NS = 15
 SYNC_EDGES = (2.1, 7.1, 12.1)
 # the hot read may take 25 ps steps, and so does the read with the keepers held off
 MAX_STEP = "25p"
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|Timestep too small|no such vector|failed!$", re.I | re.M)
-
-
-def value(text, name):
-    """The last 'name = number' that a run printed. A missing or failed figure raises."""
-    found = re.findall(rf"(?im)^\s*{re.escape(name)}\s*=\s*(\S+)", text)
-    if not found:
-        raise ValueError(f"the run printed no {name}")
-    if not re.fullmatch(NUMBER, found[-1]):
-        raise ValueError(f"{name} = {found[-1]} is not a number")
-    return float(found[-1])
 
 
 def delay_gain_pct(without_keepers, with_keepers):
@@ -184,18 +173,6 @@ echo "warn_level_v = $&warn_v"
 echo "keep_n_level_v = $&keep_n_v"
 .endc""", 1)
     return f"* read with the keepers on\n.include {header}\n.include {netlist}\n{text}\n.end\n"
-
-
-def simulate(deck_text, path):
-    path = Path(path)
-    path.write_text(deck_text)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    path.with_suffix(".log").write_text(log)
-    if done.returncode != 0 or ERROR.search(log):
-        line = next((line for line in log.split("\n") if ERROR.search(line)), f"exit code {done.returncode}")
-        raise RuntimeError(f"{path.name}: {line.strip()}")
-    return log
 
 
 def main():

@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-from scripts.cal_mismatch import simulate, value
+from scripts.ngspice_run import simulate, value
 
 # tap fractions of the ladder supply, code 0 highest (see the ladder)
 TAP_FRACTIONS = [28 / 80, 24 / 80, 20 / 80, 16 / 80, 12 / 80, 2 / 80]
