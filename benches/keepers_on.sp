@@ -18,7 +18,8 @@ XBD D_SRC 0 0 VDD VDD D0 sky130_fd_sc_hd__buf_2
 XBKEEP KEEP_SRC 0 0 VDD VDD KEEP_EN sky130_fd_sc_hd__buf_2
 
 * control logic: access strobes, keeper gate, data and output registers
-XCTRL CLK RST_N VDD WE 0 0 0 0 D0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 RD 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 KEEP_EN AQ0 AQ1 AQ2 AQ3 ACC_RD ACC_WR KEEP_N DQ0 DQ1 DQ2 DQ3 DQ4 DQ5 DQ6 DQ7 DQ8 DQ9 DQ10 DQ11 DQ12 DQ13 DQ14 DQ15 DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9 DOUT10 DOUT11 DOUT12 DOUT13 DOUT14 DOUT15 VDD 0 odiram_ctrl
+* Its time-out input is held low: every access ends at the CLK fall, before the timer would.
+XCTRL CLK RST_N VDD WE 0 0 0 0 D0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 RD 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 KEEP_EN 0 AQ0 AQ1 AQ2 AQ3 ACC_RD ACC_WR KEEP_N DQ0 DQ1 DQ2 DQ3 DQ4 DQ5 DQ6 DQ7 DQ8 DQ9 DQ10 DQ11 DQ12 DQ13 DQ14 DQ15 DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9 DOUT10 DOUT11 DOUT12 DOUT13 DOUT14 DOUT15 VDD 0 odiram_ctrl
 
 * row 0, phase and precharge drivers, stand-ins for rowdec, timed from each rising clock edge
 * (WL 0.9 ns after it, phase A 4 ns, the access ending at the falling edge, precharge 1 ns later)

@@ -1,7 +1,8 @@
-"""Time of each bench's ngspice runs in a sign-off output folder.
+"""Time of each bench's runs in a sign-off output folder.
 
-Each run folder holds run.log.cmd, written as the run starts, and run.log, last
-written as it ends. With one thread per run the gap is the run's time on one core.
+Each run folder holds run.log.cmd (command.log.cmd for a command bench), written as
+the run starts, and run.log (command.log), last written as it ends. With one thread
+per run the gap is the run's time on one core.
 """
 import argparse
 import os
@@ -10,10 +11,11 @@ from pathlib import Path
 
 
 def run_seconds(folder):
-    start = folder / "run.log.cmd"
-    end = folder / "run.log"
+    stem = "command.log" if (folder / "command.log.cmd").is_file() else "run.log"
+    start = folder / f"{stem}.cmd"
+    end = folder / stem
     if not start.is_file() or not end.is_file():
-        raise ValueError(f"{folder}: run.log.cmd or run.log is missing")
+        raise ValueError(f"{folder}: {stem}.cmd or {stem} is missing")
     seconds = end.stat().st_mtime - start.stat().st_mtime
     if seconds < 0:
         raise ValueError(f"{folder}: run.log is older than run.log.cmd")

@@ -127,8 +127,11 @@ def read_deck(header, netlist, keepers, netlist_text="", state=None):
                 "cal_fail": "CAL_FAIL", "vdd": "VDD", "vss": "0"}
     cal_nets.update({f"tap_sel_{tap}": f"TAP_SEL{tap}" for tap in range(6)})
     cal_nets.update({f"tap_{bit}": f"TAP{bit}" for bit in range(3)})
+    # The access timer is not placed: every access here ends at the CLK fall, long before
+    # the shortest time-out, so its output stays low.
     ctrl_nets = {"clk": "CLK", "rst_n": "RST_N", "cs": "CS", "we": "0", "keep_en": "KEEP_EN", "acc_rd": "ACC_RD",
-                 "acc_wr": "ACC_WR", "keep_n": "KEEP_N", "vdd": "VDD", "vss": "0"}
+                 "acc_wr": "ACC_WR", "keep_n": "KEEP_N", "vdd": "VDD", "vss": "0",
+                 "timeout": "0"}
     ctrl_nets.update({f"a_{bit}": "0" for bit in range(4)})
     ctrl_nets.update({f"a_q_{bit}": f"AQ{bit}" for bit in range(4)})
     for bit in range(16):

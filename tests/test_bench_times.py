@@ -5,12 +5,12 @@ import pytest
 from scripts import bench_times
 
 
-def make_run(folder, start, end):
+def make_run(folder, start, end, stem="run.log"):
     folder.mkdir(parents=True)
-    (folder / "run.log.cmd").write_text("ngspice -b run.sp\n")
-    (folder / "run.log").write_text("done\n")
-    os.utime(folder / "run.log.cmd", (start, start))
-    os.utime(folder / "run.log", (end, end))
+    (folder / f"{stem}.cmd").write_text("ngspice -b run.sp\n")
+    (folder / stem).write_text("done\n")
+    os.utime(folder / f"{stem}.cmd", (start, start))
+    os.utime(folder / stem, (end, end))
 
 
 def test_known_answer(tmp_path):
@@ -51,5 +51,13 @@ def test_end_before_start_fails(tmp_path):
 
 def test_missing_folder_fails(tmp_path):
     assert bench_times.main([str(tmp_path / "nothing")]) == 1
+    with pytest.raises(ValueError):
+        bench_times.bench_times(tmp_path)
+
+
+def test_command_bench_runs(tmp_path):
+    make_run(tmp_path / "comp" / "ff", 0.0, 300.0, stem="command.log")
+    assert bench_times.bench_times(tmp_path)["comp"] == [300.0]
+    (tmp_path / "comp" / "ff" / "command.log").unlink()
     with pytest.raises(ValueError):
         bench_times.bench_times(tmp_path)
