@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any circuit was designed, by reading it against the
 specification and working concrete cases through it. A second reading found six
-more cases (S1 to S6). Every finding is listed below with its failing case, its
+more cases (S1 to S6), and a review of the first cut seven more (R15 to R21).
+Every finding is listed below with its failing case, its
 severity, the fix taken and the bench or test that covers it. "Passes" gives the
 state of that bench or test on the schematic in the sign-off run that the README's
 results table records. A test that is not built yet is marked so, and the item
@@ -123,7 +124,7 @@ First review
      - 15 minutes a corner budgeted, calibration alongside the march, only needed
        nodes saved, CPU time reported for each bench.
      - CI time, README
-     - no, about 40 min
+     - no, about 45 min a corner (R17)
 
 Second review
 -------------
@@ -192,4 +193,83 @@ simulated with the shortest bench that shows it where the part exists.
        kept tap needs VLEAK to move half a step past it before WARN changes.
      - ``cal`` (warning_after), ``trip_margin`` (VLEAK 2 mV short of the kept tap's
        trip, kicked by EN and a tap change, every corner at 27 C)
+     - yes
+
+Review of the first cut
+-----------------------
+
+The first cut was read again once it ran, with its CI figures beside the plan.
+R15 to R19 came from that reading, and R20 and R21 from a last reading of the
+revised plan that hunted faults across its changed parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 17 8
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Passes
+   * - R15
+     - With the read port on and BL at VSS, QB of a stored 0 fell to 0.42 V at tt,
+       under the Q side's trip, so the butterfly had no stored-0 lobe (-1069 mV).
+     - high
+     - MP2 widened to 12/0.4 in two fingers against MN2 at 0.42/0.7 and MN3 at
+       2.52/0.15, sized at ss and fs first with the stored-1 hold at ff and fs,
+       1.98 V and 85 C as a joint condition.
+     - ``snm`` (read_snm, 30 samples, every corner), ``hold_mismatch``, ``read``
+       at ss, ``write`` at fs
+     - yes, 145 mV at fs the lowest
+   * - R16
+     - The keeper's sense stage tripped beside the read inverter, so the keeper
+       turned on when the read was over and saved 3.9 %.
+     - high
+     - A sense node precharged with PRE and discharged by an lvt nfet on BL drives
+       the lower keeper. An lvt gate still reacts only near 0.5 V at ff and 85 C,
+       where the read inverter starts to move, so the gain stays short of 20 %.
+     - ``comp`` (delay_gain_pct, rd_one_held) at ff through the real logic,
+       ``keepers_on`` and ``keepers_one`` at ff, sf and fs
+     - no, 0.88 % with the keeper extracted
+   * - R17
+     - A clean-clone CI run took 222 CPU minutes, about 200 of them in the march,
+       so CI on two cores would pass its 120-minute limit.
+     - high
+     - The march integrates by Gear without a step limit, the write bench by Gear
+       with a 50 ps ceiling, and the kit's start-up lines cut the setup. Looser
+       tolerances moved DOUT edges and were not taken (design notes).
+     - CI's own run, the bench times it prints
+     - no, about 280 CPU minutes
+   * - R18
+     - VLEAK takes about a second to settle from a supply ramp, and no row showed
+       it.
+     - medium
+     - The settle time is measured at every corner and given in the datasheet as
+       the wait from EN to RST_N.
+     - the ``vleak`` settle figures in the design notes
+     - measured, 5.4 s at fs; the datasheet is not built yet
+   * - R19
+     - CAL_FAIL is not a port of the macro, so a failed search cannot be seen.
+     - low
+     - CAL_FAIL becomes a macro port.
+     - the logic bench
+     - not built yet
+   * - R20
+     - A self-timed end made in the row decoder alone would not reach the
+       precharge, the output register or KEEP_N, so with the clock stopped high
+       after a read the keepers would hold BL at VDD.
+     - high
+     - One end-of-access signal, made in one place, closes the output register,
+       releases KEEP_N, starts the precharge and then drops WL.
+     - ``hold`` (clock stopped high after a read of a 0 and of a 1, KEEP_EN high,
+       every corner), ``keepers_on``
+     - yes
+   * - R21
+     - A self-timed end of about 8 ns at tt would come at about 5.5 ns at ff and
+       cut write phase B under 2.5 ns.
+     - medium
+     - The time-out is longer than the clock's high half at the fastest corner, so
+       the CLK fall ends every normal access.
+     - ``rowdec`` (access_timeout, write_phase_a, write_phase_b, every corner)
      - yes

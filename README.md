@@ -162,7 +162,7 @@ the replica's sixteen cells sit
 in a row, every other one mirrored, with a dummy cell at each end. The bitcells
 follow the ordinary logic rules. The keeper is placed from its netlist alone, so
 a keeper with new sizes redraws without changes to the script. `signoff run
-signoff/core.toml` (run on its own in this worktree) finds every cell clean in
+signoff/core.toml` finds every cell clean in
 Magic DRC, matched by netgen and extracted, and the planted layout fault fails LVS.
 
 | cell | size (um) | area (um^2) |
@@ -207,9 +207,10 @@ to 3 (ss at 1.62 V and 27 C with res high). At ss the ladder's tap also settles
 slowly, and in the cal bench WARN fell on the very edge that samples it. The
 Design notes give the steps and the sizing attempts.
 
-Before the rebalanced cell, with the extracted keeper, `signoff sim` gave a read
-access of 0.81 ns at tt, 1.88 ns at ss and 1.64 ns at fs, and the comp bench gave a
-delay gain of 2.3% at ff. Those runs have not been repeated with the new cell.
+With the keeper drawn and extracted, the read access comes to 1.03 ns at tt and
+2.44 ns at ss, and the comp bench gives a delay gain of 0.88 % at ff (the results
+table names the runs). A keeper on the schematic gives 7.9 %, so the keeper's own
+wiring on its sense node costs most of the gain (design notes).
 
 ![core layout](doc/core_layout.png)
 
