@@ -83,34 +83,31 @@ discharges, so the keeper joins a rising bitline without any static current.
 
 ## Results
 
-Every row of `signoff/odiram.toml` with its limit and the worst figure at each corner,
-all on the schematic (the table predates the core layout below, and no model exists). The
-table is typed out by `scripts/results_table.py` from the `values.csv` of the
-sign-off runs. Most figures come from `signoff run signoff/odiram.toml` in `.ci/run`
-on a clean clone on 2026-12-24. The march at every corner, idle, power and the
-write-phase rows come from `signoff sim` runs of the same benches after the last
-fixes (the row decoder's hvt pull-ups and the march's step limit), which that CI run
-did not yet contain.
-A row that is missed or not measured stands in `signoff/pending` with its reason.
-A later `signoff sim` run of the power bench at tt, with the rebalanced cell and
-the drawn keeper, gave 348.9 uW on average and 2.36 uA in the comparator.
+Every row of `signoff/odiram.toml` with its limit and the worst figure at each
+corner, from `signoff run signoff/odiram.toml` in `.ci/run` on a clean clone on
+2026-12-24 (51 minutes on eight cores, SIGNOFF OPEN). The table is typed out by `scripts/results_table.py` from that run's `values.csv`. The replica,
+ladder, comparator and keeper are simulated as extracted wherever a bench places
+them directly (read, hold, cal, offset, comp and the sensor and keeper rows); the
+whole-macro benches (march, power, idle) place `odiram`, which holds the schematic
+of every cell. No model exists yet. A row that is missed or not measured stands in
+`signoff/pending` with its reason.
 
 | row | limit | unit | tt | ss | ff | sf | fs | status | from |
 |---|---|---|---|---|---|---|---|---|---|
 | store_typical | ≤ 0 |  | 0 |  |  |  |  | met | schematic |
 | store | ≤ 0 |  | 0 | 0 | 0 | 0 | 0 | met | schematic |
-| read_access | ≤ 3.5 | ns | 0.7532 | 1.736 | 0.4219 | 0.7944 | 1.512 | met | schematic |
-| read_access_stretch | ≤ 2 | ns | 0.7532 | 1.736 | 0.4219 | 0.7944 | 1.512 | met (stretch) | schematic |
-| cal_cycles | ≤ 32 | cycles | 12 | 12 | 16 | 24 | 8 | met | schematic |
+| read_access | ≤ 3.5 | ns | 1.035 | 2.443 | 0.5406 | 1.051 | 2.164 | met | schematic |
+| read_access_stretch | ≤ 2 | ns | 1.035 | 2.443 | 0.5406 | 1.051 | 2.164 | missed (stretch) | schematic |
+| cal_cycles | ≤ 32 | cycles | 16 | 20 | 16 | 24 | 16 | met | schematic |
 | cal_warning_after | ≤ 0 |  | 0 | 0 | 0 | 0 | 0 | met | schematic |
-| cal_offset | reported | mV | -40.11 to 31.69 |  |  |  |  | reported | schematic |
-| cal_threshold_error | reported | mV | -36.26 | -80.22 | -67.79 | -90.64 | -28.72 | reported | schematic |
+| cal_offset | reported | mV | -45.72 to 41.97 |  |  |  |  | reported | schematic |
+| cal_threshold_error | reported | mV | -48.03 | -124.5 | -31.76 | -44.19 | -54.89 | reported | schematic |
 | comp_warning | ≥ 1 |  |  |  | 1 |  |  | met | schematic |
-| comp_gain | ≥ 20 | % |  |  | 3.936 |  |  | missed | schematic |
-| read_snm | ≥ 120 | mV | -1069 | -1079 | -964.2 | -878.5 | -886 | missed | schematic |
-| idle_current | ≤ 5 | uA |  |  | 2.548 |  |  | met | schematic |
-| power_avg | ≤ 350 | uW | 289.6 |  |  |  |  | met | schematic |
-| power_comparator_bias | ≤ 5 | uA | 2.119 |  |  |  |  | met (stretch) | schematic |
+| comp_gain | ≥ 20 | % |  |  | 0.8824 |  |  | missed | schematic |
+| read_snm | ≥ 120 | mV | 230.1 | 199 | 230.5 | 286.1 | 145 | met | schematic |
+| idle_current | ≤ 5 | uA |  |  | 2.616 |  |  | met | schematic |
+| power_avg | ≤ 350 | uW | 354.9 |  |  |  |  | missed | schematic |
+| power_comparator_bias | ≤ 5 | uA | 2.362 |  |  |  |  | met (stretch) | schematic |
 | model_agreement | ≤ 15 | % |  |  |  |  |  | not measured |  |
 | logic_bench | ≤ 0 |  |  |  |  |  |  | not measured |  |
 | logic_reset | ≤ 0 |  |  |  |  |  |  | not measured |  |
@@ -118,11 +115,20 @@ the drawn keeper, gave 348.9 uW on average and 2.36 uA in the comparator.
 | flow_slack_slow | ≥ 0 | ns |  |  |  |  |  | not measured |  |
 | flow_slack_fast | ≥ 0 | ns |  |  |  |  |  | not measured |  |
 | hold | ≤ 0 |  | 0 | 0 | 0 | 0 | 0 | met | schematic |
+| clock_stopped_high | ≤ 0 |  | 0 | 0 | 0 | 0 | 0 | met | schematic |
 | write | ≤ 0 |  |  | 0 |  | 0 | 0 | met | schematic |
+| hold_mismatch | ≤ 0 |  |  |  | 0 |  | 0 | met | schematic |
+| hold_sink_margin | ≥ 0 | pA |  |  | 1.026 |  | 0.04357 | met | schematic |
 | hold_reads | ≤ 0 |  | 0 | 0 | 0 | 0 | 0 | met | schematic |
-| write_phase_a | ≥ 2.5 | ns | 4.04 | 5.689 | 3.119 | 3.18 | 6.166 | met | schematic |
-| write_phase_b | ≥ 2.5 | ns | 4.946 | 2.742 | 6.073 | 5.534 | 2.612 | met | schematic |
-| phb_after_wz | ≤ 0.2 | V | -0.0001669 | 3.308e-05 | 0.0002748 | 5.907e-05 | -1.113e-05 | met | schematic |
+| write_phase_a | ≥ 2.5 | ns | 3.857 | 5.389 | 2.951 | 3.081 | 5.893 | met | schematic |
+| write_phase_b | ≥ 2.5 | ns | 5.021 | 2.855 | 6.124 | 5.463 | 2.684 | met | schematic |
+| phb_after_wz | ≤ 0.2 | V | -0.002728 | -0.0009308 | 0.0008244 | -0.003472 | -0.002052 | met | schematic |
+| access_timeout | ≥ 10 | ns | 19.32 | 26.49 | 15.19 | 14.68 | 29.64 | met | schematic |
+| trip_margin | ≤ 0 |  | 1 | 1 | 1 | 1 | 1 | missed | schematic |
+| cal_mismatch | ≥ 1 |  |  |  | 1 |  |  | met | schematic |
+| cal_mismatch_quiet | ≤ 0 |  |  |  | 0 |  |  | met | schematic |
+| keepers_on | ≤ 0 |  |  |  | 0 | 0 | 0 | met | schematic |
+| keepers_one | ≤ 0 |  |  |  | 0 | 0 | 0 | met | schematic |
 
 ### Sensor levels
 
@@ -216,26 +222,34 @@ wiring on its sense node costs most of the gain (design notes).
 
 ### Simulation time
 
-Wall time of one run in the CI run on a clean clone of 2026-12-24, with each ngspice
-run on one thread and the runs sharing eight cores:
+Time of each bench's runs in the same CI run, each ngspice run on one thread and
+the runs sharing eight cores, as `scripts/bench_times.py` prints it in `.ci/run`:
 
-| bench | runs | wall time of one run |
-|---|---|---|
-| march | 5 | about 24 min in the CI run; 35 min at tt and 30 at ss by Gear without a step limit and with the kit's ngspice start-up lines (`signoff sim`, two corners at once, schematic) |
-| power | 1 | 6.8 min |
-| idle | 1 | 2.7 min |
-| comp | 1 | 1.7 min |
-| cal | 5 | 1.5 min |
-| rowdec | 5 | 1.3 min |
-| hold_reads | 5 | 35 s |
-| write | 90 | 12 s |
-| read | 5 | 9 s |
-| offset | 30 | 3 s in the CI run; about 6 s with the 150 mV ramp (`signoff sim`, one thread) |
-| hold | 5 | 1 s |
-| snm | 150 | 0.4 s |
+| bench | runs | minutes, all runs | longest run, minutes |
+|---|---|---|---|
+| march | 5 | 222.3 | 46.79 |
+| cal | 5 | 13.3 | 2.98 |
+| power | 1 | 8.8 | 8.83 |
+| write | 90 | 5.3 | 0.08 |
+| hold | 5 | 5.2 | 1.19 |
+| rowdec | 5 | 5.1 | 1.19 |
+| comp | 1 | 3.8 | 3.84 |
+| cal_mismatch | 30 | 3.8 | 0.17 |
+| hold_reads | 5 | 3.7 | 0.79 |
+| keepers_on | 3 | 3.5 | 1.22 |
+| idle | 1 | 3.2 | 3.20 |
+| offset | 30 | 2.8 | 0.13 |
+| keepers_one | 90 | 2.8 | 0.05 |
+| hold_mismatch | 60 | 0.9 | 0.02 |
+| snm | 150 | 0.8 | 0.01 |
+| read | 5 | 0.8 | 0.19 |
+| trip_margin | 5 | 0.4 | 0.12 |
+| all | 491 | 286.8 | |
 
-The whole CI run took 24.5 minutes on eight cores. The march is the long pole and is
-over its 15-minute budget (listed in `signoff/pending`).
+CI's child processes (build, tests and both sign-offs) used 291 CPU minutes (bash `times` at
+the end of `.ci/run`), against a budget of 100. The march is the long pole, at
+about 45 minutes a corner against 12, and the design notes record why looser
+integration was not taken (listed in `signoff/pending`).
 
 ## Running it
 
