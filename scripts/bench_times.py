@@ -5,7 +5,6 @@ the run starts, and run.log (command.log), last written as it ends. With one thr
 per run the gap is the run's time on one core.
 """
 import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -18,7 +17,7 @@ def run_seconds(folder):
         raise ValueError(f"{folder}: {stem}.cmd or {stem} is missing")
     seconds = end.stat().st_mtime - start.stat().st_mtime
     if seconds < 0:
-        raise ValueError(f"{folder}: run.log is older than run.log.cmd")
+        raise ValueError(f"{folder}: {stem} is older than {stem}.cmd")
     return seconds
 
 
