@@ -39,6 +39,9 @@ CWARN WARN 0 5f $ wire estimate
 .save V(VDD) V(CLK) V(RST_N) V(EN) V(VLEAK) V(VREF) V(WARN) V(KEEP_EN) V(CAL_DONE) V(CAL_FAIL) V(TAP0) V(TAP1) V(TAP2)
 .save V(XLAD.TAP0) V(XLAD.TAP1) V(XLAD.TAP2) V(XLAD.TAP3) V(XLAD.TAP4) V(XLAD.TAP5)
 
+* KLU gives the default solver's answer in about half the time on the core and logic
+.options klu
+
 .tran 1n 3.2u
 
 .control

@@ -191,6 +191,8 @@ CKEEPN KEEP_N 0 30f $ wire estimate, with the other 14 keepers
 
 .save v(VDD) v(CLK) v(ACC_RD) v(TIMEOUT) v(KEEP_N) v(PRES) v(WL5) v(WR5) v(BLA) v(BLB) v(DOUTA) v(DOUTB) v(xcell0.q) v(xcell1.q) v(xcell2.q) v(xcell3.q) v(xcell4.q) v(xcell5.q) v(xcell6.q) v(xcell7.q) v(xcell8.q) v(xcell9.q) v(xcell10.q) v(xcell11.q) v(xcell12.q) v(xcell13.q) v(xcell14.q) v(xcell15.q) v(xsa0.q) v(xsa1.q) v(xsa2.q) v(xsa3.q) v(xsa4.q) v(xsa5.q) v(xsa6.q) v(xsa7.q) v(xsa8.q) v(xsa9.q) v(xsa10.q) v(xsa11.q) v(xsa12.q) v(xsa13.q) v(xsa14.q) v(xsa15.q) v(xsb0.q) v(xsb1.q) v(xsb2.q) v(xsb3.q) v(xsb4.q) v(xsb5.q) v(xsb6.q) v(xsb7.q) v(xsb8.q) v(xsb9.q) v(xsb10.q) v(xsb11.q) v(xsb12.q) v(xsb13.q) v(xsb14.q) v(xsb15.q)
 * Steps of up to 1 us are enough for the slow leakage drift, and keep the logic cheap.
+* KLU gives the default solver's answer in two thirds of the time here
+.options klu
 .tran 100n 100u 0 1u
 
 .control

@@ -14,6 +14,8 @@ xdut vdd 0 clk rst_n en cs we a0 a1 a2 a3
 .save v(clk) v(en) i(vdd)
 * VLEAK rests on femtoamp currents, far below the default gmin of 1 pS
 .option gmin=1e-15
+* KLU gives the default solver's answer in about half the time on the whole macro
+.options klu
 .tran 0.5n 2200n 0 10n
 .control
 set num_threads=1

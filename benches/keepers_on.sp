@@ -110,6 +110,8 @@ XKLOAD15 0 PRE KEEP_N VDD 0 keeper
 
 .save v(VDD) v(CLK) v(BL) v(RD) v(DOUT0) v(KEEP_N) v(xcell0.q)
 .save v(xcell1.q) v(xcell2.q) v(xcell3.q) v(xcell4.q) v(xcell5.q) v(xcell6.q) v(xcell7.q) v(xcell8.q) v(xcell9.q) v(xcell10.q) v(xcell11.q) v(xcell12.q) v(xcell13.q) v(xcell14.q) v(xcell15.q)
+* KLU gives the default solver's answer in three quarters of the time here
+.options klu
 .tran 10p 82n 0 50p
 
 .control

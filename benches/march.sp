@@ -18,6 +18,8 @@ xdut vdd 0 clk rst_n en cs we a0 a1 a2 a3
 .option method=gear
 * Gear, because trapezoidal steps across a WZ edge moved Q of a written cell by 1 V
 * in one step (design notes, large steps across the WZ edge).
+* KLU gives the default solver's answer in about half the time on the whole macro
+.options klu
 .tran 0.5n 1420n
 .control
 set num_threads=1

@@ -15,6 +15,8 @@ vddc vddc 0 {vdd}
 .save v(vdd) v(clk) v(cal_done) i(vdd) i(vddl) i(vddc)
 * VLEAK rests on femtoamp currents, far below the default gmin of 1 pS
 .option gmin=1e-15
+* KLU gives the default solver's answer in about half the time on the whole macro
+.options klu
 .tran 0.5n 440n
 .control
 set num_threads=1

@@ -113,6 +113,14 @@ Sense node sags in a long access
    20 ns. The time-out that ends an access when the clock stops high must stay
    under that, or SENSE needs a weak holder that does not load it.
 
+   With the access held open for 30 ns after the clock edge (hand runs of the
+   ``keepers_one`` deck, 30 mismatch samples, keeper drawn and extracted), RD fell
+   in 13 of 30 samples at ff, the earliest 24.8 ns after the edge, and in none at
+   sf or fs (SENSE no lower than 1.70 V at fs). The time-out ends a stopped access
+   15.2 ns after the edge at ff and 14.7 ns at sf (``rowdec``, signoff sim,
+   schematic), so no weak holder is needed. At fs the time-out is 29.6 ns and no
+   sample fell within 30 ns.
+
 Butterfly sweep in the wrong unit
    The first butterfly script took the DC sweep fraction (0 to 1) as volts, which
    distorted every early margin. The deck now sweeps in volts up to the supply.
@@ -247,12 +255,14 @@ Looser tolerances on the march
 
 The kit's start-up lines and the transient
    With ``set ngbehavior=hsa`` each Newton iteration of the macro took about 1.7
-   times as long (a 200 ns march window at tt: 137.7 s of analysis against
-   82.6 s for the same 2950 iterations), while the setup fell from 430 s to 20 s.
-   A full march at tt took 48 minutes of CPU with the lines and 38 without them
-   (hand runs on the same loaded machine). The lines are kept for now, because
-   without them every other bench that places the macro's logic pays the setup
-   again, and no whole sign-off has been timed both ways.
+   times as long under the default sparse solver (a 100 ns march window at tt,
+   hand runs of the signoff deck with rusage: 24.7 s of factoring and 11.5 s of
+   solving against 13.4 s and 5.1 s without the lines, for the same 2015
+   iterations and the same count of non-zeroes), while the setup fell from 430 s
+   to 20 s. The matrix's elements are laid out in a worse order for the cache when
+   the kit's devices share their models. Under KLU, which copies the matrix into
+   arrays of its own, the lines cost nothing per iteration (35.9 s of load and
+   4.3 s of factoring with them, 38.9 s and 4.5 s without), so they stay.
 
 Write bench at a 5 ps step
    ``.tran 5p 40n`` forced 8000 steps on the write bench, which made its 90
@@ -455,8 +465,29 @@ Measures in the netlist rerun the transient
    block.
 
 KLU on the whole macro
-   KLU ran the first 100 ns of the march about five times slower than the default
-   sparse solver (346 s against 67 s), so the benches keep the default.
+   An early trial ran the first 100 ns of the march five times slower under KLU
+   than under the default solver. On the current netlist (hand runs of the signoff
+   deck at tt, schematic) a full march took 1168 s of CPU under KLU against 2527 s,
+   with 59325 against 59334 Newton iterations, every bit read back, and all 488
+   DOUT edges within 11 ps of each other. The whole-macro and core benches now
+   select KLU: power (357 s against 800 s), idle, cal (93 s against 165 s), hold and
+   keepers_on, each with the same figures (signoff sim at tt, keepers_on at ff).
+   hold_reads ran slower under KLU and keeps the default. Three other levers on a
+   300 ns march window gave little: a 2 ns step ceiling instead of 0.5 ns cut the
+   iterations by 3%, third-order Gear by none, and ``itl4`` 30 changed nothing,
+   so the 22% of rejected time points are truncation-error rejections, not Newton
+   failures.
+
+Power and standby figures that moved with the solver
+   Under KLU the power bench gave 361.1 uW at tt against 354.9 uW under the
+   default solver, all of it in the core supply. The saved node voltages showed
+   why: the array has no unique operating point, and the two solvers left
+   different cells at 1 at time zero, so the writes in the measured window
+   flipped different counts of cells. The idle bench moved by 2% for the same
+   reason. Both benches now start every word at the checkerboard through an
+   ``.ic`` card typed out with their stimulus, so half the bits written in the
+   power window flip, as with random data. Power is then 353.16 uW under the
+   default solver and 353.15 uW under KLU (hand runs, schematic, Gear).
 
 ngspice control traps
    ``{vdd/2}`` is not substituted inside ``.control``, ``>`` is read as a

@@ -10,7 +10,7 @@ benches/march_stimulus.inc: scripts/patterns.py
 	$(PYTHON) scripts/patterns.py stimulus march $@
 
 benches/power_stimulus.inc: scripts/patterns.py
-	$(PYTHON) scripts/patterns.py stimulus alternating $@
+	$(PYTHON) scripts/patterns.py stimulus alternating $@ --preload xarr
 
 benches/idle_stimulus.inc: scripts/patterns.py
-	$(PYTHON) scripts/patterns.py stimulus standby $@
+	$(PYTHON) scripts/patterns.py stimulus standby $@ --preload xdut.xarr

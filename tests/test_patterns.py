@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -91,3 +93,19 @@ def test_check_command_reads_a_wrdata_file(tmp_path, capsys):
     np.savetxt(path, table)
     patterns.main(["check", "march", str(path), "--vdd", "1.62"])
     assert capsys.readouterr().out.strip() == "bit_errors = 0"
+
+
+def test_preload_starts_every_cell_at_the_checkerboard():
+    text = patterns.preload("xdut.xarr")
+    values = re.findall(r"v\(xdut\.xarr\.xc_(\d+)_(\d+)\.q\)=(\S+)", text)
+    assert len(values) == 256
+    level = {(int(row), int(bit)): value for row, bit, value in values}
+    assert level[0, 0] == "{vdd}" and level[0, 1] == "0"
+    assert level[1, 0] == "0" and level[1, 1] == "{vdd}"
+    assert text.startswith(".ic ") and all(line.startswith(("+ ", ".ic ")) for line in text.splitlines())
+
+
+def test_preload_needs_an_instance_name():
+    for name in ("", "x arr"):
+        with pytest.raises(ValueError):
+            patterns.preload(name)
