@@ -338,6 +338,30 @@ Search keeps a tap one step low
    seven cycles a code and 42 in all, past the 32 allowed, so a faster comparator
    is the lever.
 
+Warning at enable from the first stage's start-up
+   The trip_margin row failed at every corner once the comparator had been
+   redrawn with light N1 and N2. In the kicked run at tt (``signoff sim``, core
+   extracted) WARN rose 180 ns after EN and fell again 91 ns later, before either
+   tap change. The saved waveforms showed the cause. While EN is low, MN7 holds
+   N1 at VSS and NM rests near VSS. Once the bias is up (PB within 50 mV of its
+   level 174 ns after EN), the tail current lifts N1 within a few nanoseconds,
+   because N1 carries only MN8's gate and 3.2 fF of wire, while NM must charge
+   the two long mirror gates before MN6 can sink anything. N1 reached 1.05 V with
+   NM still at 0.40 V, so WARN went high whatever the inputs were. The same deck
+   with the kept tap 15, 30 and 60 mV under VLEAK gave the same pulse (shorter at
+   60 mV), so neither the margin nor the ramp could explain it. The old drawing
+   had 14.4 fF on N1, which slowed N1 enough for NM to win.
+
+   MN7 now takes its gate from HOLD instead of ENB. HOLD is the inverse of SLOW,
+   which EN low resets to VSS and which a small pfet mirror of the bias (0.42/5,
+   gate on PB) then charges into a 2/2 pfet gate. SLOW can only rise once the
+   tail current flows, and it rests at VDD, so the branch draws no current after
+   start-up. N1 is released 384 ns after EN at tt and 471 ns at ss, 150 and 160 ns
+   after NM has reached 90% of its level (kicked trip_margin deck with its
+   waveforms saved, extracted core). WARN is therefore valid about 0.5 us after
+   EN rises, well inside the settle time that EN needs before RST_N. With the
+   hold in place the row gives ``warning_after = 0`` at tt, ss, ff, sf and fs.
+
 Core layout
 -----------
 
@@ -441,6 +465,18 @@ Offset ramp short of the lower trip
    half of the ramp. The offset row at tt (``signoff sim``, 30 samples, comparator
    and ladder extracted) gives a value in every sample, -27.7 to 19.8 mV with a
    3 sigma range of -45.7 to 42.0 mV and 38.7 to 50.3 mV of hysteresis.
+
+Trip read during the switching kick
+   The trip_margin bench read the tap level at the moment WARN crossed half the
+   supply. At that moment the falling WARN kicks VREF down by about 4 mV through
+   the pair and the wiring, so the found trip lay about 4 mV under the level at
+   which the comparator decided, and the kept tap lay about 6 mV under it instead
+   of the 2 mV that the row states. The bench now reads the tap 100 ns before the
+   crossing and ramps it at 2.5 mV/us instead of 10 mV/us, so the ramp moves it
+   by only 0.25 mV in that time. Both changes move the kept tap towards VLEAK, so
+   the row is stricter than before. At tt the margin from VLEAK before enable
+   fell from 6.5 to 0.9 mV (``signoff sim``, core extracted). The comparator
+   without the start-up hold fails this bench with ``warning_after = 1``.
 
 Transient step capped at the print step
    ``.tran 20p`` limits ngspice's largest step to 20 ps, which took the calibration

@@ -10,8 +10,14 @@ from scripts.ngspice_run import simulate, value
 TAP_FRACTIONS = [28 / 80, 24 / 80, 20 / 80, 16 / 80, 12 / 80, 2 / 80]
 EDGE_NS = 0.1
 EN_NS = 100
-RAMP_NS = (1000, 21000)
+# The tap falls at 2.5 mV/us. At a few mV of overdrive the comparator takes about
+# 150 ns to clear, which at 10 mV/us put the found trip 1.5 mV low and so the
+# kept tap further from VLEAK than the row states.
+RAMP_NS = (1000, 81000)
 RAMP_SPAN_V = 0.1
+# The falling WARN kicks VREF down by about 4 mV as it crosses, so the tap is read
+# 100 ns earlier, when the ramp has moved it by only 0.25 mV.
+LOOKBACK_NS = 100
 SHORT_MV = 2
 KICKS_NS = (600, 1000)
 STOP_NS = 2600
@@ -108,7 +114,8 @@ def deck(header, netlist, code, supply, stop_ns, kicks=False, trip=False):
             "let trip_tap = -999",
             "let t_clear = -999",
             f"meas tran t_clear when v(warn)=$&half fall=1 td={RAMP_NS[0]}n",
-            "meas tran trip_tap find v(vref) at=$&t_clear",
+            f"let t_before = t_clear - {LOOKBACK_NS}e-9",
+            "meas tran trip_tap find v(vref) at=$&t_before",
             'echo "trip_tap_v = $&trip_tap"',
         ]
     lines += [".endc", "", ".end", ""]

@@ -40,7 +40,8 @@ def test_ramp_deck_holds_the_tap_and_reads_the_trip():
     text = trip_margin.deck("h", "n", 2, [(0, 1.1), (1000, 1.1), (21000, 0.9)], 21000, trip=True)
     assert "VTS2 TS2_SRC 0 {vdd}" in text and "VTS3 TS3_SRC 0 0" in text
     assert "PWL(0n {1.100000*vdd} 1000n {1.100000*vdd} 21000n {0.900000*vdd})" in text
-    assert "meas tran trip_tap find v(vref) at=$&t_clear" in text
+    assert "let t_before = t_clear - 100e-9" in text
+    assert "meas tran trip_tap find v(vref) at=$&t_before" in text
 
 
 def test_lowest_tap_gets_no_tap_change():
