@@ -362,6 +362,41 @@ Warning at enable from the first stage's start-up
    EN rises, well inside the settle time that EN needs before RST_N. With the
    hold in place the row gives ``warning_after = 0`` at tt, ss, ff, sf and fs.
 
+Search wait of three cycles
+   With the drawn comparator the search kept code 4 at ss where code 3 is right
+   (cal bench, ``signoff sim``, core extracted). A copy of the ss deck with its
+   waveforms saved showed VREF within 4 mV of tap 3 about 15 ns after the change
+   from code 2, so the ladder is not what is slow. N1 sits near 1.0 V while WARN
+   is high and falls at about 16 mV/ns on the pair's small differential current,
+   and WARN crossed half the supply 41.3 ns after TAP_SEL3 rose, 2.4 ns after the
+   edge that sampled it.
+
+   ``odiram_cal`` now gives each code three cycles before it samples WARN, so
+   WARN is taken 60 ns after the tap moves, and a code takes five cycles. The
+   hold-off after EN and the wait share one 3-bit count (0 and 1 hold off, 2 to
+   5 wait, 6 decides), so the search has one flop fewer than with its two 2-bit
+   counters, and nothing toggles once ``cal_done`` is high. The search ends
+   within 30 cycles when every code warns, against the 32 allowed. The logic
+   testbench's comparator model now releases WARN 50 ns after the tap passes
+   VLEAK, and the old search fails it by keeping the next code.
+
+   The release still depends on the overdrive. A deck of the extracted ladder and
+   comparator at ss, 1.62 V, 27 C stepped the tap from code 0 to 2 and then to 3
+   with the ladder on its own supply, which set the overdrive at code 3:
+
+   =========  =======
+   overdrive  release
+   =========  =======
+   8.0 mV     90.6 ns
+   13.0 mV    73.3 ns
+   22.9 mV    56.6 ns
+   42.9 mV    42.8 ns
+   =========  =======
+
+   A die whose VLEAK lies less than about 20 mV above the right tap at ss still
+   gets the next code, one fine step lower. With the 40 ns wait that band was
+   about 45 mV wide.
+
 Core layout
 -----------
 

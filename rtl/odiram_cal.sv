@@ -1,5 +1,5 @@
 // Power-up search for the leakage warning threshold. After reset the tap code
-// starts at 0 and steps upward, giving each code two cycles to settle and two
+// starts at 0 and steps upward, giving each code three cycles to settle and two
 // more for warn to pass the synchroniser. The first code with warn low is kept
 // and cal_done rises, or code 5 is kept with cal_fail if all six warn. While en
 // is low, and for two cycles after it returns, the wait for the current code
@@ -39,41 +39,36 @@ module odiram_cal (
     end
   end
 
-  // hold-off after en returns
-  logic [1:0] holdoff;
-  logic       paused;
+  // one count for the hold-off after en returns and the wait at each code
+  // Counts 0 and 1 are the hold-off, 2 to 5 the wait, and the code is judged
+  // at 6. warn is sampled on the edge that leaves 4, 60 ns after the code
+  // changed, because the drawn comparator takes up to 42 ns to release warn
+  // at ss and its tap is still settling through the ladder.
+  localparam logic [2:0] WaitStart = 3'd2;
+  localparam logic [2:0] Decide = 3'd6;
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) holdoff <= 2'd2;
-    else if (!en_sync) holdoff <= 2'd0;
-    else if (holdoff != 2'd2) holdoff <= holdoff + 2'd1;
-  end
-
-  assign paused = !en_sync || holdoff != 2'd2;
-
-  // search
   logic [2:0] code;
-  logic [1:0] wait_count;
+  logic [2:0] count;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      code       <= 3'd0;
-      wait_count <= 2'd0;
-      cal_done   <= 1'b0;
-      cal_fail   <= 1'b0;
+      code     <= 3'd0;
+      count    <= WaitStart;
+      cal_done <= 1'b0;
+      cal_fail <= 1'b0;
     end else if (!cal_done) begin
-      if (paused) begin
-        wait_count <= 2'd0;
-      end else if (wait_count != 2'd3) begin
-        wait_count <= wait_count + 2'd1;
+      if (!en_sync) begin
+        count <= 3'd0;
+      end else if (count != Decide) begin
+        count <= count + 3'd1;
       end else if (!warn_sync) begin
         cal_done <= 1'b1;
       end else if (code == LastCode) begin
         cal_done <= 1'b1;
         cal_fail <= 1'b1;
       end else begin
-        code       <= code + 3'd1;
-        wait_count <= 2'd0;
+        code  <= code + 3'd1;
+        count <= WaitStart;
       end
     end
   end

@@ -10,7 +10,7 @@ TAPS = 6
 EDGE_NS = 0.1
 EN_NS = 100
 RESET_NS = 600
-STOP_NS = 3200
+STOP_NS = 3700
 HOT_WATCH_NS = 1000
 SAME_DRAW_MV = 0.1
 
@@ -19,13 +19,13 @@ def code_times():
     """When odiram_cal puts each code on the ladder, and when it samples WARN for it.
 
     The clock rises at 10 ns + n x 20 ns and RST_N rises at 600 ns, as in the cal bench.
-    Code 0 is selected from reset. Each later code comes one edge after the previous
-    decision, and WARN is taken two edges after the code changes, through the
-    synchroniser, so a code is judged 40 ns after it is set.
+    Code 0 is selected from reset. Each code lasts five cycles, and WARN is taken three
+    edges after the code changes, then passes the synchroniser, so a code is judged on
+    WARN 60 ns after it is set.
     """
     first_edge = RESET_NS + 10
-    starts = [0] + [first_edge + 60 + 80 * (code - 1) for code in range(1, TAPS)]
-    samples = [first_edge + 20] + [start + 40 for start in starts[1:]]
+    starts = [0] + [first_edge + 80 + 100 * (code - 1) for code in range(1, TAPS)]
+    samples = [first_edge + 40] + [start + 60 for start in starts[1:]]
     return starts, samples
 
 

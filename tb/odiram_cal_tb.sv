@@ -13,12 +13,21 @@ module odiram_cal_tb;
   bit         checking = 1'b0;
 
   // comparator model, off while en is low and for 90 ns after it rises
-  logic    warn, comparator_on = 1'b1;
-  realtime en_rise = -1000.0;
+  // warn rises 3 ns after the tap passes VLEAK but falls only 50 ns after the
+  // tap moves back above it, as the drawn comparator does at a few tens of mV.
+  localparam realtime ReleaseNs = 50.0;
+  logic    warn, comparator_on = 1'b1, slow_warn = 1'b0;
+  logic    ideal_warn;
+  realtime en_rise = -1000.0, warn_fall = -1000.0;
 
+  assign ideal_warn = int'(tap) < position;
   always @(posedge en) en_rise = $realtime;
-  always #1 comparator_on = en && ($realtime - en_rise >= 90.0);
-  assign #3 warn = comparator_on && (int'(tap) < position);
+  always @(negedge ideal_warn) warn_fall = $realtime;
+  always #1 begin
+    comparator_on = en && ($realtime - en_rise >= 90.0);
+    slow_warn = ideal_warn || ($realtime - warn_fall < ReleaseNs);
+  end
+  assign #3 warn = comparator_on && slow_warn;
 
   always #10 clk = ~clk;
 
@@ -84,9 +93,9 @@ module odiram_cal_tb;
       reset_dut(1'b1);
       wait_done(40, cycles);
       check_result("search");
-      if (cycles != 4 * ((position > 5 ? 5 : position) + 1))
+      if (cycles != 5 * ((position > 5 ? 5 : position) + 1))
         fail($sformatf("done after %0d cycles", cycles));
-      if (cycles > 24) fail("search longer than 24 cycles");
+      if (cycles > 30) fail("search longer than 30 cycles");
       if (keep_en) fail("keep_en high after a clean search");
 
       // heating after the search raises keep_en, and en low drops it at once
@@ -97,7 +106,7 @@ module odiram_cal_tb;
       #4 en = 1'b0;
       #1;
       if (keep_en) fail("keep_en high with en low");
-      if (int'(tap) != (cycles / 4) - 1) fail("code moved after the search");
+      if (int'(tap) != (cycles / 5) - 1) fail("code moved after the search");
       en = 1'b1;
     end
 
@@ -115,7 +124,7 @@ module odiram_cal_tb;
     // one-cycle en pulse at each code, at each phase of its wait
     for (position = 1; position <= 6; position++) begin
       for (int code = 0; code <= (position > 5 ? 5 : position); code++) begin
-        for (int phase = 0; phase < 4; phase++) begin
+        for (int phase = 0; phase < 5; phase++) begin
           reset_dut(1'b1);
           while (int'(tap) != code && !cal_done) @(posedge clk);
           repeat (phase) @(posedge clk);

@@ -5,11 +5,11 @@ from scripts import cal_mismatch
 
 def test_code_times_follow_the_search_logic():
     starts, samples = cal_mismatch.code_times()
-    # code 0 from reset and judged on the second edge after RST_N; code 1 one edge
-    # after that decision; each later code four cycles on
-    assert starts[:3] == [0, 670, 750]
-    assert samples[:3] == [630, 710, 790]
-    assert [sample - start for start, sample in zip(starts[1:], samples[1:])] == [40] * 5
+    # code 0 from reset and sampled on the third edge after RST_N; code 1 from the
+    # fifth edge, when code 0 is judged; each later code five cycles on
+    assert starts[:3] == [0, 690, 790]
+    assert samples[:3] == [650, 750, 850]
+    assert [sample - start for start, sample in zip(starts[1:], samples[1:])] == [60] * 5
 
 
 def test_kept_code_is_the_first_quiet_one():
