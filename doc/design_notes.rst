@@ -378,7 +378,10 @@ Search wait of three cycles
    counters, and nothing toggles once ``cal_done`` is high. The search ends
    within 30 cycles when every code warns, against the 32 allowed. The logic
    testbench's comparator model now releases WARN 50 ns after the tap passes
-   VLEAK, and the old search fails it by keeping the next code.
+   VLEAK, and the old search fails it by keeping the next code. The power bench
+   at tt (``signoff sim``, whole macro on the schematic) gives 354.46 uW with this
+   search and the comparator's start-up hold, against 354.92 uW without them, with
+   65.27 against 65.45 uW in the logic and 2.29 against 2.36 uA in the comparator.
 
    The release still depends on the overdrive. A deck of the extracted ladder and
    comparator at ss, 1.62 V, 27 C stepped the tap from code 0 to 2 and then to 3
@@ -480,7 +483,8 @@ Slow release of the extracted comparator
      31.4 ns at ss (hand deck, extracted), so the tail and load currents alone
      do not set the release.
 
-   The comparator keeps its sizes, and the ss code stays in the pending list.
+   The comparator keeps its sizes. The ss code was then mended in the search
+   logic (see Search wait of three cycles).
 
 Benches and tools
 -----------------
