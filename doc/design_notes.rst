@@ -517,6 +517,13 @@ Trip read during the switching kick
    fell from 6.5 to 0.9 mV (``signoff sim``, core extracted). The comparator
    without the start-up hold fails this bench with ``warning_after = 1``.
 
+   With the hold, WARN starts low after enable, and rising from there takes more
+   than the hysteresis. At sf the ramp starts only 42 mV above VLEAK, about one
+   hysteresis, so the ramp deck now selects the next higher tap first and moves
+   to the aimed one at 800 ns, as the search arrives at a code. The trip moved by
+   at most 0.1 mV at any corner, and the row gives ``warning_after = 0`` at tt,
+   ss, ff, sf and fs.
+
 Transient step capped at the print step
    ``.tran 20p`` limits ngspice's largest step to 20 ps, which took the calibration
    bench past 10 minutes and the whole-macro march far past its budget. The long

@@ -14,6 +14,10 @@ EN_NS = 100
 # 150 ns to clear, which at 10 mV/us put the found trip 1.5 mV low and so the
 # kept tap further from VLEAK than the row states.
 RAMP_NS = (1000, 81000)
+# The comparator starts with WARN low after enable, and at sf the ramp's start lies
+# only about one hysteresis above VLEAK, so the ramp deck first selects the next
+# higher tap, as the search does, and moves to the aimed one before the ramp.
+ARRIVE_NS = 800
 RAMP_SPAN_V = 0.1
 # The falling WARN kicks VREF down by about 4 mV as it crosses, so the tap is read
 # 100 ns earlier, when the ramp has moved it by only 0.25 mV.
@@ -47,10 +51,15 @@ def deck(header, netlist, code, supply, stop_ns, kicks=False, trip=False):
     """The replica and comparator on VDD and the ladder on its own supply (a PWL of ladder
     scale against time in ns). EN rises at 100 ns. With kicks, the selection changes to the
     neighbouring tap at 600 ns and back at 1000 ns. With trip, the tap at which the warning
-    clears is printed."""
+    clears is printed, and the search's arrival from the next higher tap is copied at 800 ns,
+    so the warning is high before the ramp whatever the hysteresis."""
     other = neighbour(code)
 
     def select(tap):
+        if trip and code > 0 and tap == code - 1:
+            return f"PWL(0 {{vdd}} {ARRIVE_NS}n {{vdd}} {ARRIVE_NS + EDGE_NS}n 0)"
+        if trip and code > 0 and tap == code:
+            return f"PWL(0 0 {ARRIVE_NS}n 0 {ARRIVE_NS + EDGE_NS}n {{vdd}})"
         if kicks and other is not None and tap == code:
             return f"PWL(0 {{vdd}} {KICKS_NS[0]}n {{vdd}} {KICKS_NS[0] + EDGE_NS}n 0 {KICKS_NS[1]}n 0 {KICKS_NS[1] + EDGE_NS}n {{vdd}})"
         if kicks and tap == other:

@@ -38,7 +38,7 @@ def test_kick_deck_changes_to_the_neighbour_and_back():
 
 def test_ramp_deck_holds_the_tap_and_reads_the_trip():
     text = trip_margin.deck("h", "n", 2, [(0, 1.1), (1000, 1.1), (21000, 0.9)], 21000, trip=True)
-    assert "VTS2 TS2_SRC 0 {vdd}" in text and "VTS3 TS3_SRC 0 0" in text
+    assert "VTS2 TS2_SRC 0 PWL(0 0 800n 0 800.1n {vdd})" in text and "VTS3 TS3_SRC 0 0" in text
     assert "PWL(0n {1.100000*vdd} 1000n {1.100000*vdd} 21000n {0.900000*vdd})" in text
     assert "let t_before = t_clear - 100e-9" in text
     assert "meas tran trip_tap find v(vref) at=$&t_before" in text
@@ -47,3 +47,12 @@ def test_ramp_deck_holds_the_tap_and_reads_the_trip():
 def test_lowest_tap_gets_no_tap_change():
     text = trip_margin.deck("h", "n", 5, [(0, 1.0)], 2600, kicks=True)
     assert "VTS5 TS5_SRC 0 {vdd}" in text and "VTS4 TS4_SRC 0 0" in text
+
+
+def test_ramp_deck_arrives_from_the_higher_tap():
+    text = trip_margin.deck("h", "n", 3, [(0, 1.1), (1000, 1.1), (81000, 0.9)], 81000, trip=True)
+    assert "VTS2 TS2_SRC 0 PWL(0 {vdd} 800n {vdd} 800.1n 0)" in text
+    assert "VTS3 TS3_SRC 0 PWL(0 0 800n 0 800.1n {vdd})" in text
+    assert "VTS4 TS4_SRC 0 0" in text
+    top = trip_margin.deck("h", "n", 0, [(0, 1.1), (1000, 1.1), (81000, 0.9)], 81000, trip=True)
+    assert "VTS0 TS0_SRC 0 {vdd}" in top and "VTS1 TS1_SRC 0 0" in top
