@@ -348,6 +348,68 @@ Search keeps a tap one step low
    seven cycles a code and 42 in all, past the 32 allowed, so a faster comparator
    is the lever.
 
+Warning at enable from the first stage's start-up
+   The trip_margin row failed at every corner once the comparator had been
+   redrawn with light N1 and N2. In the kicked run at tt (``signoff sim``, core
+   extracted) WARN rose 180 ns after EN and fell again 91 ns later, before either
+   tap change. The saved waveforms showed the cause. While EN is low, MN7 holds
+   N1 at VSS and NM rests near VSS. Once the bias is up (PB within 50 mV of its
+   level 174 ns after EN), the tail current lifts N1 within a few nanoseconds,
+   because N1 carries only MN8's gate and 3.2 fF of wire, while NM must charge
+   the two long mirror gates before MN6 can sink anything. N1 reached 1.05 V with
+   NM still at 0.40 V, so WARN went high whatever the inputs were. The same deck
+   with the kept tap 15, 30 and 60 mV under VLEAK gave the same pulse (shorter at
+   60 mV), so neither the margin nor the ramp could explain it. The old drawing
+   had 14.4 fF on N1, which slowed N1 enough for NM to win.
+
+   MN7 now takes its gate from HOLD instead of ENB. HOLD is the inverse of SLOW,
+   which EN low resets to VSS and which a small pfet mirror of the bias (0.42/5,
+   gate on PB) then charges into a 2/2 pfet gate. SLOW can only rise once the
+   tail current flows, and it rests at VDD, so the branch draws no current after
+   start-up. N1 is released 384 ns after EN at tt and 471 ns at ss, 150 and 160 ns
+   after NM has reached 90% of its level (kicked trip_margin deck with its
+   waveforms saved, extracted core). WARN is therefore valid about 0.5 us after
+   EN rises, well inside the settle time that EN needs before RST_N. With the
+   hold in place the row gives ``warning_after = 0`` at tt, ss, ff, sf and fs.
+
+Search wait of three cycles
+   With the drawn comparator the search kept code 4 at ss where code 3 is right
+   (cal bench, ``signoff sim``, core extracted). A copy of the ss deck with its
+   waveforms saved showed VREF within 4 mV of tap 3 about 15 ns after the change
+   from code 2, so the ladder is not what is slow. N1 sits near 1.0 V while WARN
+   is high and falls at about 16 mV/ns on the pair's small differential current,
+   and WARN crossed half the supply 41.3 ns after TAP_SEL3 rose, 2.4 ns after the
+   edge that sampled it.
+
+   ``odiram_cal`` now gives each code three cycles before it samples WARN, so
+   WARN is taken 60 ns after the tap moves, and a code takes five cycles. The
+   hold-off after EN and the wait share one 3-bit count (0 and 1 hold off, 2 to
+   5 wait, 6 decides), so the search has one flop fewer than with its two 2-bit
+   counters, and nothing toggles once ``cal_done`` is high. The search ends
+   within 30 cycles when every code warns, against the 32 allowed. The logic
+   testbench's comparator model now releases WARN 50 ns after the tap passes
+   VLEAK, and the old search fails it by keeping the next code. The power bench
+   at tt (``signoff sim``, whole macro on the schematic) gives 354.46 uW with this
+   search and the comparator's start-up hold, against 354.92 uW without them, with
+   65.27 against 65.45 uW in the logic and 2.29 against 2.36 uA in the comparator.
+
+   The release still depends on the overdrive. A deck of the extracted ladder and
+   comparator at ss, 1.62 V, 27 C stepped the tap from code 0 to 2 and then to 3
+   with the ladder on its own supply, which set the overdrive at code 3:
+
+   =========  =======
+   overdrive  release
+   =========  =======
+   8.0 mV     90.6 ns
+   13.0 mV    73.3 ns
+   22.9 mV    56.6 ns
+   42.9 mV    42.8 ns
+   =========  =======
+
+   A die whose VLEAK lies less than about 20 mV above the right tap at ss still
+   gets the next code, one fine step lower. With the 40 ns wait that band was
+   about 45 mV wide.
+
 Core layout
 -----------
 
@@ -431,7 +493,8 @@ Slow release of the extracted comparator
      31.4 ns at ss (hand deck, extracted), so the tail and load currents alone
      do not set the release.
 
-   The comparator keeps its sizes, and the ss code stays in the pending list.
+   The comparator keeps its sizes. The ss code was then mended in the search
+   logic (see Search wait of three cycles).
 
 Benches and tools
 -----------------
@@ -451,6 +514,25 @@ Offset ramp short of the lower trip
    half of the ramp. The offset row at tt (``signoff sim``, 30 samples, comparator
    and ladder extracted) gives a value in every sample, -27.7 to 19.8 mV with a
    3 sigma range of -45.7 to 42.0 mV and 38.7 to 50.3 mV of hysteresis.
+
+Trip read during the switching kick
+   The trip_margin bench read the tap level at the moment WARN crossed half the
+   supply. At that moment the falling WARN kicks VREF down by about 4 mV through
+   the pair and the wiring, so the found trip lay about 4 mV under the level at
+   which the comparator decided, and the kept tap lay about 6 mV under it instead
+   of the 2 mV that the row states. The bench now reads the tap 100 ns before the
+   crossing and ramps it at 2.5 mV/us instead of 10 mV/us, so the ramp moves it
+   by only 0.25 mV in that time. Both changes move the kept tap towards VLEAK, so
+   the row is stricter than before. At tt the margin from VLEAK before enable
+   fell from 6.5 to 0.9 mV (``signoff sim``, core extracted). The comparator
+   without the start-up hold fails this bench with ``warning_after = 1``.
+
+   With the hold, WARN starts low after enable, and rising from there takes more
+   than the hysteresis. At sf the ramp starts only 42 mV above VLEAK, about one
+   hysteresis, so the ramp deck now selects the next higher tap first and moves
+   to the aimed one at 800 ns, as the search arrives at a code. The trip moved by
+   at most 0.1 mV at any corner, and the row gives ``warning_after = 0`` at tt,
+   ss, ff, sf and fs.
 
 Transient step capped at the print step
    ``.tran 20p`` limits ngspice's largest step to 20 ps, which took the calibration
