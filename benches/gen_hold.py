@@ -87,7 +87,7 @@ def main(path):
     out += [
         "* wire estimate, bitline over 80 um",
         "CBL BL 0 12f",
-        "XCOL BL PRE VDD RD VDD 0 column",
+        "XCOL BL PRE VDD PRE RD VDD 0 column",
         "XWDRV BL 0 ACC_WR 0 VDD 0 wdrv",
         "XREG 0 RD 0 0 VDD VDD RD_Q sky130_fd_sc_hd__dfxtp_1",
         "CRD RD 0 5f",
@@ -119,7 +119,7 @@ def main(path):
     lines = " ".join(f"{kind}{row}" for kind in ("WL", "WZ", "WR") for row in range(ROWS))
     out += [
         "* control logic, access timer and row decoder",
-        f"XCTRL CLK RST_N CS WE A0 A1 A2 A3 {data} {read} KEEP_EN TIMEOUT {a_q} ACC_RD ACC_WR KEEP_N "
+        f"XCTRL CLK RST_N CS WE A0 A1 A2 A3 {data} {read} KEEP_EN TIMEOUT PRES {a_q} ACC_RD ACC_WR KEEP_N SENSE_PRE "
         f"{d_q} {dout} VDD 0 odiram_ctrl",
         "XTIM CLK TIMEOUT VDD 0 timer",
         f"XROW {a_q} ACC_RD ACC_WR {lines} PHB PRES VDD 0 rowdec",
@@ -137,7 +137,7 @@ def main(path):
             out.append(f"X{name.upper()} BL{column} WL{row} WZ{row} WR{row} VDD 0 bitcell")
         out += [
             f"CBL{column} BL{column} 0 12f $ wire estimate",
-            f"XCOL{column} BL{column} PRES KEEP_N RD{column} VDD 0 column",
+            f"XCOL{column} BL{column} PRES KEEP_N SENSE_PRE RD{column} VDD 0 column",
             f"XWDRV{column} BL{column} DQ{column} ACC_WR PHB VDD 0 wdrv",
             f"CRD{column} RD{column} 0 5f $ wire estimate",
             "",
@@ -150,6 +150,7 @@ def main(path):
         "CPHB PHB 0 50f $ wire estimate, with the other 14 write drivers",
         "CACCWR ACC_WR 0 30f $ wire estimate, with the other 14 write drivers",
         "CKEEPN KEEP_N 0 30f $ wire estimate, with the other 14 keepers",
+        "CSENSE_PRE SENSE_PRE 0 60f $ wire estimate, with the other 14 keepers",
         "",
     ]
 

@@ -63,7 +63,7 @@ def main(path):
     a_q = " ".join(f"AQ{bit}" for bit in range(4))
     d_q = " ".join(f"DQ{bit}" for bit in range(BITS))
     dout = " ".join(f"DOUT{bit}" for bit in range(BITS))
-    out.append(f"XCTRL CLK RST_N CS WE A0 A1 A2 A3 {data} {read} 0 TIMEOUT {a_q} ACC_RD ACC_WR KEEP_N "
+    out.append(f"XCTRL CLK RST_N CS WE A0 A1 A2 A3 {data} {read} 0 TIMEOUT PRE {a_q} ACC_RD ACC_WR KEEP_N SENSE_PRE "
                f"{d_q} {dout} VDD 0 odiram_ctrl")
     out.append("XTIM CLK TIMEOUT VDD 0 timer")
     out.append("XTIE 0 0 VDD VDD DBIT1 DBIT0 sky130_fd_sc_hd__conb_1")

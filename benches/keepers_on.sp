@@ -19,7 +19,7 @@ XBKEEP KEEP_SRC 0 0 VDD VDD KEEP_EN sky130_fd_sc_hd__buf_2
 
 * control logic: access strobes, keeper gate, data and output registers
 * Its time-out input is held low: every access ends at the CLK fall, before the timer would.
-XCTRL CLK RST_N VDD WE 0 0 0 0 D0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 RD 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 KEEP_EN 0 AQ0 AQ1 AQ2 AQ3 ACC_RD ACC_WR KEEP_N DQ0 DQ1 DQ2 DQ3 DQ4 DQ5 DQ6 DQ7 DQ8 DQ9 DQ10 DQ11 DQ12 DQ13 DQ14 DQ15 DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9 DOUT10 DOUT11 DOUT12 DOUT13 DOUT14 DOUT15 VDD 0 odiram_ctrl
+XCTRL CLK RST_N VDD WE 0 0 0 0 D0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 RD 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 KEEP_EN 0 PRE AQ0 AQ1 AQ2 AQ3 ACC_RD ACC_WR KEEP_N SENSE_PRE DQ0 DQ1 DQ2 DQ3 DQ4 DQ5 DQ6 DQ7 DQ8 DQ9 DQ10 DQ11 DQ12 DQ13 DQ14 DQ15 DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9 DOUT10 DOUT11 DOUT12 DOUT13 DOUT14 DOUT15 VDD 0 odiram_ctrl
 
 * row 0, phase and precharge drivers, stand-ins for rowdec, timed from each rising clock edge
 * (WL 0.9 ns after it, phase A 4 ns, the access ending at the falling edge, precharge 1 ns later)
@@ -40,6 +40,7 @@ CWR0 WR0 0 14.4f
 CWZ0 WZ0 0 14.4f
 CPHB PHB 0 60f
 CPRE PRE 0 30f
+CSENSE_PRE SENSE_PRE 0 15f $ wire estimate
 * wire estimate, KEEP_N and ACC_WR across 16 columns
 CKEEP_N KEEP_N 0 20f
 CACC_WR ACC_WR 0 20f
@@ -81,27 +82,27 @@ XLOAD13 0 WL0 WZ0 WR0 VDD 0 bitcell
 XLOAD14 0 WL0 WZ0 WR0 VDD 0 bitcell
 XLOAD15 0 WL0 WZ0 WR0 VDD 0 bitcell
 
-XCOL BL PRE KEEP_N RD VDD 0 column
+XCOL BL PRE KEEP_N SENSE_PRE RD VDD 0 column
 XWDRV BL DQ0 ACC_WR PHB VDD 0 wdrv
 * wire estimate, RD to the output register
 CRD RD 0 5f
 
-* the keepers of the other 15 columns, as load on KEEP_N and PRE
-XKLOAD1 0 PRE KEEP_N VDD 0 keeper
-XKLOAD2 0 PRE KEEP_N VDD 0 keeper
-XKLOAD3 0 PRE KEEP_N VDD 0 keeper
-XKLOAD4 0 PRE KEEP_N VDD 0 keeper
-XKLOAD5 0 PRE KEEP_N VDD 0 keeper
-XKLOAD6 0 PRE KEEP_N VDD 0 keeper
-XKLOAD7 0 PRE KEEP_N VDD 0 keeper
-XKLOAD8 0 PRE KEEP_N VDD 0 keeper
-XKLOAD9 0 PRE KEEP_N VDD 0 keeper
-XKLOAD10 0 PRE KEEP_N VDD 0 keeper
-XKLOAD11 0 PRE KEEP_N VDD 0 keeper
-XKLOAD12 0 PRE KEEP_N VDD 0 keeper
-XKLOAD13 0 PRE KEEP_N VDD 0 keeper
-XKLOAD14 0 PRE KEEP_N VDD 0 keeper
-XKLOAD15 0 PRE KEEP_N VDD 0 keeper
+* the keepers of the other 15 columns, as load on KEEP_N and SENSE_PRE
+XKLOAD1 0 SENSE_PRE KEEP_N VDD 0 keeper
+XKLOAD2 0 SENSE_PRE KEEP_N VDD 0 keeper
+XKLOAD3 0 SENSE_PRE KEEP_N VDD 0 keeper
+XKLOAD4 0 SENSE_PRE KEEP_N VDD 0 keeper
+XKLOAD5 0 SENSE_PRE KEEP_N VDD 0 keeper
+XKLOAD6 0 SENSE_PRE KEEP_N VDD 0 keeper
+XKLOAD7 0 SENSE_PRE KEEP_N VDD 0 keeper
+XKLOAD8 0 SENSE_PRE KEEP_N VDD 0 keeper
+XKLOAD9 0 SENSE_PRE KEEP_N VDD 0 keeper
+XKLOAD10 0 SENSE_PRE KEEP_N VDD 0 keeper
+XKLOAD11 0 SENSE_PRE KEEP_N VDD 0 keeper
+XKLOAD12 0 SENSE_PRE KEEP_N VDD 0 keeper
+XKLOAD13 0 SENSE_PRE KEEP_N VDD 0 keeper
+XKLOAD14 0 SENSE_PRE KEEP_N VDD 0 keeper
+XKLOAD15 0 SENSE_PRE KEEP_N VDD 0 keeper
 
 .ic v(xcell0.q)=0 v(xcell0.qb)={vdd} v(xcell1.q)={vdd} v(xcell1.qb)=0 v(xcell2.q)=0 v(xcell2.qb)={vdd} v(xcell3.q)={vdd} v(xcell3.qb)=0
 .ic v(xcell4.q)=0 v(xcell4.qb)={vdd} v(xcell5.q)={vdd} v(xcell5.qb)=0 v(xcell6.q)=0 v(xcell6.qb)={vdd} v(xcell7.q)={vdd} v(xcell7.qb)=0

@@ -60,7 +60,8 @@ XLOAD13 0 WL0 WZ0 WR0 VDD 0 bitcell
 XLOAD14 0 WL0 WZ0 WR0 VDD 0 bitcell
 XLOAD15 0 WL0 WZ0 WR0 VDD 0 bitcell
 
-XCOL BL PRE KEEP_N RD VDD 0 column
+* with the keepers armed the sense node's precharge follows PRE
+XCOL BL PRE KEEP_N PRE RD VDD 0 column
 XWDRV BL 0 0 0 VDD 0 wdrv
 XREG 0 RD 0 0 VDD VDD RD_Q sky130_fd_sc_hd__dfxtp_1
 * wire estimate, RD to the output register

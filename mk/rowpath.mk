@@ -41,7 +41,7 @@ build/logic/%.json: rtl/%.sv mk/rowpath.mk
 
 # The strobes run to the rows and to every write driver, and the address
 # flops set most of the decoder delay at ss. A size-4 flop is slower here.
-DRIVE_odiram_ctrl := a_q:2 acc_rd acc_wr
+DRIVE_odiram_ctrl := a_q:2 acc_rd acc_wr sense_pre
 
 build/logic/%.spice: build/logic/%.json rtl/%.sv scripts/yosys_to_spice.py
 	$(PYTHON) scripts/yosys_to_spice.py $< --top $* --rtl rtl/$*.sv --kit $(SC_HD_SPICE) \

@@ -6,7 +6,9 @@
 // cannot glitch. The window is the high half of clk, cut short by the analog
 // timer if clk stays high too long, and its fall is the only end of an access:
 // it closes the output register, releases keep_n, and through the row decoder
-// starts the precharge and then drops the word line.
+// starts the precharge and then drops the word line. The keepers' sense nodes are
+// precharged only while the keepers are armed or no access is coming, so a die
+// that runs cool does not recharge them on every cycle.
 module odiram_ctrl (
     input  logic        clk,
     input  logic        rst_n,
@@ -17,10 +19,12 @@ module odiram_ctrl (
     input  logic [15:0] rd,
     input  logic        keep_en,
     input  logic        timeout,
+    input  logic        pre,
     output logic [3:0]  a_q,
     output logic        acc_rd,
     output logic        acc_wr,
     output logic        keep_n,
+    output logic        sense_pre,
     output logic [15:0] d_q,
     output logic [15:0] dout
 );
@@ -28,6 +32,7 @@ module odiram_ctrl (
     logic read_next, write_next;
     logic read_cycle, write_cycle;
     logic window;
+    logic keep_arm;
     logic data_clk;
 
     // address register
@@ -53,7 +58,17 @@ module odiram_ctrl (
     assign window = clk && !timeout;
     assign acc_rd = window && read_cycle;
     assign acc_wr = window && write_cycle;
-    assign keep_n = !(keep_en && acc_rd);
+
+    // keeper arming
+    // keep_en is taken at the falling edge, so a keeper acts only after a whole
+    // precharge of its sense node. A sense node left low with the keeper off is
+    // harmless, and one precharged too often only costs power.
+    always_ff @(negedge clk or negedge rst_n)
+        if (!rst_n) keep_arm <= 1'b0;
+        else keep_arm <= keep_en;
+
+    assign keep_n = !(keep_en && keep_arm && acc_rd);
+    assign sense_pre = pre && (keep_arm || !(read_cycle || write_cycle));
 
     // data registers, clocked on writes only
     assign data_clk = acc_wr;

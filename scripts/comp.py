@@ -116,10 +116,10 @@ def read_deck(header, netlist, keepers, netlist_text="", state=None):
     if not keepers:
         return f"* read, keepers held off\n.include {header}\n.include {netlist}\n{text}\n.end\n"
 
-    pattern = r"(?im)^(XCOL\d+ \S+ \S+) VDD (\S+ VDD 0 column)$"
+    pattern = r"(?im)^(XCOL\d+ \S+ \S+) VDD PRE (\S+ VDD 0 column)$"
     if len(re.findall(pattern, text)) != 2:
         raise ValueError("the read bench no longer has two columns with KEEP_N tied to VDD")
-    text = re.sub(pattern, r"\1 KEEP_N \2", text)
+    text = re.sub(pattern, r"\1 KEEP_N SENSE_PRE \2", text)
     text = "\n".join(shift(line, SYNC_NS) if re.match(r"(?i)\s*(v\w+ .*pwl|meas |\.tran )", line) else line
                      for line in text.split("\n"))
 
@@ -131,7 +131,7 @@ def read_deck(header, netlist, keepers, netlist_text="", state=None):
     # the shortest time-out, so its output stays low.
     ctrl_nets = {"clk": "CLK", "rst_n": "RST_N", "cs": "CS", "we": "0", "keep_en": "KEEP_EN", "acc_rd": "ACC_RD",
                  "acc_wr": "ACC_WR", "keep_n": "KEEP_N", "vdd": "VDD", "vss": "0",
-                 "timeout": "0"}
+                 "timeout": "0", "pre": "PRE", "sense_pre": "SENSE_PRE"}
     ctrl_nets.update({f"a_{bit}": "0" for bit in range(4)})
     ctrl_nets.update({f"a_q_{bit}": f"AQ{bit}" for bit in range(4)})
     for bit in range(16):
@@ -157,8 +157,9 @@ def read_deck(header, netlist, keepers, netlist_text="", state=None):
         f"XCAL {ports(netlist_text, 'odiram_cal', cal_nets)} odiram_cal",
         f"XCTRL {ports(netlist_text, 'odiram_ctrl', ctrl_nets)} odiram_ctrl",
         "",
-        "* KEEP_N also drives the keepers of the other 14 columns",
-        *(f"XKLOAD{bit} 0 PRE KEEP_N VDD 0 keeper" for bit in range(2, 16)),
+        "* KEEP_N and SENSE_PRE also drive the keepers of the other 14 columns",
+        *(f"XKLOAD{bit} 0 SENSE_PRE KEEP_N VDD 0 keeper" for bit in range(2, 16)),
+        "CSENSE_PRE SENSE_PRE 0 15f $ wire estimate",
         "CKEEP_N KEEP_N 0 20f $ wire estimate",
         "CACC_RD ACC_RD 0 10f $ wire estimate",
         "",

@@ -14,7 +14,7 @@ def bus(name, width):
 def instances(logic_supply, comparator_supply, ground):
     lines = [
         "* control and calibration logic",
-        f"xctrl CLK RST_N CS WE {bus('A', 4)} {bus('D', BITS)} {bus('RD', BITS)} KEEP_EN TIMEOUT {bus('AQ', 4)} ACC_RD ACC_WR KEEP_N "
+        f"xctrl CLK RST_N CS WE {bus('A', 4)} {bus('D', BITS)} {bus('RD', BITS)} KEEP_EN TIMEOUT PRE {bus('AQ', 4)} ACC_RD ACC_WR KEEP_N SENSE_PRE "
         f"{bus('DQ', BITS)} {bus('DOUT', BITS)} {logic_supply} {ground} odiram_ctrl",
         f"xcal CLK RST_N EN WARN {bus('TAP_SEL', 6)} {bus('TAP', 3)} KEEP_EN CAL_DONE CAL_FAIL {logic_supply} {ground} odiram_cal",
         "",
@@ -27,7 +27,7 @@ def instances(logic_supply, comparator_supply, ground):
         "",
         "* columns and write drivers",
     ]
-    lines += [f"xcol{bit} BL{bit} PRE KEEP_N RD{bit} VDD {ground} column" for bit in range(BITS)]
+    lines += [f"xcol{bit} BL{bit} PRE KEEP_N SENSE_PRE RD{bit} VDD {ground} column" for bit in range(BITS)]
     lines += [f"xwd{bit} BL{bit} DQ{bit} ACC_WR PHB VDD {ground} wdrv" for bit in range(BITS)]
     lines += [
         "",

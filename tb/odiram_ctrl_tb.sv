@@ -13,7 +13,8 @@ module odiram_ctrl_tb;
     logic        keep_en = 1'b0;
     logic        timeout = 1'b0;
     logic [3:0]  a_q;
-    logic        acc_rd, acc_wr, keep_n;
+    logic        acc_rd, acc_wr, keep_n, sense_pre;
+    logic        pre;
     logic [15:0] d_q, dout;
 
     int failures = 0;
@@ -26,6 +27,9 @@ module odiram_ctrl_tb;
     localparam real TimeoutNs = 12.0;
 
     odiram_ctrl dut (.*);
+
+    // precharge, as the row decoder gives it once an access has ended
+    assign #1 pre = !(acc_rd || acc_wr);
 
     // clock, held high while stop_high is set
     initial forever begin
@@ -49,10 +53,10 @@ module odiram_ctrl_tb;
     endtask
 
     // unknown outputs after reset
-    always @(a_q, acc_rd, acc_wr, keep_n, d_q, dout)
-        if (out_of_reset && (^{a_q, acc_rd, acc_wr, keep_n, d_q, dout}) === 1'bx) begin
+    always @(a_q, acc_rd, acc_wr, keep_n, sense_pre, d_q, dout)
+        if (out_of_reset && (^{a_q, acc_rd, acc_wr, keep_n, sense_pre, d_q, dout}) === 1'bx) begin
             unknowns++;
-            fail($sformatf("unknown output %b %b %b %b %h %h", a_q, acc_rd, acc_wr, keep_n, d_q, dout));
+            fail($sformatf("unknown output %b %b %b %b %b %h %h", a_q, acc_rd, acc_wr, keep_n, sense_pre, d_q, dout));
         end
 
     // One cycle: drive inputs in the low half, check both halves.
@@ -60,8 +64,11 @@ module odiram_ctrl_tb;
                          input logic [15:0] data, input logic [15:0] read_bits,
                          input bit keep);
         logic [15:0] d_before, dout_before;
+        bit armed;
         d_before = d_q;
         @(negedge clk);
+        // the keepers are armed by keep_en as it was at this falling edge
+        armed = keep_en;
         #5;
         dout_before = dout;
         cs = select;
@@ -78,7 +85,8 @@ module odiram_ctrl_tb;
         if (select && a_q !== address) fail("a_q not loaded");
         if (select && write && d_q !== data) fail("d_q not loaded on write");
         if (!(select && write) && d_q !== d_before) fail("d_q changed without a write");
-        if (keep_n !== !(keep && select && !write)) fail("keep_n in the high half");
+        if (keep_n !== !(keep && armed && select && !write)) fail("keep_n in the high half");
+        if (sense_pre !== !select) fail("sense_pre in the high half");
         rd = read_bits;
 
         // Inputs may move once the edge has passed, and the strobes must not follow.
@@ -95,6 +103,7 @@ module odiram_ctrl_tb;
         #2;
         if (acc_rd !== 1'b0 || acc_wr !== 1'b0) fail("strobe high in the low half");
         if (keep_n !== 1'b1) fail("keep_n low in the low half");
+        if (sense_pre !== (keep || !select)) fail("sense_pre in the low half");
         if (select && !write) begin
             if (dout !== read_bits) fail("dout did not capture rd at the end of the read");
         end else if (dout !== dout_before) begin
@@ -112,7 +121,9 @@ module odiram_ctrl_tb;
     task automatic stopped_cycle(input bit write, input logic [3:0] address,
                                  input logic [15:0] data, input logic [15:0] read_bits,
                                  input real stop_ns);
+        bit armed;
         @(negedge clk);
+        armed = keep_en;
         #5;
         cs = 1'b1;
         we = write;
@@ -123,7 +134,7 @@ module odiram_ctrl_tb;
         stop_high = 1'b1;
         #2;
         if (acc_rd !== !write || acc_wr !== write) fail("stopped cycle: no strobe");
-        if (keep_n !== write) fail("stopped cycle: keep_n during the access");
+        if (keep_n !== (write || !armed)) fail("stopped cycle: keep_n during the access");
         rd = read_bits;
         #(TimeoutNs - 2.5);
         if (acc_rd !== !write || acc_wr !== write) fail("stopped cycle: strobe ended before the time-out");
@@ -136,11 +147,11 @@ module odiram_ctrl_tb;
         if (clk !== 1'b1) fail("stopped cycle: clock did not stay high");
         if (acc_rd !== 1'b0 || acc_wr !== 1'b0 || keep_n !== 1'b1)
             fail("stopped cycle: access restarted while the clock was stopped");
+        if (sense_pre !== armed) fail("stopped cycle: sense_pre while the clock was stopped");
         if (!write && dout !== read_bits) fail("stopped cycle: dout moved while the clock was stopped");
         if (write && d_q !== data) fail("stopped cycle: d_q not loaded");
         stop_high = 1'b0;
         cs = 1'b0;
-        keep_en = 1'b0;
         @(negedge clk);
         #2;
         if (acc_rd !== 1'b0 || acc_wr !== 1'b0) fail("stopped cycle: strobe after the clock fell");
