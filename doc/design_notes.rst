@@ -260,6 +260,86 @@ Write bench at a 5 ps step
    with a 50 ps ceiling, ten samples at fs gave Q within 1 mV and the bitline
    edges within 2 ps of the old runs, in a quarter of the time.
 
+Power
+-----
+
+Average power over its limit
+   The power bench gave 354.9 uW at tt against 350 uW (``signoff sim`` of the
+   power bench at tt, schematic with the drawn core cells extracted). We split it
+   by giving each block its own supply in a hand-run copy of the same deck and
+   averaging each current over the same 12 cycles (120 to 360 ns). The shares
+   add up to 354.9 uW. The kit buffers of the bench's inputs drew another
+   11.5 uW, which the figure does not count.
+
+   ======================================  =========  ============================
+   block                                   uW         budget (uW)
+   ======================================  =========  ============================
+   control logic (odiram_ctrl)             47.4       135 for the logic
+   calibration logic (odiram_cal)          18.1
+   row decoder with its delay line         114.0      40 with the row lines
+   array                                   26.4       50 for the bitlines
+   write drivers                           97.0
+   read inverters                          6.5        20 for the columns
+   keepers                                 33.4
+   access timer                            6.3
+   comparator                              4.3        20 with the ladder
+   ladder                                  1.6
+   replica                                 0.01
+   ======================================  =========  ============================
+
+   Inside the row decoder the WZ replica with PHB drew 19.9 uW, the precharge
+   driver 15.4, the WZ and WR enables 12.9, the WL, WZ and WR line drivers 12.3,
+   10.2 and 7.2, the strobe buffers 8.9, the WL enable 8.9, the tail delays 7.3,
+   the phase A delay line 5.4, the predecode 4.8 and the address complements
+   0.9. The replica carries a whole row's sixteen MN1 gates on every write, and
+   the precharge driver switched the sixteen keepers' precharge inputs and their
+   wiring on every cycle. The bitlines cost more than planned because each write
+   swings about 33 fF of bitline to VDD in one of its phases and, where a cell
+   flips, the Q node of the rebalanced cell with its 12 um MP2 gate. The keepers
+   were the largest share that bought nothing at tt, because they are disabled
+   there and still recharged SENSE after every access that raised the bitline
+   (every write and every read of a 0) while PREB switched with PRE.
+
+Keeper sense node precharged on every cycle
+   The attempts, each a hand run of the split power deck at tt:
+
+   * A keeper precharge that starts only once the bitline is down (a NOR of
+     ACTIVE and TAIL_3 in the row decoder) cut the keepers from 33.4 to 29.1 uW,
+     so the crowbar between the sense nfet and the precharge pfet is a small part.
+     The total was 347.2 uW.
+   * The keepers' precharge input held low cut the keepers to 0.004 uW and the
+     precharge driver from 15.4 to 4.3 uW, 307.8 uW in all.
+
+   The sense node is now precharged from SENSE_PRE, which the control logic
+   drives as PRE while the keepers are armed or no access is coming. keep_en is
+   taken at the falling clock edge to arm them, and KEEP_N falls only when both
+   keep_en and the arm are high, so a keeper can act only after a whole
+   precharge of its sense node. With the keepers disarmed SENSE is left low and
+   the keeper's lower pfet joins its middle node to the bitline, which is safe
+   because the upper pfet is off. Precharging in idle cycles keeps SENSE high
+   while the macro rests, so the upper pfet's leakage at ff and 85 C cannot reach
+   the bitline through the lower one. ``signoff sim`` of the power bench at tt
+   then gave 310.2 uW, with the logic's share at 67.1 uW (the arm flop and the
+   sense precharge driver add 1.6 uW to it).
+
+   With SENSE left low the read at ss took 2.378 ns against 2.443 ns with it
+   precharged (hand runs of the read bench at ss), because a precharged SENSE
+   falling with the bitline couples back into it. The read bench keeps the
+   sense node precharged, the slower case, and so does the read that ``comp``
+   takes with the keepers held off.
+
+   ``comp`` at ff now gives a delay gain of 0.65%. A hand run of its keepers-on
+   read with the keepers' precharge put back on PRE gave 0.91% (0.53542 ns
+   against 0.53685 ns with SENSE_PRE, and 0.54034 ns with the keepers held off).
+   SENSE_PRE falls 130 ps after PRE and SENSE starts the read at the same level
+   in both runs, so the 1.4 ps are not explained yet. ``keepers_on`` at ff, sf
+   and fs, ``keepers_one`` (30 samples at ff, sf and fs), ``hold`` and
+   ``clock_stopped_high`` at every corner, the ``rowdec`` rows at every corner,
+   ``idle`` at ff (2.610 uA, and 2.610 uA in a hand run with the keepers'
+   precharge on PRE), ``read`` at ss, ``hold_reads`` at tt and ``write`` at fs
+   (5 samples) all passed after the change (``signoff sim``, schematic with the
+   drawn core cells extracted where the bench places them).
+
 Sensor
 ------
 
@@ -456,7 +536,10 @@ Measures in the netlist rerun the transient
 
 KLU on the whole macro
    KLU ran the first 100 ns of the march about five times slower than the default
-   sparse solver (346 s against 67 s), so the benches keep the default.
+   sparse solver (346 s against 67 s), so the benches keep the default. On the
+   power deck split by supply (hand runs at tt) KLU took 4.2 minutes against
+   8.2, but it moved the array's share from 26.4 to 38.1 uW and the write
+   drivers' from 97.0 to 91.0 uW, so no power figure here comes from KLU.
 
 ngspice control traps
    ``{vdd/2}`` is not substituted inside ``.control``, ``>`` is read as a

@@ -64,8 +64,11 @@ turns the keepers on during reads.
 
 Each column's keeper is two PMOS in series from VDD to the bitline. The upper one
 conducts during reads while the warning is kept (KEEP_N low). The lower one is
-driven by a sense node that PRE precharges high and an lvt nfet on the bitline
-discharges, so the keeper joins a rising bitline without any static current.
+driven by a sense node that SENSE_PRE precharges high and an lvt nfet on the bitline
+discharges, so the keeper joins a rising bitline without any static current. The
+control logic arms the keepers with keep_en taken at a falling clock edge, and
+drives SENSE_PRE like PRE only while they are armed or no access is coming, so a
+cool die does not recharge sixteen sense nodes on every cycle.
 
 | port | direction | function |
 |---|---|---|
