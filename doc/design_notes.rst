@@ -340,6 +340,16 @@ Keeper sense node precharged on every cycle
    (5 samples) all passed after the change (``signoff sim``, schematic with the
    drawn core cells extracted where the bench places them).
 
+   The split deck of the new macro gave 312.4 uW in all: the control logic
+   49.3 uW, the calibration logic 17.9, the row decoder 103.5 (its precharge
+   driver 4.8), the array 31.6, the write drivers 91.6, the read inverters 6.5,
+   the keepers 0.01, the timer 6.3, the comparator 4.3 and the ladder 1.6. The
+   array's share moved between 17.6 and 31.6 uW across the hand runs of the
+   split deck, more than any other block, so a split figure is good to a few
+   microwatts. Levers left for later are a WZ replica scaled to a quarter of a
+   row (about 10 uW by its share), and the calibration logic's 18 uW, whose
+   clock keeps running after the search has ended.
+
 Sensor
 ------
 
