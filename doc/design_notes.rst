@@ -500,6 +500,47 @@ Search wait of three cycles
    gets the next code, one fine step lower. With the 40 ns wait that band was
    about 45 mV wide.
 
+Search judged too soon after a short EN pulse
+   The comparator's start-up hold keeps WARN low for about 0.4 to 0.6 us after EN
+   rises, but the search paused for only two cycles after EN returned and then
+   judged the code it had reached. A one-cycle EN pulse during the search could
+   therefore keep a code whose tap lies above VLEAK, and the warning would rise
+   once the comparator was up, on a cool die. The logic testbench had modelled a
+   90 ns start-up and so did not show it.
+
+   ``odiram_cal`` now returns to code 0 while EN is low and, once EN is back,
+   starts its count at 0 instead of at the wait, so code 0 is judged on WARN as
+   it stands 818 to 838 ns after EN rises. The count grew to six bits, and its
+   clock is gated off once ``cal_done`` is high (a latch on the low phase and an
+   AND gate), so nothing in the search toggles after it ends. The comparator
+   start-up bench (``make comp-startup``, ladder and comparator extracted, no
+   mismatch) holds VLEAK 60, 100 and 200 mV under tap 0, just past the lower
+   trip, well past it and far past it, and times WARN from EN:
+
+   ===========================  =========  ==========  ==========
+   corner                       60 mV      100 mV      200 mV
+   ===========================  =========  ==========  ==========
+   tt                           452 ns     412 ns      399 ns
+   ss                           544 ns     492 ns      476 ns
+   ff                           387 ns     350 ns      338 ns
+   sf                           412 ns     381 ns      369 ns
+   fs                           626 ns     562 ns      542 ns
+   ss at 85 C                   597 ns     554 ns      538 ns
+   fs at 1.98 V, res/cap high   550 ns     499 ns      483 ns
+   ===========================  =========  ==========  ==========
+
+   The slowest is fs at 1.62 V and 85 C, 192 ns inside the first sample. At
+   50 mV, closer to the lower trip, a hand run of the same circuit at that corner
+   gave 721 ns, and at 20 to 40 mV WARN did not rise within 6 us, as the
+   hysteresis requires. A die whose VLEAK lies just past the lower trip of tap 0
+   after a short EN pulse can therefore still keep code 0; that band is the same
+   one in which the slow release already decides the code (comparator release,
+   above). The logic testbench's comparator model now starts 760 ns after EN and
+   gains cases with a second EN pulse during the start-up and with EN pulsed after
+   the search on a cool and on a hot die; the first cut's search fails 141 of its
+   checks. The cal bench at ss (``signoff sim``, core extracted) still keeps code
+   3 in 20 cycles with the new search.
+
 Core layout
 -----------
 

@@ -109,9 +109,13 @@ First review
    * - R12
      - EN low during the search forces WARN low, so a code that is too low is kept.
      - medium
-     - The search pauses while EN is low and for two cycles after it rises.
-     - ``tb/odiram_cal_tb.sv`` (EN low at reset release, one-cycle EN pulse at each code)
-     - yes
+     - The search returns to code 0 while EN is low and, after EN rises, judges
+       code 0 on WARN as it stands 818 ns later, past the comparator's start-up
+       (626 ns at worst over the corners, extracted).
+     - ``tb/odiram_cal_tb.sv`` (EN low at reset release, one-cycle EN pulse at each
+       code, a second pulse during the start-up, EN pulsed after the search);
+       ``make comp-startup``
+     - yes, outside a band just past the comparator's lower trip (design notes)
    * - R13
      - The logic's clock energy puts it near 135 uW, not the 60 uW budgeted.
      - medium

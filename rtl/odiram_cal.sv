@@ -2,8 +2,8 @@
 // starts at 0 and steps upward, giving each code three cycles to settle and two
 // more for warn to pass the synchroniser. The first code with warn low is kept
 // and cal_done rises, or code 5 is kept with cal_fail if all six warn. While en
-// is low, and for two cycles after it returns, the wait for the current code
-// starts over, because the comparator forces warn low while it is off.
+// is low the search returns to code 0, and after en returns it waits out the
+// comparator's start-up before it judges code 0 again.
 module odiram_cal (
     input  logic       clk,
     input  logic       rst_n,
@@ -39,37 +39,56 @@ module odiram_cal (
     end
   end
 
+  // search clock, stopped once cal_done is high
+  // The enable is latched while clk is low, so search_clk carries no glitch.
+  logic search_enable;
+  logic search_clk;
+
+  always_latch begin
+    if (!clk) search_enable = !cal_done;
+  end
+
+  assign search_clk = clk && search_enable;
+
   // one count for the hold-off after en returns and the wait at each code
-  // Counts 0 and 1 are the hold-off, 2 to 5 the wait, and the code is judged
-  // at 6. warn is sampled on the edge that leaves 4, 60 ns after the code
-  // changed, because the drawn comparator takes up to 42 ns to release warn
-  // at ss and its tap is still settling through the ladder.
-  localparam logic [2:0] WaitStart = 3'd2;
-  localparam logic [2:0] Decide = 3'd6;
+  // After reset the count starts at WaitStart, and after each code change it
+  // returns there. warn is sampled on the edge that leaves Decide - 2, 60 ns
+  // after the code changed, because the drawn comparator takes up to 42 ns to
+  // release warn at ss. After en returns the count starts at 0, so warn is
+  // sampled 818 to 838 ns after the rise of en, two synchroniser edges and 40
+  // counts. The drawn comparator, off while en is low, raised warn 626 ns
+  // after en returned at fs, 1.62 V, 85 C with VLEAK 60 mV under the tap, the
+  // slowest of the comparator start-up bench (extracted), and later as VLEAK
+  // nears its lower trip.
+  localparam int CountBits = 6;
+  localparam logic [CountBits-1:0] Decide = 6'd40;
+  localparam logic [CountBits-1:0] WaitStart = Decide - 6'd4;
 
   logic [2:0] code;
-  logic [2:0] count;
+  logic [CountBits-1:0] count;
 
-  always_ff @(posedge clk or negedge rst_n) begin
+  // Code 0 is taken again after en returns, because the comparator restarts
+  // with warn low and its hysteresis can keep warn low at a tap just above
+  // VLEAK. The search from code 0 meets the same start as at power-up.
+  always_ff @(posedge search_clk or negedge rst_n) begin
     if (!rst_n) begin
       code     <= 3'd0;
       count    <= WaitStart;
       cal_done <= 1'b0;
       cal_fail <= 1'b0;
-    end else if (!cal_done) begin
-      if (!en_sync) begin
-        count <= 3'd0;
-      end else if (count != Decide) begin
-        count <= count + 3'd1;
-      end else if (!warn_sync) begin
-        cal_done <= 1'b1;
-      end else if (code == LastCode) begin
-        cal_done <= 1'b1;
-        cal_fail <= 1'b1;
-      end else begin
-        code  <= code + 3'd1;
-        count <= WaitStart;
-      end
+    end else if (!en_sync) begin
+      code  <= 3'd0;
+      count <= '0;
+    end else if (count != Decide) begin
+      count <= count + 1'b1;
+    end else if (!warn_sync) begin
+      cal_done <= 1'b1;
+    end else if (code == LastCode) begin
+      cal_done <= 1'b1;
+      cal_fail <= 1'b1;
+    end else begin
+      code  <= code + 3'd1;
+      count <= WaitStart;
     end
   end
 

@@ -12,9 +12,14 @@ module odiram_cal_tb;
   int         errors = 0;
   bit         checking = 1'b0;
 
-  // comparator model, off while en is low and for 90 ns after it rises
-  // warn rises 3 ns after the tap passes VLEAK but falls only 50 ns after the
-  // tap moves back above it, as the drawn comparator does at a few tens of mV.
+  // comparator model, off while en is low and for StartupNs after en rises
+  // StartupNs lies above the slowest start of the drawn comparator that was
+  // seen: 626 ns at fs, 1.62 V, 85 C with VLEAK 60 mV under the tap
+  // (comparator start-up bench, extracted) and 721 ns at 50 mV, near its lower
+  // trip (a hand run of the same circuit). warn rises 3 ns after the tap passes
+  // VLEAK but falls only 50 ns after the tap moves back above it, as the drawn
+  // comparator does at a few tens of mV.
+  localparam realtime StartupNs = 760.0;
   localparam realtime ReleaseNs = 50.0;
   logic    warn, comparator_on = 1'b1, slow_warn = 1'b0;
   logic    ideal_warn;
@@ -24,7 +29,7 @@ module odiram_cal_tb;
   always @(posedge en) en_rise = $realtime;
   always @(negedge ideal_warn) warn_fall = $realtime;
   always #1 begin
-    comparator_on = en && ($realtime - en_rise >= 90.0);
+    comparator_on = en && ($realtime - en_rise >= StartupNs);
     slow_warn = ideal_warn || ($realtime - warn_fall < ReleaseNs);
   end
   assign #3 warn = comparator_on && slow_warn;
@@ -60,6 +65,7 @@ module odiram_cal_tb;
     rst_n = 1'b0;
     en = en_at_release;
     repeat (8) @(posedge clk);
+    while (en && !comparator_on) @(posedge clk);
     #5 rst_n = 1'b1;
     checking = 1'b1;
   endtask
@@ -117,7 +123,7 @@ module odiram_cal_tb;
       #1;
       if (cal_done || tap != 3'd0) fail("search ran with en low");
       en = 1'b1;
-      wait_done(60, cycles);
+      wait_done(120, cycles);
       check_result("en low at release");
     end
 
@@ -133,10 +139,54 @@ module odiram_cal_tb;
             @(posedge clk);
             #2 en = 1'b1;
           end
-          wait_done(60, cycles);
+          wait_done(120, cycles);
           check_result($sformatf("en pulse at code %0d phase %0d", code, phase));
         end
       end
+    end
+
+    // a long en low, then a second pulse while the comparator starts
+    for (position = 0; position <= 6; position++) begin
+      for (int gap = 4; gap <= 28; gap += 8) begin
+        reset_dut(1'b1);
+        repeat (7) @(posedge clk);
+        #2 en = 1'b0;
+        repeat (10) @(posedge clk);
+        #2 en = 1'b1;
+        repeat (gap) @(posedge clk);
+        #2 en = 1'b0;
+        @(posedge clk);
+        #2 en = 1'b1;
+        wait_done(120, cycles);
+        check_result($sformatf("second pulse %0d cycles after en", gap));
+      end
+    end
+
+    // en pulse after the search: keep_en follows only a warn that is valid
+    for (int cool = 0; cool <= 5; cool++) begin
+      position = cool;
+      reset_dut(1'b1);
+      wait_done(40, cycles);
+      repeat (2) @(posedge clk);
+      #2 en = 1'b0;
+      @(posedge clk);
+      #2 en = 1'b1;
+      for (int edge_count = 0; edge_count < 40; edge_count++) begin
+        @(posedge clk);
+        #1;
+        if (keep_en) fail("keep_en high on a cool die after an en pulse");
+      end
+      if (int'(tap) != cool) fail("code moved after an en pulse");
+
+      // the same pulse on a hot die
+      position = 7;
+      repeat (4) @(posedge clk);
+      #2 en = 1'b0;
+      @(posedge clk);
+      #2 en = 1'b1;
+      repeat (int'(StartupNs / 20.0) + 4) @(posedge clk);
+      #1;
+      if (!keep_en) fail("keep_en low on a hot die once the comparator is up");
     end
 
     checking = 1'b0;
