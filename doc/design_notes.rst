@@ -510,9 +510,19 @@ Search judged too soon after a short EN pulse
 
    ``odiram_cal`` now returns to code 0 while EN is low and, once EN is back,
    starts its count at 0 instead of at the wait, so code 0 is judged on WARN as
-   it stands 818 to 838 ns after EN rises. The count grew to six bits, and its
-   clock is gated off once ``cal_done`` is high (a latch on the low phase and an
-   AND gate), so nothing in the search toggles after it ends. The comparator
+   it stands 818 to 838 ns after EN rises. The count grew to six bits.
+
+   A first version also stopped the search's clock once ``cal_done`` was high,
+   through a latch on the low phase and an AND gate. The cal bench at tt
+   (``signoff sim``, core extracted) then took 88 cycles. A copy of the deck with
+   the count's nodes saved showed the count going from 39 back to 36 instead of
+   to 40, twice, while it stepped correctly elsewhere: the synthesised and2_0
+   drove the clock pins of eleven flops with a slow edge, so the flops that
+   switched first changed the carry into the others before those had sampled it,
+   a hold race that ss and sf happened to pass. The search flops are back on
+   ``clk`` with ``cal_done`` as an enable, as before, and the cal bench keeps
+   code 3 in 20 cycles at tt, ss, ff and fs and code 5 in 30 cycles at sf
+   (``signoff sim``, core extracted). The comparator
    start-up bench (``make comp-startup``, ladder and comparator extracted, no
    mismatch) holds VLEAK 60, 100 and 200 mV under tap 0, just past the lower
    trip, well past it and far past it, and times WARN from EN:
@@ -538,8 +548,8 @@ Search judged too soon after a short EN pulse
    above). The logic testbench's comparator model now starts 760 ns after EN and
    gains cases with a second EN pulse during the start-up and with EN pulsed after
    the search on a cool and on a hot die; the first cut's search fails 141 of its
-   checks. The cal bench at ss (``signoff sim``, core extracted) still keeps code
-   3 in 20 cycles with the new search.
+   checks. These EN cases run on the RTL only; the cal bench runs the
+   synthesised search on transistors from reset with EN held high.
 
 Core layout
 -----------

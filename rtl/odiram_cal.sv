@@ -39,17 +39,6 @@ module odiram_cal (
     end
   end
 
-  // search clock, stopped once cal_done is high
-  // The enable is latched while clk is low, so search_clk carries no glitch.
-  logic search_enable;
-  logic search_clk;
-
-  always_latch begin
-    if (!clk) search_enable = !cal_done;
-  end
-
-  assign search_clk = clk && search_enable;
-
   // one count for the hold-off after en returns and the wait at each code
   // After reset the count starts at WaitStart, and after each code change it
   // returns there. warn is sampled on the edge that leaves Decide - 2, 60 ns
@@ -70,25 +59,29 @@ module odiram_cal (
   // Code 0 is taken again after en returns, because the comparator restarts
   // with warn low and its hysteresis can keep warn low at a tap just above
   // VLEAK. The search from code 0 meets the same start as at power-up.
-  always_ff @(posedge search_clk or negedge rst_n) begin
+  // The search flops share clk with the synchronisers. A clock gated by
+  // cal_done was tried and raced at tt (design notes, a short EN pulse).
+  always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       code     <= 3'd0;
       count    <= WaitStart;
       cal_done <= 1'b0;
       cal_fail <= 1'b0;
-    end else if (!en_sync) begin
-      code  <= 3'd0;
-      count <= '0;
-    end else if (count != Decide) begin
-      count <= count + 1'b1;
-    end else if (!warn_sync) begin
-      cal_done <= 1'b1;
-    end else if (code == LastCode) begin
-      cal_done <= 1'b1;
-      cal_fail <= 1'b1;
-    end else begin
-      code  <= code + 3'd1;
-      count <= WaitStart;
+    end else if (!cal_done) begin
+      if (!en_sync) begin
+        code  <= 3'd0;
+        count <= '0;
+      end else if (count != Decide) begin
+        count <= count + 1'b1;
+      end else if (!warn_sync) begin
+        cal_done <= 1'b1;
+      end else if (code == LastCode) begin
+        cal_done <= 1'b1;
+        cal_fail <= 1'b1;
+      end else begin
+        code  <= code + 3'd1;
+        count <= WaitStart;
+      end
     end
   end
 
