@@ -701,6 +701,28 @@ KLU on the whole macro
    so the 22% of rejected time points are truncation-error rejections, not Newton
    failures.
 
+Device bypass on the march
+   ngspice evaluates every device at every Newton iteration unless bypass is set,
+   and leaves it off. A 200 ns window of the power deck at tt (hand runs,
+   schematic) took 4.8 Newton iterations a time point whatever ``vntol`` (1e-5,
+   1e-4), ``abstol`` (1e-11, 1e-10), ``gmin`` (1e-12) or ``itl4`` (5) were, and
+   with the sensor and the search taken out it kept the same 856 time points, so
+   the step count is set by the edges in the core and the logic. Bypass took the
+   window from 95 to 75 s of CPU. On the whole march at tt (hand runs of the
+   signoff deck, schematic, one thread each, beside other jobs) it took 700 s
+   against 974 s, and a 2 ns step ceiling in place of the 0.5 ns print step took
+   it to 657 s, with no bit error and all 488 DOUT edges within 0.1 and 1.2 ps of
+   the run without either. MARCH_SS_SF
+
+   Bypass moved other figures, so the march alone takes it. The read bench at ss
+   gave 2.588 ns against 2.443 ns, the power bench at tt 315.2 against 309.3 uW,
+   and the cal bench at tt moved VLEAK by 6 mV and its largest kick from 3.0 to
+   7.0 mV (``signoff sim`` each, with and without). With 5 ps steps, or on a node
+   that rests on femtoamps, a device's terminals move less than the tolerance at
+   every step, so its stale evaluation is never refreshed. The hold, rowdec,
+   write, keepers_one, hold_reads and keepers_on benches gained under 0.1 minute
+   a run from it at one corner each, with the same figures, and do without it.
+
 Power and standby figures that moved with the solver
    Under KLU the power bench gave 361.1 uW at tt against 354.9 uW under the
    default solver, all of it in the core supply. The saved node voltages showed
@@ -711,6 +733,13 @@ Power and standby figures that moved with the solver
    ``.ic`` card typed out with their stimulus, so half the bits written in the
    power window flip, as with random data. Power is then 353.16 uW under the
    default solver and 353.15 uW under KLU (hand runs, schematic, Gear).
+
+Low clock read under VSS
+   After the search's wait grew, the comp bench stopped at ff with "the clock is
+   not low where the search state is taken": the clock at that instant read
+   -29 uV, a buffer's undershoot, and the check asked for a level from 0 up to
+   half the supply. The check now takes a level from a tenth of the supply under
+   VSS up to half of it, with tests on both sides of each bound.
 
 ngspice control traps
    ``{vdd/2}`` is not substituted inside ``.control``, ``>`` is read as a

@@ -26,6 +26,12 @@ def delay_gain_pct(without_keepers, with_keepers):
     return 100.0 * (without_keepers - with_keepers) / without_keepers
 
 
+def clock_low(level, vdd):
+    """A clock in its low phase: under half the supply, and at most a tenth of it under VSS,
+    since its buffer's undershoot leaves it a few tens of microvolts below."""
+    return -0.1 * vdd <= level < vdd / 2
+
+
 def body(deck):
     """A plain deck without its title line and .end, to follow our own header."""
     lines = Path(deck).read_text().split("\n")[1:]
@@ -192,7 +198,7 @@ def main():
     print(f"vleak_27_v = {value(cal, 'vleak'):.6g}")
     if value(cal, "cal_fail") != 0:
         raise ValueError("the search at 27 C failed")
-    if not 0 <= value(cal, "state_clk_v") < vdd / 2:
+    if not clock_low(value(cal, "state_clk_v"), vdd):
         raise ValueError("the clock is not low where the search state is taken")
     state = {node: value(cal, f"state{index}") for index, node in enumerate(nodes)}
 

@@ -113,3 +113,13 @@ def test_cal_deck_prints_each_state_node_in_a_low_clock_phase():
     assert f"meas tran state1 find v(xcal.x37.a_27_47#) at={comp.STATE_TIME}" in text
     assert 'echo "state1 = $&state1"' in text
     assert f"meas tran state_clk find v(clk) at={comp.STATE_TIME}" in text
+
+
+def test_clock_low_takes_the_undershoot_and_rejects_a_high_or_garbled_level():
+    assert comp.clock_low(0.0, 1.98)
+    assert comp.clock_low(-2.9e-5, 1.98)
+    assert comp.clock_low(0.5, 1.98)
+    assert not comp.clock_low(1.98, 1.98)
+    assert not comp.clock_low(0.99, 1.98)
+    assert not comp.clock_low(-999, 1.98)
+    assert not comp.clock_low(-0.3, 1.98)
