@@ -20,13 +20,7 @@ xdut vdd 0 clk rst_n en cs we a0 a1 a2 a3
 * in one step (design notes, large steps across the WZ edge).
 * KLU gives the default solver's answer in about half the time on the whole macro
 .options klu
-* ngspice leaves device bypass off. With it, a device whose terminals moved less
-* than the tolerances keeps its last evaluation, and between edges the step may
-* reach 2 ns. Together they moved no DOUT edge by more than 1.2 ps at tt; bypass
-* stays out of the benches that time picoseconds or follow VLEAK, whose figures
-* it moved (design notes, device bypass on the march).
-.option bypass=1
-.tran 0.5n 1420n 0 2n
+.tran 0.5n 1420n
 .control
 set num_threads=1
 run

@@ -712,16 +712,21 @@ Device bypass on the march
    signoff deck, schematic, one thread each, beside other jobs) it took 700 s
    against 974 s, and a 2 ns step ceiling in place of the 0.5 ns print step took
    it to 657 s, with no bit error and all 488 DOUT edges within 0.1 and 1.2 ps of
-   the run without either. MARCH_SS_SF
+   the run without either. At ss and sf together (``signoff sim``) the two cut the
+   CPU from 2522 s to 1787 s, again with no bit error, but at ss sixteen DOUT
+   edges came 7.65 ns early. A copy of both ss decks cut at 660 ns, with the
+   control nodes saved, showed DOUT0 falling at 623.5 ns while ACC_RD was still
+   high: the negative-edge DOUT flop let RD through its slave latch with no clock
+   edge, which the run without bypass did not do. A flop whose output moves
+   without its clock is a fault of the integration, not of the circuit, so the
+   march runs without bypass and with the 0.5 ns step as before.
 
-   Bypass moved other figures, so the march alone takes it. The read bench at ss
-   gave 2.588 ns against 2.443 ns, the power bench at tt 315.2 against 309.3 uW,
-   and the cal bench at tt moved VLEAK by 6 mV and its largest kick from 3.0 to
-   7.0 mV (``signoff sim`` each, with and without). With 5 ps steps, or on a node
-   that rests on femtoamps, a device's terminals move less than the tolerance at
-   every step, so its stale evaluation is never refreshed. The hold, rowdec,
-   write, keepers_one, hold_reads and keepers_on benches gained under 0.1 minute
-   a run from it at one corner each, with the same figures, and do without it.
+   Bypass moved other figures too. The read bench at ss gave 2.588 ns against
+   2.443 ns, the power bench at tt 315.2 against 309.3 uW, and the cal bench at
+   tt moved VLEAK by 6 mV and its largest kick from 3.0 to 7.0 mV (``signoff
+   sim`` each, with and without). With 5 ps steps, or on a node that rests on
+   femtoamps, a device's terminals move less than the tolerance at every step,
+   so its stale evaluation is never refreshed. No bench takes it.
 
 Power and standby figures that moved with the solver
    Under KLU the power bench gave 361.1 uW at tt against 354.9 uW under the
