@@ -522,7 +522,10 @@ Search judged too soon after a short EN pulse
    a hold race that ss and sf happened to pass. The search flops are back on
    ``clk`` with ``cal_done`` as an enable, as before, and the cal bench keeps
    code 3 in 20 cycles at tt, ss, ff and fs and code 5 in 30 cycles at sf
-   (``signoff sim``, core extracted). The comparator
+   (``signoff sim``, core extracted). The three more flops, clocked on every
+   cycle, take the power bench at tt from 309.3 to 315.4 uW, 66.6 to 72.2 uW of
+   it in the logic, and the idle bench at ff gives 2.615 uA (``signoff sim``,
+   whole macro on the schematic). The comparator
    start-up bench (``make comp-startup``, ladder and comparator extracted, no
    mismatch) holds VLEAK 60, 100 and 200 mV under tap 0, just past the lower
    trip, well past it and far past it, and times WARN from EN:
