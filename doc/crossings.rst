@@ -41,13 +41,10 @@ The four benches and their netlists:
 * ``offset`` (sensor) simulates the extracted comparator and ladder, with the
   row's 30 fixed-seed mismatch samples at each crossing.
 
-The whole run took 14 minutes on two cores, on 2026-12-24. The offset bench was
-run again at every crossing after its ramp was widened to 150 mV either side of
-the tap and the comparator was redrawn (``signoff sim`` on one thread, about
-6 s a sample). ``sf_0c`` was run once more after the bench began to take each trip
-on its own half of the ramp, and the other six crossings, which had no wobble,
-come from the run before that change. The read and hold figures come from the first run, whose keeper
-was drawn with full-width stubs.
+The whole run took 17 minutes on two cores on 2026-12-25, beside other jobs, on
+the netlists of the merged tree: the keepers with their own sense precharge, the
+self-timed end of the access and the redrawn comparator. Every figure below
+comes from that one run.
 
 Results
 -------
@@ -57,47 +54,48 @@ Read, one column with keepers off (times in ns, levels in V):
 ==============  ===========  ==========  =========  ===========  ============  ============  ============
 corner          t_access_ns  bl_final_v  rd_trip_v  bl_margin_v  bl_one_max_v  rd_one_min_v  q_zero_max_v
 ==============  ===========  ==========  =========  ===========  ============  ============  ============
-``ss_1v98``     1.089        1.210       0.661      0.549        0.124         1.980         0.0014
-``ff_1v62``     0.930        0.995       0.452      0.543        0.111         1.619         0.0013
-``sf_0c``       1.053        0.973       0.513      0.460        0.113         1.619         0.0011
-``fs_0c``       2.314        0.871       0.644      0.227        0.093         1.620         0.0014
-``ff_rc_high``  0.542        1.321       0.485      0.836        0.141         1.977         0.0016
-``ss_rc_low``   2.402        0.880       0.640      0.240        0.096         1.619         0.0010
-``fs_1v98``     1.108        1.228       0.624      0.603        0.124         1.980         0.0019
+``ss_1v98``     1.100        1.210       0.661      0.548        0.142         1.980         0.0014
+``ff_1v62``     0.933        0.994       0.452      0.542        0.126         1.618         0.0013
+``sf_0c``       1.064        0.973       0.513      0.460        0.130         1.620         0.0011
+``fs_0c``       2.359        0.872       0.644      0.228        0.108         1.620         0.0014
+``ff_rc_high``  0.541        1.320       0.486      0.835        0.160         1.975         0.0016
+``ss_rc_low``   2.443        0.882       0.640      0.243        0.110         1.620         0.0010
+``fs_1v98``     1.113        1.227       0.625      0.602        0.141         1.980         0.0019
 ==============  ===========  ==========  =========  ===========  ============  ============  ============
 
 Row decoder (times in ns, levels in V):
 
-==============  ===========  ============  ============  ===========  ==============  ============  ==================  ===============  ==================
-corner          t_clk_wl_ns  t_phase_a_ns  t_phase_b_ns  wz_at_phb_v  t_pre_after_ns  t_wl_tail_ns  t_pre_before_wl_ns  unselected_wl_v  unselected_wz_wr_v
-==============  ===========  ============  ============  ===========  ==============  ============  ==================  ===============  ==================
-``ss_1v98``     0.754        4.809         4.120         0.00028      0.804           1.964         0.278               0.0019           0.00051
-``ff_1v62``     0.835        3.358         5.423         0.00005      0.829           2.437         0.321               0.0018           0.00049
-``sf_0c``       1.042        3.032         5.410         0.00068      1.021           2.914         0.415               0.0013           0.00056
-``fs_0c``       0.901        5.971         2.667         0.00041      0.922           2.528         0.318               0.0014           0.00050
-``ff_rc_high``  0.636        5.133         3.972         0.00012      0.655           1.706         0.239               0.0022           0.00051
-``ss_rc_low``   1.164        3.507         4.797         0.00032      1.137           3.107         0.436               0.0021           0.00070
-``fs_1v98``     0.663        5.640         3.412         0.00006      0.749           1.927         0.233               0.0023           0.00073
-==============  ===========  ============  ============  ===========  ==============  ============  ==================  ===============  ==================
+==============  ===========  ============  ============  ===========  ==============  ============  ==================  ===============  ==================  ============
+corner          t_clk_wl_ns  t_phase_a_ns  t_phase_b_ns  wz_at_phb_v  t_pre_after_ns  t_wl_tail_ns  t_pre_before_wl_ns  unselected_wl_v  unselected_wz_wr_v  t_timeout_ns
+==============  ===========  ============  ============  ===========  ==============  ============  ==================  ===============  ==================  ============
+``ss_1v98``     0.804        4.588         4.308         0.00293      0.831           1.981         0.282               0.0014           0.00074             23.6
+``ff_1v62``     0.884        3.214         5.473         0.00647      0.870           2.453         0.302               0.0017           0.00045             15.8
+``sf_0c``       1.080        2.889         5.568         0.00013      1.064           2.890         0.414               0.0009           0.00037             14.1
+``fs_0c``       0.932        5.712         2.829         0.00014      0.957           2.528         0.323               0.0012           0.00045             28.0
+``ff_rc_high``  0.667        4.883         4.210         -0.01059     0.667           1.689         0.241               0.0025           0.00069             25.9
+``ss_rc_low``   1.223        3.361         4.932         0.00004      1.221           3.121         0.457               0.0012           0.00054             16.1
+``fs_1v98``     0.716        5.386         3.617         -0.00027     0.769           1.924         0.237               0.0020           0.00063             28.0
+==============  ===========  ============  ============  ===========  ==============  ============  ==================  ===============  ==================  ============
 
 Comparator offset, 30 mismatch samples (mV). Every sample crossed both trip
-points, and the lowest lower trip lay 87 mV under the tap (``fs_0c``), 63 mV
+points, and the lowest lower trip lay 93 mV under the tap (``fs_0c``), 57 mV
 inside the ramp:
 
 ==============  ========  =============  ====  =======  ================
 corner          measured  vos range      mean  3 sigma  hysteresis range
 ==============  ========  =============  ====  =======  ================
-``ss_1v98``     30        -28.2 to 20.4  -1.9  44.5     37.4 to 49.4
-``ff_1v62``     30        -28.9 to 18.2  -3.3  43.7     40.5 to 51.1
-``sf_0c``       30        -27.9 to 21.0  -1.5  44.6     36.3 to 48.3
-``fs_0c``       30        -29.7 to 17.7  -4.1  44.0     44.0 to 63.1
-``ff_rc_high``  30        -28.3 to 18.9  -2.6  43.6     39.9 to 49.7
-``ss_rc_low``   30        -28.4 to 19.9  -2.2  44.3     37.9 to 50.5
-``fs_1v98``     30        -30.6 to 16.5  -5.1  43.6     41.0 to 51.2
+``ss_1v98``     30        -30.3 to 32.8  -3.6  42.0     40.2 to 49.2
+``ff_1v62``     30        -31.2 to 31.6  -4.9  41.8     42.9 to 51.4
+``sf_0c``       30        -30.1 to 33.3  -3.1  42.0     39.1 to 48.1
+``fs_0c``       30        -31.8 to 30.8  -5.5  41.8     46.9 to 61.8
+``ff_rc_high``  30        -30.7 to 32.0  -4.3  41.6     42.2 to 50.1
+``ss_rc_low``   30        -30.6 to 32.6  -3.8  41.9     40.7 to 50.2
+``fs_1v98``     30        -32.9 to 29.8  -6.7  41.9     43.2 to 51.4
 ==============  ========  =============  ====  =======  ================
 
-Hold, both stored values with the clock stopped: no flip at any crossing. The
-worst low Q was 0.0126 V (``ss_1v98``), and every high Q stayed at the supply.
+Hold, both stored values with the clock stopped low and, after a read of a 0 and
+of a 1, high: no flip and no failed stop at any crossing. The worst low Q was
+0.0126 V (``ss_1v98``), and every high Q stayed at the supply.
 
 What failed
 -----------
@@ -116,15 +114,17 @@ Offset bench at ``sf_0c``, hysteresis near zero
    falling slowly through half the supply on the rising ramp, rising back above
    it for about 2 ns while VREF was kicked by 5 mV, and then falling for good.
    The bench took that wobble as the lower trip. Each trip is now measured on
-   its own half of the ramp, and the 30 samples give 36.3 to 48.3 mV.
+   its own half of the ramp, and the 30 samples give 39.1 to 48.1 mV in the
+   run above.
 
 Read at ``fs_0c`` and ``ss_rc_low``
-   The read access met the 3.5 ns limit everywhere, but at 2.31 and 2.40 ns it
+   The read access met the 3.5 ns limit everywhere, but at 2.36 and 2.44 ns it
    missed the 2.0 ns stretch row at these two crossings. The bitline ceiling lay
-   0.227 and 0.240 V above the read inverter's trip, under the 0.3 V budget,
+   0.228 and 0.243 V above the read inverter's trip, under the 0.3 V budget,
    which the pending list already records at ss.
 
 Row decoder at ``ss_rc_low`` and ``sf_0c``
-   CLK to WL took 1.16 and 1.04 ns, over the 1.0 ns budget, which the pending
-   list already records at ss (1.06 ns). The write phases kept at least 2.5 ns
-   everywhere, the shortest being phase B at ``fs_0c`` (2.67 ns).
+   CLK to WL took 1.22 and 1.08 ns, over the 1.0 ns budget, which the pending
+   list already records at ss (1.20 ns). The write phases kept at least 2.5 ns
+   everywhere, the shortest being phase B at ``fs_0c`` (2.83 ns) and phase A at
+   ``sf_0c`` (2.89 ns), and the access time-out stayed at 14.1 ns or more.
