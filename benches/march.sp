@@ -15,9 +15,11 @@ xdut vdd 0 clk rst_n en cs we a0 a1 a2 a3
 + v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 * VLEAK rests on femtoamp currents, far below the default gmin of 1 pS
 .option gmin=1e-15
-.option method=gear
-* Gear, because trapezoidal steps across a WZ edge moved Q of a written cell by 1 V
-* in one step (design notes, large steps across the WZ edge).
+* The trapezoidal rule, ngspice's default. It once moved Q of a written cell by 1 V
+* in one step across a WZ edge; on the rebalanced cell it reads back every bit at
+* every corner with DOUT edges within 33 ps of Gear and the cell nodes' extremes
+* within 0.04 V of Gear's, in about 70% of the time (design notes, the march back
+* on the trapezoidal rule).
 * KLU gives the default solver's answer in about half the time on the whole macro
 .options klu
 .tran 0.5n 1420n

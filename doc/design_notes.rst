@@ -731,6 +731,36 @@ Device bypass on the march
    femtoamps, a device's terminals move less than the tolerance at every step,
    so its stale evaluation is never refreshed. No bench takes it.
 
+The march back on the trapezoidal rule
+   Gear had been taken for the march when the trapezoidal rule stepped 0.33 ns
+   across a WZ fall and moved Q of a written cell by 1 V (large steps across the
+   WZ edge, above). The cell has since been rebalanced, with MP2 at 12/0.4 and MN1
+   at 3.0/0.35. On a 200 ns power window at tt with a 2 ns step ceiling (hand
+   runs), Gear took 6049 Newton iterations and 982 time points against 4456 and
+   695 for the trapezoidal rule. The whole march was run both ways at every corner
+   (``signoff sim``, schematic, eight runs side by side), with the Q, QB and X
+   nodes of all 256 cells saved and their extremes printed:
+
+   ======  ==========  =========  ==================  ==================
+   corner  bit errors  DOUT edge  cell nodes, trap    cell nodes, Gear
+           trap        shift      min to max, V       min to max, V
+   ======  ==========  =========  ==================  ==================
+   tt      0           22 ps      -0.528 to 1.924     -0.557 to 1.916
+   ss      0           17 ps      -0.476 to 1.757     not saved
+   ff      0           24 ps      -0.518 to 2.064     -0.563 to 2.057
+   sf      0           29 ps      -0.430 to 1.747     not saved
+   fs      0           32 ps      -0.468 to 1.688     -0.502 to 1.684
+   ======  ==========  =========  ==================  ==================
+
+   The edge shift is the largest over all 488 DOUT edges against the Gear run of
+   the same corner (the ss and sf Gear runs are those of the bypass trial). The
+   extremes below VSS and above the supply are the X nodes' coupling as the word
+   lines fall, the same under both rules, and nothing like the 2.09 V of the old
+   fault. The five trapezoidal runs took 75.0 minutes against 63.8 for three Gear
+   runs, 15.0 against 21.3 minutes a run, so the march now runs on the
+   trapezoidal rule. The write bench keeps Gear with its 50 ps ceiling, which
+   matched a 5 ps trapezoidal run in a quarter of the time.
+
 Power and standby figures that moved with the solver
    Under KLU the power bench gave 361.1 uW at tt against 354.9 uW under the
    default solver, all of it in the core supply. The saved node voltages showed

@@ -57,7 +57,10 @@ about twenty times from 27 C to 85 C. VLEAK therefore falls as the die heats (fr
 0.43 V to 0.05 V at ff), the opposite of what the cell family's paper describes,
 so the comparator warns when VLEAK falls below the kept tap. At power-up
 `odiram_cal` steps from the highest tap (code 0) downwards and keeps the first
-code whose warning is low. The comparator has about half a fine step of
+code whose warning is low, judging each code three cycles after the tap moves.
+If EN falls during the search, the search returns to code 0 and judges it again
+only about 820 ns after EN rises, since the comparator holds its warning low for
+up to about 0.6 us after enable. The comparator has about half a fine step of
 hysteresis, so a kick on VLEAK cannot raise the warning at the kept tap. With the
 code held, heating the die at ff brings VLEAK four fine steps down and the warning
 turns the keepers on during reads.
