@@ -42,7 +42,9 @@ CWARN WARN 0 5f $ wire estimate
 * KLU gives the default solver's answer in about half the time on the core and logic
 .options klu
 
-.tran 1n 3.2u
+* The print step is 1 ns, and between clock edges the step may reach 5 ns: 11% less
+* CPU at tt with the same code, cycles and kick (design notes, step ceilings)
+.tran 1n 3.2u 0 5n
 
 .control
 set num_threads=1

@@ -22,7 +22,9 @@ xdut vdd 0 clk rst_n en cs we a0 a1 a2 a3
 * on the trapezoidal rule).
 * KLU gives the default solver's answer in about half the time on the whole macro
 .options klu
-.tran 0.5n 1420n
+* The print step is 0.5 ns, and between edges the step may reach 2 ns: 6% less CPU
+* at tt with every DOUT edge within 0.1 ps (design notes, step ceilings)
+.tran 0.5n 1420n 0 2n
 .control
 set num_threads=1
 run

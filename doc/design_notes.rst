@@ -761,6 +761,27 @@ The march back on the trapezoidal rule
    trapezoidal rule. The write bench keeps Gear with its 50 ps ceiling, which
    matched a 5 ps trapezoidal run in a quarter of the time.
 
+Step ceilings on the march and the cal bench
+   ngspice takes the print step as the largest step unless ``.tran`` names
+   another. Copies of the CI run's decks at tt, run side by side (hand runs,
+   schematic for the march, core extracted for cal), gave:
+
+   =====================  ===========  ==========================================
+   deck, step ceiling     CPU          figures against the 0.5 or 1 ns ceiling
+   =====================  ===========  ==========================================
+   march, 0.5 ns          674 s        no bit error
+   march, 2 ns            635 s        no bit error, DOUT edges within 0.07 ps
+   march, 5 ns            651 s        no bit error, DOUT edges within 16.6 ps
+   cal at tt, 1 ns        82 s         code 3, 20 cycles, kick 3.03 mV
+   cal at tt, 5 ns        73 s         the same, threshold error within 0.01 mV
+   cal at ss, 5 ns        81 s         code 3, 20 cycles, kick 2.71 mV, as in CI
+   power, 0.5 ns          221 s        315.41 uW
+   power, 2 ns            224 s        315.18 uW
+   =====================  ===========  ==========================================
+
+   The march takes the 2 ns ceiling and the cal bench the 5 ns one. The power
+   bench gained nothing and keeps its 0.5 ns.
+
 Power and standby figures that moved with the solver
    Under KLU the power bench gave 361.1 uW at tt against 354.9 uW under the
    default solver, all of it in the core supply. The saved node voltages showed

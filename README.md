@@ -180,10 +180,10 @@ Magic DRC, matched by netgen and extracted, and the planted layout fault fails L
 | cell | size (um) | area (um^2) |
 |---|---|---|
 | replica | 224.1 x 19.2 | 4294.5 |
-| comparator | 104.6 x 22.2 | 2324.4 |
+| comparator | 104.6 x 23.2 | 2428.9 |
 | ladder | 61.8 x 37.6 | 2327.7 |
-| keeper (one column) | 11.6 x 5.8 | 67.5 |
-| core with sixteen keepers | | 10026 |
+| keeper (one column) | 11.8 x 5.8 | 68.5 |
+| core with sixteen keepers | | 10147 |
 
 The replica grew from 3084 um^2 with the rebalanced cell, because each dummy cell
 now carries a 12 um MP2 in two 6 um fingers and a 3 um MN1.
@@ -195,32 +195,34 @@ the replica load VLEAK far more than the old cell's did. `signoff/odiram.toml`
 simulates the four cells as extracted wherever a bench places them directly. The
 whole-macro benches place `odiram`, which holds the schematic of every cell.
 
-The cal bench at 27 C (`signoff sim` at every corner, no mismatch) gives these
+The cal bench at 27 C (the CI run below, every corner, no mismatch) gives these
 figures with the replica, ladder and comparator extracted:
 
 | corner | VLEAK | code kept | threshold error | cycles | warning after | largest kick |
 |---|---|---|---|---|---|---|
-| tt | 0.407 V | 3 | -48.0 mV | 16 | 0 | 3.1 mV |
-| ss | 0.367 V | 4 | -124.6 mV | 20 | 0 | 2.8 mV |
-| ff | 0.427 V | 3 | -31.8 mV | 16 | 0 | 3.8 mV |
-| sf | 0.085 V | 5 | -44.2 mV | 24 | 0 | 4.9 mV |
-| fs | 0.378 V | 3 | -54.9 mV | 16 | 0 | 2.7 mV |
+| tt | 0.408 V | 3 | -48.2 mV | 20 | 0 | 3.0 mV |
+| ss | 0.367 V | 3 | -43.9 mV | 20 | 0 | 2.7 mV |
+| ff | 0.427 V | 3 | -31.9 mV | 20 | 0 | 3.6 mV |
+| sf | 0.085 V | 5 | -44.3 mV | 30 | 0 | 4.8 mV |
+| fs | 0.378 V | 3 | -55.0 mV | 20 | 0 | 2.5 mV |
 
-The right code is the highest tap below VLEAK, and every corner but ss keeps it.
-At ss VLEAK lies 44 mV above tap 3, and the search steps on to code 4. The first
-drawn comparator kept code 4 at tt too, because it dropped WARN 69 ns after the
-tap moved, against 12 ns on the schematic, while the search waits two cycles. Its
-high-impedance nodes N1 and N2 carried 14 and 12 fF of wire. With the placement
-and routing described above they carry 3 and 4 fF, and the drawn comparator
-releases in 27.9 ns at tt and 33.4 ns at ss, against 12.3 and 14.5 ns on the
-schematic. These release times come from a hand-run deck of the ladder and
-comparator with VLEAK held 44 to 48 mV above tap 3 and the tap moved from code 2
-to 3 (ss at 1.62 V and 27 C with res high). At ss the ladder's tap also settles
-slowly, and in the cal bench WARN fell on the very edge that samples it. The
-Design notes give the steps and the sizing attempts.
+The right code is the highest tap below VLEAK, and every corner keeps it. The
+first drawn comparator kept code 4 at ss and tt, because it dropped WARN 69 ns
+after the tap moved, against 12 ns on the schematic, while the search waited two
+cycles. Its high-impedance nodes N1 and N2 carried 14 and 12 fF of wire. With the
+placement and routing described above they carry 3.7 and 5.0 fF, and the search
+now samples WARN three cycles, 60 ns, after each tap change. The release still
+slows as VLEAK nears the tap (56.6 ns at 22.9 mV of overdrive and 90.6 ns at 8.0
+mV at ss, hand-run deck of the extracted ladder and comparator), so a die whose
+VLEAK lies within about 20 mV above the right tap at ss can still get the next
+code; `signoff/pending` keeps that. After EN the comparator holds WARN low until
+its bias is up, 387 to 626 ns over the corners with VLEAK 60 mV under the tap
+(`make comp-startup`, extracted), and the search judges its first code again
+only 818 ns after EN returns. The Design notes give the steps and the sizing
+attempts.
 
 With the keeper drawn and extracted, the read access comes to 1.03 ns at tt and
-2.44 ns at ss, and the comp bench gives a delay gain of 0.88 % at ff (the results
+2.44 ns at ss, and the comp bench gives a delay gain of 0.65 % at ff (the results
 table names the runs). A keeper on the schematic gives 7.9 %, so the keeper's own
 wiring on its sense node costs most of the gain (design notes).
 
