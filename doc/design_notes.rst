@@ -780,7 +780,11 @@ Step ceilings on the march and the cal bench
    =====================  ===========  ==========================================
 
    The march takes the 2 ns ceiling and the cal bench the 5 ns one. The power
-   bench gained nothing and keeps its 0.5 ns.
+   bench gained nothing and keeps its 0.5 ns. With these and the trapezoidal
+   march, CI held to two cores of this machine used 82.1 CPU minutes in 42
+   minutes, the march 10.2 minutes a corner, every corner reading back. On all
+   eight cores, eight runs at a time, the same commit used 117 CPU minutes and
+   14.0 minutes a march, as side-by-side runs slow each other.
 
 Power and standby figures that moved with the solver
    Under KLU the power bench gave 361.1 uW at tt against 354.9 uW under the

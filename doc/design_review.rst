@@ -121,14 +121,14 @@ First review
      - medium
      - Budget raised to 300 uW, data registers clock-gated when not writing.
      - ``power`` (p_avg_uw, p_logic_uw)
-     - yes, 290 uW
+     - yes, 315.4 uW
    * - R14
      - A whole-macro transient may take 10 to 30 CPU minutes a corner.
      - medium
      - 15 minutes a corner budgeted, calibration alongside the march, only needed
        nodes saved, CPU time reported for each bench.
      - CI time, README
-     - no, about 45 min a corner (R17)
+     - yes, 10.2 min a corner in CI on two cores (R17)
 
 Second review
 -------------
@@ -235,16 +235,17 @@ revised plan that hunted faults across its changed parts.
        where the read inverter starts to move, so the gain stays short of 20 %.
      - ``comp`` (delay_gain_pct, rd_one_held) at ff through the real logic,
        ``keepers_on`` and ``keepers_one`` at ff, sf and fs
-     - no, 0.88 % with the keeper extracted
+     - no, 0.65 % with the keeper extracted
    * - R17
      - A clean-clone CI run took 222 CPU minutes, about 200 of them in the march,
        so CI on two cores would pass its 120-minute limit.
      - high
-     - The march integrates by Gear without a step limit, the write bench by Gear
-       with a 50 ps ceiling, and the kit's start-up lines cut the setup. Looser
-       tolerances moved DOUT edges and were not taken (design notes).
-     - CI's own run, the bench times it prints
-     - no, about 280 CPU minutes
+     - The whole-macro and core benches solve with KLU; the march integrates by
+       the trapezoidal rule with a 2 ns step ceiling, the cal bench with a 5 ns
+       one, and the write bench by Gear with a 50 ps ceiling. Looser tolerances
+       and device bypass moved figures and were not taken (design notes).
+     - CI's own run on two cores, the bench times it prints
+     - yes, 82.1 CPU minutes in 42 minutes, the march 10.2 min a corner
    * - R18
      - VLEAK takes about a second to settle from a supply ramp, and no row showed
        it.

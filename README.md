@@ -91,7 +91,9 @@ cool die does not recharge sixteen sense nodes on every cycle.
 
 Every row of `signoff/odiram.toml` with its limit and the worst figure at each
 corner, from `signoff run signoff/odiram.toml` in `.ci/run` on a clean clone on
-2026-12-24 (51 minutes on eight cores, SIGNOFF OPEN). The table is typed out by `scripts/results_table.py` from that run's `values.csv`. The replica,
+2026-12-25, with the whole of CI held to two cores of this machine by `taskset`
+(42 minutes, SIGNOFF OPEN; `signoff/core.toml` gave SIGNOFF PASS). The table is
+typed out by `scripts/results_table.py` from that run's `values.csv`. The replica,
 ladder, comparator and keeper are simulated as extracted wherever a bench places
 them directly (read, hold, cal, offset, comp and the sensor and keeper rows); the
 whole-macro benches (march, power, idle) place `odiram`, which holds the schematic
@@ -104,16 +106,16 @@ of every cell. No model exists yet. A row that is missed or not measured stands 
 | store | ≤ 0 |  | 0 | 0 | 0 | 0 | 0 | met | schematic |
 | read_access | ≤ 3.5 | ns | 1.035 | 2.443 | 0.5406 | 1.051 | 2.164 | met | schematic |
 | read_access_stretch | ≤ 2 | ns | 1.035 | 2.443 | 0.5406 | 1.051 | 2.164 | missed (stretch) | schematic |
-| cal_cycles | ≤ 32 | cycles | 16 | 20 | 16 | 24 | 16 | met | schematic |
+| cal_cycles | ≤ 32 | cycles | 20 | 20 | 20 | 30 | 20 | met | schematic |
 | cal_warning_after | ≤ 0 |  | 0 | 0 | 0 | 0 | 0 | met | schematic |
-| cal_offset | reported | mV | -45.72 to 41.97 |  |  |  |  | reported | schematic |
-| cal_threshold_error | reported | mV | -48.03 | -124.5 | -31.76 | -44.19 | -54.89 | reported | schematic |
+| cal_offset | reported | mV | -45.12 to 38.1 |  |  |  |  | reported | schematic |
+| cal_threshold_error | reported | mV | -48.15 | -43.93 | -31.85 | -44.26 | -55.02 | reported | schematic |
 | comp_warning | ≥ 1 |  |  |  | 1 |  |  | met | schematic |
-| comp_gain | ≥ 20 | % |  |  | 0.8824 |  |  | missed | schematic |
+| comp_gain | ≥ 20 | % |  |  | 0.6455 |  |  | missed | schematic |
 | read_snm | ≥ 120 | mV | 230.1 | 199 | 230.5 | 286.1 | 145 | met | schematic |
-| idle_current | ≤ 5 | uA |  |  | 2.616 |  |  | met | schematic |
-| power_avg | ≤ 350 | uW | 354.9 |  |  |  |  | missed | schematic |
-| power_comparator_bias | ≤ 5 | uA | 2.362 |  |  |  |  | met (stretch) | schematic |
+| idle_current | ≤ 5 | uA |  |  | 2.615 |  |  | met | schematic |
+| power_avg | ≤ 350 | uW | 315.4 |  |  |  |  | met | schematic |
+| power_comparator_bias | ≤ 5 | uA | 2.287 |  |  |  |  | met (stretch) | schematic |
 | model_agreement | ≤ 15 | % |  |  |  |  |  | not measured |  |
 | logic_bench | ≤ 0 |  |  |  |  |  |  | not measured |  |
 | logic_reset | ≤ 0 |  |  |  |  |  |  | not measured |  |
@@ -126,11 +128,11 @@ of every cell. No model exists yet. A row that is missed or not measured stands 
 | hold_mismatch | ≤ 0 |  |  |  | 0 |  | 0 | met | schematic |
 | hold_sink_margin | ≥ 0 | pA |  |  | 1.026 |  | 0.04357 | met | schematic |
 | hold_reads | ≤ 0 |  | 0 | 0 | 0 | 0 | 0 | met | schematic |
-| write_phase_a | ≥ 2.5 | ns | 3.857 | 5.389 | 2.951 | 3.081 | 5.893 | met | schematic |
-| write_phase_b | ≥ 2.5 | ns | 5.021 | 2.855 | 6.124 | 5.463 | 2.684 | met | schematic |
-| phb_after_wz | ≤ 0.2 | V | -0.002728 | -0.0009308 | 0.0008244 | -0.003472 | -0.002052 | met | schematic |
-| access_timeout | ≥ 10 | ns | 19.32 | 26.49 | 15.19 | 14.68 | 29.64 | met | schematic |
-| trip_margin | ≤ 0 |  | 1 | 1 | 1 | 1 | 1 | missed | schematic |
+| write_phase_a | ≥ 2.5 | ns | 3.873 | 5.406 | 2.938 | 3.088 | 5.922 | met | schematic |
+| write_phase_b | ≥ 2.5 | ns | 5.017 | 2.896 | 6.147 | 5.462 | 2.676 | met | schematic |
+| phb_after_wz | ≤ 0.2 | V | -0.002837 | 0.0001949 | 0.004321 | 5.929e-06 | 0.001141 | met | schematic |
+| access_timeout | ≥ 10 | ns | 19.25 | 26.44 | 15.23 | 14.65 | 29.52 | met | schematic |
+| trip_margin | ≤ 0 |  | 0 | 0 | 0 | 0 | 0 | met | schematic |
 | cal_mismatch | ≥ 1 |  |  |  | 1 |  |  | met | schematic |
 | cal_mismatch_quiet | ≤ 0 |  |  |  | 0 |  |  | met | schematic |
 | keepers_on | ≤ 0 |  |  |  | 0 | 0 | 0 | met | schematic |
@@ -195,7 +197,7 @@ the replica load VLEAK far more than the old cell's did. `signoff/odiram.toml`
 simulates the four cells as extracted wherever a bench places them directly. The
 whole-macro benches place `odiram`, which holds the schematic of every cell.
 
-The cal bench at 27 C (the CI run below, every corner, no mismatch) gives these
+The cal bench at 27 C (the CI run above, every corner, no mismatch) gives these
 figures with the replica, ladder and comparator extracted:
 
 | corner | VLEAK | code kept | threshold error | cycles | warning after | largest kick |
@@ -230,34 +232,38 @@ wiring on its sense node costs most of the gain (design notes).
 
 ### Simulation time
 
-Time of each bench's runs in the same CI run, each ngspice run on one thread and
-the runs sharing eight cores, as `scripts/bench_times.py` prints it in `.ci/run`:
+Time of each bench's runs in the same two-core CI run, each ngspice run on one
+thread and two runs at a time, as `scripts/bench_times.py` prints it in `.ci/run`:
 
 | bench | runs | minutes, all runs | longest run, minutes |
 |---|---|---|---|
-| march | 5 | 222.3 | 46.79 |
-| cal | 5 | 13.3 | 2.98 |
-| power | 1 | 8.8 | 8.83 |
-| write | 90 | 5.3 | 0.08 |
-| hold | 5 | 5.2 | 1.19 |
-| rowdec | 5 | 5.1 | 1.19 |
-| comp | 1 | 3.8 | 3.84 |
-| cal_mismatch | 30 | 3.8 | 0.17 |
-| hold_reads | 5 | 3.7 | 0.79 |
-| keepers_on | 3 | 3.5 | 1.22 |
-| idle | 1 | 3.2 | 3.20 |
-| offset | 30 | 2.8 | 0.13 |
-| keepers_one | 90 | 2.8 | 0.05 |
-| hold_mismatch | 60 | 0.9 | 0.02 |
-| snm | 150 | 0.8 | 0.01 |
-| read | 5 | 0.8 | 0.19 |
-| trip_margin | 5 | 0.4 | 0.12 |
-| all | 491 | 286.8 | |
+| march | 5 | 51.1 | 10.41 |
+| cal | 5 | 3.7 | 0.89 |
+| power | 1 | 3.4 | 3.35 |
+| write | 90 | 2.4 | 0.03 |
+| rowdec | 5 | 2.3 | 0.51 |
+| cal_mismatch | 30 | 2.2 | 0.09 |
+| hold_reads | 5 | 2.1 | 0.50 |
+| comp | 1 | 2.1 | 2.06 |
+| offset | 30 | 2.0 | 0.08 |
+| hold | 5 | 1.8 | 0.41 |
+| keepers_one | 90 | 1.6 | 0.02 |
+| keepers_on | 3 | 1.4 | 0.50 |
+| idle | 1 | 1.4 | 1.36 |
+| hold_mismatch | 60 | 0.6 | 0.01 |
+| snm | 150 | 0.5 | 0.00 |
+| trip_margin | 5 | 0.4 | 0.11 |
+| read | 5 | 0.4 | 0.10 |
+| all | 491 | 79.3 | |
 
-CI's child processes (build, tests and both sign-offs) used 291 CPU minutes (bash `times` at
-the end of `.ci/run`), against a budget of 100. The march is the long pole, at
-about 45 minutes a corner against 12, and the design notes record why looser
-integration was not taken (listed in `signoff/pending`).
+CI's child processes (build, tests and both sign-offs) used 82.1 CPU minutes
+(80.6 user and 1.5 system, bash `times` at the end of `.ci/run`), against a budget
+of 100, and the march took 10.2 minutes a corner against 12. The whole run ended
+in 42 minutes, within the 120 allowed on two cores. The same commit's CI on all
+eight cores of this machine, eight runs at a time, ended in 20 minutes but used
+117 CPU minutes: with eight runs side by side each run takes longer (14.0 minutes
+a march). The march runs on the trapezoidal rule under KLU with a 2 ns step
+ceiling; the design notes give the trials.
 
 ## Running it
 
