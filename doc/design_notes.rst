@@ -782,7 +782,9 @@ Step ceilings on the march and the cal bench
    The march takes the 2 ns ceiling and the cal bench the 5 ns one. The power
    bench gained nothing and keeps its 0.5 ns. With these and the trapezoidal
    march, CI held to two cores of this machine used 82.1 CPU minutes in 42
-   minutes, the march 10.2 minutes a corner, every corner reading back. On all
+   minutes, the march 10.2 minutes a corner, every corner reading back. The
+   next two-core run, of the final commit with the same netlists, used 95.3 CPU
+   minutes in 49 minutes, and its march at fs took 13.9 minutes. On all
    eight cores, eight runs at a time, the same commit used 117 CPU minutes and
    14.0 minutes a march, as side-by-side runs slow each other.
 

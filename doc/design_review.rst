@@ -128,7 +128,8 @@ First review
      - 15 minutes a corner budgeted, calibration alongside the march, only needed
        nodes saved, CPU time reported for each bench.
      - CI time, README
-     - yes, 10.2 min a corner in CI on two cores (R17)
+     - partly: 10.2 and 10.6 min a corner on average in two CI runs on two cores,
+       but one run at fs took 13.9 min (R17)
 
 Second review
 -------------
@@ -245,7 +246,8 @@ revised plan that hunted faults across its changed parts.
        one, and the write bench by Gear with a 50 ps ceiling. Looser tolerances
        and device bypass moved figures and were not taken (design notes).
      - CI's own run on two cores, the bench times it prints
-     - yes, 82.1 CPU minutes in 42 minutes, the march 10.2 min a corner
+     - yes for the total, 82.1 and 95.3 CPU minutes in two runs; the march at fs
+       took 13.9 min in the second
    * - R18
      - VLEAK takes about a second to settle from a supply ramp, and no row showed
        it.

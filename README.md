@@ -92,7 +92,8 @@ cool die does not recharge sixteen sense nodes on every cycle.
 Every row of `signoff/odiram.toml` with its limit and the worst figure at each
 corner, from `signoff run signoff/odiram.toml` in `.ci/run` on a clean clone on
 2026-12-25, with the whole of CI held to two cores of this machine by `taskset`
-(42 minutes, SIGNOFF OPEN; `signoff/core.toml` gave SIGNOFF PASS). The table is
+(42 minutes, SIGNOFF OPEN; `signoff/core.toml` gave SIGNOFF PASS). The CI run of
+the final commit, whose netlists and benches are the same, gave the same table. The table is
 typed out by `scripts/results_table.py` from that run's `values.csv`. The replica,
 ladder, comparator and keeper are simulated as extracted wherever a bench places
 them directly (read, hold, cal, offset, comp and the sensor and keeper rows); the
@@ -232,37 +233,40 @@ wiring on its sense node costs most of the gain (design notes).
 
 ### Simulation time
 
-Time of each bench's runs in the same two-core CI run, each ngspice run on one
-thread and two runs at a time, as `scripts/bench_times.py` prints it in `.ci/run`:
+Time of each bench's runs in the CI run of the final commit, held to two cores of
+this machine by `taskset` (49 minutes), each ngspice run on one thread and two
+runs at a time, as `scripts/bench_times.py` prints it in `.ci/run`:
 
 | bench | runs | minutes, all runs | longest run, minutes |
 |---|---|---|---|
-| march | 5 | 51.1 | 10.41 |
-| cal | 5 | 3.7 | 0.89 |
-| power | 1 | 3.4 | 3.35 |
-| write | 90 | 2.4 | 0.03 |
-| rowdec | 5 | 2.3 | 0.51 |
-| cal_mismatch | 30 | 2.2 | 0.09 |
-| hold_reads | 5 | 2.1 | 0.50 |
-| comp | 1 | 2.1 | 2.06 |
-| offset | 30 | 2.0 | 0.08 |
-| hold | 5 | 1.8 | 0.41 |
-| keepers_one | 90 | 1.6 | 0.02 |
-| keepers_on | 3 | 1.4 | 0.50 |
-| idle | 1 | 1.4 | 1.36 |
-| hold_mismatch | 60 | 0.6 | 0.01 |
-| snm | 150 | 0.5 | 0.00 |
-| trip_margin | 5 | 0.4 | 0.11 |
-| read | 5 | 0.4 | 0.10 |
-| all | 491 | 79.3 | |
+| march | 5 | 53.1 | 13.87 |
+| comp | 1 | 5.8 | 5.78 |
+| cal | 5 | 5.1 | 1.19 |
+| rowdec | 5 | 4.2 | 0.97 |
+| power | 1 | 3.6 | 3.62 |
+| offset | 30 | 3.1 | 0.13 |
+| write | 90 | 2.8 | 0.07 |
+| cal_mismatch | 30 | 2.6 | 0.11 |
+| keepers_one | 90 | 2.4 | 0.05 |
+| hold_reads | 5 | 2.4 | 0.50 |
+| hold | 5 | 2.3 | 0.56 |
+| idle | 1 | 1.4 | 1.42 |
+| keepers_on | 3 | 1.4 | 0.53 |
+| hold_mismatch | 60 | 0.6 | 0.02 |
+| snm | 150 | 0.6 | 0.01 |
+| trip_margin | 5 | 0.5 | 0.12 |
+| read | 5 | 0.4 | 0.11 |
+| all | 491 | 92.3 | |
 
-CI's child processes (build, tests and both sign-offs) used 82.1 CPU minutes
-(80.6 user and 1.5 system, bash `times` at the end of `.ci/run`), against a budget
-of 100, and the march took 10.2 minutes a corner against 12. The whole run ended
-in 42 minutes, within the 120 allowed on two cores. The same commit's CI on all
-eight cores of this machine, eight runs at a time, ended in 20 minutes but used
-117 CPU minutes: with eight runs side by side each run takes longer (14.0 minutes
-a march). The march runs on the trapezoidal rule under KLU with a 2 ns step
+CI's child processes (build, tests and both sign-offs) used 95.3 CPU minutes
+(93.5 user and 1.8 system, bash `times` at the end of `.ci/run`), against a budget
+of 100. The march took 10.6 minutes a corner on average, but its run at fs took
+13.9 minutes, over the 12 budgeted. An earlier two-core run on the same netlists,
+an hour before, used 82.1 CPU minutes in 42 minutes, with no march run over 10.4
+minutes (fs 9.8), so this machine's speed alone moved the total by 16%; the
+results table above is the same in both. On all eight cores, eight runs at a
+time, CI ended in 20 minutes but used 117 CPU minutes, as side-by-side runs slow
+each other. The march runs on the trapezoidal rule under KLU with a 2 ns step
 ceiling; the design notes give the trials.
 
 ## Running it
