@@ -87,7 +87,7 @@ def main(path):
     out += [
         "* wire estimate, bitline over 80 um",
         "CBL BL 0 12f",
-        "XCOL BL PRE VDD PRE RD VDD 0 column",
+        "XCOL BL PRE VDD VDD VREFK RD VDD 0 column",
         "XWDRV BL 0 ACC_WR 0 VDD 0 wdrv",
         "XREG 0 RD 0 0 VDD VDD RD_Q sky130_fd_sc_hd__dfxtp_1",
         "CRD RD 0 5f",
@@ -118,11 +118,13 @@ def main(path):
     dout = "DOUTA DOUTB " + " ".join(f"DOUT{bit}" for bit in range(2, BITS))
     lines = " ".join(f"{kind}{row}" for kind in ("WL", "WZ", "WR") for row in range(ROWS))
     out += [
-        "* control logic, access timer and row decoder",
-        f"XCTRL CLK RST_N CS WE A0 A1 A2 A3 {data} {read} KEEP_EN TIMEOUT PRES {a_q} ACC_RD ACC_WR KEEP_N SENSE_PRE "
+        "* control logic, access timer, row decoder and the keepers' replica bitline and reference",
+        f"XCTRL CLK RST_N CS WE A0 A1 A2 A3 {data} {read} KEEP_EN TIMEOUT {a_q} ACC_RD ACC_WR KEEP_N "
         f"{d_q} {dout} VDD 0 odiram_ctrl",
         "XTIM CLK TIMEOUT VDD 0 timer",
-        f"XROW {a_q} ACC_RD ACC_WR {lines} PHB PRES VDD 0 rowdec",
+        f"XROW {a_q} ACC_RD ACC_WR {lines} KEEP_N WLR WRR PHB PRES VDD 0 rowdec",
+        "XSTB WLR WRR PRES FIRE_B VDD 0 strobe",
+        "XREF VDD VREFK VDD 0 senseref",
         "XLDA DOUTA 0 0 VDD VDD DOUTA_B sky130_fd_sc_hd__inv_1",
         "XLDB DOUTB 0 0 VDD VDD DOUTB_B sky130_fd_sc_hd__inv_1",
         "",
@@ -137,7 +139,7 @@ def main(path):
             out.append(f"X{name.upper()} BL{column} WL{row} WZ{row} WR{row} VDD 0 bitcell")
         out += [
             f"CBL{column} BL{column} 0 12f $ wire estimate",
-            f"XCOL{column} BL{column} PRES KEEP_N SENSE_PRE RD{column} VDD 0 column",
+            f"XCOL{column} BL{column} PRES KEEP_N FIRE_B VREFK RD{column} VDD 0 column",
             f"XWDRV{column} BL{column} DQ{column} ACC_WR PHB VDD 0 wdrv",
             f"CRD{column} RD{column} 0 5f $ wire estimate",
             "",
@@ -149,8 +151,8 @@ def main(path):
         "CPRES PRES 0 30f $ wire estimate, with the gates of the other 14 precharge devices",
         "CPHB PHB 0 50f $ wire estimate, with the other 14 write drivers",
         "CACCWR ACC_WR 0 30f $ wire estimate, with the other 14 write drivers",
-        "CKEEPN KEEP_N 0 30f $ wire estimate, with the other 14 keepers",
-        "CSENSE_PRE SENSE_PRE 0 60f $ wire estimate, with the other 14 keepers",
+        "CKEEPN KEEP_N 0 130f $ wire estimate, with the tails and upper keepers of the other 14 columns",
+        "CFIRE_B FIRE_B 0 85f $ wire estimate, with the latch inputs of the other 14 keepers",
         "",
     ]
 

@@ -63,7 +63,7 @@ def main(path):
     a_q = " ".join(f"AQ{bit}" for bit in range(4))
     d_q = " ".join(f"DQ{bit}" for bit in range(BITS))
     dout = " ".join(f"DOUT{bit}" for bit in range(BITS))
-    out.append(f"XCTRL CLK RST_N CS WE A0 A1 A2 A3 {data} {read} 0 TIMEOUT PRE {a_q} ACC_RD ACC_WR KEEP_N SENSE_PRE "
+    out.append(f"XCTRL CLK RST_N CS WE A0 A1 A2 A3 {data} {read} 0 TIMEOUT {a_q} ACC_RD ACC_WR KEEP_N "
                f"{d_q} {dout} VDD 0 odiram_ctrl")
     out.append("XTIM CLK TIMEOUT VDD 0 timer")
     out.append("XTIE 0 0 VDD VDD DBIT1 DBIT0 sky130_fd_sc_hd__conb_1")
@@ -71,7 +71,10 @@ def main(path):
 
     out.append("* row decoder")
     lines = " ".join(f"{kind}{row}" for kind in ("WL", "WZ", "WR") for row in range(ROWS))
-    out.append(f"XROW {a_q} ACC_RD ACC_WR {lines} PHB PRE VDD 0 rowdec")
+    out.append(f"XROW {a_q} ACC_RD ACC_WR {lines} KEEP_N WLR WRR PHB PRE VDD 0 rowdec")
+    out.append("* the keepers are disarmed here, so the replica row and its bitline stay down")
+    out.append("XSTB WLR WRR PRE FIRE_B VDD 0 strobe")
+    out.append("CFIRE_B FIRE_B 0 85f $ wire estimate, with the latch inputs of the keepers")
     out.append("")
 
     out.append(f"* row {ROW}: sixteen bitcells on their bitlines, each with a precharge nfet")

@@ -32,7 +32,7 @@ XCELL14 BL WL WZ WR VDD 0 bitcell
 XCELL15 BL WL WZ WR VDD 0 bitcell
 * wire estimate, bitline over 80 um
 CBL BL 0 12f
-XCOL BL PRE VDD PRE RD VDD 0 column
+XCOL BL PRE VDD VDD VREFK RD VDD 0 column
 XWDRV BL 0 ACC_WR 0 VDD 0 wdrv
 XREG 0 RD 0 0 VDD VDD RD_Q sky130_fd_sc_hd__dfxtp_1
 CRD RD 0 5f
@@ -57,10 +57,12 @@ XBA2 A2_SRC 0 0 VDD VDD A2 sky130_fd_sc_hd__buf_2
 XBA3 A3_SRC 0 0 VDD VDD A3 sky130_fd_sc_hd__buf_2
 XBKEEP KEEP_SRC 0 0 VDD VDD KEEP_EN sky130_fd_sc_hd__buf_2
 
-* control logic, access timer and row decoder
-XCTRL CLK RST_N CS WE A0 A1 A2 A3 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 RDA RDB 0 0 0 0 0 0 0 0 0 0 0 0 0 0 KEEP_EN TIMEOUT PRES AQ0 AQ1 AQ2 AQ3 ACC_RD ACC_WR KEEP_N SENSE_PRE DQA DQB DQ2 DQ3 DQ4 DQ5 DQ6 DQ7 DQ8 DQ9 DQ10 DQ11 DQ12 DQ13 DQ14 DQ15 DOUTA DOUTB DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9 DOUT10 DOUT11 DOUT12 DOUT13 DOUT14 DOUT15 VDD 0 odiram_ctrl
+* control logic, access timer, row decoder and the keepers' replica bitline and reference
+XCTRL CLK RST_N CS WE A0 A1 A2 A3 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 RDA RDB 0 0 0 0 0 0 0 0 0 0 0 0 0 0 KEEP_EN TIMEOUT AQ0 AQ1 AQ2 AQ3 ACC_RD ACC_WR KEEP_N DQA DQB DQ2 DQ3 DQ4 DQ5 DQ6 DQ7 DQ8 DQ9 DQ10 DQ11 DQ12 DQ13 DQ14 DQ15 DOUTA DOUTB DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9 DOUT10 DOUT11 DOUT12 DOUT13 DOUT14 DOUT15 VDD 0 odiram_ctrl
 XTIM CLK TIMEOUT VDD 0 timer
-XROW AQ0 AQ1 AQ2 AQ3 ACC_RD ACC_WR WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 WZ0 WZ1 WZ2 WZ3 WZ4 WZ5 WZ6 WZ7 WZ8 WZ9 WZ10 WZ11 WZ12 WZ13 WZ14 WZ15 WR0 WR1 WR2 WR3 WR4 WR5 WR6 WR7 WR8 WR9 WR10 WR11 WR12 WR13 WR14 WR15 PHB PRES VDD 0 rowdec
+XROW AQ0 AQ1 AQ2 AQ3 ACC_RD ACC_WR WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 WZ0 WZ1 WZ2 WZ3 WZ4 WZ5 WZ6 WZ7 WZ8 WZ9 WZ10 WZ11 WZ12 WZ13 WZ14 WZ15 WR0 WR1 WR2 WR3 WR4 WR5 WR6 WR7 WR8 WR9 WR10 WR11 WR12 WR13 WR14 WR15 KEEP_N WLR WRR PHB PRES VDD 0 rowdec
+XSTB WLR WRR PRES FIRE_B VDD 0 strobe
+XREF VDD VREFK VDD 0 senseref
 XLDA DOUTA 0 0 VDD VDD DOUTA_B sky130_fd_sc_hd__inv_1
 XLDB DOUTB 0 0 VDD VDD DOUTB_B sky130_fd_sc_hd__inv_1
 
@@ -82,7 +84,7 @@ XSA13 BLA WL13 WZ13 WR13 VDD 0 bitcell
 XSA14 BLA WL14 WZ14 WR14 VDD 0 bitcell
 XSA15 BLA WL15 WZ15 WR15 VDD 0 bitcell
 CBLA BLA 0 12f $ wire estimate
-XCOLA BLA PRES KEEP_N SENSE_PRE RDA VDD 0 column
+XCOLA BLA PRES KEEP_N FIRE_B VREFK RDA VDD 0 column
 XWDRVA BLA DQA ACC_WR PHB VDD 0 wdrv
 CRDA RDA 0 5f $ wire estimate
 
@@ -104,7 +106,7 @@ XSB13 BLB WL13 WZ13 WR13 VDD 0 bitcell
 XSB14 BLB WL14 WZ14 WR14 VDD 0 bitcell
 XSB15 BLB WL15 WZ15 WR15 VDD 0 bitcell
 CBLB BLB 0 12f $ wire estimate
-XCOLB BLB PRES KEEP_N SENSE_PRE RDB VDD 0 column
+XCOLB BLB PRES KEEP_N FIRE_B VREFK RDB VDD 0 column
 XWDRVB BLB DQB ACC_WR PHB VDD 0 wdrv
 CRDB RDB 0 5f $ wire estimate
 
@@ -174,8 +176,8 @@ CWR15 WR15 0 14.4f $ wire estimate
 CPRES PRES 0 30f $ wire estimate, with the gates of the other 14 precharge devices
 CPHB PHB 0 50f $ wire estimate, with the other 14 write drivers
 CACCWR ACC_WR 0 30f $ wire estimate, with the other 14 write drivers
-CKEEPN KEEP_N 0 30f $ wire estimate, with the other 14 keepers
-CSENSE_PRE SENSE_PRE 0 60f $ wire estimate, with the other 14 keepers
+CKEEPN KEEP_N 0 130f $ wire estimate, with the tails and upper keepers of the other 14 columns
+CFIRE_B FIRE_B 0 85f $ wire estimate, with the latch inputs of the other 14 keepers
 
 .ic v(xcell0.q)=0 v(xcell0.qb)={vdd} v(xcell1.q)={vdd} v(xcell1.qb)=0 v(xcell2.q)=0 v(xcell2.qb)={vdd} v(xcell3.q)={vdd} v(xcell3.qb)=0
 .ic v(xcell4.q)=0 v(xcell4.qb)={vdd} v(xcell5.q)={vdd} v(xcell5.qb)=0 v(xcell6.q)=0 v(xcell6.qb)={vdd} v(xcell7.q)={vdd} v(xcell7.qb)=0

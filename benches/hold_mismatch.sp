@@ -34,7 +34,8 @@ XCELL15 BL WL WZ WR VDD 0 bitcell
 * wire estimate, bitline over 80 um
 CBL BL 0 12f
 
-XCOL BL PRE VDD PRE RD VDD 0 column
+XCOL BL PRE VDD VDD VREFK RD VDD 0 column
+XREF VDD VREFK VDD 0 senseref
 XWDRV BL 0 ACC_WR 0 VDD 0 wdrv
 XREG 0 RD 0 0 VDD VDD RD_Q sky130_fd_sc_hd__dfxtp_1
 CRD RD 0 5f

@@ -43,7 +43,8 @@ CWL WL 0 14.4f
 CWR WR 0 14.4f
 CWZ WZ 0 14.4f
 
-XCOL BL PRE VDD PRE RD VDD 0 column
+XCOL BL PRE VDD VDD VREFK RD VDD 0 column
+XREF VDD VREFK VDD 0 senseref
 XWDRV BL 0 ACC_WR 0 VDD 0 wdrv
 XREG 0 RD 0 0 VDD VDD RD_Q sky130_fd_sc_hd__dfxtp_1
 * wire estimate, RD to the output register

@@ -19,7 +19,7 @@ XBKEEP KEEP_SRC 0 0 VDD VDD KEEP_EN sky130_fd_sc_hd__buf_2
 
 * control logic: access strobes, keeper gate, data and output registers
 * Its time-out input is held low: every access ends at the CLK fall, before the timer would.
-XCTRL CLK RST_N VDD WE 0 0 0 0 D0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 RD 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 KEEP_EN 0 PRE AQ0 AQ1 AQ2 AQ3 ACC_RD ACC_WR KEEP_N SENSE_PRE DQ0 DQ1 DQ2 DQ3 DQ4 DQ5 DQ6 DQ7 DQ8 DQ9 DQ10 DQ11 DQ12 DQ13 DQ14 DQ15 DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9 DOUT10 DOUT11 DOUT12 DOUT13 DOUT14 DOUT15 VDD 0 odiram_ctrl
+XCTRL CLK RST_N VDD WE 0 0 0 0 D0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 RD 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 KEEP_EN 0 AQ0 AQ1 AQ2 AQ3 ACC_RD ACC_WR KEEP_N DQ0 DQ1 DQ2 DQ3 DQ4 DQ5 DQ6 DQ7 DQ8 DQ9 DQ10 DQ11 DQ12 DQ13 DQ14 DQ15 DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9 DOUT10 DOUT11 DOUT12 DOUT13 DOUT14 DOUT15 VDD 0 odiram_ctrl
 
 * row 0, phase and precharge drivers, stand-ins for rowdec, timed from each rising clock edge
 * (WL 0.9 ns after it, phase A 4 ns, the access ending at the falling edge, precharge 1 ns later)
@@ -33,6 +33,10 @@ XBWZ WZ_SRC 0 0 VDD VDD WZ0 sky130_fd_sc_hd__buf_4
 XBWR WR_SRC 0 0 VDD VDD WR0 sky130_fd_sc_hd__buf_4
 XBPHB PHB_SRC 0 0 VDD VDD PHB sky130_fd_sc_hd__buf_4
 XBPRE PRE_SRC 0 0 VDD VDD PRE sky130_fd_sc_hd__buf_4
+* replica row, as rowdec raises it in reads while the keepers are armed
+VWLR WLR_SRC 0 PWL(0 0 23.0n 0 23.1n {vdd} 32.0n {vdd} 32.1n 0 63.0n 0 63.1n {vdd} 72.0n {vdd} 72.1n 0)
+XBWLR WLR_SRC 0 0 VDD VDD WLR sky130_fd_sc_hd__buf_4
+XBWRR WLR_SRC 0 0 VDD VDD WRR sky130_fd_sc_hd__buf_4
 
 * wire estimate, row 0 lines over 96 um, PHB and PRE across 16 columns
 CWL0 WL0 0 14.4f
@@ -40,7 +44,7 @@ CWR0 WR0 0 14.4f
 CWZ0 WZ0 0 14.4f
 CPHB PHB 0 60f
 CPRE PRE 0 30f
-CSENSE_PRE SENSE_PRE 0 15f $ wire estimate
+CFIRE_B FIRE_B 0 15f $ wire estimate
 * wire estimate, KEEP_N and ACC_WR across 16 columns
 CKEEP_N KEEP_N 0 20f
 CACC_WR ACC_WR 0 20f
@@ -82,34 +86,38 @@ XLOAD13 0 WL0 WZ0 WR0 VDD 0 bitcell
 XLOAD14 0 WL0 WZ0 WR0 VDD 0 bitcell
 XLOAD15 0 WL0 WZ0 WR0 VDD 0 bitcell
 
-XCOL BL PRE KEEP_N SENSE_PRE RD VDD 0 column
+XCOL BL PRE KEEP_N FIRE_B VREFK RD VDD 0 column
 XWDRV BL DQ0 ACC_WR PHB VDD 0 wdrv
 * wire estimate, RD to the output register
 CRD RD 0 5f
 
-* the keepers of the other 15 columns, as load on KEEP_N and SENSE_PRE
-XKLOAD1 0 SENSE_PRE KEEP_N VDD 0 keeper
-XKLOAD2 0 SENSE_PRE KEEP_N VDD 0 keeper
-XKLOAD3 0 SENSE_PRE KEEP_N VDD 0 keeper
-XKLOAD4 0 SENSE_PRE KEEP_N VDD 0 keeper
-XKLOAD5 0 SENSE_PRE KEEP_N VDD 0 keeper
-XKLOAD6 0 SENSE_PRE KEEP_N VDD 0 keeper
-XKLOAD7 0 SENSE_PRE KEEP_N VDD 0 keeper
-XKLOAD8 0 SENSE_PRE KEEP_N VDD 0 keeper
-XKLOAD9 0 SENSE_PRE KEEP_N VDD 0 keeper
-XKLOAD10 0 SENSE_PRE KEEP_N VDD 0 keeper
-XKLOAD11 0 SENSE_PRE KEEP_N VDD 0 keeper
-XKLOAD12 0 SENSE_PRE KEEP_N VDD 0 keeper
-XKLOAD13 0 SENSE_PRE KEEP_N VDD 0 keeper
-XKLOAD14 0 SENSE_PRE KEEP_N VDD 0 keeper
-XKLOAD15 0 SENSE_PRE KEEP_N VDD 0 keeper
+* replica bitline and reference
+XSTB WLR WRR PRE FIRE_B VDD 0 strobe
+XREF VDD VREFK VDD 0 senseref
+
+* the keepers of the other 15 columns, as load on KEEP_N, FIRE_B and VREFK
+XKLOAD1 0 FIRE_B VREFK KEEP_N VDD 0 keeper
+XKLOAD2 0 FIRE_B VREFK KEEP_N VDD 0 keeper
+XKLOAD3 0 FIRE_B VREFK KEEP_N VDD 0 keeper
+XKLOAD4 0 FIRE_B VREFK KEEP_N VDD 0 keeper
+XKLOAD5 0 FIRE_B VREFK KEEP_N VDD 0 keeper
+XKLOAD6 0 FIRE_B VREFK KEEP_N VDD 0 keeper
+XKLOAD7 0 FIRE_B VREFK KEEP_N VDD 0 keeper
+XKLOAD8 0 FIRE_B VREFK KEEP_N VDD 0 keeper
+XKLOAD9 0 FIRE_B VREFK KEEP_N VDD 0 keeper
+XKLOAD10 0 FIRE_B VREFK KEEP_N VDD 0 keeper
+XKLOAD11 0 FIRE_B VREFK KEEP_N VDD 0 keeper
+XKLOAD12 0 FIRE_B VREFK KEEP_N VDD 0 keeper
+XKLOAD13 0 FIRE_B VREFK KEEP_N VDD 0 keeper
+XKLOAD14 0 FIRE_B VREFK KEEP_N VDD 0 keeper
+XKLOAD15 0 FIRE_B VREFK KEEP_N VDD 0 keeper
 
 .ic v(xcell0.q)=0 v(xcell0.qb)={vdd} v(xcell1.q)={vdd} v(xcell1.qb)=0 v(xcell2.q)=0 v(xcell2.qb)={vdd} v(xcell3.q)={vdd} v(xcell3.qb)=0
 .ic v(xcell4.q)=0 v(xcell4.qb)={vdd} v(xcell5.q)={vdd} v(xcell5.qb)=0 v(xcell6.q)=0 v(xcell6.qb)={vdd} v(xcell7.q)={vdd} v(xcell7.qb)=0
 .ic v(xcell8.q)=0 v(xcell8.qb)={vdd} v(xcell9.q)={vdd} v(xcell9.qb)=0 v(xcell10.q)=0 v(xcell10.qb)={vdd} v(xcell11.q)={vdd} v(xcell11.qb)=0
 .ic v(xcell12.q)=0 v(xcell12.qb)={vdd} v(xcell13.q)={vdd} v(xcell13.qb)=0 v(xcell14.q)=0 v(xcell14.qb)={vdd} v(xcell15.q)={vdd} v(xcell15.qb)=0
 
-.save v(VDD) v(CLK) v(BL) v(RD) v(DOUT0) v(KEEP_N) v(xcell0.q)
+.save v(VDD) v(CLK) v(BL) v(RD) v(DOUT0) v(KEEP_N) v(FIRE_B) v(xcell0.q)
 .save v(xcell1.q) v(xcell2.q) v(xcell3.q) v(xcell4.q) v(xcell5.q) v(xcell6.q) v(xcell7.q) v(xcell8.q) v(xcell9.q) v(xcell10.q) v(xcell11.q) v(xcell12.q) v(xcell13.q) v(xcell14.q) v(xcell15.q)
 * KLU gives the default solver's answer in three quarters of the time here
 .options klu

@@ -14,14 +14,18 @@ XBPRE PRE_SRC 0 0 VDD VDD PRE sky130_fd_sc_hd__buf_4
 XBKEEP KEEP_SRC 0 0 VDD VDD KEEP_N sky130_fd_sc_hd__buf_4
 XBWL WL_SRC 0 0 VDD VDD WL0 sky130_fd_sc_hd__buf_4
 XBWR WR_SRC 0 0 VDD VDD WR0 sky130_fd_sc_hd__buf_4
+* replica row, with the row lines as rowdec raises it while the keepers are armed
+XBWLR WL_SRC 0 0 VDD VDD WLR sky130_fd_sc_hd__buf_4
+XBWRR WR_SRC 0 0 VDD VDD WRR sky130_fd_sc_hd__buf_4
 XBWZ 0 0 0 VDD VDD WZ0 sky130_fd_sc_hd__buf_4
 
-* wire estimate, row 0 lines over 96 um, PRE and KEEP_N across 16 columns
+* wire estimate, row 0 lines over 96 um, PRE, KEEP_N and FIRE_B across 16 columns
 CWL0 WL0 0 14.4f
 CWR0 WR0 0 14.4f
 CWZ0 WZ0 0 14.4f
 CPRE PRE 0 30f
 CKEEP_N KEEP_N 0 20f
+CFIRE_B FIRE_B 0 15f
 
 * row 0 holds 1, and rows 1 to 15 hold 0 so that their idle access devices leak into BL
 XCELL0 BL WL0 WZ0 WR0 VDD 0 bitcell
@@ -60,19 +64,39 @@ XLOAD13 0 WL0 WZ0 WR0 VDD 0 bitcell
 XLOAD14 0 WL0 WZ0 WR0 VDD 0 bitcell
 XLOAD15 0 WL0 WZ0 WR0 VDD 0 bitcell
 
-* with the keepers armed the sense node's precharge follows PRE
-XCOL BL PRE KEEP_N PRE RD VDD 0 column
+XCOL BL PRE KEEP_N FIRE_B VREFK RD VDD 0 column
 XWDRV BL 0 0 0 VDD 0 wdrv
 XREG 0 RD 0 0 VDD VDD RD_Q sky130_fd_sc_hd__dfxtp_1
 * wire estimate, RD to the output register
 CRD RD 0 5f
+
+* replica bitline and reference
+XSTB WLR WRR PRE FIRE_B VDD 0 strobe
+XREF VDD VREFK VDD 0 senseref
+
+* the keepers of the other 15 columns, as load on KEEP_N, FIRE_B and VREFK
+XKLOAD1 0 FIRE_B VREFK KEEP_N VDD 0 keeper
+XKLOAD2 0 FIRE_B VREFK KEEP_N VDD 0 keeper
+XKLOAD3 0 FIRE_B VREFK KEEP_N VDD 0 keeper
+XKLOAD4 0 FIRE_B VREFK KEEP_N VDD 0 keeper
+XKLOAD5 0 FIRE_B VREFK KEEP_N VDD 0 keeper
+XKLOAD6 0 FIRE_B VREFK KEEP_N VDD 0 keeper
+XKLOAD7 0 FIRE_B VREFK KEEP_N VDD 0 keeper
+XKLOAD8 0 FIRE_B VREFK KEEP_N VDD 0 keeper
+XKLOAD9 0 FIRE_B VREFK KEEP_N VDD 0 keeper
+XKLOAD10 0 FIRE_B VREFK KEEP_N VDD 0 keeper
+XKLOAD11 0 FIRE_B VREFK KEEP_N VDD 0 keeper
+XKLOAD12 0 FIRE_B VREFK KEEP_N VDD 0 keeper
+XKLOAD13 0 FIRE_B VREFK KEEP_N VDD 0 keeper
+XKLOAD14 0 FIRE_B VREFK KEEP_N VDD 0 keeper
+XKLOAD15 0 FIRE_B VREFK KEEP_N VDD 0 keeper
 
 .ic v(xcell0.q)={vdd} v(xcell0.qb)=0 v(xcell1.q)=0 v(xcell1.qb)={vdd} v(xcell2.q)=0 v(xcell2.qb)={vdd} v(xcell3.q)=0 v(xcell3.qb)={vdd}
 .ic v(xcell4.q)=0 v(xcell4.qb)={vdd} v(xcell5.q)=0 v(xcell5.qb)={vdd} v(xcell6.q)=0 v(xcell6.qb)={vdd} v(xcell7.q)=0 v(xcell7.qb)={vdd}
 .ic v(xcell8.q)=0 v(xcell8.qb)={vdd} v(xcell9.q)=0 v(xcell9.qb)={vdd} v(xcell10.q)=0 v(xcell10.qb)={vdd} v(xcell11.q)=0 v(xcell11.qb)={vdd}
 .ic v(xcell12.q)=0 v(xcell12.qb)={vdd} v(xcell13.q)=0 v(xcell13.qb)={vdd} v(xcell14.q)=0 v(xcell14.qb)={vdd} v(xcell15.q)=0 v(xcell15.qb)={vdd}
 
-.save v(VDD) v(BL) v(RD) v(xcol.xkeep.sense)
+.save v(VDD) v(BL) v(RD) v(FIRE_B) v(xcol.xkeep.kg)
 * the read lasts the whole high half of the clock, 10 ns from the edge at 2.1 ns
 .tran 5p 12.1n 0 25p
 
@@ -83,10 +107,10 @@ let half = v(vdd)[0] / 2
 * a measure that fails keeps its old value, so each starts at -999
 let rd_min = -999
 let bl_max = -999
-let sense_min = -999
+let kg_min = -999
 meas tran rd_min min v(rd) from=3n to=12.1n
 meas tran bl_max max v(bl) from=3n to=12.1n
-meas tran sense_min min v(xcol.xkeep.sense) from=3n to=12.1n
+meas tran kg_min min v(xcol.xkeep.kg) from=3n to=12.1n
 if rd_min < -100
   let flips = 1
 else
@@ -95,7 +119,7 @@ end
 echo "flips = $&flips"
 echo "rd_one_min_v = $&rd_min"
 echo "bl_one_max_v = $&bl_max"
-echo "sense_min_v = $&sense_min"
+echo "keeper_gate_min_v = $&kg_min"
 .endc
 
 .end

@@ -39,8 +39,8 @@ XCELL0_14 BL0 0 0 0 VDD 0 bitcell
 XCELL0_15 BL0 0 0 0 VDD 0 bitcell
 * wire estimate, bitline over 80 um
 CBL0 BL0 0 12f
-* keepers held off, with the sense node precharged as in a hot die, the slower read
-XCOL0 BL0 PRE VDD PRE RD0 VDD 0 column
+* keepers held off, their latches in reset
+XCOL0 BL0 PRE VDD VDD VREFK RD0 VDD 0 column
 XWDRV0 BL0 0 0 0 VDD 0 wdrv
 XREG0 0 RD0 0 0 VDD VDD RD0_Q sky130_fd_sc_hd__dfxtp_1
 * wire estimate, RD to the output register
@@ -66,11 +66,14 @@ XCELL1_15 BL1 0 0 0 VDD 0 bitcell
 * wire estimate, bitline over 80 um
 CBL1 BL1 0 12f
 * keepers held off
-XCOL1 BL1 PRE VDD PRE RD1 VDD 0 column
+XCOL1 BL1 PRE VDD VDD VREFK RD1 VDD 0 column
 XWDRV1 BL1 0 0 0 VDD 0 wdrv
 XREG1 0 RD1 0 0 VDD VDD RD1_Q sky130_fd_sc_hd__dfxtp_1
 * wire estimate, RD to the output register
 CRD1 RD1 0 5f
+
+* keepers' reference, on as it is whenever EN is high
+XREF VDD VREFK VDD 0 senseref
 
 * row 0 in the other 14 columns, as gate load on the row lines
 XLOAD2 0 WL0 WZ0 WR0 VDD 0 bitcell
@@ -91,7 +94,7 @@ XLOAD15 0 WL0 WZ0 WR0 VDD 0 bitcell
 * a separate copy of the column on a slow ramp, for the read inverter trip
 VRAMP RAMP_SRC 0 PWL(0 0 2n 0 16n {0.6*vdd})
 RRAMP RAMP_SRC BL_TRIP 1k
-XTRIP BL_TRIP 0 VDD 0 RD_TRIP VDD 0 column
+XTRIP BL_TRIP 0 VDD VDD VREFK RD_TRIP VDD 0 column
 XTRIPREG 0 RD_TRIP 0 0 VDD VDD RD_TRIP_Q sky130_fd_sc_hd__dfxtp_1
 
 .ic v(xcell0_0.q)=0 v(xcell0_0.qb)={vdd} v(xcell0_1.q)={vdd} v(xcell0_1.qb)=0 v(xcell0_2.q)={vdd} v(xcell0_2.qb)=0 v(xcell0_3.q)={vdd} v(xcell0_3.qb)=0

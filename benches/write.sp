@@ -68,7 +68,8 @@ XLOAD13 0 WL0 WZ0 WR0 VDD 0 bitcell
 XLOAD14 0 WL0 WZ0 WR0 VDD 0 bitcell
 XLOAD15 0 WL0 WZ0 WR0 VDD 0 bitcell
 
-XCOL BL PRE VDD PRE RD VDD 0 column
+XCOL BL PRE VDD VDD VREFK RD VDD 0 column
+XREF VDD VREFK VDD 0 senseref
 XWDRV BL D ACC_WR PHB VDD 0 wdrv
 XREG 0 RD 0 0 VDD VDD RD_Q sky130_fd_sc_hd__dfxtp_1
 CRD RD 0 5f

@@ -9,3 +9,12 @@ netlists: benches/hold.sp
 
 benches/hold.sp: benches/gen_hold.py
 	$(PYTHON) $< $@
+
+# keepers' replica bitline and reference
+netlists: spice/strobe.spice spice/senseref.spice
+
+spice/strobe.spice: spice/gen_strobe.py spice/gen_replica.py spice/bitcell.spice
+	$(PYTHON) spice/gen_strobe.py
+
+spice/senseref.spice: spice/gen_senseref.py
+	$(PYTHON) spice/gen_senseref.py

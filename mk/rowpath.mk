@@ -39,9 +39,9 @@ build/logic/%.json: rtl/%.sv mk/rowpath.mk
 	  stat -liberty $(SC_HD_LIB); \
 	  write_json $@"
 
-# The strobes run to the rows and to every write driver, and the address
+# The strobes run to the rows and to every write driver, keep_n to every keeper, and the address
 # flops set most of the decoder delay at ss. A size-4 flop is slower here.
-DRIVE_odiram_ctrl := a_q:2 acc_rd acc_wr sense_pre
+DRIVE_odiram_ctrl := a_q:2 acc_rd acc_wr keep_n
 
 build/logic/%.spice: build/logic/%.json rtl/%.sv scripts/yosys_to_spice.py
 	$(PYTHON) scripts/yosys_to_spice.py $< --top $* --rtl rtl/$*.sv --kit $(SC_HD_SPICE) \

@@ -6,9 +6,9 @@
 // cannot glitch. The window is the high half of clk, cut short by the analog
 // timer if clk stays high too long, and its fall is the only end of an access:
 // it closes the output register, releases keep_n, and through the row decoder
-// starts the precharge and then drops the word line. The keepers' sense nodes are
-// precharged only while the keepers are armed or no access is coming, so a die
-// that runs cool does not recharge them on every cycle.
+// starts the precharge and then drops the word line. keep_n enables the keepers
+// and the replica row that fires their sense latches, so a die that runs cool
+// never fires them.
 module odiram_ctrl (
     input  logic        clk,
     input  logic        rst_n,
@@ -19,12 +19,10 @@ module odiram_ctrl (
     input  logic [15:0] rd,
     input  logic        keep_en,
     input  logic        timeout,
-    input  logic        pre,
     output logic [3:0]  a_q,
     output logic        acc_rd,
     output logic        acc_wr,
     output logic        keep_n,
-    output logic        sense_pre,
     output logic [15:0] d_q,
     output logic [15:0] dout
 );
@@ -60,15 +58,13 @@ module odiram_ctrl (
     assign acc_wr = window && write_cycle;
 
     // keeper arming
-    // keep_en is taken at the falling edge, so a keeper acts only after a whole
-    // precharge of its sense node. A sense node left low with the keeper off is
-    // harmless, and one precharged too often only costs power.
+    // keep_en is taken at the falling edge, so the keepers arm only between
+    // accesses and never inside a read that has already started.
     always_ff @(negedge clk or negedge rst_n)
         if (!rst_n) keep_arm <= 1'b0;
         else keep_arm <= keep_en;
 
     assign keep_n = !(keep_en && keep_arm && acc_rd);
-    assign sense_pre = pre && (keep_arm || !(read_cycle || write_cycle));
 
     // data registers, clocked on writes only
     assign data_clk = acc_wr;

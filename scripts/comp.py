@@ -122,10 +122,10 @@ def read_deck(header, netlist, keepers, netlist_text="", state=None):
     if not keepers:
         return f"* read, keepers held off\n.include {header}\n.include {netlist}\n{text}\n.end\n"
 
-    pattern = r"(?im)^(XCOL\d+ \S+ \S+) VDD PRE (\S+ VDD 0 column)$"
+    pattern = r"(?im)^(XCOL\d+ \S+ \S+) VDD VDD (VREFK \S+ VDD 0 column)$"
     if len(re.findall(pattern, text)) != 2:
-        raise ValueError("the read bench no longer has two columns with KEEP_N tied to VDD")
-    text = re.sub(pattern, r"\1 KEEP_N SENSE_PRE \2", text)
+        raise ValueError("the read bench no longer has two columns with KEEP_N and FIRE_B tied to VDD")
+    text = re.sub(pattern, r"\1 KEEP_N FIRE_B \2", text)
     text = "\n".join(shift(line, SYNC_NS) if re.match(r"(?i)\s*(v\w+ .*pwl|meas |\.tran )", line) else line
                      for line in text.split("\n"))
 
@@ -137,7 +137,7 @@ def read_deck(header, netlist, keepers, netlist_text="", state=None):
     # the shortest time-out, so its output stays low.
     ctrl_nets = {"clk": "CLK", "rst_n": "RST_N", "cs": "CS", "we": "0", "keep_en": "KEEP_EN", "acc_rd": "ACC_RD",
                  "acc_wr": "ACC_WR", "keep_n": "KEEP_N", "vdd": "VDD", "vss": "0",
-                 "timeout": "0", "pre": "PRE", "sense_pre": "SENSE_PRE"}
+                 "timeout": "0"}
     ctrl_nets.update({f"a_{bit}": "0" for bit in range(4)})
     ctrl_nets.update({f"a_q_{bit}": f"AQ{bit}" for bit in range(4)})
     for bit in range(16):
@@ -163,9 +163,14 @@ def read_deck(header, netlist, keepers, netlist_text="", state=None):
         f"XCAL {ports(netlist_text, 'odiram_cal', cal_nets)} odiram_cal",
         f"XCTRL {ports(netlist_text, 'odiram_ctrl', ctrl_nets)} odiram_ctrl",
         "",
-        "* KEEP_N and SENSE_PRE also drive the keepers of the other 14 columns",
-        *(f"XKLOAD{bit} 0 SENSE_PRE KEEP_N VDD 0 keeper" for bit in range(2, 16)),
-        "CSENSE_PRE SENSE_PRE 0 15f $ wire estimate",
+        "* replica bitline, its row lines from stand-ins for rowdec's replica drivers",
+        "XBWLR WL_SRC 0 0 VDD VDD WLR sky130_fd_sc_hd__buf_4",
+        "XBWRR WR_SRC 0 0 VDD VDD WRR sky130_fd_sc_hd__buf_4",
+        "XSTB WLR WRR PRE FIRE_B VDD 0 strobe",
+        "CFIRE_B FIRE_B 0 15f $ wire estimate",
+        "",
+        "* KEEP_N and FIRE_B also drive the keepers of the other 14 columns",
+        *(f"XKLOAD{bit} 0 FIRE_B VREFK KEEP_N VDD 0 keeper" for bit in range(2, 16)),
         "CKEEP_N KEEP_N 0 20f $ wire estimate",
         "CACC_RD ACC_RD 0 10f $ wire estimate",
         "",
@@ -173,7 +178,7 @@ def read_deck(header, netlist, keepers, netlist_text="", state=None):
         "* KLU gives the default solver's answer in 70% of the time here",
         ".options klu",
         ".option gmin=1e-15",
-        ".save v(warn) v(vleak) v(vref) v(keep_n) v(keep_en) v(cal_done)",
+        ".save v(warn) v(vleak) v(vref) v(keep_n) v(keep_en) v(cal_done) v(fire_b)",
     ]
     text = text.replace(".control", "\n".join(logic) + "\n.control", 1)
     read_start = SYNC_NS + 3

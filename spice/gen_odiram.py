@@ -14,7 +14,7 @@ def bus(name, width):
 def instances(logic_supply, comparator_supply, ground):
     lines = [
         "* control and calibration logic",
-        f"xctrl CLK RST_N CS WE {bus('A', 4)} {bus('D', BITS)} {bus('RD', BITS)} KEEP_EN TIMEOUT PRE {bus('AQ', 4)} ACC_RD ACC_WR KEEP_N SENSE_PRE "
+        f"xctrl CLK RST_N CS WE {bus('A', 4)} {bus('D', BITS)} {bus('RD', BITS)} KEEP_EN TIMEOUT {bus('AQ', 4)} ACC_RD ACC_WR KEEP_N "
         f"{bus('DQ', BITS)} {bus('DOUT', BITS)} {logic_supply} {ground} odiram_ctrl",
         f"xcal CLK RST_N EN WARN {bus('TAP_SEL', 6)} {bus('TAP', 3)} KEEP_EN CAL_DONE CAL_FAIL {logic_supply} {ground} odiram_cal",
         "",
@@ -22,14 +22,19 @@ def instances(logic_supply, comparator_supply, ground):
         f"xtim CLK TIMEOUT VDD {ground} timer",
         "",
         "* rows and array",
-        f"xrow {bus('AQ', 4)} ACC_RD ACC_WR {bus('WL', ROWS)} {bus('WZ', ROWS)} {bus('WR', ROWS)} PHB PRE VDD {ground} rowdec",
+        f"xrow {bus('AQ', 4)} ACC_RD ACC_WR {bus('WL', ROWS)} {bus('WZ', ROWS)} {bus('WR', ROWS)} KEEP_N WLR WRR PHB PRE VDD {ground} rowdec",
         f"xarr {bus('BL', BITS)} {bus('WL', ROWS)} {bus('WZ', ROWS)} {bus('WR', ROWS)} VDD {ground} array",
         "",
         "* columns and write drivers",
     ]
-    lines += [f"xcol{bit} BL{bit} PRE KEEP_N SENSE_PRE RD{bit} VDD {ground} column" for bit in range(BITS)]
+    lines += [f"xcol{bit} BL{bit} PRE KEEP_N FIRE_B VREFK RD{bit} VDD {ground} column" for bit in range(BITS)]
     lines += [f"xwd{bit} BL{bit} DQ{bit} ACC_WR PHB VDD {ground} wdrv" for bit in range(BITS)]
     lines += [
+        "",
+        "* keepers' replica bitline and reference",
+        f"xstb WLR WRR PRE FIRE_B VDD {ground} strobe",
+        f"CFIRE_B FIRE_B {ground} 15f $ wire estimate, 96 um across the columns",
+        f"xref EN VREFK VDD {ground} senseref",
         "",
         "* leakage sensor",
         f"xrep VLEAK VDD {ground} replica",

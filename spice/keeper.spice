@@ -1,19 +1,43 @@
-* Odiram bitline keeper with its own sense stage
-.subckt keeper BL PRE KEEP_N VDD VSS
+* Odiram bitline keeper with its clocked sense
+.subckt keeper BL FIRE_B VREF KEEP_N VDD VSS
 
-* precharge of the sense node
-XMIN PREB PRE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMIP PREB PRE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMSP SENSE PREB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* The latch rests in reset while FIRE_B is high, with KG high. KEEP_N opens the first
+* stage's tail at the start of an armed read, while the precharge still holds BL, so the
+* pair's channels form before BL floats and firing moves only DA and DB. When the
+* replica bitline fires, stage 1 compares BL with VREF and stage 2 resolves, so KG falls
+* only where BL has passed VREF. The decision holds until FIRE_B returns high.
 
-* SENSE floats high during an access and only BL discharges it. Without a load
-* to fight, the lvt gate is the only load on BL and the keeper's gate the only
-* load on SENSE. Wider sense devices lift BL of a stored 1 through the keeper.
-XMSN SENSE BL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* stage 2 clock
+XMFN FIRE FIRE_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMFP FIRE FIRE_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-* series pull-up, enabled from above and triggered from below
-* MKU is wide so that MID stays near VDD when MKL turns on. A wider MKL loads
-* SENSE and fires later.
+* stage 1, pfet pair because BL and VREF sit near 0.3 V
+* The pair's area sets the offset against the window above a stored 1. Until the
+* fire, its current flows into the reset devices, and the equaliser keeps DA and DB
+* from carrying the comparison made before BL has risen.
+XMT1 TAIL KEEP_N VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMIA DA BL TAIL VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMIB DB VREF TAIL VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRA DA FIRE_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMRB DB FIRE_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMEQ DA FIRE_B DB VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* stage 2, outputs precharged high and pulled down through the side whose D rises first
+* DA and DB need only pass an nfet threshold, so stage 1 decides at a low tail voltage.
+* MNA and MNB are long to cut their offset.
+XMPA OUTA FIRE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMPB KG FIRE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMNA SA DA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNB SB DB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLA OUTA KG SA VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMLB KG OUTA SB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMLPA OUTA KG VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMLPB KG OUTA VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* dummy of the keeper's gate on the other output
+XMDUM VDD OUTA VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+
+* series pull-up, enabled by KEEP_N and triggered by the latch
+* MKU is wide so that MID stays near VDD when MKL turns on.
 XMKU MID KEEP_N VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMKL BL SENSE MID VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMKL BL KG MID VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
 .ends keeper

@@ -13,8 +13,7 @@ module odiram_ctrl_tb;
     logic        keep_en = 1'b0;
     logic        timeout = 1'b0;
     logic [3:0]  a_q;
-    logic        acc_rd, acc_wr, keep_n, sense_pre;
-    logic        pre;
+    logic        acc_rd, acc_wr, keep_n;
     logic [15:0] d_q, dout;
 
     int failures = 0;
@@ -27,9 +26,6 @@ module odiram_ctrl_tb;
     localparam real TimeoutNs = 12.0;
 
     odiram_ctrl dut (.*);
-
-    // precharge, as the row decoder gives it once an access has ended
-    assign #1 pre = !(acc_rd || acc_wr);
 
     // clock, held high while stop_high is set
     initial forever begin
@@ -53,10 +49,10 @@ module odiram_ctrl_tb;
     endtask
 
     // unknown outputs after reset
-    always @(a_q, acc_rd, acc_wr, keep_n, sense_pre, d_q, dout)
-        if (out_of_reset && (^{a_q, acc_rd, acc_wr, keep_n, sense_pre, d_q, dout}) === 1'bx) begin
+    always @(a_q, acc_rd, acc_wr, keep_n, d_q, dout)
+        if (out_of_reset && (^{a_q, acc_rd, acc_wr, keep_n, d_q, dout}) === 1'bx) begin
             unknowns++;
-            fail($sformatf("unknown output %b %b %b %b %b %h %h", a_q, acc_rd, acc_wr, keep_n, sense_pre, d_q, dout));
+            fail($sformatf("unknown output %b %b %b %b %h %h", a_q, acc_rd, acc_wr, keep_n, d_q, dout));
         end
 
     // One cycle: drive inputs in the low half, check both halves.
@@ -86,7 +82,6 @@ module odiram_ctrl_tb;
         if (select && write && d_q !== data) fail("d_q not loaded on write");
         if (!(select && write) && d_q !== d_before) fail("d_q changed without a write");
         if (keep_n !== !(keep && armed && select && !write)) fail("keep_n in the high half");
-        if (sense_pre !== !select) fail("sense_pre in the high half");
         rd = read_bits;
 
         // Inputs may move once the edge has passed, and the strobes must not follow.
@@ -103,7 +98,6 @@ module odiram_ctrl_tb;
         #2;
         if (acc_rd !== 1'b0 || acc_wr !== 1'b0) fail("strobe high in the low half");
         if (keep_n !== 1'b1) fail("keep_n low in the low half");
-        if (sense_pre !== (keep || !select)) fail("sense_pre in the low half");
         if (select && !write) begin
             if (dout !== read_bits) fail("dout did not capture rd at the end of the read");
         end else if (dout !== dout_before) begin
@@ -147,7 +141,6 @@ module odiram_ctrl_tb;
         if (clk !== 1'b1) fail("stopped cycle: clock did not stay high");
         if (acc_rd !== 1'b0 || acc_wr !== 1'b0 || keep_n !== 1'b1)
             fail("stopped cycle: access restarted while the clock was stopped");
-        if (sense_pre !== armed) fail("stopped cycle: sense_pre while the clock was stopped");
         if (!write && dout !== read_bits) fail("stopped cycle: dout moved while the clock was stopped");
         if (write && d_q !== data) fail("stopped cycle: d_q not loaded");
         stop_high = 1'b0;

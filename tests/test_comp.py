@@ -66,10 +66,11 @@ def test_read_deck_drives_both_keepers_from_the_logic():
     state = {"xcal.x36.a_1108_47#": 1.98, "xcal.x37.a_1108_47#": 0.0}
     text = comp.read_deck("header.spice", "cells.spice", True, LOGIC.read_text(), state)
     assert text.count("RD0 VDD 0 column") == 1
-    assert " KEEP_N SENSE_PRE RD0 " in text and " KEEP_N SENSE_PRE RD1 " in text
+    assert " KEEP_N FIRE_B VREFK RD0 " in text and " KEEP_N FIRE_B VREFK RD1 " in text
     assert "XCAL CLK RST_N EN WARN TAP_SEL0 " in text and " KEEP_EN CAL_DONE CAL_FAIL VDD 0 odiram_cal" in text
-    assert " RD0 RD1 0 0 " in text and " KEEP_EN 0 PRE AQ0 " in text and " ACC_RD ACC_WR KEEP_N SENSE_PRE DQ0 " in text
-    assert "XKLOAD2 0 SENSE_PRE KEEP_N VDD 0 keeper" in text
+    assert " RD0 RD1 0 0 " in text and " KEEP_EN 0 AQ0 " in text and " ACC_RD ACC_WR KEEP_N DQ0 " in text
+    assert "XKLOAD2 0 FIRE_B VREFK KEEP_N VDD 0 keeper" in text
+    assert "XSTB WLR WRR PRE FIRE_B VDD 0 strobe" in text
     assert ".ic v(xcal.x36.a_1108_47#)=1.98" in text and ".ic v(xcal.x37.a_1108_47#)=0" in text
     # the read starts after the synchroniser's edges, with WL rising at 3 ns in the read bench
     assert f"{3 + comp.SYNC_NS:g}n" in next(line for line in text.split("\n") if line.startswith("VWL"))
