@@ -2,7 +2,7 @@
 PYTHON ?= python3
 export TMPDIR := /tmp
 
-.PHONY: all netlists logic test march signoff clean
+.PHONY: all netlists logic test march comp-skew signoff clean
 
 all: netlists logic
 
@@ -13,6 +13,11 @@ test: netlists logic rtl-test rtl-test-cal
 
 march: all
 	signoff sim signoff/odiram.toml march --corner tt
+
+# the keepers' gain at the two skewed hot corners, reported beside the ff row
+comp-skew: all
+	signoff sim signoff/odiram.toml comp --corner sf --out build/comp-skew/sf
+	signoff sim signoff/odiram.toml comp --corner fs --out build/comp-skew/fs
 
 signoff: all
 	signoff run signoff/odiram.toml

@@ -151,8 +151,11 @@ def main(path):
         "CPRES PRES 0 30f $ wire estimate, with the gates of the other 14 precharge devices",
         "CPHB PHB 0 50f $ wire estimate, with the other 14 write drivers",
         "CACCWR ACC_WR 0 30f $ wire estimate, with the other 14 write drivers",
-        "CKEEPN KEEP_N 0 130f $ wire estimate, with the tails and upper keepers of the other 14 columns",
-        "CFIRE_B FIRE_B 0 85f $ wire estimate, with the latch inputs of the other 14 keepers",
+        "* the other 14 keepers: KEEP_N carries each one's 4 um tail and 2 um upper keeper with about",
+        "* 3 fF of the drawn cell's wire, FIRE_B each one's 5.7 um of clock, reset and equaliser",
+        "* gates with about 14 fF (the keeper's extracted netlist), 1.8 fF of gate per um",
+        "CKEEPN KEEP_N 0 200f $ estimate, with the wire across the columns",
+        "CFIRE_B FIRE_B 0 340f $ estimate, with the wire across the columns",
         "",
     ]
 

@@ -74,7 +74,8 @@ def main(path):
     out.append(f"XROW {a_q} ACC_RD ACC_WR {lines} KEEP_N WLR WRR PHB PRE VDD 0 rowdec")
     out.append("* the keepers are disarmed here, so the replica row and its bitline stay down")
     out.append("XSTB WLR WRR PRE FIRE_B VDD 0 strobe")
-    out.append("CFIRE_B FIRE_B 0 85f $ wire estimate, with the latch inputs of the keepers")
+    out.append("* sixteen keepers on FIRE_B, each 5.7 um of gates at 1.8 fF/um and 14 fF of drawn wire")
+    out.append("CFIRE_B FIRE_B 0 390f $ estimate, with the wire across the columns")
     out.append("")
 
     out.append(f"* row {ROW}: sixteen bitcells on their bitlines, each with a precharge nfet")

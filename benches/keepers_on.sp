@@ -22,12 +22,13 @@ XBKEEP KEEP_SRC 0 0 VDD VDD KEEP_EN sky130_fd_sc_hd__buf_2
 XCTRL CLK RST_N VDD WE 0 0 0 0 D0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 RD 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 KEEP_EN 0 AQ0 AQ1 AQ2 AQ3 ACC_RD ACC_WR KEEP_N DQ0 DQ1 DQ2 DQ3 DQ4 DQ5 DQ6 DQ7 DQ8 DQ9 DQ10 DQ11 DQ12 DQ13 DQ14 DQ15 DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9 DOUT10 DOUT11 DOUT12 DOUT13 DOUT14 DOUT15 VDD 0 odiram_ctrl
 
 * row 0, phase and precharge drivers, stand-ins for rowdec, timed from each rising clock edge
-* (WL 0.9 ns after it, phase A 4 ns, the access ending at the falling edge, precharge 1 ns later)
+* (PRE released 0.65 ns and WL 0.9 ns after it, after KEEP_N as in the macro, phase A 4 ns, the
+* access ending at the falling edge, precharge 1 ns later)
 VWL WL_SRC 0 PWL(0 0 3.0n 0 3.1n {vdd} 15n {vdd} 15.1n 0 23.0n 0 23.1n {vdd} 35n {vdd} 35.1n 0 43.0n 0 43.1n {vdd} 55n {vdd} 55.1n 0 63.0n 0 63.1n {vdd} 75n {vdd} 75.1n 0)
 VWZ WZ_SRC 0 PWL(0 0 3.0n 0 3.1n {vdd} 7.0n {vdd} 7.1n 0 43.0n 0 43.1n {vdd} 47.0n {vdd} 47.1n 0)
 VPHB PHB_SRC 0 PWL(0 0 7.1n 0 7.2n {vdd} 12.1n {vdd} 12.2n 0 47.1n 0 47.2n {vdd} 52.1n {vdd} 52.2n 0)
 VWR WR_SRC 0 PWL(0 0 7.2n 0 7.3n {vdd} 12.0n {vdd} 12.1n 0 23.0n 0 23.1n {vdd} 32.0n {vdd} 32.1n 0 47.2n 0 47.3n {vdd} 52.0n {vdd} 52.1n 0 63.0n 0 63.1n {vdd} 72.0n {vdd} 72.1n 0)
-VPRE PRE_SRC 0 PWL(0 {vdd} 2.1n {vdd} 2.2n 0 13n 0 13.1n {vdd} 22.1n {vdd} 22.2n 0 33n 0 33.1n {vdd} 42.1n {vdd} 42.2n 0 53n 0 53.1n {vdd} 62.1n {vdd} 62.2n 0 73n 0 73.1n {vdd})
+VPRE PRE_SRC 0 PWL(0 {vdd} 2.75n {vdd} 2.85n 0 13n 0 13.1n {vdd} 22.75n {vdd} 22.85n 0 33n 0 33.1n {vdd} 42.75n {vdd} 42.85n 0 53n 0 53.1n {vdd} 62.75n {vdd} 62.85n 0 73n 0 73.1n {vdd})
 XBWL WL_SRC 0 0 VDD VDD WL0 sky130_fd_sc_hd__buf_4
 XBWZ WZ_SRC 0 0 VDD VDD WZ0 sky130_fd_sc_hd__buf_4
 XBWR WR_SRC 0 0 VDD VDD WR0 sky130_fd_sc_hd__buf_4

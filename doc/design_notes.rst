@@ -121,6 +121,136 @@ Sense node sags in a long access
    schematic), so no weak holder is needed. At fs the time-out is 29.6 ns and no
    sample fell within 30 ns.
 
+Clocked bitline sense
+   The gate on BL was replaced by a double-tail latch in every column that compares
+   BL with a reference and drives the lower keeper's gate, fired by a replica
+   bitline (``strobe``: cells holding 0 on their own bitline, a detector and a
+   buffer to FIRE_B) and referred to a divider that runs whenever EN is high
+   (``senseref``: 34 res_high_po strips, VREF at 4/34 of VDD, 0.233 V at 1.98 V,
+   with about 1 pF of MIM on it). The attempts, all at ff, 1.98 V and 85 C, with
+   the threshold (the BL level at which the latch turns the keeper on), the lag
+   from the strobe to the keeper's gate, the gain, the stored 1's highest bitline
+   and the current while armed:
+
+   * Double-tail latch with its first stage's tail on FIRE_B and a complementary
+     second stage reset through pfets gated by the first stage's outputs (hand
+     decks, schematic). With an ideal strobe the read was 33 to 37% shorter, but
+     the second stage began to regenerate before the first had decided, so some
+     stored 1s turned their keeper on (``keepers_one`` deck by hand: 1 of 3
+     samples flipped at ff, 1 of 10 at fs). The latch's threshold spread by 33 to
+     48 mV (one sigma, 20 samples); a 0.5 um second stage took it to 21 mV and the
+     gain to 18 to 22%. The tail's edge lifted a stored 1's bitline by 48 mV and
+     sixteen tails moved a bare reference by 40 mV.
+   * A pfet StrongARM with an inverter to the keeper's gate (hand decks,
+     schematic): threshold spread 21 to 27 mV, a lag near 250 ps, 16% at ff.
+   * A biased form, an amplifier biased by KEEP_N with a mirror load (hand deck,
+     schematic): the keeper's gate rested near 1.55 V, so the keeper conducted in
+     every armed read and lifted a stored 1's bitline; rejected without a gain
+     figure.
+   * Second stage driven by the first stage's outputs through nfets, tail on
+     FIRE_B (hand decks, schematic): threshold spread 10 to 23 mV, but the tail's
+     edge lifted BL by up to 85 mV.
+   * The form now used: the first stage's tail opened by KEEP_N while the
+     precharge still holds BL, resets and an equaliser on FIRE_B, and a second
+     stage precharged high and pulled down through nfets driven by DA and DB.
+     Threshold spread 22, 15 and 12 mV at ff, fs and sf (20 samples, hand decks,
+     schematic), centred on VREF. In ``comp`` (signoff sim at ff, schematic) it
+     first gave 14.0%: the bench released the precharge 0.5 ns before KEEP_N fell,
+     so the tails' edge lifted every bitline by 45 mV and VREF by 40 mV, and the
+     latch fired with BL at the reference and decided off. With KEEP_N 0.2 ns ahead
+     of PRE, as the control gate and the row decoder order them in the macro
+     (``rowdec`` deck by hand at ff: KEEP_N 0.21 ns, PRE 0.41 ns and WL 0.66 ns
+     after CLK), and VREF at 0.228 V, a hand run of the comp bench's hot deck gave
+     30.6% (0.339 against 0.489 ns), the keeper's gate falling with BL near 0.40
+     V, a stored 1's bitline at most 0.19 V. In that run the replica's row line rose
+     0.12 ns before the selected word line, because it carried four cells' gates
+     against a row's sixteen; with the replica row given sixteen gates and a row's
+     wire the fire came about 110 ps later and ``comp`` gave 14.3%, and with 12
+     idle access devices on the replica bitline in place of 24 16.3% (0.409
+     against 0.489 ns; signoff sim at ff, schematic). The replica now used is set
+     for its drawn wire (replica bitline drawn in one row, below) and fires too
+     early on the schematic, where ``comp`` gives -1.2% (0.493 against 0.487 ns,
+     signoff sim at ff, schematic). Each latch draws 162 uA from KEEP_N's fall to
+     the fire (isolated deck, schematic, with the hvt tail; 168 uA extracted) and
+     almost nothing after it decides, about 4 pJ a read for sixteen
+     columns with the 0.7 ns between KEEP_N and the fire in the macro at ff, or
+     near 100 uW at 25 million armed reads a second, an estimate from these
+     figures only. The keepers are armed only when the die is hot, so ``power_avg``
+     at tt does not carry it.
+
+The drawn latch's offset and speed
+   Drawn by the core's row drawer and extracted, the same latch never turned the
+   keeper on in ``comp`` at ff (-5.9%, on 0.565 against off 0.533 ns). An isolated
+   deck of one keeper with BL and VREF held (VREF 0.28 V, KEEP_N low, one fire,
+   schematic beside extracted in one run at ff) shows why:
+
+   * The common-centroid pair gave DB two outer drain strips and both dummies'
+     diffusion against DA's single centre strip, so DB rose more slowly and the
+     extracted latch stayed off even with BL at 0.40 V. The pair is now drawn with
+     each side's two fingers about its own drain strip and shorted dummies on the
+     tail.
+   * FIRE_B still coupled 1.22 fF into DB and 0.71 fF into DA, and KG carried
+     13.5 fF of wire against 10 fF on OUTA, so the extracted latch decided only
+     with BL between 0.40 and 0.45 V, 290 to 325 ps after the fire, against 85 to
+     98 ps on the schematic. Buffering KG through two inverters left OUTA and the
+     latch node at 14 fF each with 4 fF between them, and decisions took 450 to
+     500 ps; spacing the drawer's tracks twice as far apart added wire.
+   * The latch is now drawn as a mirror about its input pair, each side's reset,
+     half of a split equaliser, stage-2 input and latch half in the same place on
+     its own side, with the keeper pair beside the input pair, a stronger second
+     stage (1 um latch devices, 2/0.3 inputs, 0.84 um precharge) and a clock
+     inverter sized for the 13 fF FIRE line. Extracted, it turns the keeper on
+     with BL between 0.34 and 0.36 V against VREF at 0.28 V, 300 to 330 ps after
+     the fire, against 113 ps on the schematic, with the hvt tail and clock pfet
+     (standby leakage of the latch, below); BL carries 6.0 fF of the cell's wire. Every sense node carries 5 to 15 fF of wire in the one-row drawing,
+     against none on the schematic, and that lag alone puts the keeper's turn-on
+     near 0.6 V of BL. ``comp`` at ff with the keeper, the replica bitline and the
+     reference extracted gives 3.07% (0.528 against 0.545 ns, signoff sim), and
+     ``keepers_one`` puts the drawn latch's offset at 68, 78 and 55 mV on average
+     at ff, sf and fs (30 samples each, extracted). The gain needs a compact
+     two-row drawing of the latch, with its nodes of 1 to 2 fF, which the core's
+     drawer does not make.
+
+Replica bitline drawn in one row
+   The strobe drawn by the row drawer, with 24 idle access devices on its bitline
+   and twelve gates on each replica row line standing for a row's other cells, put
+   78 fF of wire on RBL (57 fF of it to VSS, from the idle devices' grounded gates
+   beside the bitline's contacts) and 75 fF on WLR, so extracted the replica row
+   rose 0.15 ns after the selected word line and the latches fired with BL near
+   0.62 V, after RD had begun to fall (``comp`` at ff, signoff run, -1.3%). FIRE_B,
+   about 0.4 pF with sixteen drawn latches, also fell over 0.3 ns through a 6 um
+   pull-down. Hand runs of the comp bench's hot deck at ff with the keeper and the
+   strobe extracted: without the row lines' gates and their bench wire estimate,
+   with 4 idle devices and the strobe buffer at 3/6 um and 24/8 um, the keepers-on
+   read took 0.528 ns against 0.545 ns held off (3.1%); with 8 idle devices 0.534 ns;
+   keeping the row lines' gates with 12 idle devices and the larger buffer 0.553 ns.
+   The first of these is the strobe now used. The drawn replica row carries its own
+   wire, so the benches that place the drawn strobe add no estimate for it; the
+   macro's netlist, whose strobe is the schematic, keeps a row's 14.4 fF.
+
+Standby leakage of the latch
+   With the keepers disarmed the latch's tail (3 um) and its clock inverter's pfet
+   (2 um) are off with the whole supply across them, each above a path to VSS, and a
+   standard pfet leaks about 50 nA/um at ff and 85 C, so the idle current at ff rose
+   from 2.6 to 4.80 uA (signoff sim of the idle bench at ff, quiet case) against
+   5 uA. Both are now hvt (tail 4 um, inverter pfet 3 um), which slowed the drawn
+   latch's decision from about 275 to 305 ps (isolated deck, extracted).
+
+Threshold of a latch measured in a read bench
+   A sixteenth keeper fired every 0.5 ns on a ramp did not flip at all once drawn:
+   with its tail open, its resets could not pull DA and DB down within 0.22 ns, and
+   the drawn latch decides in about 0.3 ns. Fired every 1 ns on a ramp of 45 mV a
+   fire, most samples flipped at the same fire (``keepers_one``, 30 samples at ff,
+   extracted), so the spread was the step's. The bench now searches by successive
+   approximation, six fires of 1.5 ns with steps from 80 down to 2.5 mV, and refers
+   the offset to the reference at the column's own fire.
+
+Whole-macro runs and memory
+   One ngspice run of the whole macro holds about 3.0 GB once the sense is in
+   (idle deck at ff), and a local sign-off with eight runs at once lost the power
+   run to the kernel's out-of-memory killer. CI now runs no more jobs at once than
+   the available memory holds at 3.5 GB each.
+
 Butterfly sweep in the wrong unit
    The first butterfly script took the DC sweep fraction (0 to 1) as volts, which
    distorted every early margin. The deck now sweeps in volts up to the supply.

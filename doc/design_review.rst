@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any circuit was designed, by reading it against the
 specification and working concrete cases through it. A second reading found six
-more cases (S1 to S6), and a review of the first cut seven more (R15 to R21).
+more cases (S1 to S6), a review of the first cut seven more (R15 to R21), and a
+review of the keepers seven more (R22 to R28).
 Every finding is listed below with its failing case, its
 severity, the fix taken and the bench or test that covers it. "Passes" gives the
 state of that bench or test on the schematic in the sign-off run that the README's
@@ -280,3 +281,94 @@ revised plan that hunted faults across its changed parts.
        the CLK fall ends every normal access.
      - ``rowdec`` (access_timeout, write_phase_a, write_phase_b, every corner)
      - yes
+
+Review of the keepers
+---------------------
+
+With the corners closed and the core drawn, the keepers' gain was read against the
+plan, and R22 to R28 came from that reading. The reviewer found the upper keeper's
+gating by ``keep_n`` and the arming at the falling clock edge sound, and preferred
+the clocked form, which has no static bias and holds its decision while its strobe
+is low.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 17 8
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Passes
+   * - R22
+     - ``comp_gain`` (0.65% drawn, 7.9% on the schematic, limit 20%) was filed as
+       out of reach, but every attempt kept a gate on BL. With an ideal threshold
+       and a 20 ps lag the read at ff is 20 to 45% shorter for thresholds of 0.45
+       down to 0.30 V.
+     - high
+     - A clocked double-tail latch in every column compares BL with a reference
+       and drives the lower keeper, fired by a replica bitline, running only while
+       the keepers are armed.
+     - ``comp`` at ff with the keeper, the replica bitline and the reference
+       extracted; ``keepers_one`` at ff, sf and fs; ``sense_threshold``
+     - RESULT_R22
+   * - R23
+     - The drawn keeper put 4.2 fF of wiring on its dynamic sense node.
+     - high
+     - The latch is drawn as a mirror about its input pair, BL rides between the
+       supplies and DA and DB take bottom rows of their own; the gain is judged
+       extracted, and the design notes give it beside the schematic's.
+     - ``comp`` with the keeper extracted; design notes (the drawn latch's offset
+       and speed)
+     - RESULT_R23
+   * - R24
+     - An auto-zeroed inverter on BL has a gain near 10, parks near 0.95 V and
+       turns the keeper on over 0.17 V of BL, so a stored 1 leaves the keeper's gate
+       0.3 to 0.5 V under VDD.
+     - high
+     - The clocked form was built. A biased amplifier was tried and rejected: its
+       output rested near 1.55 V, so the keeper conducted in every armed read
+       (design notes, clocked bitline sense). The latch's second stage holds the
+       keeper's gate at VDD until the fire.
+     - ``keepers_one`` (30 samples at ff, sf, fs); ``sense_threshold``
+     - RESULT_R24
+   * - R25
+     - A bias that runs while the keepers are armed stays on if the clock stops
+       after an armed hot read and EN then falls.
+     - high
+     - The latch has no bias: its tail is opened only by KEEP_N, which is high
+       unless ``keep_en``, the arm and a read are all high, and ``keep_en`` is the
+       kept warning gated by EN, so EN low raises KEEP_N at once. The reference's
+       divider is cut by EN.
+     - ``idle``, whose second case starts from an armed hot read with the search
+       state of a calibration at 27 C, stops the clock high and drops EN
+     - RESULT_R25
+   * - R26
+     - A latch against a reference near 0.25 V has a 90 mV window above a stored
+       1's 0.16 V, needs a pfet pair sized for its offset, and its tail edge kicks
+       BL and a bare reference by 60 to 120 mV.
+     - high
+     - A 2/0.35 pfet pair; the tail opened by KEEP_N about 0.2 ns before the
+       precharge lets go, so the kick on BL is absorbed; the reference from a
+       divider that runs whenever EN is high, with 1 pF of MIM. The stored-1 lift
+       was not reduced: the precharge still lets go before WL rises.
+     - ``sense_threshold`` over 30 samples at ff, sf and fs; ``read`` at ss with
+       the latch's load; ``keepers_one``
+     - RESULT_R26
+   * - R27
+     - A replica bitline of two cells fires too late for the keeper to be on by
+       0.40 V at ff.
+     - high
+     - Four cells holding 0 and twelve idle access devices on the replica
+       bitline, a replica row with a row's sixteen gates, and the detector and
+       strobe buffer inside the timed path.
+     - ``comp`` at ff; the gain at sf and fs from ``make comp-skew``
+     - RESULT_R27
+   * - R28
+     - An auto-zero switch of pfet leaks into its gain node during a long access.
+     - medium
+     - No auto-zero switch: the clocked latch holds its decision in its
+       cross-coupled second stage until FIRE_B returns high.
+     - ``hold`` (clock stopped high with ``keep_en`` high)
+     - RESULT_R28

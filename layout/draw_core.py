@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Draw the Odiram core cells (comparator, ladder, replica, keeper) from their netlists."""
+"""Draw the Odiram core cells (comparator, ladder, replica, keeper, strobe, senseref) from their netlists."""
 
 import argparse
 import sys
@@ -25,6 +25,7 @@ THIN = 0.14            # met1 stub width between the contacts and the via
 TRACK = 0.26           # met2 track height
 TRACK_PITCH = 0.46
 RES_PITCH = 0.56       # poly.2 between precision resistors is 0.21
+MAX_STRING = 6.0       # one diffusion, so that taps between strings stay within LU.2
 RES_END = 2.08         # poly beyond the resistor body, holding the 0.19 x 2.0 contact
 
 
@@ -187,7 +188,9 @@ def fold(items, model, columns, gates, width):
     if isinstance(last, String) and last.model == model and last.width == width:
         if last.columns[-1] != columns[0] and last.columns[-1] == columns[-1]:
             columns, gates = columns[::-1], gates[::-1]
-        if last.columns[-1] == columns[0]:
+        grown = String(model, width, last.columns + list(columns[1:]), last.gates + list(gates))
+        # a string longer than the tap spacing would leave its middle far from a tap
+        if last.columns[-1] == columns[0] and grown.size() <= MAX_STRING:
             last.columns.extend(columns[1:])
             last.gates.extend(gates)
             return
@@ -549,14 +552,120 @@ def draw_ladder(layout, netlist):
 
 
 def draw_keeper(layout, netlist):
+    """The latch drawn as a mirror about its input pair, each side's reset, stage-2 input and
+    latch half in the same place on its own side, so that DA and DB, and OUTA and KG, run
+    alike, with the keeper pair beside the input pair and the clock inverter at the end.
+
+    BL rides in the top rows between the supplies, so that no sense node runs beside it,
+    and the first stage's outputs DA and DB take short bottom rows of their own.
+    """
     ports, devices = read_subckt(netlist, "keeper")
     cell = Cell(layout, "keeper", ports)
+    cell.quiet = ["BL"]
+    cell.slow = ["DA", "DB"]
+    mos = {d[0]: d for d in devices}
     row = Row()
-    order = sorted(devices, key=lambda d: "pfet" in d[2])
-    for device in order:
+
+    def place(*names):
+        for name in names:
+            row.add(mos.pop(name), SUPPLIES)
+
+    place("XMDUM", "XMLPA", "XMPA")
+    place("XMLA", "XMNA", "XMRA", "XMEQA")
+    # the input pair in one diffusion: each side two fingers about its own single drain
+    # strip, so that DA and DB carry equal junctions (a common-centroid order gives one
+    # side two drain strips and a dynamic offset; design notes, the drawn latch's
+    # offset), with a shorted dummy at each end
+    first, second = mos.pop("XMIA"), mos.pop("XMIB")
+    (drain_a, gate_a, tail, _), (drain_b, gate_b, _, _) = first[1], second[1]
+    if first[3]["w"] != second[3]["w"] or first[3]["l"] != second[3]["l"]:
+        raise ValueError("keeper: the input pair is not matched")
+    length, width = first[3]["l"], first[3]["w"] / 2
+    items = row.group("p", "VDD")
+    items.append(String(first[2], width,
+                        [tail, tail, drain_a, tail, drain_b, tail, tail],
+                        [(tail, length), (gate_a, length), (gate_a, length),
+                         (gate_b, length), (gate_b, length), (tail, length)]))
+    # the keeper pair beside the input pair, so that BL stays a short net
+    place("XMKL", "XMKU", "XMT1")
+    place("XMEQB", "XMRB", "XMNB", "XMLB")
+    place("XMPB", "XMLPB", "XMFP")
+    place("XMFN")
+    if mos:
+        raise ValueError(f"keeper: devices not placed: {sorted(mos)}")
+    row.draw(cell, 0.5)
+    route(cell, stub_top(cell))
+    return cell
+
+
+def draw_strobe(layout, netlist):
+    """The replica bitline's cells and idle access devices in one row, then its detector and buffer."""
+    ports, devices = read_subckt(netlist, "strobe")
+    cell = Cell(layout, "strobe", ports)
+    cells, rest, row_gates = {}, [], []
+    for device in devices:
+        name = device[0]
+        if "G_" in name:
+            # the row lines' extra gates come last, so that they do not lengthen RBL
+            row_gates.append(device)
+        elif "_" in name:
+            cells.setdefault(int(name.rsplit("_", 1)[1]), []).append(device)
+        else:
+            rest.append(device)
+    row = Row()
+    for position, index in enumerate(sorted(cells)):
+        members = cells[index]
+        nfets = [d for d in members if "nfet" in d[2]]
+        pfets = [d for d in members if "pfet" in d[2]]
+        # every other cell is mirrored, so neighbours share a well or an implant
+        for device in (nfets + pfets if position % 2 == 0 else pfets + nfets):
+            row.add(device, SUPPLIES)
+    order = {"XMPRE": 0, "XMDN": 1, "XMDP": 2, "XMBP": 3, "XMBN": 4, "XMCN": 5, "XMCP": 6}
+    for device in sorted(rest, key=lambda d: order[d[0]]):
+        row.add(device, SUPPLIES)
+    for device in row_gates:
         row.add(device, SUPPLIES)
     row.draw(cell, 0.5)
     route(cell, stub_top(cell))
+    return cell
+
+
+def draw_senseref(layout, netlist):
+    """Footer and resistor string, with the decap on the reference beside them."""
+    ports, devices = read_subckt(netlist, "senseref")
+    cell = Cell(layout, "senseref", ports)
+    cell.quiet = ["VREF"]
+    resistors = [d for d in devices if "res" in d[2]]
+    decaps = [Decap(d) for d in devices if "cap_mim" in d[2]]
+    row = Row()
+    for device in (d for d in devices if "fet" in d[2]):
+        row.add(device, SUPPLIES)
+    row_end = row.draw(cell, 0.5)
+    terminals = {node for _, nodes, model, _ in devices if "fet" in model for node in nodes} | set(ports)
+    array = ResistorArray(resistors, terminals, vertical=True, dummy_net="VSS")
+    array_x = row_end + 1.5
+    decap_x = array_x + array.extent()[0] + 2.0
+    channel = stub_top(cell)
+    # the stubs of the array and the decap must be known before the channel height is
+    scratch = Cell(layout, "scratch", [])
+    array.draw(scratch, 0, 0)
+    array_down = [(n, x + array_x, 0) for n, x, _ in scratch.down]
+    layout.delete_cell(scratch.cell.cell_index())
+    decap_down = []
+    for decap in decaps:
+        scratch = Cell(layout, "scratch", [])
+        decap.draw(scratch, 0, 0)
+        decap_down += [(n, x + decap_x, 0) for n, x, _ in scratch.down]
+        layout.delete_cell(scratch.cell.cell_index())
+    probe = Cell(layout, "probe", ports)
+    probe.quiet = cell.quiet
+    probe.up, probe.down = list(cell.up), array_down + decap_down
+    tracks_top = route(probe, channel)
+    layout.delete_cell(probe.cell.cell_index())
+    array.draw(cell, array_x, tracks_top + 0.6)
+    for decap in decaps:
+        decap_x = decap.draw(cell, decap_x, tracks_top + 0.6) + 1.5
+    route(cell, channel)
     return cell
 
 
@@ -605,6 +714,8 @@ DRAW = {
     "ladder": (draw_ladder, "spice/ladder.spice"),
     "replica": (draw_replica, "spice/replica.spice"),
     "keeper": (draw_keeper, "spice/keeper.spice"),
+    "strobe": (draw_strobe, "spice/strobe.spice"),
+    "senseref": (draw_senseref, "spice/senseref.spice"),
 }
 
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Picture of the drawn core for the datasheet: the four cells side by side."""
+"""Picture of the drawn core for the datasheet: the six cells side by side."""
 
 import argparse
 import os
@@ -9,7 +9,7 @@ from pathlib import Path
 import klayout.db as db
 import klayout.lay as lay
 
-CELLS = ("replica", "comparator", "ladder", "keeper")
+CELLS = ("replica", "comparator", "ladder", "senseref", "strobe", "keeper")
 GAP = 4.0
 # the layers worth seeing at this scale
 SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (67, 20), (68, 20), (69, 20),

@@ -1,5 +1,5 @@
-# core layout: comparator, ladder, replica and keeper, drawn from their netlists
-CORE_CELLS := comparator ladder replica keeper
+# core layout: comparator, ladder, replica, keeper, strobe and sense reference, drawn from their netlists
+CORE_CELLS := comparator ladder replica keeper strobe senseref
 
 .PHONY: layout
 all: layout

@@ -90,11 +90,16 @@ def shift(line, delay_ns):
 
 
 def clock():
-    """Clock points: three short cycles, then the read cycle whose rising edge starts the precharge's release."""
+    """Clock points: three short cycles, then the read cycle.
+
+    The read cycle's edge comes 0.7 ns before the bench's precharge release, so that KEEP_N
+    falls about 0.2 ns ahead of PRE, as the control gate and the row decoder order them in
+    the macro, and the latches' tails open while BL is still held.
+    """
     points = ["0 0"]
     for edge in SYNC_EDGES:
         points += [f"{edge:g}n 0", f"{edge + 0.1:g}n {{vdd}}", f"{edge + 2.5:g}n {{vdd}}", f"{edge + 2.6:g}n 0"]
-    read_edge = SYNC_NS + 2.1
+    read_edge = SYNC_NS + 1.4
     points += [f"{read_edge:g}n 0", f"{read_edge + 0.1:g}n {{vdd}}", f"{read_edge + 10:g}n {{vdd}}", f"{read_edge + 10.1:g}n 0"]
     return " ".join(points)
 

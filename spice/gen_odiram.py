@@ -33,6 +33,8 @@ def instances(logic_supply, comparator_supply, ground):
         "",
         "* keepers' replica bitline and reference",
         f"xstb WLR WRR PRE FIRE_B VDD {ground} strobe",
+        f"CWLR WLR {ground} 14.4f $ wire estimate, the replica row over 96 um like a real one",
+        f"CWRR WRR {ground} 14.4f $ wire estimate, the replica row over 96 um like a real one",
         f"CFIRE_B FIRE_B {ground} 15f $ wire estimate, 96 um across the columns",
         f"xref EN VREFK VDD {ground} senseref",
         "",

@@ -59,7 +59,8 @@ def test_clock_has_the_sync_edges_then_the_read_edge():
     points = comp.clock().split()
     rises = [float(points[index][:-1]) for index in range(2, len(points) - 2, 2)
              if points[index + 1] == "0" and points[index + 3] == "{vdd}"]
-    assert rises == [2.1, 7.1, 12.1, comp.SYNC_NS + 2.1]
+    # the read edge leads the bench's precharge release at 2.1 ns by 0.7 ns
+    assert rises == [2.1, 7.1, 12.1, comp.SYNC_NS + 1.4]
 
 
 def test_read_deck_drives_both_keepers_from_the_logic():

@@ -136,3 +136,47 @@ def test_slow_net_takes_the_bottom_row():
     draw_core.route(other, 1.0)
     found = tracks(layout, other.cell)
     assert found["A"][2] < found["B"][2]
+
+
+def test_keeper_pair_gives_each_side_one_drain_strip():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = draw_core.draw_keeper(layout, ROOT / "spice" / "keeper.spice")
+    # every upward stub of DA and DB from a diffusion column: one strip each in the pair
+    # string, beside the resets, equaliser halves and stage-2 gates
+    strips = {net: sum(1 for name, _, _ in cell.up if name == net) for net in ("DA", "DB")}
+    assert strips["DA"] == strips["DB"]
+    found = tracks(layout, cell.cell)
+    # BL rides above every sense net, and DA and DB below them
+    assert found["BL"][2] > max(found[net][2] for net in ("DA", "DB", "KG", "OUTA"))
+    assert max(found["DA"][2], found["DB"][2]) < min(found[net][2] for net in ("KG", "OUTA", "FIRE"))
+
+
+def test_keeper_refuses_an_unmatched_pair(tmp_path):
+    text = (ROOT / "spice" / "keeper.spice").read_text().replace(
+        "XMIB DB VREF TAIL VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35", "XMIB DB VREF TAIL VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35")
+    netlist = tmp_path / "keeper.spice"
+    netlist.write_text(text)
+    layout = db.Layout()
+    layout.dbu = 0.001
+    with pytest.raises(ValueError):
+        draw_core.draw_keeper(layout, netlist)
+
+
+def test_long_strings_break_for_taps():
+    items = []
+    for index in range(20):
+        draw_core.fold(items, "sky130_fd_pr__nfet_01v8_lvt", ["VSS", "RBL", "VSS"], [("VSS", 0.15)] * 2, 1.26)
+    assert len(items) > 1
+    assert all(item.size() <= draw_core.MAX_STRING for item in items)
+    assert sum(len(item.gates) for item in items) == 40
+
+
+def test_strobe_and_reference_label_their_ports():
+    for draw, name in ((draw_core.draw_strobe, "strobe"), (draw_core.draw_senseref, "senseref")):
+        layout = db.Layout()
+        layout.dbu = 0.001
+        cell = draw(layout, ROOT / "spice" / f"{name}.spice").cell
+        ports, _ = draw_core.read_subckt(ROOT / "spice" / f"{name}.spice", name)
+        labels = layout.layer(*draw_core.LAYERS["met2_label"])
+        assert {shape.text.string for shape in cell.shapes(labels).each()} >= set(ports)

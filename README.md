@@ -22,15 +22,18 @@ the whole macro runs on transistors.
    |  rowdec    |   |  wdrv x16   |     |   | ladder -> comparator|<-- vleak --+
    | WL WZ WR   |-->| (PHB)       |     |   +---------------------+            |
    | PRE, PHB   |   +------+------+     |                                 +----+----+
-   +-----+------+          | BL[15:0]   |                                 | replica |
-         +--------->+------v------------v--+                              | 16 cells|
-                    |  array 16 x 16 bitcell |                            +---------+
-                    +------+----------------+
-                           | BL[15:0]
-                    +------v---------------------------+
-                    | column x16: precharge to VSS,    |
-                    | read inverter, keeper with sense |
-                    +------+---------------------------+
+   | WLR WRR    |          | BL[15:0]   |                                 | replica |
+   +-----+------+          |            |                                 | 16 cells|
+         +--------->+------v------------v--+                              +---------+
+         |          |  array 16 x 16 bitcell |
+         |          +------+----------------+
+         |                 | BL[15:0]
+         |          +------v---------------------------+   +----------+
+         |          | column x16: precharge to VSS,    |<--| senseref |
+         |          | read inverter, keeper with latch |   | VREFK, EN|
+         |          +------+--------------^------------+   +----------+
+         |                 |              | FIRE_B
+         +----------------------------> strobe (replica bitline)
                            | rd[15:0] -> output register in odiram_ctrl -> DOUT[15:0]
 ```
 
@@ -67,11 +70,16 @@ turns the keepers on during reads.
 
 Each column's keeper is two PMOS in series from VDD to the bitline. The upper one
 conducts during reads while the warning is kept (KEEP_N low). The lower one is
-driven by a sense node that SENSE_PRE precharges high and an lvt nfet on the bitline
-discharges, so the keeper joins a rising bitline without any static current. The
-control logic arms the keepers with keep_en taken at a falling clock edge, and
-drives SENSE_PRE like PRE only while they are armed or no access is coming, so a
-cool die does not recharge sixteen sense nodes on every cycle.
+driven by a clocked double-tail latch in the same cell, which compares the bitline
+with VREFK, 4/34 of VDD (0.233 V at 1.98 V) from a divider with about 1 pF on it
+that runs whenever EN is high. KEEP_N opens the latch's first stage a few gates
+before the precharge lets go of the bitline. A replica bitline (`strobe`), four
+cells holding 0 on a bitline of their own whose row rises with the selected one
+while the keepers are armed, fires all sixteen latches through FIRE_B, and a latch
+whose bitline has passed VREFK pulls its keeper's gate low until the access ends.
+The latch draws current only from KEEP_N's fall to its decision, so nothing in it
+is biased while the keepers are not armed, and EN low raises KEEP_N at once. The
+control logic arms the keepers with keep_en taken at a falling clock edge.
 
 | port | direction | function |
 |---|---|---|
@@ -161,7 +169,8 @@ tt, same runs). EN must be high for that long before RST_N rises.
 
 ### Core layout
 
-The replica, comparator, ladder and keeper are drawn by `layout/draw_core.py` with
+The replica, comparator, ladder, keeper, replica bitline (`strobe`) and sense
+reference (`senseref`) are drawn by `layout/draw_core.py` with
 klayout.db from the sizes in their committed netlists (`make layout` writes
 build/gds). Each cell is one row of transistors under a met2 channel, with the
 resistor arrays and the MIM decap above it. A device with `nf` is drawn as that
@@ -175,18 +184,29 @@ channel with an empty row on each side, and VLEAK runs between the supply tracks
 Each ladder is one res_high_po array with a shorted dummy strip at each end, and
 the replica's sixteen cells sit
 in a row, every other one mirrored, with a dummy cell at each end. The bitcells
-follow the ordinary logic rules. The keeper is placed from its netlist alone, so
-a keeper with new sizes redraws without changes to the script. `signoff run
-signoff/core.toml` finds every cell clean in
-Magic DRC, matched by netgen and extracted, and the planted layout fault fails LVS.
+follow the ordinary logic rules. The keeper's latch is drawn as a mirror about its
+input pair, each side's two fingers about its own drain strip with a shorted dummy
+at each end, each side's reset, half of the split equaliser, stage-2 input and
+latch half in the same place on its own side, and the keeper pair beside the input
+pair so that BL stays short; BL rides between the supply tracks and the first
+stage's outputs take bottom rows of their own. Drawn in one row, every node of the
+latch still carries 5 to 15 fF of wire, and the cell is 42 um long, about seven
+column pitches, so sixteen of them do not sit at the array's pitch as drawn (design
+notes, the drawn latch's offset and speed). The replica bitline is its four cells
+and four idle access devices in a row with the detector and the strobe buffer, and
+the reference is its footer with a 34-strip res_high_po array and a 22 x 22 um MIM
+decap. `signoff run signoff/core.toml` finds every cell clean in Magic DRC, matched
+by netgen and extracted, and the planted layout fault fails LVS.
 
 | cell | size (um) | area (um^2) |
 |---|---|---|
 | replica | 224.1 x 19.2 | 4294.5 |
 | comparator | 104.6 x 23.2 | 2428.9 |
 | ladder | 61.8 x 37.6 | 2327.7 |
-| keeper (one column) | 11.8 x 5.8 | 68.5 |
-| core with sixteen keepers | | 10147 |
+| keeper with its latch (one column) | 42.4 x 11.5 | 487.6 |
+| strobe (replica bitline) | 76.1 x 10.3 | 782.0 |
+| senseref (sense reference) | 50.1 x 34.9 | 1746.8 |
+| core with sixteen keepers | | 19382 |
 
 The replica grew from 3084 um^2 with the rebalanced cell, because each dummy cell
 now carries a 12 um MP2 in two 6 um fingers and a 3 um MN1.
@@ -195,7 +215,7 @@ The core's own row is the kick on VLEAK when the comparator is enabled and the
 tap moves from code 0 to 5, at 27 C. On the extracted cells it is 0.033 to 0.060
 of a fine step (0.060 at sf), against a limit of 0.2. The sixteen MP2 gates of
 the replica load VLEAK far more than the old cell's did. `signoff/odiram.toml`
-simulates the four cells as extracted wherever a bench places them directly. The
+simulates the six cells as extracted wherever a bench places them directly. The
 whole-macro benches place `odiram`, which holds the schematic of every cell.
 
 The cal bench at 27 C (the CI run above, every corner, no mismatch) gives these
