@@ -14,10 +14,11 @@ test: netlists logic rtl-test rtl-test-cal
 march: all
 	signoff sim signoff/odiram.toml march --corner tt
 
-# the keepers' gain at the two skewed hot corners, reported beside the ff row
+# the keepers' gain at the two skewed hot corners, reported beside the ff row; signoff
+# sim exits non-zero where the gain misses the ff row's limit, so both corners run
 comp-skew: all
-	signoff sim signoff/odiram.toml comp --corner sf --out build/comp-skew/sf
-	signoff sim signoff/odiram.toml comp --corner fs --out build/comp-skew/fs
+	-signoff sim signoff/odiram.toml comp --corner sf --out build/comp-skew/sf
+	-signoff sim signoff/odiram.toml comp --corner fs --out build/comp-skew/fs
 
 signoff: all
 	signoff run signoff/odiram.toml

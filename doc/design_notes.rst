@@ -175,8 +175,23 @@ Clocked bitline sense
      almost nothing after it decides, about 4 pJ a read for sixteen
      columns with the 0.7 ns between KEEP_N and the fire in the macro at ff, or
      near 100 uW at 25 million armed reads a second, an estimate from these
-     figures only. The keepers are armed only when the die is hot, so ``power_avg``
-     at tt does not carry it.
+     figures only; the currents of the earlier forms were not measured. The
+     keepers are armed only when the die is hot, so ``power_avg`` at tt does not
+     carry it.
+
+Stored 1's bitline lift, by device
+   Hand runs of the read bench's deck at ff (1.98 V, 85 C, keepers held off, the
+   keeper extracted) put a stored 1's bitline at 0.106 V 0.1 ns after WL crosses
+   half, 0.133 V 0.2 ns later and 0.134 V at most. Held at VSS by the precharge
+   until 0.1 ns after WL's edge, the bitline rose only to 0.041 V, so about 0.10 V
+   of the lift is the selected MN3's channel charge and overlap as WL rises. With
+   WR held low the lift was 0.096 V, so WR's edge through MN2 and X adds about
+   0.04 V. The armed latch adds about 0.10 V more (``keepers_one`` at ff: 0.238 V
+   over 30 samples, extracted), from its tail's and its first stage's edges through
+   the pair and the drawn wire between BL, TAIL and DA. Holding the precharge
+   through WL's edge was not taken: in the same deck it delayed the read of a 0 from
+   0.545 to 0.716 ns, and at ff the narrow side of the sense's window is 0.40 V less
+   the drawn latch's threshold, not the lift.
 
 The drawn latch's offset and speed
    Drawn by the core's row drawer and extracted, the same latch never turned the
@@ -202,10 +217,13 @@ The drawn latch's offset and speed
      inverter sized for the 13 fF FIRE line. Extracted, it turns the keeper on
      with BL between 0.34 and 0.36 V against VREF at 0.28 V, 300 to 330 ps after
      the fire, against 113 ps on the schematic, with the hvt tail and clock pfet
-     (standby leakage of the latch, below); BL carries 6.0 fF of the cell's wire. Every sense node carries 5 to 15 fF of wire in the one-row drawing,
-     against none on the schematic, and that lag alone puts the keeper's turn-on
+     (standby leakage of the latch, below); BL carries 6.0 fF of the cell's wire.
+     Every sense node carries 5 to 15 fF of wire in the one-row drawing, against
+     none on the schematic, and that lag alone puts the keeper's turn-on
      near 0.6 V of BL. ``comp`` at ff with the keeper, the replica bitline and the
-     reference extracted gives 3.07% (0.528 against 0.545 ns, signoff sim), and
+     reference extracted gives 3.07% (0.528 against 0.545 ns, signoff sim), 2.76%
+     at sf and 19.8% at fs (``make comp-skew``: 1.032 against 1.061 ns, 1.729
+     against 2.157 ns), where the slower read leaves the lag a smaller share, and
      ``keepers_one`` puts the drawn latch's offset at 68, 78 and 55 mV on average
      at ff, sf and fs (30 samples each, extracted). The gain needs a compact
      two-row drawing of the latch, with its nodes of 1 to 2 fF, which the core's

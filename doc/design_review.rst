@@ -7,8 +7,9 @@ more cases (S1 to S6), a review of the first cut seven more (R15 to R21), and a
 review of the keepers seven more (R22 to R28).
 Every finding is listed below with its failing case, its
 severity, the fix taken and the bench or test that covers it. "Passes" gives the
-state of that bench or test on the schematic in the sign-off run that the README's
-results table records. A test that is not built yet is marked so, and the item
+state of that bench or test in the sign-off run that the README's results table
+records, with the drawn cells extracted wherever a bench places them directly. A
+test that is not built yet is marked so, and the item
 stands in ``signoff/pending``.
 
 First review
@@ -312,7 +313,8 @@ is low.
        the keepers are armed.
      - ``comp`` at ff with the keeper, the replica bitline and the reference
        extracted; ``keepers_one`` at ff, sf and fs; ``sense_threshold``
-     - RESULT_R22
+     - no: 3.07% at ff extracted, -1.2% on the schematic (``comp_gain`` in
+       ``signoff/pending``); ``keepers_one`` yes
    * - R23
      - The drawn keeper put 4.2 fF of wiring on its dynamic sense node.
      - high
@@ -321,7 +323,7 @@ is low.
        extracted, and the design notes give it beside the schematic's.
      - ``comp`` with the keeper extracted; design notes (the drawn latch's offset
        and speed)
-     - RESULT_R23
+     - no: each latch node still carries 5 to 15 fF of the one-row drawing's wire
    * - R24
      - An auto-zeroed inverter on BL has a gain near 10, parks near 0.95 V and
        turns the keeper on over 0.17 V of BL, so a stored 1 leaves the keeper's gate
@@ -332,7 +334,8 @@ is low.
        (design notes, clocked bitline sense). The latch's second stage holds the
        keeper's gate at VDD until the fire.
      - ``keepers_one`` (30 samples at ff, sf, fs); ``sense_threshold``
-     - RESULT_R24
+     - ``keepers_one`` yes (no flip in 90 samples); ``sense_threshold`` met at
+       ff and fs, missed at sf by 4.2 mV
    * - R25
      - A bias that runs while the keepers are armed stays on if the clock stops
        after an armed hot read and EN then falls.
@@ -343,7 +346,7 @@ is low.
        divider is cut by EN.
      - ``idle``, whose second case starts from an armed hot read with the search
        state of a calibration at 27 C, stops the clock high and drops EN
-     - RESULT_R25
+     - yes: 3.00 uA quiet and 2.96 uA armed at ff, limit 5 uA
    * - R26
      - A latch against a reference near 0.25 V has a 90 mV window above a stored
        1's 0.16 V, needs a pfet pair sized for its offset, and its tail edge kicks
@@ -352,10 +355,12 @@ is low.
      - A 2/0.35 pfet pair; the tail opened by KEEP_N about 0.2 ns before the
        precharge lets go, so the kick on BL is absorbed; the reference from a
        divider that runs whenever EN is high, with 1 pF of MIM. The stored-1 lift
-       was not reduced: the precharge still lets go before WL rises.
+       was traced by device (design notes, stored 1's bitline lift, by device) but
+       not reduced: holding the precharge through WL's edge took 0.10 V off it and
+       0.17 ns onto the read at ff.
      - ``sense_threshold`` over 30 samples at ff, sf and fs; ``read`` at ss with
        the latch's load; ``keepers_one``
-     - RESULT_R26
+     - ``read`` yes (2.42 ns at ss); ``keepers_one`` yes; ``sense_threshold`` missed at sf
    * - R27
      - A replica bitline of two cells fires too late for the keeper to be on by
        0.40 V at ff.
@@ -364,11 +369,11 @@ is low.
        bitline, a replica row with a row's sixteen gates, and the detector and
        strobe buffer inside the timed path.
      - ``comp`` at ff; the gain at sf and fs from ``make comp-skew``
-     - RESULT_R27
+     - no: 3.07% at ff, 2.76% at sf and 19.8% at fs, extracted
    * - R28
      - An auto-zero switch of pfet leaks into its gain node during a long access.
      - medium
      - No auto-zero switch: the clocked latch holds its decision in its
        cross-coupled second stage until FIRE_B returns high.
      - ``hold`` (clock stopped high with ``keep_en`` high)
-     - RESULT_R28
+     - yes, at every corner

@@ -99,31 +99,31 @@ control logic arms the keepers with keep_en taken at a falling clock edge.
 
 Every row of `signoff/odiram.toml` with its limit and the worst figure at each
 corner, from `signoff run signoff/odiram.toml` in `.ci/run` on a clean clone on
-2026-12-25, with the whole of CI held to two cores of this machine by `taskset`
-(42 minutes, SIGNOFF OPEN; `signoff/core.toml` gave SIGNOFF PASS). The CI run of
-the final commit, whose netlists and benches are the same, gave the same table. The table is
-typed out by `scripts/results_table.py` from that run's `values.csv`. The replica,
-ladder, comparator and keeper are simulated as extracted wherever a bench places
-them directly (read, hold, cal, offset, comp and the sensor and keeper rows); the
-whole-macro benches (march, power, idle) place `odiram`, which holds the schematic
-of every cell. No model exists yet. A row that is missed or not measured stands in
-`signoff/pending` with its reason.
+2026-12-25, on this machine's eight cores with five runs at once (24 minutes,
+SIGNOFF OPEN; `signoff/core.toml` gave SIGNOFF PASS). The table is typed out by
+`scripts/results_table.py` from that run's `values.csv`, whose last column is the
+sign-off's own label for the run. The replica, ladder, comparator, keeper, replica
+bitline and sense reference are simulated as extracted wherever a bench places them
+directly (read, hold, write, cal, offset, comp, the calibration inside idle, and
+the sensor and keeper rows); the whole-macro benches (march, power, idle) place
+`odiram`, which holds the schematic of every cell. No model exists yet. A row that
+is missed or not measured stands in `signoff/pending` with its reason.
 
 | row | limit | unit | tt | ss | ff | sf | fs | status | from |
 |---|---|---|---|---|---|---|---|---|---|
 | store_typical | ≤ 0 |  | 0 |  |  |  |  | met | schematic |
 | store | ≤ 0 |  | 0 | 0 | 0 | 0 | 0 | met | schematic |
-| read_access | ≤ 3.5 | ns | 1.035 | 2.443 | 0.5406 | 1.051 | 2.164 | met | schematic |
-| read_access_stretch | ≤ 2 | ns | 1.035 | 2.443 | 0.5406 | 1.051 | 2.164 | missed (stretch) | schematic |
+| read_access | ≤ 3.5 | ns | 1.038 | 2.416 | 0.5448 | 1.062 | 2.159 | met | schematic |
+| read_access_stretch | ≤ 2 | ns | 1.038 | 2.416 | 0.5448 | 1.062 | 2.159 | missed (stretch) | schematic |
 | cal_cycles | ≤ 32 | cycles | 20 | 20 | 20 | 30 | 20 | met | schematic |
 | cal_warning_after | ≤ 0 |  | 0 | 0 | 0 | 0 | 0 | met | schematic |
-| cal_offset | reported | mV | -45.12 to 38.1 |  |  |  |  | reported | schematic |
-| cal_threshold_error | reported | mV | -48.15 | -43.93 | -31.85 | -44.26 | -55.02 | reported | schematic |
+| cal_offset | reported | mV | -47.31 to 53.69 |  |  |  |  | reported | schematic |
+| cal_threshold_error | reported | mV | -48.15 | -43.93 | -31.85 | -44.26 | -55.01 | reported | schematic |
 | comp_warning | ≥ 1 |  |  |  | 1 |  |  | met | schematic |
-| comp_gain | ≥ 20 | % |  |  | 0.6455 |  |  | missed | schematic |
+| comp_gain | ≥ 20 | % |  |  | 3.071 |  |  | missed | schematic |
 | read_snm | ≥ 120 | mV | 230.1 | 199 | 230.5 | 286.1 | 145 | met | schematic |
-| idle_current | ≤ 5 | uA |  |  | 2.615 |  |  | met | schematic |
-| power_avg | ≤ 350 | uW | 315.4 |  |  |  |  | met | schematic |
+| idle_current | ≤ 5 | uA |  |  | 3.002 |  |  | met | schematic |
+| power_avg | ≤ 350 | uW | 318.9 |  |  |  |  | met | schematic |
 | power_comparator_bias | ≤ 5 | uA | 2.287 |  |  |  |  | met (stretch) | schematic |
 | model_agreement | ≤ 15 | % |  |  |  |  |  | not measured |  |
 | logic_bench | ≤ 0 |  |  |  |  |  |  | not measured |  |
@@ -135,17 +135,18 @@ of every cell. No model exists yet. A row that is missed or not measured stands 
 | clock_stopped_high | ≤ 0 |  | 0 | 0 | 0 | 0 | 0 | met | schematic |
 | write | ≤ 0 |  |  | 0 |  | 0 | 0 | met | schematic |
 | hold_mismatch | ≤ 0 |  |  |  | 0 |  | 0 | met | schematic |
-| hold_sink_margin | ≥ 0 | pA |  |  | 1.026 |  | 0.04357 | met | schematic |
+| hold_sink_margin | ≥ 0 | pA |  |  | 0.4809 |  | -0.01483 | missed | schematic |
 | hold_reads | ≤ 0 |  | 0 | 0 | 0 | 0 | 0 | met | schematic |
-| write_phase_a | ≥ 2.5 | ns | 3.873 | 5.406 | 2.938 | 3.088 | 5.922 | met | schematic |
-| write_phase_b | ≥ 2.5 | ns | 5.017 | 2.896 | 6.147 | 5.462 | 2.676 | met | schematic |
-| phb_after_wz | ≤ 0.2 | V | -0.002837 | 0.0001949 | 0.004321 | 5.929e-06 | 0.001141 | met | schematic |
-| access_timeout | ≥ 10 | ns | 19.25 | 26.44 | 15.23 | 14.65 | 29.52 | met | schematic |
+| write_phase_a | ≥ 2.5 | ns | 3.862 | 5.386 | 2.932 | 3.091 | 5.926 | met | schematic |
+| write_phase_b | ≥ 2.5 | ns | 5.005 | 2.875 | 6.15 | 5.467 | 2.663 | met | schematic |
+| phb_after_wz | ≤ 0.2 | V | 0.001683 | -0.0004614 | 0.002878 | -0.0005208 | 0.003215 | met | schematic |
+| access_timeout | ≥ 10 | ns | 19.3 | 26.43 | 15.18 | 14.57 | 29.55 | met | schematic |
 | trip_margin | ≤ 0 |  | 0 | 0 | 0 | 0 | 0 | met | schematic |
 | cal_mismatch | ≥ 1 |  |  |  | 1 |  |  | met | schematic |
 | cal_mismatch_quiet | ≤ 0 |  |  |  | 0 |  |  | met | schematic |
 | keepers_on | ≤ 0 |  |  |  | 0 | 0 | 0 | met | schematic |
 | keepers_one | ≤ 0 |  |  |  | 0 | 0 | 0 | met | schematic |
+| sense_threshold | ≥ 0 | mV |  |  | 0.7818 | -4.179 | 85.87 | missed | schematic |
 
 ### Sensor levels
 
@@ -244,50 +245,55 @@ its bias is up, 387 to 626 ns over the corners with VLEAK 60 mV under the tap
 only 818 ns after EN returns. The Design notes give the steps and the sizing
 attempts.
 
-With the keeper drawn and extracted, the read access comes to 1.03 ns at tt and
-2.44 ns at ss, and the comp bench gives a delay gain of 0.65 % at ff (the results
-table names the runs). A keeper on the schematic gives 7.9 %, so the keeper's own
-wiring on its sense node costs most of the gain (design notes).
+With the keeper, its latch, the replica bitline and the reference drawn and
+extracted, the read access comes to 1.04 ns at tt and 2.42 ns at ss (the results
+table), and the comp bench gives a delay gain of 3.07 % at ff in that run, and
+2.76 % at sf and 19.8 % at fs (`make comp-skew`, the same netlists, extracted).
+The same netlists on the schematic give -1.2 % at ff, because the replica is set
+for its drawn wire; earlier forms saved up to 30.6 % on the schematic. Drawn in
+one row, the latch decides about 0.3 ns after the fire against 0.11 ns on the
+schematic, so at ff the keeper comes on only once the read inverter has begun to
+fall; at fs, where the read takes 2.2 ns, that lag matters far less (design notes).
 
 ![core layout](doc/core_layout.png)
 
 ### Simulation time
 
-Time of each bench's runs in the CI run of the final commit, held to two cores of
-this machine by `taskset` (49 minutes), each ngspice run on one thread and two
+Time of each bench's runs in that CI run, each ngspice run on one thread and five
 runs at a time, as `scripts/bench_times.py` prints it in `.ci/run`:
 
 | bench | runs | minutes, all runs | longest run, minutes |
 |---|---|---|---|
-| march | 5 | 53.1 | 13.87 |
-| comp | 1 | 5.8 | 5.78 |
-| cal | 5 | 5.1 | 1.19 |
-| rowdec | 5 | 4.2 | 0.97 |
-| power | 1 | 3.6 | 3.62 |
-| offset | 30 | 3.1 | 0.13 |
-| write | 90 | 2.8 | 0.07 |
-| cal_mismatch | 30 | 2.6 | 0.11 |
-| keepers_one | 90 | 2.4 | 0.05 |
-| hold_reads | 5 | 2.4 | 0.50 |
-| hold | 5 | 2.3 | 0.56 |
-| idle | 1 | 1.4 | 1.42 |
-| keepers_on | 3 | 1.4 | 0.53 |
-| hold_mismatch | 60 | 0.6 | 0.02 |
-| snm | 150 | 0.6 | 0.01 |
-| trip_margin | 5 | 0.5 | 0.12 |
-| read | 5 | 0.4 | 0.11 |
-| all | 491 | 92.3 | |
+| march | 5 | 61.3 | 12.58 |
+| keepers_one | 90 | 10.5 | 0.16 |
+| cal | 5 | 5.7 | 1.23 |
+| idle | 1 | 4.8 | 4.84 |
+| power | 1 | 4.1 | 4.11 |
+| write | 90 | 3.8 | 0.06 |
+| hold_reads | 5 | 3.2 | 0.71 |
+| rowdec | 5 | 3.2 | 0.69 |
+| hold | 5 | 3.1 | 0.78 |
+| comp | 1 | 3.0 | 3.02 |
+| cal_mismatch | 30 | 2.9 | 0.10 |
+| offset | 30 | 2.8 | 0.13 |
+| keepers_on | 3 | 2.2 | 0.77 |
+| snm | 150 | 0.8 | 0.01 |
+| hold_mismatch | 60 | 0.8 | 0.02 |
+| read | 5 | 0.7 | 0.15 |
+| trip_margin | 5 | 0.6 | 0.13 |
+| all | 491 | 113.7 | |
 
-CI's child processes (build, tests and both sign-offs) used 95.3 CPU minutes
-(93.5 user and 1.8 system, bash `times` at the end of `.ci/run`), against a budget
-of 100. The march took 10.6 minutes a corner on average, but its run at fs took
-13.9 minutes, over the 12 budgeted. An earlier two-core run on the same netlists,
-an hour before, used 82.1 CPU minutes in 42 minutes, with no march run over 10.4
-minutes (fs 9.8), so this machine's speed alone moved the total by 16%; the
-results table above is the same in both. On all eight cores, eight runs at a
-time, CI ended in 20 minutes but used 117 CPU minutes, as side-by-side runs slow
-each other. The march runs on the trapezoidal rule under KLU with a 2 ns step
-ceiling; the design notes give the trials.
+CI's child processes (build, tests and both sign-offs) used 118.1 CPU minutes
+(115.4 user and 2.6 system, bash `times` at the end of `.ci/run`), against a budget
+of 100, so the budget is not met; `signoff/pending` keeps that. The clocked sense
+added about 470 devices to the macro (sixteen latches, the replica bitline and the
+reference), so the march took 12.3 minutes a corner against about 10.5 before, and
+the keeper benches carry sixteen latches each: `keepers_one` took 10.5 minutes for
+its 90 runs against 2.4. The idle bench now runs a calibration and a second macro
+run for its armed case (4.8 minutes against 1.4). A whole-macro run holds about
+3 GB, so `.ci/run` runs no more jobs at once than the memory holds at 3.5 GB each.
+The march runs on the trapezoidal rule under KLU with a 2 ns step ceiling; the
+design notes give the trials.
 
 ## Running it
 
@@ -304,6 +310,9 @@ from the project's root:
 make march       # builds everything and runs the march at tt, printing its figures
 make test        # builds everything and runs the pytest and Icarus tests
 ```
+
+`make comp-skew` runs the comp bench at sf and fs, the two skewed hot corners, for
+the keepers' gain there; it is not part of CI.
 
 `make crossings` runs each block's shortest bench once at the crossings of the
 supply, temperature and passive ranges that the sign-off corners leave out. It is
