@@ -26,6 +26,8 @@ TRACK = 0.26           # met2 track height
 TRACK_PITCH = 0.46
 RES_PITCH = 0.56       # poly.2 between precision resistors is 0.21
 MAX_STRING = 6.0       # one diffusion, so that taps between strings stay within LU.2
+RAIL_Y = -0.75         # bottom of a supply rail under a row, clear of the other contacts' met1
+RAIL = 0.3             # rail width
 RES_END = 2.08         # poly beyond the resistor body, holding the 0.19 x 2.0 contact
 
 
@@ -64,6 +66,11 @@ class Cell:
         self.down = []   # (net, x, y) met1 stubs falling into the channel
         self.quiet = []  # nets to keep away from other tracks
         self.slow = []   # high-impedance nets, to keep short and light
+        # With rails, each group's supply contacts join a met1 rail under the row, and
+        # one stub a group takes the supply up to its track, so that the channel's
+        # signal tracks are not crossed by a supply stub at every source.
+        self.rails = None          # {"n": "VSS", "p": "VDD"} to draw rails
+        self.rail_columns = []     # (net, x) of each contact on a rail, in drawing order
 
     def box(self, layer, x1, y1, x2, y2):
         index = self.layout.layer(*LAYERS[layer])
@@ -126,6 +133,10 @@ class String:
             low, high = min(low - 0.08, 0.0), max(high + 0.08, w)
             cell.box("li", x - 0.085, low, x + 0.085, high)
             low, high = cell.cuts("mcon", x, low, high, 0.17, 0.19, 0.0)
+            if cell.rails and net == cell.rails[self.kind]:
+                cell.box("met1", x - STUB / 2, RAIL_Y, x + STUB / 2, high + 0.06)
+                cell.rail_columns.append((net, x))
+                continue
             cell.box("met1", x - STUB / 2, low - 0.06, x + STUB / 2, high + 0.06)
             cell.up.append((net, x, low - 0.06))
         for x, (net, length) in zip(gate_centres, self.gates):
@@ -159,6 +170,12 @@ class Tap:
         cell.square("licon", x, 0.205, 0.17)
         cell.box("li", x - 0.085, 0.0, x + 0.085, 0.41)
         cell.square("mcon", x, 0.205, 0.17)
+        if cell.rails:
+            # the tap's stub stands for its group's rail in the channel
+            cell.box("met1", x - STUB / 2, RAIL_Y, x + STUB / 2, 0.35)
+            cell.rail_columns.append((self.net, x))
+            cell.up.append((self.net, x, 0.205 - 0.145))
+            return x0 + 0.41
         cell.box("met1", x - STUB / 2, 0.06, x + STUB / 2, 0.35)
         cell.up.append((self.net, x, 0.205 - 0.145))
         return x0 + 0.41
@@ -255,7 +272,21 @@ class Row:
                 cell.box("nwell", start - 0.2, -0.2, x + 0.2, top + 0.2)
             if number < len(self.groups) - 1:
                 x += GROUP_GAP
+        if cell.rails:
+            draw_rails(cell)
         return x
+
+
+def draw_rails(cell):
+    """A met1 rail under each group's run of supply contacts, which join it from above."""
+    runs = []
+    for net, x in cell.rail_columns:
+        if runs and runs[-1][0] == net:
+            runs[-1][2] = x
+        else:
+            runs.append([net, x, x])
+    for net, first, last in runs:
+        cell.box("met1", first - STUB / 2, RAIL_Y, last + STUB / 2, RAIL_Y + RAIL)
 
 
 # resistor arrays
@@ -562,7 +593,10 @@ def draw_keeper(layout, netlist):
     ports, devices = read_subckt(netlist, "keeper")
     cell = Cell(layout, "keeper", ports)
     cell.quiet = ["BL"]
-    cell.slow = ["DA", "DB"]
+    # the latch's nodes and its clock each take a row of their own, with an empty row
+    # between, as they span the mirrored cell side by side
+    cell.slow = ["DA", "DB", "OUTA", "KG", "FIRE"]
+    cell.rails = SUPPLIES
     mos = {d[0]: d for d in devices}
     row = Row()
 
