@@ -218,16 +218,26 @@ The drawn latch's offset and speed
      with BL between 0.34 and 0.36 V against VREF at 0.28 V, 300 to 330 ps after
      the fire, against 113 ps on the schematic, with the hvt tail and clock pfet
      (standby leakage of the latch, below); BL carries 6.0 fF of the cell's wire.
-     Every sense node carries 5 to 15 fF of wire in the one-row drawing, against
-     none on the schematic, and that lag alone puts the keeper's turn-on
-     near 0.6 V of BL. ``comp`` at ff with the keeper, the replica bitline and the
-     reference extracted gives 3.07% (0.528 against 0.545 ns, signoff sim), 2.76%
-     at sf and 19.8% at fs (``make comp-skew``: 1.032 against 1.061 ns, 1.729
-     against 2.157 ns), where the slower read leaves the lag a smaller share, and
-     ``keepers_one`` puts the drawn latch's offset at 68, 78 and 55 mV on average
-     at ff, sf and fs (30 samples each, extracted). The gain needs a compact
-     two-row drawing of the latch, with its nodes of 1 to 2 fF, which the core's
-     drawer does not make.
+     With it ``comp`` at ff with the keeper, the replica bitline and the reference
+     extracted gave 3.07% (0.528 against 0.545 ns, signoff sim in a clean-clone CI
+     run), 2.76% at sf and 19.8% at fs (``make comp-skew``: 1.032 against 1.061
+     ns, 1.729 against 2.157 ns), where the slower read leaves the lag a smaller
+     share, and ``keepers_one`` put the drawn latch's offset at 68, 78 and 55 mV on
+     average at ff, sf and fs (30 samples each, extracted).
+   * KG and OUTA then ran side by side across the mirrored cell with 6 fF between
+     them, and FIRE beside KG with 4 fF. Drawn with the supplies on met1 rails
+     under the row, one stub a group up to the supply tracks, and OUTA, KG and FIRE
+     each on a row of its own with an empty row between, KG carries 13.1 fF and
+     OUTA 11.7 fF, 4.4 fF of it between them, now mostly at the devices' own
+     contacts; the extracted latch turns the keeper on with BL between 0.32 and
+     0.34 V against VREF at 0.28 V, 285 to 310 ps after the fire, and ``comp`` at
+     ff gives 4.45% (0.525 against 0.549 ns, clean-clone CI run, extracted), 2.97%
+     at sf and 22.0% at fs (``make comp-skew``), and ``keepers_one`` puts the offset
+     at 30, 54 and 40 mV on average at ff, sf and fs (30 samples each). Every sense
+     node still carries 6 to 13 fF of wire, against none on the schematic, and the
+     lag alone puts the keeper's turn-on near 0.6 V of BL at ff. The gain needs a
+     compact two-row drawing of the latch, with its nodes of 1 to 2 fF, which the
+     core's drawer does not make.
 
 Replica bitline drawn in one row
    The strobe drawn by the row drawer, with 24 idle access devices on its bitline

@@ -313,8 +313,8 @@ is low.
        the keepers are armed.
      - ``comp`` at ff with the keeper, the replica bitline and the reference
        extracted; ``keepers_one`` at ff, sf and fs; ``sense_threshold``
-     - no: 3.07% at ff extracted, -1.2% on the schematic (``comp_gain`` in
-       ``signoff/pending``); ``keepers_one`` yes
+     - no: 4.45% at ff extracted (``comp_gain`` in ``signoff/pending``);
+       ``keepers_one`` and ``sense_threshold`` yes
    * - R23
      - The drawn keeper put 4.2 fF of wiring on its dynamic sense node.
      - high
@@ -323,7 +323,7 @@ is low.
        extracted, and the design notes give it beside the schematic's.
      - ``comp`` with the keeper extracted; design notes (the drawn latch's offset
        and speed)
-     - no: each latch node still carries 5 to 15 fF of the one-row drawing's wire
+     - no: each latch node still carries 6 to 13 fF of the one-row drawing's wire
    * - R24
      - An auto-zeroed inverter on BL has a gain near 10, parks near 0.95 V and
        turns the keeper on over 0.17 V of BL, so a stored 1 leaves the keeper's gate
@@ -334,8 +334,8 @@ is low.
        (design notes, clocked bitline sense). The latch's second stage holds the
        keeper's gate at VDD until the fire.
      - ``keepers_one`` (30 samples at ff, sf, fs); ``sense_threshold``
-     - ``keepers_one`` yes (no flip in 90 samples); ``sense_threshold`` met at
-       ff and fs, missed at sf by 4.2 mV
+     - yes: ``keepers_one`` (no flip in 90 samples); ``sense_threshold`` (15.1,
+       58.5 and 65.0 mV at ff, sf and fs)
    * - R25
      - A bias that runs while the keepers are armed stays on if the clock stops
        after an armed hot read and EN then falls.
@@ -360,7 +360,7 @@ is low.
        0.17 ns onto the read at ff.
      - ``sense_threshold`` over 30 samples at ff, sf and fs; ``read`` at ss with
        the latch's load; ``keepers_one``
-     - ``read`` yes (2.42 ns at ss); ``keepers_one`` yes; ``sense_threshold`` missed at sf
+     - yes: ``read`` (2.43 ns at ss), ``keepers_one``, ``sense_threshold``
    * - R27
      - A replica bitline of two cells fires too late for the keeper to be on by
        0.40 V at ff.
@@ -369,7 +369,7 @@ is low.
        bitline, a replica row with a row's sixteen gates, and the detector and
        strobe buffer inside the timed path.
      - ``comp`` at ff; the gain at sf and fs from ``make comp-skew``
-     - no: 3.07% at ff, 2.76% at sf and 19.8% at fs, extracted
+     - no: 4.45% at ff, 2.97% at sf and 22.0% at fs, extracted
    * - R28
      - An auto-zero switch of pfet leaks into its gain node during a long access.
      - medium

@@ -99,8 +99,10 @@ control logic arms the keepers with keep_en taken at a falling clock edge.
 
 Every row of `signoff/odiram.toml` with its limit and the worst figure at each
 corner, from `signoff run signoff/odiram.toml` in `.ci/run` on a clean clone on
-2026-12-25, on this machine's eight cores with five runs at once (24 minutes,
-SIGNOFF OPEN; `signoff/core.toml` gave SIGNOFF PASS). The table is typed out by
+2026-12-25, on this machine's eight cores with six runs at once (19 minutes; its
+verdict was SIGNOFF FAIL only because `signoff/pending` still held the row
+`sense_threshold`, which that run met and which is now removed; `signoff/core.toml`
+gave SIGNOFF PASS). The table is typed out by
 `scripts/results_table.py` from that run's `values.csv`, whose last column is the
 sign-off's own label for the run. The replica, ladder, comparator, keeper, replica
 bitline and sense reference are simulated as extracted wherever a bench places them
@@ -113,17 +115,17 @@ is missed or not measured stands in `signoff/pending` with its reason.
 |---|---|---|---|---|---|---|---|---|---|
 | store_typical | ≤ 0 |  | 0 |  |  |  |  | met | schematic |
 | store | ≤ 0 |  | 0 | 0 | 0 | 0 | 0 | met | schematic |
-| read_access | ≤ 3.5 | ns | 1.038 | 2.416 | 0.5448 | 1.062 | 2.159 | met | schematic |
-| read_access_stretch | ≤ 2 | ns | 1.038 | 2.416 | 0.5448 | 1.062 | 2.159 | missed (stretch) | schematic |
+| read_access | ≤ 3.5 | ns | 1.046 | 2.434 | 0.5493 | 1.07 | 2.174 | met | schematic |
+| read_access_stretch | ≤ 2 | ns | 1.046 | 2.434 | 0.5493 | 1.07 | 2.174 | missed (stretch) | schematic |
 | cal_cycles | ≤ 32 | cycles | 20 | 20 | 20 | 30 | 20 | met | schematic |
 | cal_warning_after | ≤ 0 |  | 0 | 0 | 0 | 0 | 0 | met | schematic |
 | cal_offset | reported | mV | -47.31 to 53.69 |  |  |  |  | reported | schematic |
 | cal_threshold_error | reported | mV | -48.15 | -43.93 | -31.85 | -44.26 | -55.01 | reported | schematic |
 | comp_warning | ≥ 1 |  |  |  | 1 |  |  | met | schematic |
-| comp_gain | ≥ 20 | % |  |  | 3.071 |  |  | missed | schematic |
+| comp_gain | ≥ 20 | % |  |  | 4.446 |  |  | missed | schematic |
 | read_snm | ≥ 120 | mV | 230.1 | 199 | 230.5 | 286.1 | 145 | met | schematic |
 | idle_current | ≤ 5 | uA |  |  | 3.002 |  |  | met | schematic |
-| power_avg | ≤ 350 | uW | 318.9 |  |  |  |  | met | schematic |
+| power_avg | ≤ 350 | uW | 319.8 |  |  |  |  | met | schematic |
 | power_comparator_bias | ≤ 5 | uA | 2.287 |  |  |  |  | met (stretch) | schematic |
 | model_agreement | ≤ 15 | % |  |  |  |  |  | not measured |  |
 | logic_bench | ≤ 0 |  |  |  |  |  |  | not measured |  |
@@ -146,7 +148,7 @@ is missed or not measured stands in `signoff/pending` with its reason.
 | cal_mismatch_quiet | ≤ 0 |  |  |  | 0 |  |  | met | schematic |
 | keepers_on | ≤ 0 |  |  |  | 0 | 0 | 0 | met | schematic |
 | keepers_one | ≤ 0 |  |  |  | 0 | 0 | 0 | met | schematic |
-| sense_threshold | ≥ 0 | mV |  |  | 0.7818 | -4.179 | 85.87 | missed | schematic |
+| sense_threshold | ≥ 0 | mV |  |  | 15.09 | 58.47 | 64.99 | met | schematic |
 
 ### Sensor levels
 
@@ -189,9 +191,10 @@ follow the ordinary logic rules. The keeper's latch is drawn as a mirror about i
 input pair, each side's two fingers about its own drain strip with a shorted dummy
 at each end, each side's reset, half of the split equaliser, stage-2 input and
 latch half in the same place on its own side, and the keeper pair beside the input
-pair so that BL stays short; BL rides between the supply tracks and the first
-stage's outputs take bottom rows of their own. Drawn in one row, every node of the
-latch still carries 5 to 15 fF of wire, and the cell is 42 um long, about seven
+pair so that BL stays short; BL rides between the supply tracks, the first
+stage's outputs, the latch's nodes and its clock take bottom rows of their own, and
+the supplies run on met1 rails under the row. Drawn in one row, every node of the
+latch still carries 6 to 13 fF of wire, and the cell is 42 um long, about seven
 column pitches, so sixteen of them do not sit at the array's pitch as drawn (design
 notes, the drawn latch's offset and speed). The replica bitline is its four cells
 and four idle access devices in a row with the detector and the strobe buffer, and
@@ -204,10 +207,10 @@ by netgen and extracted, and the planted layout fault fails LVS.
 | replica | 224.1 x 19.2 | 4294.5 |
 | comparator | 104.6 x 23.2 | 2428.9 |
 | ladder | 61.8 x 37.6 | 2327.7 |
-| keeper with its latch (one column) | 42.4 x 11.5 | 487.6 |
+| keeper with its latch (one column) | 42.4 x 13.4 | 569.5 |
 | strobe (replica bitline) | 76.1 x 10.3 | 782.0 |
 | senseref (sense reference) | 50.1 x 34.9 | 1746.8 |
-| core with sixteen keepers | | 19382 |
+| core with sixteen keepers | | 20693 |
 
 The replica grew from 3084 um^2 with the rebalanced cell, because each dummy cell
 now carries a 12 um MP2 in two 6 um fingers and a 3 um MN1.
@@ -246,11 +249,12 @@ only 818 ns after EN returns. The Design notes give the steps and the sizing
 attempts.
 
 With the keeper, its latch, the replica bitline and the reference drawn and
-extracted, the read access comes to 1.04 ns at tt and 2.42 ns at ss (the results
-table), and the comp bench gives a delay gain of 3.07 % at ff in that run, and
-2.76 % at sf and 19.8 % at fs (`make comp-skew`, the same netlists, extracted).
-The same netlists on the schematic give -1.2 % at ff, because the replica is set
-for its drawn wire; earlier forms saved up to 30.6 % on the schematic. Drawn in
+extracted, the read access comes to 1.05 ns at tt and 2.43 ns at ss (the results
+table), and the comp bench gives a delay gain of 4.45 % at ff in that run, and
+2.97 % at sf and 22.0 % at fs (`make comp-skew`, the same netlists, extracted).
+On the schematic the same cells gave -1.2 % at ff before the keeper's last
+redrawing, because the replica is set for its drawn wire; earlier forms saved up
+to 30.6 % on the schematic. Drawn in
 one row, the latch decides about 0.3 ns after the fire against 0.11 ns on the
 schematic, so at ff the keeper comes on only once the read inverter has begun to
 fall; at fs, where the read takes 2.2 ns, that lag matters far less (design notes).
@@ -259,38 +263,38 @@ fall; at fs, where the read takes 2.2 ns, that lag matters far less (design note
 
 ### Simulation time
 
-Time of each bench's runs in that CI run, each ngspice run on one thread and five
+Time of each bench's runs in that CI run, each ngspice run on one thread and six
 runs at a time, as `scripts/bench_times.py` prints it in `.ci/run`:
 
 | bench | runs | minutes, all runs | longest run, minutes |
 |---|---|---|---|
-| march | 5 | 61.3 | 12.58 |
-| keepers_one | 90 | 10.5 | 0.16 |
-| cal | 5 | 5.7 | 1.23 |
-| idle | 1 | 4.8 | 4.84 |
-| power | 1 | 4.1 | 4.11 |
-| write | 90 | 3.8 | 0.06 |
-| hold_reads | 5 | 3.2 | 0.71 |
-| rowdec | 5 | 3.2 | 0.69 |
-| hold | 5 | 3.1 | 0.78 |
-| comp | 1 | 3.0 | 3.02 |
-| cal_mismatch | 30 | 2.9 | 0.10 |
-| offset | 30 | 2.8 | 0.13 |
-| keepers_on | 3 | 2.2 | 0.77 |
-| snm | 150 | 0.8 | 0.01 |
-| hold_mismatch | 60 | 0.8 | 0.02 |
-| read | 5 | 0.7 | 0.15 |
-| trip_margin | 5 | 0.6 | 0.13 |
-| all | 491 | 113.7 | |
+| march | 5 | 58.3 | 11.83 |
+| keepers_one | 90 | 9.3 | 0.12 |
+| cal | 5 | 6.4 | 1.47 |
+| idle | 1 | 4.6 | 4.63 |
+| power | 1 | 3.9 | 3.88 |
+| write | 90 | 3.4 | 0.04 |
+| rowdec | 5 | 3.2 | 0.72 |
+| hold_reads | 5 | 3.0 | 0.63 |
+| hold | 5 | 3.0 | 0.73 |
+| comp | 1 | 2.9 | 2.91 |
+| cal_mismatch | 30 | 2.8 | 0.10 |
+| offset | 30 | 2.4 | 0.09 |
+| keepers_on | 3 | 2.2 | 0.76 |
+| read | 5 | 0.9 | 0.20 |
+| hold_mismatch | 60 | 0.7 | 0.01 |
+| snm | 150 | 0.7 | 0.01 |
+| trip_margin | 5 | 0.6 | 0.12 |
+| all | 491 | 108.3 | |
 
-CI's child processes (build, tests and both sign-offs) used 118.1 CPU minutes
-(115.4 user and 2.6 system, bash `times` at the end of `.ci/run`), against a budget
+CI's child processes (build, tests and both sign-offs) used 112.0 CPU minutes
+(109.5 user and 2.5 system, bash `times` at the end of `.ci/run`), against a budget
 of 100, so the budget is not met; `signoff/pending` keeps that. The clocked sense
 added about 470 devices to the macro (sixteen latches, the replica bitline and the
-reference), so the march took 12.3 minutes a corner against about 10.5 before, and
-the keeper benches carry sixteen latches each: `keepers_one` took 10.5 minutes for
+reference), so the march took 11.7 minutes a corner against about 10.5 before, and
+the keeper benches carry sixteen latches each: `keepers_one` took 9.3 minutes for
 its 90 runs against 2.4. The idle bench now runs a calibration and a second macro
-run for its armed case (4.8 minutes against 1.4). A whole-macro run holds about
+run for its armed case (4.6 minutes against 1.4). A whole-macro run holds about
 3 GB, so `.ci/run` runs no more jobs at once than the memory holds at 3.5 GB each.
 The march runs on the trapezoidal rule under KLU with a 2 ns step ceiling; the
 design notes give the trials.
