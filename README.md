@@ -99,10 +99,9 @@ control logic arms the keepers with keep_en taken at a falling clock edge.
 
 Every row of `signoff/odiram.toml` with its limit and the worst figure at each
 corner, from `signoff run signoff/odiram.toml` in `.ci/run` on a clean clone on
-2026-12-25, on this machine's eight cores with six runs at once (19 minutes; its
-verdict was SIGNOFF FAIL only because `signoff/pending` still held the row
-`sense_threshold`, which that run met and which is now removed; `signoff/core.toml`
-gave SIGNOFF PASS). The table is typed out by
+2026-12-25, on this machine's eight cores with six runs at once (21 minutes,
+SIGNOFF OPEN; `signoff/core.toml` gave SIGNOFF PASS). An earlier run of the same
+netlists and benches gave the same table. The table is typed out by
 `scripts/results_table.py` from that run's `values.csv`, whose last column is the
 sign-off's own label for the run. The replica, ladder, comparator, keeper, replica
 bitline and sense reference are simulated as extracted wherever a bench places them
@@ -268,33 +267,34 @@ runs at a time, as `scripts/bench_times.py` prints it in `.ci/run`:
 
 | bench | runs | minutes, all runs | longest run, minutes |
 |---|---|---|---|
-| march | 5 | 58.3 | 11.83 |
-| keepers_one | 90 | 9.3 | 0.12 |
-| cal | 5 | 6.4 | 1.47 |
-| idle | 1 | 4.6 | 4.63 |
-| power | 1 | 3.9 | 3.88 |
-| write | 90 | 3.4 | 0.04 |
-| rowdec | 5 | 3.2 | 0.72 |
-| hold_reads | 5 | 3.0 | 0.63 |
-| hold | 5 | 3.0 | 0.73 |
-| comp | 1 | 2.9 | 2.91 |
-| cal_mismatch | 30 | 2.8 | 0.10 |
-| offset | 30 | 2.4 | 0.09 |
-| keepers_on | 3 | 2.2 | 0.76 |
-| read | 5 | 0.9 | 0.20 |
+| march | 5 | 58.0 | 11.85 |
+| keepers_one | 90 | 13.1 | 0.23 |
+| idle | 1 | 5.7 | 5.72 |
+| cal | 5 | 5.4 | 1.23 |
+| power | 1 | 4.4 | 4.40 |
+| rowdec | 5 | 4.3 | 0.89 |
+| write | 90 | 3.6 | 0.05 |
+| hold | 5 | 3.3 | 0.74 |
+| keepers_on | 3 | 3.3 | 1.12 |
+| cal_mismatch | 30 | 3.3 | 0.14 |
+| comp | 1 | 3.2 | 3.25 |
+| hold_reads | 5 | 3.1 | 0.64 |
+| offset | 30 | 2.5 | 0.10 |
+| snm | 150 | 0.8 | 0.01 |
 | hold_mismatch | 60 | 0.7 | 0.01 |
-| snm | 150 | 0.7 | 0.01 |
-| trip_margin | 5 | 0.6 | 0.12 |
-| all | 491 | 108.3 | |
+| read | 5 | 0.7 | 0.14 |
+| trip_margin | 5 | 0.6 | 0.15 |
+| all | 491 | 116.2 | |
 
-CI's child processes (build, tests and both sign-offs) used 112.0 CPU minutes
-(109.5 user and 2.5 system, bash `times` at the end of `.ci/run`), against a budget
-of 100, so the budget is not met; `signoff/pending` keeps that. The clocked sense
+CI's child processes (build, tests and both sign-offs) used 120.9 CPU minutes
+(118.1 user and 2.9 system, bash `times` at the end of `.ci/run`), and 112.0 in
+the earlier run of the same netlists, against a budget of 100, so the budget is
+not met; `signoff/pending` keeps that. The clocked sense
 added about 470 devices to the macro (sixteen latches, the replica bitline and the
-reference), so the march took 11.7 minutes a corner against about 10.5 before, and
-the keeper benches carry sixteen latches each: `keepers_one` took 9.3 minutes for
-its 90 runs against 2.4. The idle bench now runs a calibration and a second macro
-run for its armed case (4.6 minutes against 1.4). A whole-macro run holds about
+reference), so the march took 11.6 minutes a corner against about 10.5 before, and
+the keeper benches carry sixteen latches each: `keepers_one` took 9.3 to 13.1
+minutes for its 90 runs against 2.4. The idle bench now runs a calibration and a
+second macro run for its armed case (4.6 to 5.7 minutes against 1.4). A whole-macro run holds about
 3 GB, so `.ci/run` runs no more jobs at once than the memory holds at 3.5 GB each.
 The march runs on the trapezoidal rule under KLU with a 2 ns step ceiling; the
 design notes give the trials.
