@@ -117,7 +117,7 @@ XTHR BLTD FIRE_T VREFK KEEP_N VDD 0 keeper
 
 .ic v(BLT)=0.35
 
-.save v(VDD) v(BL) v(RD) v(FIRE_B) v(xcol.xkeep.kg) v(BLT) v(FIRE_T) v(xthr.kg) v(VREFK) v(BLT)
+.save v(VDD) v(BL) v(RD) v(FIRE_B) v(xcol.xkeep.kg) v(BLT) v(FIRE_T) v(xthr.kg) v(VREFK)
 * the read lasts the whole high half of the clock, 10 ns from the edge at 2.1 ns
 .tran 5p 12.1n 0 25p
 

@@ -171,12 +171,10 @@ class Tap:
         cell.box("li", x - 0.085, 0.0, x + 0.085, 0.41)
         cell.square("mcon", x, 0.205, 0.17)
         if cell.rails:
-            # the tap's stub stands for its group's rail in the channel
-            cell.box("met1", x - STUB / 2, RAIL_Y, x + STUB / 2, 0.35)
+            # the tap reaches down to its group's rail, and its stub stands for the rail
+            # in the channel
             cell.rail_columns.append((self.net, x))
-            cell.up.append((self.net, x, 0.205 - 0.145))
-            return x0 + 0.41
-        cell.box("met1", x - STUB / 2, 0.06, x + STUB / 2, 0.35)
+        cell.box("met1", x - STUB / 2, RAIL_Y if cell.rails else 0.06, x + STUB / 2, 0.35)
         cell.up.append((self.net, x, 0.205 - 0.145))
         return x0 + 0.41
 
@@ -636,13 +634,10 @@ def draw_strobe(layout, netlist):
     """The replica bitline's cells and idle access devices in one row, then its detector and buffer."""
     ports, devices = read_subckt(netlist, "strobe")
     cell = Cell(layout, "strobe", ports)
-    cells, rest, row_gates = {}, [], []
+    cells, rest = {}, []
     for device in devices:
         name = device[0]
-        if "G_" in name:
-            # the row lines' extra gates come last, so that they do not lengthen RBL
-            row_gates.append(device)
-        elif "_" in name:
+        if "_" in name:
             cells.setdefault(int(name.rsplit("_", 1)[1]), []).append(device)
         else:
             rest.append(device)
@@ -656,8 +651,6 @@ def draw_strobe(layout, netlist):
             row.add(device, SUPPLIES)
     order = {"XMPRE": 0, "XMDN": 1, "XMDP": 2, "XMBP": 3, "XMBN": 4, "XMCN": 5, "XMCP": 6}
     for device in sorted(rest, key=lambda d: order[d[0]]):
-        row.add(device, SUPPLIES)
-    for device in row_gates:
         row.add(device, SUPPLIES)
     row.draw(cell, 0.5)
     route(cell, stub_top(cell))

@@ -197,20 +197,25 @@ echo "keep_n_level_v = $&keep_n_v"
     return f"* read with the keepers on\n.include {header}\n.include {netlist}\n{text}\n.end\n"
 
 
-def main():
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    folder, vdd = Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
-    netlist_text = Path(netlist).read_text()
+def search_state(header, netlist, netlist_text, folder, vdd):
+    """Run the search at 27 C; its log, and each flop node's level once the clock is low."""
     nodes = state_nodes(netlist_text)
-
     cal = simulate(cal_deck(header, netlist, nodes), folder / "cal27.sp")
-    print(f"code = {int(value(cal, 'code'))}")
-    print(f"vleak_27_v = {value(cal, 'vleak'):.6g}")
     if value(cal, "cal_fail") != 0:
         raise ValueError("the search at 27 C failed")
     if not clock_low(value(cal, "state_clk_v"), vdd):
         raise ValueError("the clock is not low where the search state is taken")
-    state = {node: value(cal, f"state{index}") for index, node in enumerate(nodes)}
+    return cal, {node: value(cal, f"state{index}") for index, node in enumerate(nodes)}
+
+
+def main():
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    folder, vdd = Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
+    netlist_text = Path(netlist).read_text()
+
+    cal, state = search_state(header, netlist, netlist_text, folder, vdd)
+    print(f"code = {int(value(cal, 'code'))}")
+    print(f"vleak_27_v = {value(cal, 'vleak'):.6g}")
 
     hot = simulate(read_deck(header, netlist, True, netlist_text, state), folder / "read_on.sp")
     cold = simulate(read_deck(header, netlist, False), folder / "read_off.sp")

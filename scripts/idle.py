@@ -9,14 +9,15 @@ import os
 import sys
 from pathlib import Path
 
-from scripts.comp import body, cal_deck, clock_low, state_nodes
+from scripts.comp import body, search_state
 from scripts.ngspice_run import simulate, value
 from scripts.patterns import preload
 
 ROOT = Path(__file__).resolve().parent.parent
 QUIET_DECK = ROOT / "benches" / "idle.sp"
 ARMED_DECK = ROOT / "benches" / "idle_armed.sp"
-# the search logic's instance in the macro bench, and in the calibration bench
+# the search logic's instance in the macro bench, and in the calibration bench (as
+# scripts.comp.state_nodes names it)
 MACRO_CAL = "xdut.xcal"
 BENCH_CAL = "xcal"
 
@@ -29,13 +30,13 @@ def macro_node(node):
     return MACRO_CAL + "." + node[len(prefix):]
 
 
-def armed_deck(header, netlist, state, preload):
-    """The armed idle deck, with the search state and the array's contents set at the start."""
+def armed_deck(header, netlist, state, contents):
+    """The armed idle deck, with the search state and the array's contents (.ic cards) set at the start."""
     if not state:
         raise ValueError("no search state to start from")
     text = body(ARMED_DECK)
     cards = "\n".join(f".ic v({macro_node(node)})={level:.4g}" for node, level in state.items())
-    text = text.replace(".control", f"{cards}\n{preload}.control", 1)
+    text = text.replace(".control", f"{cards}\n{contents}.control", 1)
     return f"* idle after an armed hot read\n.include {header}\n.include {netlist}\n{text}\n.end\n"
 
 
@@ -65,13 +66,7 @@ def main():
     quiet = simulate(quiet_text, folder / "idle_quiet.sp")
     quiet_a = -value(quiet, "i_standby_ua") * 1e-6
 
-    nodes = state_nodes(netlist_text, BENCH_CAL)
-    cal = simulate(cal_deck(header, netlist, nodes), folder / "cal27.sp")
-    if value(cal, "cal_fail") != 0:
-        raise ValueError("the search at 27 C failed")
-    if not clock_low(value(cal, "state_clk_v"), vdd):
-        raise ValueError("the clock is not low where the search state is taken")
-    state = {node: value(cal, f"state{index}") for index, node in enumerate(nodes)}
+    cal, state = search_state(header, netlist, netlist_text, folder, vdd)
     hot = simulate(armed_deck(header, netlist, state, preload("xdut.xarr")), folder / "idle_armed.sp")
     armed_a = value(hot, "i_avg_a")
     was_armed = armed(value(hot, "keep_n_min_v"), value(hot, "fire_b_min_v"), value(hot, "keep_n_end_v"), vdd)
