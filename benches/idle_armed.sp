@@ -6,7 +6,7 @@ vdd vdd 0 {vdd}
 xdut vdd 0 clk rst_n en cs we a0 a1 a2 a3
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
-+ warn cal_done tap0 tap1 tap2 odiram
++ warn cal_done cal_fail tap0 tap1 tap2 odiram
 
 * RST_N stays high, so that the search keeps the state it reached at 27 C; the idle bench
 * sets that state on the search logic's flops before the run. The edges at 20, 40 and 60 ns

@@ -9,7 +9,7 @@ vdd vdd 0 {vdd}
 xdut vdd 0 clk rst_n en cs we a0 a1 a2 a3
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
-+ warn cal_done tap0 tap1 tap2 odiram
++ warn cal_done cal_fail tap0 tap1 tap2 odiram
 
 .save v(clk) v(rst_n) v(cal_done) v(warn) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 + v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)

@@ -798,6 +798,70 @@ Slow release of the extracted comparator
    The comparator keeps its sizes. The ss code was then mended in the search
    logic (see Search wait of three cycles).
 
+Model and logic
+---------------
+
+Read inverter's trip from a triangle
+   The first model bench took the read inverter's trip from the column's bitline
+   forced up and down a triangle, as the mean of the levels at which RD passed half
+   the supply going down and back up, to cancel the lag. At ss and 0 C that gave
+   0.36 V, but the static trip (a DC sweep, ``benches/model_inverter.sp``) is
+   0.51 V: the long hvt pull-up restores RD so slowly that RD was still low on the
+   way down at 0.32 V. The trip is now taken from the DC sweep.
+
+Read inverter's delay after the trip
+   The model first let RD fall a fixed delay after BL passed the trip, the delay
+   of the inverter driven by a ramp at BL's slope there. Its read was 26.5 % short
+   at ss, 13.3 % at fs and 10.8 % long at ff (model bench at each corner, core
+   extracted), with 2.5 % at tt. BL itself followed the transistors within 1 %
+   up to 0.5 V at ss, but there BL comes to rest a few hundred millivolts above
+   the trip, and the transistors' RD fell at 2.43 ns with BL at 0.71 V, 1.8 ns
+   after BL passed 0.51 V: near its trip the inverter's pull-down barely exceeds
+   its pull-up, and RD's charge drains slowly. RD now falls once the inverter's
+   net pull-down current with RD at half the supply (the DC sweep), integrated
+   along BL's path, has drawn C_RD VDD/2, C_RD being fitted on three BL ramps of
+   0.25, 1 and 4 V/ns (4 to 7 fF) and taken at the read's slope. The read's own
+   charge at ss matched the slowest ramp's within 3 %. The errors then fell to
+   0.8 % at ss and 1.9 % at fs, 4.7 % at tt, 6.0 % at sf and 13.0 % at ff.
+
+Word line's edge in the model
+   At ff the model's read was still 13 % long: the word line takes 0.23 ns from
+   10 % to 90 %, and the transistors' bitline had already risen 50 mV when the
+   word line passed half the supply, where the model started it from VSS. The
+   model now scales the selected cell's current by the word line's turn-on, its
+   current into a bitline held at VSS through the edge as a share of its settled
+   value (block run), and steps BL in time from 0.4 ns before the 50 % point. The
+   plain read then agrees within 0.1 % at tt, 2.2 % at ss, 2.6 % at ff, 0.9 % at
+   sf and 0.8 % at fs.
+
+Keeper's decision in the model
+   With the latch deciding on BL at the fire (FIRE_B at half the supply), the
+   model left the keeper off at ff, where BL was 0.31 V at the fire against the
+   0.36 V reference, while the transistors' keeper came on and read 12.9 % faster
+   than the model. The drawn latch regenerates for 0.28 ns at ff with BL still
+   rising, so the model now takes BL where the block run's latch has pulled the
+   keeper's gate to half the supply. The armed read then agrees within 2.5 to
+   4.0 % at the five corners.
+
+Bitline capacitance measured
+   The model bench measures the bitline's capacitance as the difference of the
+   forced bitline's currents going up and down the triangle: 58 fF at the
+   read inverter's trip at tt, 55 to 61 fF over the corners (core extracted). A
+   lone selected cell adds about 9 fF to its bitline, an idle one 1.5 fF, and the
+   column's devices and the 12 fF of wire the rest. The plan's 25 fF did not count
+   the selected cell's channel and inner node, the read inverter's long pull-up
+   gate or the latch's input pair.
+
+Icarus and the model
+   Icarus 13 has no real-valued nets, so the model's VDD and VSS are real
+   variable ports. A ``case`` on a string failed at run time with an operand
+   width mismatch, so parameters are looked up with ``==``. A void function that
+   called a task crashed vvp, and a task's output written straight into an
+   element of an array indexed by a loop variable gave wrong reads, so the read
+   goes through tasks and scalars. Flops with an asynchronous reset see no
+   falling edge when RST_N starts at 0 from its declaration, so the benches start
+   RST_N and EN unknown and drive them at 1 ns, as a supply's rise would.
+
 Benches and tools
 -----------------
 

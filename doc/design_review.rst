@@ -116,7 +116,8 @@ First review
        (626 ns at worst over the corners, extracted).
      - ``tb/odiram_cal_tb.sv`` (EN low at reset release, one-cycle EN pulse at each
        code, a second pulse during the start-up, EN pulsed after the search);
-       ``make comp-startup``
+       the logic bench around the model (EN low at reset, one-cycle EN pulses at each
+       code of two searches); ``make comp-startup``
      - yes, outside a band just past the comparator's lower trip (design notes)
    * - R13
      - The logic's clock energy puts it near 135 uW, not the 60 uW budgeted.
@@ -262,8 +263,9 @@ revised plan that hunted faults across its changed parts.
      - CAL_FAIL is not a port of the macro, so a failed search cannot be seen.
      - low
      - CAL_FAIL becomes a macro port.
-     - the logic bench
-     - not built yet
+     - the logic bench (``tb/odiram_logic_tb.sv``: a replica below every tap must
+       end in code 5 with CAL_FAIL high, and every other position with it low)
+     - yes (logic bench on the model)
    * - R20
      - A self-timed end made in the row decoder alone would not reach the
        precharge, the output register or KEEP_N, so with the clock stopped high

@@ -1,4 +1,5 @@
-"""Markdown table of every row's limit and worst figure at each corner, from a sign-off run's values.csv."""
+"""Table of every row's limit and worst figure at each corner, from a sign-off run's values.csv,
+in Markdown for the README or as a reStructuredText list table for the datasheet."""
 
 import argparse
 import csv
@@ -69,10 +70,24 @@ def status(row, figures):
     return word
 
 
-def table(config, values_path):
+# rows whose figure is not a transistor simulation of the netlist that signoff names
+SOURCES = {"model": "model against transistors", "logic": "logic around the model, Icarus", "flow": "OpenROAD flow"}
+
+
+def source(row, entry):
+    """Where a row's figure comes from: the model, the logic bench or the flow, else the
+    netlist that signoff names."""
+    return SOURCES.get(row.get("figure", "").split(".")[0], entry["netlist"] or "")
+
+
+def table(config, values_path, rst=False):
     values = read_values(values_path)
-    lines = ["| row | limit | unit | " + " | ".join(CORNERS) + " | status | from |",
-             "|---|---|---|" + "---|" * len(CORNERS) + "---|---|"]
+    header = ["row", "limit", "unit", *CORNERS, "status", "from"]
+    if rst:
+        lines = [".. list-table::", "   :header-rows: 1", ""]
+        lines.append("   * - " + "\n     - ".join(header))
+    else:
+        lines = ["| " + " | ".join(header) + " |", "|---|---|---|" + "---|" * len(CORNERS) + "---|---|"]
     for row in rows(config):
         entry = values.get(row["name"], {"corners": {}, "netlist": "", "unit": row.get("unit", "")})
         cells, figures = [], []
@@ -84,9 +99,12 @@ def table(config, values_path):
             else:
                 cells.append("" if figure is None else f"{figure:.4g}")
             figures += [] if figure is None else [figure]
-        source = entry["netlist"] or ""
-        lines.append(f"| {row['name']} | {limit_text(row)} | {row.get('unit', entry['unit'])} | " + " | ".join(cells)
-                     + f" | {status(row, figures)} | {source} |")
+        fields = [row["name"], limit_text(row), row.get("unit", entry["unit"]), *cells, status(row, figures),
+                  source(row, entry)]
+        if rst:
+            lines.append("   * - " + "\n     - ".join(field if field else "\\" for field in fields))
+        else:
+            lines.append("| " + " | ".join(fields) + " |")
     return "\n".join(lines) + "\n"
 
 
@@ -94,8 +112,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("config")
     parser.add_argument("values")
+    parser.add_argument("--rst", action="store_true", help="a reStructuredText list table")
     args = parser.parse_args(argv)
-    sys.stdout.write(table(args.config, args.values))
+    sys.stdout.write(table(args.config, args.values, args.rst))
     return 0
 
 

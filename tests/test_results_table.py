@@ -44,3 +44,16 @@ def test_missing_and_garbled_values_fail(tmp_path, monkeypatch):
     values.write_text("name,value\nmargin,1\n")
     with pytest.raises(ValueError):
         results_table.read_values(values)
+
+
+def test_model_rows_name_the_model_and_rst_keeps_every_cell(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    config, values = write(tmp_path, "delay,tt,1.0,ns,schematic\n")
+    assert results_table.source({"figure": "model.read_error_pct"}, {"netlist": "schematic"}) == "model against transistors"
+    assert results_table.source({"figure": "read.t"}, {"netlist": "schematic"}) == "schematic"
+    text = results_table.table(config, values, rst=True)
+    assert text.startswith(".. list-table::")
+    rows = [block for block in text.split("   * - ")[1:]]
+    # header, margin and delay, each with row, limit, unit, five corners, status and source
+    assert len(rows) == 3 and all(block.count("\n     - ") == 9 for block in rows)
+    assert "- 1\n" in rows[2] and "- met\n" in rows[2]

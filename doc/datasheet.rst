@@ -1,0 +1,262 @@
+Odiram datasheet
+================
+
+Odiram is a 16-word by 16-bit SRAM macro in SKY130 at 1.8 V, the packet buffer of a
+low-power radio's baseband. Each word is one row of single-ended 5T loadless cells,
+so every access reads or writes a whole word. A replica of sixteen dummy cells tracks
+the leakage that slows the read of a stored 0, a comparator holds it against one tap
+of a six-tap ladder chosen at power-up by a search in logic, and when the die runs hot
+the warning arms clocked PMOS keepers on the bitlines that restore read speed.
+
+Every figure below names the run that made it and whether it comes from the
+schematic, from the drawn core (replica, ladder, comparator, keeper with its latch,
+replica bitline and sense reference) extracted, or from the real-number model. "CI"
+is the clean-clone run of ``.ci/run`` that the README records; "datasheet runs" are
+``make datasheet-plots`` (the model bench at every corner and 0, 27, 55 and 85 C,
+which also runs the transistor reads beside the model) and the vleak bench at every
+corner at 27 C, both on the commit that this datasheet describes.
+
+Pins
+----
+
+==========  =========  ==============================================================
+pin         direction  function
+==========  =========  ==============================================================
+CLK         in         clock, 50 MHz; an access runs in the high half, the bitlines
+                       are precharged in the low half
+RST_N       in         asynchronous reset, low active; release it while CLK is low,
+                       and only once EN has been high for the settle time below
+EN          in         enables the comparator, the ladder, the keepers' reference and
+                       the keepers; low for standby
+CS, WE      in         access select and write enable, taken at the rising edge
+A[3:0]      in         word address, taken at the rising edge of a selected cycle
+D[15:0]     in         write data, taken at the rising edge of a write cycle
+DOUT[15:0]  out        read data, changed after the falling edge that ends a read
+WARN        out        the comparator's leakage warning (high when the die runs hot
+                       against the kept tap)
+CAL_DONE    out        the tap search has ended
+CAL_FAIL    out        the search ended with every code warning and kept code 5
+TAP[2:0]    out        the kept tap code
+VDD, VSS    supply     1.62 to 1.98 V
+==========  =========  ==============================================================
+
+Timing
+------
+
+::
+
+            ____      ____      ____      ____
+   CLK  ___|    |____|    |____|    |____|    |____
+          ^ CS WE A D taken at the rising edge
+   CS   ==X=========X=========X======
+            :  WL up 0.66 to 1.21 ns after CLK (row decoder)
+   WL   ____/‾‾‾‾\__          (precharge lets go of BL ahead of WL)
+   BL   ____/‾‾‾‾‾‾\_         (stored 0: BL rises, RD falls)
+   RD   ‾‾‾‾‾‾\____/‾         WL to RD 0.55 to 2.43 ns over the corners
+   DOUT ==========X=========   changed after CLK falls
+
+A read and a write each take one cycle. Inputs are taken at the rising edge; the
+logic's timing assumes they change from 0.5 ns to 4 ns after an edge (the OpenROAD
+flow's constraints, ``flow/odiram_ctrl.sdc``). The access runs while CLK is high and
+ends when CLK falls, which closes the output register, releases the keepers and
+starts the precharge; if CLK stays high, a timer ends it after 14.6 to 29.6 ns (row
+decoder bench, CI). A write drives the bitline to D with WL and WZ high for 2.9 to
+5.9 ns (phase A), then to not D with WL and WR high for 2.7 to 6.2 ns (phase B) at
+the 50 MHz clock (row decoder bench, CI, every corner; both at least 2.5 ns).
+
+The routed control block, timed at the slow Liberty corner (ss, 1.60 V, 100 C) with a
+5 % derate, changes DOUT 3.3 ns after CLK falls (flow bench, OpenROAD's timing of the
+routed netlist); the user's register takes it at the next rising edge.
+
+Operating range
+---------------
+
+Supply 1.62 to 1.98 V, temperature 0 to 85 C. Sign-off runs every bench at typical
+(tt, 1.80 V, 27 C), slow and cold (ss, 1.62 V, 0 C), fast and hot (ff, 1.98 V, 85 C),
+and the two skews hot (sf and fs, 1.62 V, 85 C); ``make crossings`` runs the shortest
+benches at the crossings that the corners leave out (Crossings document).
+
+Power-up, calibration and the settle time
+-----------------------------------------
+
+After the supply rises, hold RST_N low and raise EN. The replica's node VLEAK rests on
+femtoamp currents and settles slowly; it must be within a fifth of a fine ladder step
+of its level before the search runs. Settle time from a 10 us supply ramp at 27 C to
+within VDD/100 of the settled level (vleak bench, datasheet runs, replica extracted):
+
+======  =========  ============  ====================
+corner  VLEAK      settle, ramp  settle from VLEAK at
+                                 VDD
+======  =========  ============  ====================
+tt      0.407 V    1.17 s        1.71 s
+ss      0.367 V    3.63 s        5.58 s
+ff      0.426 V    0.40 s        0.55 s
+sf      0.084 V    0.34 s        0.45 s
+fs      0.378 V    5.44 s        8.02 s
+======  =========  ============  ====================
+
+**EN must be high for 5.5 s before RST_N rises.** The search then steps the tap from
+code 0 (the highest tap) down and keeps the first code whose warning is low; it ends
+within 32 cycles at every corner (cal bench, CI). If EN falls during the search, the
+search returns to code 0 and judges it again only 818 ns after EN rises, past the
+comparator's start-up.
+
+Sensor levels and taps
+----------------------
+
+VLEAK falls as the die heats, because the lvt sink's leakage grows faster than the
+long pfet's off current. Its settled level (operating point of the replica, datasheet
+runs, replica extracted) against the taps at 27 C (the ladder, extracted):
+
+======  =======  =======  =======  =======  ===========================================
+corner  0 C      27 C     55 C     85 C     taps 0 to 5 at 27 C
+======  =======  =======  =======  =======  ===========================================
+tt      0.595 V  0.407 V  0.223 V  0.066 V  0.629 0.539 0.449 0.359 0.270 0.045 V
+ss      0.629 V  0.366 V  0.197 V  0.076 V  0.566 0.485 0.404 0.323 0.243 0.040 V
+ff      0.623 V  0.426 V  0.223 V  0.052 V  0.692 0.593 0.494 0.395 0.297 0.049 V
+sf      0.267 V  0.084 V  0.019 V  0.012 V  0.566 0.485 0.404 0.323 0.242 0.040 V
+fs      0.811 V  0.378 V  0.208 V  0.102 V  0.566 0.485 0.404 0.323 0.243 0.040 V
+======  =======  =======  =======  =======  ===========================================
+
+The taps are fractions of VDD (0.349, 0.299, 0.250, 0.200, 0.150 and 0.025), so a
+supply that drifts after calibration moves taps and VLEAK together. The comparator
+warns once VLEAK falls under the kept tap by its offset and hysteresis; with the
+code found at 27 C and held, heating brings the warning at ff by 85 C (comp bench,
+CI). The model's calibration sweep (``calibration.png``) gives the code kept and the
+temperature at which the warning rises for every VLEAK at 27 C from 0 to 0.8 V:
+between 27 and about 80 C, depending on where VLEAK lies between two taps.
+
+.. image:: vleak_taps.png
+
+.. image:: calibration.png
+
+Read access
+-----------
+
+The main figure is the time from the word line at 50 % to the read output at 50 %
+for a stored 0, 3.5 ns or less at the worst corner. The read bench (CI) gives 2.43 ns
+at ss, its worst corner, with the keeper and its reference extracted. Read access
+against temperature, with the keepers held off and armed, from the model (lines) and
+the transistor read of the same run (markers), datasheet runs:
+
+.. image:: read_temperature.png
+
+.. image:: read_waveform_ss.png
+
+Sign-off table
+--------------
+
+Every row of the sign-off configuration with its limit and the worst figure at each
+corner in CI. "schematic" is what sign-off reports for this configuration; the
+drawn core is simulated extracted wherever a bench places its cells directly (the
+read, keeper, cal and comp benches), and the whole-macro benches (march, power,
+idle) hold the schematic of every cell. Rows that come from the model, the logic
+around it, or the flow say so.
+
+.. results-table (typed out by scripts/results_table.py --rst from CI's values.csv)
+
+Rows not met are listed in ``signoff/pending`` with their best figures and the
+attempts made on them.
+
+Standby and power
+-----------------
+
+With EN low and the clock stopped, the macro draws 3.00 uA at ff and 85 C (idle
+bench, CI, whole macro on transistors), against 5 uA, and 2.96 uA when EN falls
+after an armed hot read with the clock stopped high. Average power at 50 MHz with
+alternating reads and writes is 319.8 uW at tt (power bench, CI, whole macro on
+transistors), against 350 uW, and the comparator's bias is 2.29 uA.
+
+Real-number model
+-----------------
+
+``model/odiram_model.sv`` is a real-number SystemVerilog model with the macro's
+ports, which runs in Icarus. It holds the synthesisable logic itself (``odiram_ctrl``
+and ``odiram_cal``) and the analog blocks as equations: the bitline charged by the
+selected cell's read current, the idle cells' leakage and, once armed and decided,
+the keeper, against the bitline's capacitance, with the word line's turn-on; the
+read inverter drawing RD's charge; the decoder delay and the two write phases; VLEAK
+against temperature and the taps; the comparator's offset, hysteresis, rise, release
+and start-up. Its parameters come from block simulations that the model bench makes
+at the same corner (the cell's currents against the bitline, the bitline's
+capacitance, the inverter's static transfer and output current, the keeper's current,
+the latch's timing, CLK to WL and the write phases, VLEAK at 27, 55 and 85 C, the taps,
+and the comparator's offset and hysteresis). The model's read against the transistor
+read of the same corner, datasheet runs:
+
+======  ======  =========  ===========  =====  ==========  ===========  =====
+corner  temp    model, ns  transistors  error  model,      transistors, error
+                held off   held off            armed       armed
+======  ======  =========  ===========  =====  ==========  ===========  =====
+tt      0 C     1.025      1.043        1.8 %  0.915       0.953        4.0 %
+tt      27 C    1.045      1.046        0.1 %  0.907       0.938        3.3 %
+tt      55 C    1.065      1.082        1.6 %  0.898       0.933        3.8 %
+tt      85 C    1.099      1.104        0.5 %  0.892       0.922        3.2 %
+ss      0 C     2.379      2.432        2.2 %  2.045       2.130        4.0 %
+ss      27 C    2.347      2.379        1.4 %  1.939       2.020        4.0 %
+ss      55 C    2.311      2.342        1.3 %  1.849       1.929        4.1 %
+ss      85 C    2.287      2.314        1.2 %  1.769       1.848        4.3 %
+ff      0 C     0.503      0.505        0.6 %  0.498       0.479        3.9 %
+ff      27 C    0.518      0.515        0.6 %  0.505       0.483        4.5 %
+ff      55 C    0.544      0.544        0.0 %  0.513       0.503        1.9 %
+ff      85 C    0.563      0.549        2.6 %  0.518       0.499        3.8 %
+sf      0 C     1.042      1.073        2.9 %  1.042       1.048        0.6 %
+sf      27 C    1.067      1.053        1.3 %  1.067       1.017        4.9 %
+sf      55 C    1.073      1.080        0.7 %  1.069       1.039        3.0 %
+sf      85 C    1.080      1.070        0.9 %  1.042       1.017        2.5 %
+fs      0 C     2.293      2.331        1.6 %  1.858       1.924        3.4 %
+fs      27 C    2.226      2.267        1.8 %  1.774       1.833        3.2 %
+fs      55 C    2.191      2.212        1.0 %  1.693       1.756        3.6 %
+fs      85 C    2.154      2.172        0.8 %  1.629       1.687        3.5 %
+======  ======  =========  ===========  =====  ==========  ===========  =====
+
+The armed reads here arm the keepers through a stand-in for the control gate, so
+they are a check of the model and not the comp bench's gain, which runs the real
+logic from a calibration at 27 C. The bitline's capacitance that the model takes is
+55 to 61 fF at the inverter's trip over the corners, the read current there 13 to
+48 uA.
+
+Logic
+-----
+
+``odiram_ctrl`` and ``odiram_cal`` go through the kit's stock OpenROAD flow on
+sky130_fd_sc_hd (``scripts/flow.py``, OpenROAD-flow-scripts' sky130hd platform) with
+the 50 MHz clock, timed at the slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C)
+Liberty corners with a 5 % derate; both route without violation. The flow's own
+``make lvs`` fails as installed on this machine, so it is not run. The logic bench
+(``tb/odiram_logic_tb.sv``) runs the search from every replica position, EN low at
+reset and pulsed at each code, writes and reads of every word cool and hot with the
+keepers armed only inside reads, on the model's typical parameters; the reset test
+(``tb/odiram_reset_tb.sv``) finds no unknown output after reset. Figures in the
+sign-off table.
+
+Layout
+------
+
+The core (replica, ladder, comparator, sixteen keepers with their latches, the
+replica bitline and the sense reference) is drawn by ``layout/draw_core.py`` and is
+clean in Magic DRC and matched by netgen (``signoff run signoff/core.toml``, CI).
+The array, row decoder, write drivers and logic are not drawn.
+
+=====================================  ==============  ============
+cell                                   size (um)       area (um^2)
+=====================================  ==============  ============
+replica                                224.1 x 19.2    4294.5
+comparator                             104.6 x 23.2    2428.9
+ladder                                 61.8 x 37.6     2327.7
+keeper with its latch (one column)     42.4 x 13.4     569.5
+strobe (replica bitline)               76.1 x 10.3     782.0
+senseref (sense reference)             50.1 x 34.9     1746.8
+core with sixteen keepers                              20693
+=====================================  ==============  ============
+
+.. image:: core_layout.png
+
+Butterfly
+---------
+
+The read margin with the read port on is 145 mV at fs, its worst corner (mean less
+three sigma over 30 samples, snm bench, CI, schematic), against 120 mV. The nominal
+butterfly there (snm bench, datasheet runs, schematic):
+
+.. image:: butterfly_fs.png

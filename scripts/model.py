@@ -1,0 +1,345 @@
+"""Model bench: block runs at one corner set the real-number model's parameters, and the
+model's read is held against the transistor read of the same corner.
+
+The blocks are simulated through $SIGNOFF_HEADER and $SIGNOFF_NETLIST: the cell's read
+and idle currents, the bitline's capacitance, the read inverter's trip and delay and the
+keeper's current (benches/model_blocks.sp), CLK to WL and the write phases (the row
+decoder bench), VLEAK at 27 C and 85 C with the ladder's taps, and the comparator's offset
+and hysteresis (the offset bench). The parameters go to model.params in the run folder,
+Icarus runs the model's read bench on them, and the transistor read is the read bench.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from scripts.comp import READ_DECK, body, read_deck, step_limit
+from scripts.ngspice_run import simulate, value
+
+ROOT = Path(__file__).resolve().parent.parent
+BLOCKS_DECK = ROOT / "benches" / "model_blocks.sp"
+INVERTER_DECK = ROOT / "benches" / "model_inverter.sp"
+ROWDEC_DECK = ROOT / "benches" / "rowdec.sp"
+OFFSET_DECK = ROOT / "benches" / "offset.sp"
+MODEL_SOURCES = [ROOT / "tb" / "odiram_model_read_tb.sv", ROOT / "model" / "odiram_model.sv",
+                 ROOT / "rtl" / "odiram_ctrl.sv", ROOT / "rtl" / "odiram_cal.sv"]
+
+# the forced bitlines' ramps in benches/model_blocks.sp, in seconds
+RAMP = (2e-9, 12e-9, 22e-9)
+KEEPER_RAMP = (5e-9, 15e-9, 25e-9)
+STORED_ONE_TOP = 0.4
+# the word line's edge, from its 50% point, and the time by which the cell's current has settled
+EDGE = np.round(np.arange(-0.4, 1.0 + 1e-9, 0.01), 3)
+SETTLED = 1.95e-9
+GRID_POINTS = 91
+COLUMNS = ["time", "blc", "rdc", "i_s0", "bls1", "i_s1", "i_i1", "i_i0", "i_c", "blk1", "i_k1", "i_k0",
+           "blt1", "rdt1", "blt2", "rdt2", "blt3", "rdt3"]
+
+
+def read_table(path, columns=COLUMNS):
+    """The block run's wrdata file as named columns; a short or garbled file raises."""
+    lines = Path(path).read_text().split("\n")
+    rows = []
+    for line in lines[1:]:
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != len(columns):
+            raise ValueError(f"{path}: a row has {len(fields)} fields, not {len(columns)}")
+        rows.append([float(field) for field in fields])
+    if len(rows) < 100:
+        raise ValueError(f"{path}: only {len(rows)} rows")
+    data = np.array(rows)
+    return {name: data[:, index] for index, name in enumerate(columns)}
+
+
+def ramp_branches(time, current, start, top, end, level_top, grid):
+    """Static current and capacitance of a node forced up and down a triangle.
+
+    The source's current i (into its + terminal, as ngspice gives it) on the rising
+    branch is C s + ... : at each level, I_node = (i_up + i_down) / 2 is the current
+    that the node's devices give it and C = (i_down - i_up) / (2 s) its capacitance.
+    """
+    slope = level_top / (top - start)
+    up = (time >= start) & (time <= top)
+    down = (time >= top) & (time <= end)
+    if up.sum() < 10 or down.sum() < 10:
+        raise ValueError("the ramp has too few points")
+    level_up = (time[up] - start) * slope
+    level_down = level_top - (time[down] - top) * slope
+    i_up = np.interp(grid, level_up, current[up])
+    i_down = np.interp(grid, level_down[::-1], current[down][::-1])
+    static, capacitance = (i_up + i_down) / 2, (i_down - i_up) / (2 * slope)
+    # At the two ends the ramp turns, and the node's current there mixes both branches,
+    # so each end is taken on from its two neighbours.
+    for table in (static, capacitance):
+        table[0] = 2 * table[1] - table[2]
+        table[-1] = 2 * table[-2] - table[-3]
+    return static, capacitance
+
+
+def crossing(time, signal, level, rising, after=0.0):
+    """First time after 'after' at which the signal crosses level in the given sense."""
+    above = signal > level
+    for index in range(1, len(time)):
+        if time[index] <= after:
+            continue
+        if (rising and above[index] and not above[index - 1]) or (not rising and above[index - 1] and not above[index]):
+            t0, t1 = time[index - 1], time[index]
+            s0, s1 = signal[index - 1], signal[index]
+            return t0 + (level - s0) / (s1 - s0) * (t1 - t0)
+    raise ValueError(f"no {'rising' if rising else 'falling'} crossing of {level:g}")
+
+
+def read_inverter(path):
+    """The inverter's sweep: BL, RD, and the current that it draws out of RD held at half the
+    supply (ngspice gives the source's current into its + terminal, the pull-up's)."""
+    lines = Path(path).read_text().split("\n")
+    rows = [[float(field) for field in line.split()] for line in lines[1:] if line.strip()]
+    if len(rows) < 50 or any(len(row) != 3 for row in rows):
+        raise ValueError(f"{path}: not a sweep of BL, RD and the held RD's current")
+    data = np.array(rows)
+    return data[:, 0], data[:, 1], -data[:, 2]
+
+
+def static_trip(bl, rd, half):
+    """BL at which the static transfer passes half the supply, falling."""
+    below = np.nonzero(rd < half)[0]
+    if len(below) == 0 or below[0] == 0:
+        raise ValueError("the inverter's output never falls through half the supply")
+    k = below[0]
+    return bl[k - 1] + (half - rd[k - 1]) / (rd[k] - rd[k - 1]) * (bl[k] - bl[k - 1])
+
+
+def rd_charge(time, bl, pull_bl, pull, t_end):
+    """Charge that the inverter draws out of RD up to t_end while BL follows its path, only
+    where it pulls down: the integral of max(0, I_inv(BL(t))) dt."""
+    grid = np.arange(time[0], t_end, 1e-12)
+    current = np.clip(np.interp(np.interp(grid, time, bl), pull_bl, pull), 0.0, None)
+    return np.trapezoid(current, grid)
+
+
+def inverter_capacitance(data, sweep, trip, half):
+    """RD's charge-equivalent capacitance on each BL ramp: the charge drawn by the time RD
+    passes half the supply, over half the supply; with BL's slope at the static trip."""
+    bl_sweep, _, pull = sweep
+    slopes, capacitances = [], []
+    time = data["time"]
+    for bl, rd in (("blt1", "rdt1"), ("blt2", "rdt2"), ("blt3", "rdt3")):
+        t_rd = crossing(time, data[rd], half, rising=False)
+        moving = (data[bl] > 0.5 * trip) & (data[bl] < 1.5 * trip)
+        slopes.append(np.polyfit(time[moving], data[bl][moving], 1)[0] * 1e-9)
+        capacitances.append(rd_charge(time, data[bl], bl_sweep, pull, t_rd) / half)
+    order = np.argsort(slopes)
+    return [slopes[k] for k in order], [capacitances[k] for k in order]
+
+
+def block_parameters(data, sweep, vdd):
+    """The model's read tables and inverter figures from the block runs."""
+    time = data["time"]
+    grid = np.linspace(0.0, vdd, GRID_POINTS)
+    ua, ff = 1e6, 1e15
+    sel0, _ = ramp_branches(time, data["i_s0"], *RAMP, vdd, grid)
+    one_grid = grid[grid <= STORED_ONE_TOP + 1e-9]
+    sel1, _ = ramp_branches(time, data["i_s1"], *RAMP, STORED_ONE_TOP, one_grid)
+    sel1 = np.concatenate([sel1, np.full(len(grid) - len(one_grid), sel1[-1])])
+    idle1, _ = ramp_branches(time, data["i_i1"], *RAMP, vdd, grid)
+    idle0, _ = ramp_branches(time, data["i_i0"], *RAMP, vdd, grid)
+    _, c_bl = ramp_branches(time, data["i_c"], *RAMP, vdd, grid)
+    kept, _ = ramp_branches(time, data["i_k1"], *KEEPER_RAMP, vdd, grid)
+    held, _ = ramp_branches(time, data["i_k0"], *KEEPER_RAMP, vdd, grid)
+    trip = static_trip(sweep[0], sweep[1], vdd / 2)
+    slopes, capacitances = inverter_capacitance(data, sweep, trip, vdd / 2)
+    return {
+        "v_grid": grid,
+        "c_bl_ff": c_bl * ff,
+        "i_sel0_ua": sel0 * ua,
+        "i_sel1_ua": sel1 * ua,
+        "i_idle1_ua": idle1 * ua,
+        "i_idle0_ua": idle0 * ua,
+        "i_keep_ua": (kept - held) * ua,
+        "i_inv_ua": np.interp(grid, sweep[0], sweep[2]) * ua,
+        "v_trip": trip,
+        "inv_slope_v_per_ns": slopes,
+        "c_rd_ff": np.array(capacitances) * ff,
+    }
+
+
+def word_line_edge(data, t_wl):
+    """The selected cell's current into its bitline, held at VSS, through the word line's
+    edge, as a share of its settled value, at EDGE ns from the word line's 50% point."""
+    time = data["time"]
+    if t_wl + EDGE[-1] * 1e-9 >= min(SETTLED, RAMP[0]):
+        raise ValueError("the word line's edge runs into the bitline ramp")
+    settled = np.interp(SETTLED, time, data["i_s0"])
+    if settled <= 0:
+        raise ValueError("the selected cell gives no read current")
+    return np.interp(t_wl + EDGE * 1e-9, time, data["i_s0"]) / settled
+
+
+def write_params(params, path):
+    """One 'name count values' line for each parameter, in the model's format."""
+    lines = []
+    for name, values in params.items():
+        values = np.atleast_1d(np.asarray(values, dtype=float))
+        if not np.all(np.isfinite(values)):
+            raise ValueError(f"{name} holds a value that is not finite")
+        lines.append(f"{name} {len(values)} " + " ".join(f"{x:.9g}" for x in values))
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def error_pct(model, transistors):
+    """The model's read access against the transistors', in percent of the latter."""
+    if model <= 0 or transistors <= 0:
+        raise ValueError("a read access must be positive")
+    return 100.0 * abs(model - transistors) / transistors
+
+
+def deck(title, header, netlist, text, temp=None):
+    temp_line = f".temp {temp}\n" if temp is not None else ""
+    return f"* {title}\n.include {header}\n.include {netlist}\n{temp_line}{text}\n.end\n"
+
+
+# the end of write phase B after the write strobe falls, which the row decoder bench measures
+# but does not print
+ROWDEC_EXTRA = """let t_b_end = 1e9 * (min(wr_down, phb_down) - acc_end_wr)
+echo "t_b_end_ns = $&t_b_end"
+"""
+
+
+def sensor_text(vdd_param="{vdd}"):
+    """Replica and the six taps, each selected through kit ties, solved as one operating point."""
+    lines = ["VDD VDD 0 {vdd}", "XREP VLEAK VDD 0 replica", ".nodeset V(VLEAK)={vdd}",
+             "XTIE 0 0 VDD VDD HI LO sky130_fd_sc_hd__conb_1"]
+    for code in range(6):
+        selects = " ".join("HI" if bit == code else "LO" for bit in range(6))
+        lines.append(f"XLAD{code} {selects} HI VREF{code} VDD 0 ladder")
+    lines += ["* VLEAK rests on femtoamp currents, far below the default gmin of 1 pS",
+              ".option gmin=1e-15", ".control", "set num_threads=1", "op",
+              'let vleak = v(vleak)', 'echo "vleak_v = $&vleak"']
+    for code in range(6):
+        lines += [f"let tap{code} = v(vref{code})", f'echo "tap{code}_v = $&tap{code}"']
+    lines += [".endc"]
+    return "\n".join(lines)
+
+
+def armed_read_deck(header, netlist):
+    """The read bench with the keepers armed: KEEP_N falls 0.2 ns ahead of the precharge's
+    release, as the control gate and the row decoder order them, and the replica row, raised
+    with row 0, fires the sense latches through the strobe, which also drives 14 more keepers."""
+    text = step_limit(body(READ_DECK))
+    pattern = r"(?im)^(XCOL\d+ \S+ \S+) VDD VDD (VREFK \S+ VDD 0 column)$"
+    if len(re.findall(pattern, text)) != 2:
+        raise ValueError("the read bench no longer has two columns with KEEP_N and FIRE_B tied to VDD")
+    text = re.sub(pattern, r"\1 KEEP_N FIRE_B \2", text)
+    armed = [
+        "* the keepers armed through a stand-in for the control gate",
+        "VKN KN_SRC 0 PWL(0 {vdd} 1.9n {vdd} 2n 0 12n 0 12.1n {vdd})",
+        "XBKN KN_SRC 0 0 VDD VDD KEEP_N sky130_fd_sc_hd__buf_4",
+        "CKEEP_N KEEP_N 0 20f $ wire estimate",
+        "* replica bitline, its row lines from stand-ins for rowdec's replica drivers",
+        "XBWLR WL_SRC 0 0 VDD VDD WLR sky130_fd_sc_hd__buf_4",
+        "XBWRR WR_SRC 0 0 VDD VDD WRR sky130_fd_sc_hd__buf_4",
+        "XSTB WLR WRR PRE FIRE_B VDD 0 strobe",
+        "CFIRE_B FIRE_B 0 15f $ wire estimate",
+        "* KEEP_N and FIRE_B also drive the keepers of the other 14 columns",
+        *(f"XKLOAD{bit} 0 FIRE_B VREFK KEEP_N VDD 0 keeper" for bit in range(2, 16)),
+    ]
+    text = text.replace(".control", "\n".join(armed) + "\n.control", 1)
+    return deck("read with the keepers armed", header, netlist, text)
+
+
+def model_read(params_path, folder):
+    """Compile and run the model's read bench in Icarus; its printout."""
+    binary = folder / "model_read.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(binary), *map(str, MODEL_SOURCES)],
+                              capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise RuntimeError(f"iverilog: {compiled.stderr.strip()}")
+    ran = subprocess.run(["vvp", "-n", str(binary), f"+params={params_path}"], capture_output=True, text=True, cwd=folder)
+    (folder / "model_read.log").write_text(ran.stdout + ran.stderr)
+    if ran.returncode != 0 or "FATAL" in ran.stdout + ran.stderr:
+        raise RuntimeError(f"the model's read failed: {(ran.stdout + ran.stderr).strip()[-300:]}")
+    return ran.stdout
+
+
+def main():
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    folder, vdd = Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+
+    blocks = simulate(deck("model blocks", header, netlist, body(BLOCKS_DECK)), folder / "blocks.sp")
+    params = {"vdd_v": vdd}
+    simulate(deck("model inverter", header, netlist, body(INVERTER_DECK)), folder / "inverter.sp")
+    params.update(block_parameters(read_table(folder / "blocks.txt"), read_inverter(folder / "inverter.txt"), vdd))
+    t_wl = value(blocks, "t_wl_ns")
+    params["wl_edge_ns"] = EDGE
+    params["wl_on"] = word_line_edge(read_table(folder / "blocks.txt"), t_wl)
+    params["t_fire_ns"] = (value(blocks, "t_fire_s") - t_wl) * 1e9
+    params["t_kg_ns"] = (value(blocks, "t_kg_s") - t_wl) * 1e9
+    params["v_sense"] = value(blocks, "vref_v")
+
+    rowdec_text = body(ROWDEC_DECK).replace(".endc", ROWDEC_EXTRA + ".endc", 1)
+    rowdec = simulate(deck("row decoder", header, netlist, rowdec_text), folder / "rowdec.sp")
+    for name in ("t_clk_wl_ns", "t_phase_a_ns", "t_b_end_ns", "t_pre_after_ns", "t_timeout_ns"):
+        params[name] = value(rowdec, name)
+
+    # VLEAK at 27 C, 55 C and 85 C for the model, and at the run's own temperature for the datasheet
+    run_temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
+    vleak_at = {}
+    for temp in sorted({27.0, 55.0, 85.0, run_temp}):
+        sensor = simulate(deck(f"replica and taps at {temp:g} C", header, netlist, sensor_text(), f"{temp:g}"),
+                          folder / f"sensor{temp:g}.sp")
+        vleak_at[temp] = value(sensor, "vleak_v")
+        if temp == 27.0:
+            params["tap_v"] = [value(sensor, f"tap{code}_v") for code in range(6)]
+    params["vleak_27_v"], params["vleak_55_v"], params["vleak_85_v"] = vleak_at[27.0], vleak_at[55.0], vleak_at[85.0]
+
+    offset = simulate(deck("comparator offset", header, netlist, body(OFFSET_DECK)), folder / "offset.sp")
+    params["cmp_offset_v"] = value(offset, "vos_mv") / 1000
+    params["cmp_hysteresis_v"] = value(offset, "hysteresis_mv") / 1000
+
+    write_params(params, folder / "model.params")
+    model = model_read(folder / "model.params", folder)
+    # the plain read's waveform is kept in the run folder for the datasheet's plot
+    plain = read_deck(header, netlist, False)
+    if plain.count("\nrun\n") != 1:
+        raise ValueError("the read bench no longer has one run line")
+    plain = plain.replace("\nrun\n", "\nrun\nwrdata read_wave.txt v(wl0) v(bl0) v(rd0)\n", 1)
+    transistors = simulate(plain, folder / "read.sp")
+    armed = simulate(armed_read_deck(header, netlist), folder / "read_armed.sp")
+    for name in ("model", "model_armed"):
+        if value(model, f"{name}_dout_word") != 2 or value(model, f"{name}_stored_one_tripped") != 0:
+            raise ValueError(f"the model read the wrong word ({name})")
+
+    print(f"c_bl_at_trip_ff = {np.interp(params['v_trip'], params['v_grid'], params['c_bl_ff']):.6g}")
+    print(f"i_read_at_trip_ua = {np.interp(params['v_trip'], params['v_grid'], params['i_sel0_ua']):.6g}")
+    print(f"v_trip = {params['v_trip']:.6g}")
+    print(f"t_clk_wl_ns = {params['t_clk_wl_ns']:.6g}")
+    print(f"vleak_27_v = {params['vleak_27_v']:.6g}")
+    print(f"vleak_85_v = {params['vleak_85_v']:.6g}")
+    print(f"vleak_v = {vleak_at[run_temp]:.6g}")
+    print(f"keeper_current_at_trip_ua = {np.interp(params['v_trip'], params['v_grid'], params['i_keep_ua']):.6g}")
+    # a stored 1 that the armed transistors lose is the keepers rows' to judge; printed here
+    print(f"keepers_stored_one_held = {int(value(armed, 'rd_one_min_v') > vdd / 2)}")
+    pairs = (("", "model_access_ns", transistors), ("keepers_", "model_armed_access_ns", armed))
+    for prefix, model_name, deck_log in pairs:
+        model_access, transistor_access = value(model, model_name), value(deck_log, "t_access_ns")
+        error = error_pct(model_access, transistor_access)
+        print(f"{prefix}model_access_ns = {model_access:.6g}")
+        print(f"{prefix}transistor_access_ns = {transistor_access:.6g}")
+        print(f"{prefix}read_error_pct = {error:.6g}")
+        print(f"model: {prefix or 'plain '}read access error {error:.2f} % at {corner or 'this corner'}", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (KeyError, ValueError, RuntimeError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -92,8 +92,66 @@ control logic arms the keepers with keep_en taken at a falling clock edge.
 | DOUT[15:0] | out | read data, valid from the end of the read access (the falling edge, or the time-out if CLK stays high) |
 | WARN | out | leakage warning from the comparator |
 | CAL_DONE | out | the tap search has ended |
+| CAL_FAIL | out | the search ended with every code warning, and kept code 5 |
 | TAP[2:0] | out | the kept tap code |
 | VDD, VSS | supply | 1.62 to 1.98 V |
+
+The two logic blocks, synthesised to sky130_fd_sc_hd and placed inside the macro:
+
+| block | port | direction | function |
+|---|---|---|---|
+| odiram_ctrl | clk, rst_n | in | the macro's CLK and RST_N |
+| odiram_ctrl | cs, we, a[3:0], d[15:0] | in | the macro's CS, WE, A and D, taken at the rising edge (a, d and the kind of cycle) |
+| odiram_ctrl | rd[15:0] | in | the read inverters' outputs, taken when the read strobe falls |
+| odiram_ctrl | keep_en | in | odiram_cal's keeper enable, taken at the falling edge to arm the keepers |
+| odiram_ctrl | timeout | in | the access timer, which ends an access if CLK stays high |
+| odiram_ctrl | a_q[3:0] | out | the registered address, to the row decoder |
+| odiram_ctrl | acc_rd, acc_wr | out | the read and write strobes: CLK high, gated by the cycle's kind, cut by the timer |
+| odiram_ctrl | keep_n | out | low in an armed read: opens the keepers' latches and the replica row |
+| odiram_ctrl | d_q[15:0] | out | the registered write data, to the write drivers, clocked by the write strobe |
+| odiram_ctrl | dout[15:0] | out | the macro's DOUT, closed by the fall of the read strobe |
+| odiram_cal | clk, rst_n | in | the macro's CLK and RST_N |
+| odiram_cal | en | in | the macro's EN: pauses the search while low and drops keep_en at once |
+| odiram_cal | warn | in | the comparator's warning, through a two-flop synchroniser |
+| odiram_cal | tap_sel[5:0] | out | one-hot select of the ladder's tap |
+| odiram_cal | tap[2:0] | out | the tap code, the macro's TAP |
+| odiram_cal | keep_en | out | the synchronised warning once the search is done, while EN is high |
+| odiram_cal | cal_done, cal_fail | out | the macro's CAL_DONE and CAL_FAIL |
+
+## Model, logic and flow
+
+`model/odiram_model.sv` is a real-number SystemVerilog model of the macro with its
+ports, which runs in Icarus and holds the RTL of `odiram_ctrl` and `odiram_cal`
+itself. The analog blocks are its equations: each bitline charged by the selected
+cell's read current (scaled by the word line's turn-on), the idle cells' leakage and,
+in an armed read once the latch has decided, the keeper's current, against the
+bitline's capacitance; RD falling once the read inverter's pull-down has drawn its
+charge; CLK to WL, the two write phases and the access timer; VLEAK against
+temperature and the taps; the comparator's offset, hysteresis and start-up. The
+model bench (`scripts/model.py`) simulates the blocks at the corner through the
+sign-off's netlist, writes the parameters to its run folder, runs the model's read
+with the keepers held off and armed, and holds each against the transistor read of
+the same corner (`model_agreement`, and the project's own `model_keepers_agreement`).
+Over the five corners at 0, 27, 55 and 85 C the model's read agrees within 2.9 %
+held off and 4.9 % armed (`make datasheet-plots`, core extracted); the datasheet has
+the table, and the design notes the model's first forms and their errors.
+
+The logic bench (`scripts/logic.py`) runs `tb/odiram_logic_tb.sv` around the model
+on its typical parameters (`model/typical.params`, written by `make model-params`):
+the search from every replica position including one below every tap, EN low at
+reset and pulsed at each code, writes and reads of every word cool and hot, and
+KEEP_N low only inside reads. `tb/odiram_reset_tb.sv` counts unknown outputs after
+reset. The flow bench (`scripts/flow.py`) runs OpenROAD-flow-scripts' stock flow on
+sky130hd for each logic block with `flow/config.mk` and its SDC (50 MHz, inputs and
+the read data timed against the access edges), and times the routed block at the
+slow and fast Liberty corners with a 5 % derate. The flow's own `make lvs` fails as
+installed on this machine, so it is not run.
+
+The datasheet (`doc/datasheet.rst`) gives the pins, timing, operating range, the
+settle time that EN needs before RST_N (5.5 s, set by fs), the sensor levels against
+the taps, the sign-off table, standby and power, the model's agreement and the core's
+layout, with plots typed out by `scripts/datasheet_plots.py` from
+`make datasheet-plots`.
 
 ## Results
 
@@ -308,8 +366,9 @@ what the project builds. Only a run whose last line is `SIGNOFF PASS` is signed
 off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`,
 which lists what is not met or not built yet.
 
-It also needs ngspice, Yosys (with read_slang), Icarus Verilog, GNU make, Python 3
-with pip, and the SKY130 PDK under `$PDK_ROOT`. On a fresh machine of this kind,
+It also needs ngspice, Yosys (with read_slang), Icarus Verilog, OpenROAD with
+OpenROAD-flow-scripts under `$FLOW_HOME` and KLayout (for the flow bench), GNU make,
+Python 3 with pip, and the SKY130 PDK under `$PDK_ROOT`. On a fresh machine of this kind,
 from the project's root:
 
 ```
@@ -319,6 +378,12 @@ make test        # builds everything and runs the pytest and Icarus tests
 
 `make comp-skew` runs the comp bench at sf and fs, the two skewed hot corners, for
 the keepers' gain there; it is not part of CI.
+
+`make datasheet-plots` runs the model bench at every corner and 0, 27, 55 and 85 C,
+the butterfly at fs and the model's calibration sweep, and draws the datasheet's
+plots into `doc/` (about 30 CPU minutes). `make model-params` rewrites the model's
+typical parameters for the logic bench, and `make logic-bench` runs that bench and
+the reset test alone.
 
 `make crossings` runs each block's shortest bench once at the crossings of the
 supply, temperature and passive ranges that the sign-off corners leave out. It is
@@ -333,8 +398,10 @@ not part of CI, and its results and failures are kept in the Crossings document.
 | folder | contents |
 |---|---|
 | `spice/` | one subcircuit a file; `gen_*.py` type out the regular ones (array, replica, ladder, rowdec, top level) |
-| `rtl/`, `tb/` | `odiram_ctrl` and `odiram_cal` in SystemVerilog, and their Icarus testbenches |
+| `rtl/`, `tb/` | `odiram_ctrl` and `odiram_cal` in SystemVerilog, and their Icarus testbenches, the logic bench and the reset test |
+| `model/` | the real-number model and its typical parameters |
+| `flow/` | the OpenROAD flow's configuration and the logic blocks' timing constraints |
 | `benches/` | ngspice decks, one for each bench that sign-off runs |
 | `scripts/` | measurement and netlist scripts in Python, with tests in `tests/` |
 | `signoff/` | the sign-off configuration, the locked limits and corners, and the pending list |
-| `doc/` | the design review table and the design notes |
+| `doc/` | the datasheet and its plots, the design review table, the design notes and the crossings |
