@@ -71,10 +71,11 @@ routed netlist); the user's register takes it at the next rising edge.
 Operating range
 ---------------
 
-Supply 1.62 to 1.98 V, temperature 0 to 85 C. Sign-off runs every bench at typical
+Supply 1.62 to 1.98 V, temperature 0 to 85 C. The sign-off's corners are typical
 (tt, 1.80 V, 27 C), slow and cold (ss, 1.62 V, 0 C), fast and hot (ff, 1.98 V, 85 C),
-and the two skews hot (sf and fs, 1.62 V, 85 C); ``make crossings`` runs the shortest
-benches at the crossings that the corners leave out (Crossings document).
+and the two skews hot (sf and fs, 1.62 V, 85 C); each row runs at the corners that
+the sign-off table shows. ``make crossings`` runs the shortest benches at the
+crossings that the corners leave out (Crossings document).
 
 Power-up, calibration and the settle time
 -----------------------------------------
@@ -123,8 +124,9 @@ supply that drifts after calibration moves taps and VLEAK together. The comparat
 warns once VLEAK falls under the kept tap by its offset and hysteresis; with the
 code found at 27 C and held, heating brings the warning at ff by 85 C (comp bench,
 CI). The model's calibration sweep (``calibration.png``) gives the code kept and the
-temperature at which the warning rises for every VLEAK at 27 C from 0 to 0.8 V:
-between 27 and about 80 C, depending on where VLEAK lies between two taps.
+temperature at which the warning rises for every VLEAK at 27 C from 0 to 0.8 V: from
+about 30 C to above 80 C, depending on where VLEAK lies between two taps, and at
+once where VLEAK lies below every tap and the search has failed.
 
 .. image:: vleak_taps.png
 
@@ -153,7 +155,393 @@ read, keeper, cal and comp benches), and the whole-macro benches (march, power,
 idle) hold the schematic of every cell. Rows that come from the model, the logic
 around it, or the flow say so.
 
-.. results-table (typed out by scripts/results_table.py --rst from CI's values.csv)
+The table is typed out by ``scripts/results_table.py --rst`` from CI's ``values.csv``
+(clean-clone run of 2026-12-25, SIGNOFF OPEN with the rows below that are missed in
+``signoff/pending``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - unit
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+     - status
+     - from
+   * - store_typical
+     - ≤ 0
+     - \
+     - 0
+     - \
+     - \
+     - \
+     - \
+     - met
+     - schematic
+   * - store
+     - ≤ 0
+     - \
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - met
+     - schematic
+   * - read_access
+     - ≤ 3.5
+     - ns
+     - 1.046
+     - 2.434
+     - 0.5493
+     - 1.07
+     - 2.174
+     - met
+     - schematic
+   * - read_access_stretch
+     - ≤ 2
+     - ns
+     - 1.046
+     - 2.434
+     - 0.5493
+     - 1.07
+     - 2.174
+     - missed (stretch)
+     - schematic
+   * - cal_cycles
+     - ≤ 32
+     - cycles
+     - 20
+     - 20
+     - 20
+     - 30
+     - 20
+     - met
+     - schematic
+   * - cal_warning_after
+     - ≤ 0
+     - \
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - met
+     - schematic
+   * - cal_offset
+     - reported
+     - mV
+     - -47.31 to 53.69
+     - \
+     - \
+     - \
+     - \
+     - reported
+     - schematic
+   * - cal_threshold_error
+     - reported
+     - mV
+     - -48.15
+     - -43.93
+     - -31.85
+     - -44.26
+     - -55.01
+     - reported
+     - schematic
+   * - comp_warning
+     - ≥ 1
+     - \
+     - \
+     - \
+     - 1
+     - \
+     - \
+     - met
+     - schematic
+   * - comp_gain
+     - ≥ 20
+     - %
+     - \
+     - \
+     - 4.446
+     - \
+     - \
+     - missed
+     - schematic
+   * - read_snm
+     - ≥ 120
+     - mV
+     - 230.1
+     - 199
+     - 230.5
+     - 286.1
+     - 145
+     - met
+     - schematic
+   * - idle_current
+     - ≤ 5
+     - uA
+     - \
+     - \
+     - 3.002
+     - \
+     - \
+     - met
+     - schematic
+   * - power_avg
+     - ≤ 350
+     - uW
+     - 319.8
+     - \
+     - \
+     - \
+     - \
+     - met
+     - schematic
+   * - power_comparator_bias
+     - ≤ 5
+     - uA
+     - 2.287
+     - \
+     - \
+     - \
+     - \
+     - met (stretch)
+     - schematic
+   * - model_agreement
+     - ≤ 15
+     - %
+     - 0.1205
+     - \
+     - \
+     - \
+     - \
+     - met
+     - model against transistors
+   * - logic_bench
+     - ≤ 0
+     - \
+     - 0
+     - \
+     - \
+     - \
+     - \
+     - met
+     - logic around the model, Icarus
+   * - logic_reset
+     - ≤ 0
+     - \
+     - 0
+     - \
+     - \
+     - \
+     - \
+     - met
+     - logic around the model, Icarus
+   * - flow_violations
+     - ≤ 0
+     - \
+     - 0
+     - \
+     - \
+     - \
+     - \
+     - met
+     - OpenROAD flow
+   * - flow_slack_slow
+     - ≥ 0
+     - ns
+     - 0.4051
+     - \
+     - \
+     - \
+     - \
+     - met
+     - OpenROAD flow
+   * - flow_slack_fast
+     - ≥ 0
+     - ns
+     - 0.2071
+     - \
+     - \
+     - \
+     - \
+     - met
+     - OpenROAD flow
+   * - hold
+     - ≤ 0
+     - \
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - met
+     - schematic
+   * - clock_stopped_high
+     - ≤ 0
+     - \
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - met
+     - schematic
+   * - write
+     - ≤ 0
+     - \
+     - \
+     - 0
+     - \
+     - 0
+     - 0
+     - met
+     - schematic
+   * - hold_mismatch
+     - ≤ 0
+     - \
+     - \
+     - \
+     - 0
+     - \
+     - 0
+     - met
+     - schematic
+   * - hold_sink_margin
+     - ≥ 0
+     - pA
+     - \
+     - \
+     - 0.4809
+     - \
+     - -0.01483
+     - missed
+     - schematic
+   * - hold_reads
+     - ≤ 0
+     - \
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - met
+     - schematic
+   * - write_phase_a
+     - ≥ 2.5
+     - ns
+     - 3.862
+     - 5.386
+     - 2.932
+     - 3.091
+     - 5.926
+     - met
+     - schematic
+   * - write_phase_b
+     - ≥ 2.5
+     - ns
+     - 5.005
+     - 2.875
+     - 6.15
+     - 5.467
+     - 2.663
+     - met
+     - schematic
+   * - phb_after_wz
+     - ≤ 0.2
+     - V
+     - 0.001683
+     - -0.0004614
+     - 0.002878
+     - -0.0005208
+     - 0.003215
+     - met
+     - schematic
+   * - access_timeout
+     - ≥ 10
+     - ns
+     - 19.3
+     - 26.43
+     - 15.18
+     - 14.57
+     - 29.55
+     - met
+     - schematic
+   * - trip_margin
+     - ≤ 0
+     - \
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - met
+     - schematic
+   * - cal_mismatch
+     - ≥ 1
+     - \
+     - \
+     - \
+     - 1
+     - \
+     - \
+     - met
+     - schematic
+   * - cal_mismatch_quiet
+     - ≤ 0
+     - \
+     - \
+     - \
+     - 0
+     - \
+     - \
+     - met
+     - schematic
+   * - keepers_on
+     - ≤ 0
+     - \
+     - \
+     - \
+     - 0
+     - 0
+     - 0
+     - met
+     - schematic
+   * - keepers_one
+     - ≤ 0
+     - \
+     - \
+     - \
+     - 0
+     - 0
+     - 0
+     - met
+     - schematic
+   * - sense_threshold
+     - ≥ 0
+     - mV
+     - \
+     - \
+     - 15.09
+     - 58.47
+     - 64.99
+     - met
+     - schematic
+   * - model_keepers_agreement
+     - ≤ 15
+     - %
+     - 3.254
+     - \
+     - \
+     - \
+     - \
+     - met
+     - model against transistors
 
 Rows not met are listed in ``signoff/pending`` with their best figures and the
 attempts made on them.
@@ -184,31 +572,31 @@ the latch's timing, CLK to WL and the write phases, VLEAK at 27, 55 and 85 C, th
 and the comparator's offset and hysteresis). The model's read against the transistor
 read of the same corner, datasheet runs:
 
-======  ======  =========  ===========  =====  ==========  ===========  =====
-corner  temp    model, ns  transistors  error  model,      transistors, error
-                held off   held off            armed       armed
-======  ======  =========  ===========  =====  ==========  ===========  =====
-tt      0 C     1.025      1.043        1.8 %  0.915       0.953        4.0 %
-tt      27 C    1.045      1.046        0.1 %  0.907       0.938        3.3 %
-tt      55 C    1.065      1.082        1.6 %  0.898       0.933        3.8 %
-tt      85 C    1.099      1.104        0.5 %  0.892       0.922        3.2 %
-ss      0 C     2.379      2.432        2.2 %  2.045       2.130        4.0 %
-ss      27 C    2.347      2.379        1.4 %  1.939       2.020        4.0 %
-ss      55 C    2.311      2.342        1.3 %  1.849       1.929        4.1 %
-ss      85 C    2.287      2.314        1.2 %  1.769       1.848        4.3 %
-ff      0 C     0.503      0.505        0.6 %  0.498       0.479        3.9 %
-ff      27 C    0.518      0.515        0.6 %  0.505       0.483        4.5 %
-ff      55 C    0.544      0.544        0.0 %  0.513       0.503        1.9 %
-ff      85 C    0.563      0.549        2.6 %  0.518       0.499        3.8 %
-sf      0 C     1.042      1.073        2.9 %  1.042       1.048        0.6 %
-sf      27 C    1.067      1.053        1.3 %  1.067       1.017        4.9 %
-sf      55 C    1.073      1.080        0.7 %  1.069       1.039        3.0 %
-sf      85 C    1.080      1.070        0.9 %  1.042       1.017        2.5 %
-fs      0 C     2.293      2.331        1.6 %  1.858       1.924        3.4 %
-fs      27 C    2.226      2.267        1.8 %  1.774       1.833        3.2 %
-fs      55 C    2.191      2.212        1.0 %  1.693       1.756        3.6 %
-fs      85 C    2.154      2.172        0.8 %  1.629       1.687        3.5 %
-======  ======  =========  ===========  =====  ==========  ===========  =====
+======  =====  ===========  ============  ======  ===========  ============  ======
+corner  temp   model, ns    transistors   error   model, ns    transistors   error
+               held off     held off, ns          armed        armed, ns
+======  =====  ===========  ============  ======  ===========  ============  ======
+tt      0 C    1.025        1.043         1.8 %   0.915        0.953         4.0 %
+tt      27 C   1.045        1.046         0.1 %   0.907        0.938         3.3 %
+tt      55 C   1.065        1.082         1.6 %   0.898        0.933         3.8 %
+tt      85 C   1.099        1.104         0.5 %   0.892        0.922         3.2 %
+ss      0 C    2.379        2.432         2.2 %   2.045        2.130         4.0 %
+ss      27 C   2.347        2.379         1.4 %   1.939        2.020         4.0 %
+ss      55 C   2.311        2.342         1.3 %   1.849        1.929         4.1 %
+ss      85 C   2.287        2.314         1.2 %   1.769        1.848         4.3 %
+ff      0 C    0.503        0.505         0.6 %   0.498        0.479         3.9 %
+ff      27 C   0.518        0.515         0.6 %   0.505        0.483         4.5 %
+ff      55 C   0.544        0.544         0.0 %   0.513        0.503         1.9 %
+ff      85 C   0.563        0.549         2.6 %   0.518        0.499         3.8 %
+sf      0 C    1.042        1.073         2.9 %   1.042        1.048         0.6 %
+sf      27 C   1.067        1.053         1.3 %   1.067        1.017         4.9 %
+sf      55 C   1.073        1.080         0.7 %   1.069        1.039         3.0 %
+sf      85 C   1.080        1.070         0.9 %   1.042        1.017         2.5 %
+fs      0 C    2.293        2.331         1.6 %   1.858        1.924         3.4 %
+fs      27 C   2.226        2.267         1.8 %   1.774        1.833         3.2 %
+fs      55 C   2.191        2.212         1.0 %   1.693        1.756         3.6 %
+fs      85 C   2.154        2.172         0.8 %   1.629        1.687         3.5 %
+======  =====  ===========  ============  ======  ===========  ============  ======
 
 The armed reads here arm the keepers through a stand-in for the control gate, so
 they are a check of the model and not the comp bench's gain, which runs the real
@@ -227,8 +615,9 @@ Liberty corners with a 5 % derate; both route without violation. The flow's own
 (``tb/odiram_logic_tb.sv``) runs the search from every replica position, EN low at
 reset and pulsed at each code, writes and reads of every word cool and hot with the
 keepers armed only inside reads, on the model's typical parameters; the reset test
-(``tb/odiram_reset_tb.sv``) finds no unknown output after reset. Figures in the
-sign-off table.
+(``tb/odiram_reset_tb.sv``) finds no unknown output after reset. The worst slack is
+0.41 ns at the slow corner and 0.21 ns at the fast one (flow bench, CI; hold at the
+fast corner on ``odiram_cal``).
 
 Layout
 ------

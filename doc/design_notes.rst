@@ -1010,6 +1010,18 @@ Step ceilings on the march and the cal bench
    eight cores, eight runs at a time, the same commit used 117 CPU minutes and
    14.0 minutes a march, as side-by-side runs slow each other.
 
+The march's cost by part
+   In a 300 ns window of the march at tt (hand runs of the CI deck with
+   ``rusage``), device evaluation took 79 % of the analysis (134.6 of 170.1 s),
+   the factor and solve 12 %, and the parse and subcircuit expansion another 26 s
+   before it. The window took 8182 Newton iterations for 1219 accepted and 275
+   rejected time points, 6.7 iterations a point. Without the sixteen keepers it
+   took 8151 iterations, and with the default gmin of 1 pS instead of 1 fS 8049,
+   so neither the sense nor the femtoamp nodes set the iteration count; the sense
+   costs about its share of the devices, some 9 %. The same deck took 188 s and
+   235 s in two runs on this machine, which is how far its speed moves CI's CPU
+   time between runs.
+
 Power and standby figures that moved with the solver
    Under KLU the power bench gave 361.1 uW at tt against 354.9 uW under the
    default solver, all of it in the core supply. The saved node voltages showed

@@ -29,9 +29,9 @@
 //   a shorter write leaves the word unknown.
 // The read's tables hold at the block run's supply vdd_v; VDD scales only the sensor.
 // Sensor: VLEAK = (VDD / vdd_v) v(T) + vleak_shift_v, v(T) being the straight lines
-//   through the replica's settled level at 27 C, 55 C and 85 C (the one from 27 C to 55 C
-//   taken on below 27 C); tap k is
-//   (VDD / vdd_v) tap_v[k]. Leakage pulls VLEAK down as the die heats. The comparator
+//   through the replica's settled level at 27 C, 55 C and 85 C (the one from 27 C to
+//   55 C taken on below 27 C); tap k is (VDD / vdd_v) tap_v[k]. Leakage pulls VLEAK
+//   down as the die heats. The comparator
 //   drops WARN once VLEAK - tap > vos and raises it once VLEAK - tap < vos - hyst (the
 //   offset bench's two trips), after CmpReleaseNs and CmpRiseNs, and holds WARN low
 //   while EN is low and for CmpStartNs after EN rises.
@@ -191,7 +191,8 @@ module odiram_model (
     return tab[t][k] + f * (tab[t][k+1] - tab[t][k]);
   endfunction
 
-  // the word line's turn-on at a time from its 50% point: 0 before its table, 1 after it
+  // the word line's turn-on at a time from its 50% point: its first value before its
+  // table, 1 after it
   function automatic real wl_on(input real t);
     int k;
     if (t <= edge_t[0]) return edge_on[0];

@@ -53,6 +53,11 @@ def slack(log_text, name):
     return float(found[-1])
 
 
+def worse_slack(log_text):
+    """The worse of setup and hold slack in one timing run."""
+    return min(slack(log_text, "setup_slack_ns"), slack(log_text, "hold_slack_ns"))
+
+
 def run(command, log, cwd):
     done = subprocess.run(command, cwd=cwd, capture_output=True, text=True)
     Path(log).write_text(done.stdout + done.stderr)
@@ -87,7 +92,7 @@ def main():
         route = route_violations((logs / "5_2_route.log").read_text())
         for corner in CORNERS:
             text = timing(block, results, folder, corner)
-            block_slack = min(slack(text, "setup_slack_ns"), slack(text, "hold_slack_ns"))
+            block_slack = worse_slack(text)
             worst[corner] = min(worst[corner], block_slack)
             if corner == "slow":
                 antennas = antenna_violations(text)

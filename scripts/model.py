@@ -2,11 +2,15 @@
 model's read is held against the transistor read of the same corner.
 
 The blocks are simulated through $SIGNOFF_HEADER and $SIGNOFF_NETLIST: the cell's read
-and idle currents, the bitline's capacitance, the read inverter's trip and delay and the
-keeper's current (benches/model_blocks.sp), CLK to WL and the write phases (the row
-decoder bench), VLEAK at 27 C and 85 C with the ladder's taps, and the comparator's offset
-and hysteresis (the offset bench). The parameters go to model.params in the run folder,
-Icarus runs the model's read bench on them, and the transistor read is the read bench.
+and idle currents, the word line's turn-on, the bitline's capacitance, RD's charge on
+three bitline ramps, the keeper's current and its latch's timing (benches/model_blocks.sp),
+the read inverter's static transfer and output current (benches/model_inverter.sp), CLK to
+WL and the write phases (the row decoder bench), VLEAK at 27, 55 and 85 C and at the run's
+temperature with the ladder's taps, and the comparator's offset and hysteresis (the offset
+bench). The parameters go to model.params in the run folder, Icarus runs the model's read
+bench on them with the keepers held off and armed, and each read is held against the
+transistors' read of the same corner: the read bench, and the read bench with the keepers
+armed through a stand-in for the control gate.
 """
 
 import os
@@ -58,11 +62,12 @@ def read_table(path, columns=COLUMNS):
 
 
 def ramp_branches(time, current, start, top, end, level_top, grid):
-    """Static current and capacitance of a node forced up and down a triangle.
+    """Static current and capacitance of a node forced up and down a triangle of slope s.
 
-    The source's current i (into its + terminal, as ngspice gives it) on the rising
-    branch is C s + ... : at each level, I_node = (i_up + i_down) / 2 is the current
-    that the node's devices give it and C = (i_down - i_up) / (2 s) its capacitance.
+    The source's current i (into its + terminal, as ngspice gives it) is I_node - C s on
+    the rising branch and I_node + C s on the falling one, I_node being the current that
+    the node's devices give it. At each level I_node = (i_up + i_down) / 2 and
+    C = (i_down - i_up) / (2 s).
     """
     slope = level_top / (top - start)
     up = (time >= start) & (time <= top)

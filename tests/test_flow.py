@@ -28,3 +28,8 @@ def test_missing_reports_fail():
         flow.antenna_violations("setup_slack_ns = 1\n")
     with pytest.raises(ValueError):
         flow.slack("hold_slack_ns = 1\n", "setup_slack_ns")
+
+
+def test_the_worse_slack_is_taken_in_both_orders():
+    assert flow.worse_slack("setup_slack_ns = 1.5\nhold_slack_ns = 0.25\n") == pytest.approx(0.25)
+    assert flow.worse_slack("setup_slack_ns = -0.5\nhold_slack_ns = 0.25\n") == pytest.approx(-0.5)

@@ -157,16 +157,18 @@ layout, with plots typed out by `scripts/datasheet_plots.py` from
 
 Every row of `signoff/odiram.toml` with its limit and the worst figure at each
 corner, from `signoff run signoff/odiram.toml` in `.ci/run` on a clean clone on
-2026-12-25, on this machine's eight cores with six runs at once (24 minutes,
-SIGNOFF OPEN; `signoff/core.toml` gave SIGNOFF PASS). Two earlier runs of the same
-netlists and benches gave the same table. The table is typed out by
-`scripts/results_table.py` from that run's `values.csv`, whose last column is the
-sign-off's own label for the run. The replica, ladder, comparator, keeper, replica
-bitline and sense reference are simulated as extracted wherever a bench places them
-directly (read, hold, write, cal, offset, comp, the calibration inside idle, and
-the sensor and keeper rows); the whole-macro benches (march, power, idle) place
-`odiram`, which holds the schematic of every cell. No model exists yet. A row that
-is missed or not measured stands in `signoff/pending` with its reason.
+2026-12-25, on this machine's eight cores with six runs at once (30 minutes,
+SIGNOFF OPEN, its three planted faults caught; `signoff/core.toml` gave SIGNOFF
+PASS). The table is typed out by `scripts/results_table.py` from that run's
+`values.csv`; its last column is the sign-off's own label for the run, or the
+model, the logic bench or the flow where a row's figure comes from them. The
+replica, ladder, comparator, keeper, replica bitline and sense reference are
+simulated as extracted wherever a bench places them directly (read, hold, write,
+cal, offset, comp, model, the calibration inside idle, and the sensor and keeper
+rows); the whole-macro benches (march, power, idle) place `odiram`, which holds the
+schematic of every cell. A row that is missed stands in `signoff/pending` with its
+reason. `model_keepers_agreement` is the project's own row: the model's read with
+the keepers armed against the transistors' armed read at tt.
 
 | row | limit | unit | tt | ss | ff | sf | fs | status | from |
 |---|---|---|---|---|---|---|---|---|---|
@@ -184,12 +186,12 @@ is missed or not measured stands in `signoff/pending` with its reason.
 | idle_current | ≤ 5 | uA |  |  | 3.002 |  |  | met | schematic |
 | power_avg | ≤ 350 | uW | 319.8 |  |  |  |  | met | schematic |
 | power_comparator_bias | ≤ 5 | uA | 2.287 |  |  |  |  | met (stretch) | schematic |
-| model_agreement | ≤ 15 | % |  |  |  |  |  | not measured |  |
-| logic_bench | ≤ 0 |  |  |  |  |  |  | not measured |  |
-| logic_reset | ≤ 0 |  |  |  |  |  |  | not measured |  |
-| flow_violations | ≤ 0 |  |  |  |  |  |  | not measured |  |
-| flow_slack_slow | ≥ 0 | ns |  |  |  |  |  | not measured |  |
-| flow_slack_fast | ≥ 0 | ns |  |  |  |  |  | not measured |  |
+| model_agreement | ≤ 15 | % | 0.1205 |  |  |  |  | met | model against transistors |
+| logic_bench | ≤ 0 |  | 0 |  |  |  |  | met | logic around the model, Icarus |
+| logic_reset | ≤ 0 |  | 0 |  |  |  |  | met | logic around the model, Icarus |
+| flow_violations | ≤ 0 |  | 0 |  |  |  |  | met | OpenROAD flow |
+| flow_slack_slow | ≥ 0 | ns | 0.4051 |  |  |  |  | met | OpenROAD flow |
+| flow_slack_fast | ≥ 0 | ns | 0.2071 |  |  |  |  | met | OpenROAD flow |
 | hold | ≤ 0 |  | 0 | 0 | 0 | 0 | 0 | met | schematic |
 | clock_stopped_high | ≤ 0 |  | 0 | 0 | 0 | 0 | 0 | met | schematic |
 | write | ≤ 0 |  |  | 0 |  | 0 | 0 | met | schematic |
@@ -206,6 +208,7 @@ is missed or not measured stands in `signoff/pending` with its reason.
 | keepers_on | ≤ 0 |  |  |  | 0 | 0 | 0 | met | schematic |
 | keepers_one | ≤ 0 |  |  |  | 0 | 0 | 0 | met | schematic |
 | sense_threshold | ≥ 0 | mV |  |  | 15.09 | 58.47 | 64.99 | met | schematic |
+| model_keepers_agreement | ≤ 15 | % | 3.254 |  |  |  |  | met | model against transistors |
 
 ### Sensor levels
 
@@ -321,43 +324,46 @@ fall; at fs, where the read takes 2.2 ns, that lag matters far less (design note
 ### Simulation time
 
 Time of each bench's runs in that CI run, each ngspice run on one thread and six
-runs at a time, as `scripts/bench_times.py` prints it in `.ci/run`:
+runs at a time, as `scripts/bench_times.py` prints it in `.ci/run` (flow, model and
+logic are the OpenROAD flow, the model bench and the logic bench):
 
 | bench | runs | minutes, all runs | longest run, minutes |
 |---|---|---|---|
-| march | 5 | 69.0 | 14.10 |
-| keepers_one | 90 | 13.8 | 0.23 |
-| cal | 5 | 7.6 | 1.74 |
-| idle | 1 | 6.5 | 6.52 |
-| power | 1 | 5.0 | 5.01 |
+| march | 5 | 81.8 | 16.79 |
+| keepers_one | 90 | 14.8 | 0.23 |
+| cal | 5 | 12.2 | 2.64 |
+| idle | 1 | 7.6 | 7.56 |
+| power | 1 | 5.9 | 5.86 |
+| rowdec | 5 | 4.6 | 0.98 |
 | write | 90 | 4.3 | 0.07 |
-| rowdec | 5 | 4.1 | 0.88 |
-| hold_reads | 5 | 4.0 | 0.90 |
-| cal_mismatch | 30 | 3.6 | 0.15 |
-| comp | 1 | 3.4 | 3.41 |
-| keepers_on | 3 | 3.3 | 1.14 |
-| hold | 5 | 3.2 | 0.75 |
-| offset | 30 | 3.0 | 0.13 |
-| hold_mismatch | 60 | 1.0 | 0.02 |
-| snm | 150 | 0.8 | 0.01 |
-| read | 5 | 0.8 | 0.18 |
+| comp | 1 | 3.9 | 3.94 |
+| cal_mismatch | 30 | 3.9 | 0.17 |
+| hold | 5 | 3.6 | 0.90 |
+| hold_reads | 5 | 3.6 | 0.76 |
+| flow | 1 | 3.3 | 3.33 |
+| offset | 30 | 3.1 | 0.14 |
+| keepers_on | 3 | 2.8 | 0.97 |
+| model | 1 | 1.7 | 1.70 |
+| read | 5 | 1.0 | 0.27 |
+| snm | 150 | 0.9 | 0.01 |
+| hold_mismatch | 60 | 0.9 | 0.02 |
 | trip_margin | 5 | 0.8 | 0.17 |
-| all | 491 | 134.0 | |
+| logic | 1 | 0.3 | 0.32 |
+| all | 494 | 161.0 | |
 
-CI's child processes (build, tests and both sign-offs) used 139.1 CPU minutes
-(136.1 user and 3.0 system, bash `times` at the end of `.ci/run`), and 120.9 and
-112.0 in two earlier runs of the same netlists on the same machine, every bench
-slower by about the same share, against a budget of 100, so the budget is not met;
-`signoff/pending` keeps that. The clocked sense
-added about 470 devices to the macro (sixteen latches, the replica bitline and the
-reference), so the march took 11.6 to 13.8 minutes a corner over the three runs
-against about 10.5 before, and the keeper benches carry sixteen latches each:
-`keepers_one` took 9.3 to 13.8 minutes for its 90 runs against 2.4. The idle bench
-now runs a calibration and a second macro run for its armed case (4.6 to 6.5
-minutes against 1.4). A whole-macro run holds about
-3 GB, so `.ci/run` runs no more jobs at once than the memory holds at 3.5 GB each.
-The march runs on the trapezoidal rule under KLU with a 2 ns step ceiling; the
-design notes give the trials.
+CI's child processes (build, tests and both sign-offs) used 168.3 CPU minutes
+(164.5 user and 3.7 system, bash `times` at the end of `.ci/run`) against a budget
+of 100, so the budget is not met; `signoff/pending` keeps that. The benches that
+were there before took about 18 % longer than in the run before on the same
+netlists (the march 81.8 minutes against 69.0), as this machine's speed moves
+between runs: one 300 ns window of the march took 188 s and 235 s in two runs. The
+model, logic and flow benches and their two faults added about 7 minutes. The
+clocked sense added about 470 devices to the macro, about 9 % of its devices and so,
+by estimate, of the march's device evaluation, which is 79 % of its analysis at 6.7 Newton
+iterations a time point (design notes, the march's cost by part). A whole-macro run
+holds about 3 GB, so `.ci/run` runs no more jobs at once than the memory holds at
+3.5 GB each. The march runs on the trapezoidal rule under KLU with a 2 ns step
+ceiling; the design notes give the trials.
 
 ## Running it
 
