@@ -28,7 +28,8 @@ Rebalanced cell for a read margin
      the least sample at tt, ss, ff, sf and fs, and 145 mV mean less three sigma
      at fs, the worst corner. ``read`` gives 0.96, 2.26, 0.50, 0.98 and 2.01 ns,
      ``write`` (30 samples at fs, ss and sf), ``hold``, ``hold`` at 1.98 V on ff
-     and fs, ``hold_reads`` and ``hold_mismatch`` have no failure.
+     and fs, ``hold_reads`` and ``hold_mismatch`` have no failure. MN2 later grew
+     to 0.5/0.84 (sink spread of a stored 1 at fs, below).
 
 Butterfly op by transient fallback
    The Q half-cell curve is nearly vertical at its trip because Q rests on
@@ -37,6 +38,21 @@ Butterfly op by transient fallback
    injected about a femtoamp into Q. The bench now ramps QB over 1000 s in a
    transient with the resistor at 1e18 ohm, which agreed within 1 mV with a
    two-dimensional current grid at ss.
+
+Sink spread of a stored 1 at fs
+   The hold_sink_margin row (the access device's sink less every other current
+   into a stored value's low node at half the supply, mean less three sigma over
+   30 samples at fs, 1.98 V) gave -0.015 pA, though its least sample was 0.16 pA
+   (CI). A stored 1's QB is held low only by MN2's off current, which spreads
+   like an exponential of MN2's threshold mismatch: the samples had a mean of
+   0.34 pA and a sigma of 0.12 pA, so the mean less three sigma stays below zero
+   at any current with that relative spread, and a new ratio at the same area
+   would only scale it. MN2 went from 0.42/0.7 to 0.5/0.84, the same ratio with 43 % more
+   area, which narrows the spread: +0.085 pA with the least sample at 0.27 pA
+   (hold_mismatch, ``signoff sim`` at ff and fs, 30 samples). In the same
+   scratch runs the read margin at fs, mean less three sigma, fell from 145 to
+   139 mV, the read at ss went from 2.43 to 2.36 ns, and the write bench (30
+   samples at fs, ss and sf) still had no failure.
 
 Long MN2 against a floating bitline
    A 3 to 5 um MN2 gave a static read margin of 179 mV at ss, but its gate
