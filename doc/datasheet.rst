@@ -52,7 +52,7 @@ Timing
             :  WL up 0.66 to 1.21 ns after CLK (row decoder)
    WL   ____/‾‾‾‾\__          (precharge lets go of BL ahead of WL)
    BL   ____/‾‾‾‾‾‾\_         (stored 0: BL rises, RD falls)
-   RD   ‾‾‾‾‾‾\____/‾         WL to RD 0.55 to 2.43 ns over the corners
+   RD   ‾‾‾‾‾‾\____/‾         WL to RD 0.56 to 2.36 ns over the corners
    DOUT ==========X=========   changed after CLK falls
 
 A read and a write each take one cycle. Inputs are taken at the rising edge; the
@@ -65,8 +65,9 @@ decoder bench, CI). A write drives the bitline to D with WL and WZ high for 2.9 
 the 50 MHz clock (row decoder bench, CI, every corner; both at least 2.5 ns).
 
 The routed control block, timed at the slow Liberty corner (ss, 1.60 V, 100 C) with a
-5 % derate, changes DOUT 3.3 ns after CLK falls (flow bench, OpenROAD's timing of the
-routed netlist); the user's register takes it at the next rising edge.
+5 % derate, changes DOUT 3.3 ns after CLK falls (a hand run of OpenROAD's path report
+on the flow bench's routed netlist and extraction); the user's register takes it at
+the next rising edge.
 
 Operating range
 ---------------
@@ -89,14 +90,14 @@ within VDD/100 of the settled level (vleak bench, datasheet runs, replica extrac
 corner  VLEAK      settle, ramp  settle from VLEAK at
                                  VDD
 ======  =========  ============  ====================
-tt      0.407 V    1.17 s        1.71 s
-ss      0.367 V    3.63 s        5.58 s
+tt      0.407 V    1.18 s        1.72 s
+ss      0.368 V    3.69 s        5.67 s
 ff      0.426 V    0.40 s        0.55 s
-sf      0.084 V    0.34 s        0.45 s
-fs      0.378 V    5.44 s        8.02 s
+sf      0.083 V    0.34 s        0.45 s
+fs      0.380 V    5.54 s        8.17 s
 ======  =========  ============  ====================
 
-**EN must be high for 5.5 s before RST_N rises.** The search then steps the tap from
+**EN must be high for 5.6 s before RST_N rises.** The search then steps the tap from
 code 0 (the highest tap) down and keeps the first code whose warning is low; it ends
 within 32 cycles at every corner (cal bench, CI). If EN falls during the search, the
 search returns to code 0 and judges it again only 818 ns after EN rises, past the
@@ -112,11 +113,11 @@ runs, replica extracted) against the taps at 27 C (the ladder, extracted):
 ======  =======  =======  =======  =======  ===========================================
 corner  0 C      27 C     55 C     85 C     taps 0 to 5 at 27 C
 ======  =======  =======  =======  =======  ===========================================
-tt      0.595 V  0.407 V  0.223 V  0.066 V  0.629 0.539 0.449 0.359 0.270 0.045 V
-ss      0.629 V  0.366 V  0.197 V  0.076 V  0.566 0.485 0.404 0.323 0.243 0.040 V
-ff      0.623 V  0.426 V  0.223 V  0.052 V  0.692 0.593 0.494 0.395 0.297 0.049 V
-sf      0.267 V  0.084 V  0.019 V  0.012 V  0.566 0.485 0.404 0.323 0.242 0.040 V
-fs      0.811 V  0.378 V  0.208 V  0.102 V  0.566 0.485 0.404 0.323 0.243 0.040 V
+tt      0.596 V  0.407 V  0.224 V  0.067 V  0.629 0.539 0.449 0.359 0.270 0.045 V
+ss      0.635 V  0.368 V  0.199 V  0.078 V  0.566 0.485 0.404 0.323 0.243 0.040 V
+ff      0.622 V  0.426 V  0.223 V  0.051 V  0.692 0.593 0.494 0.395 0.297 0.049 V
+sf      0.266 V  0.083 V  0.019 V  0.012 V  0.566 0.485 0.404 0.323 0.242 0.040 V
+fs      0.822 V  0.380 V  0.210 V  0.105 V  0.566 0.485 0.404 0.323 0.243 0.040 V
 ======  =======  =======  =======  =======  ===========================================
 
 The taps are fractions of VDD (0.349, 0.299, 0.250, 0.200, 0.150 and 0.025), so a
@@ -136,7 +137,7 @@ Read access
 -----------
 
 The main figure is the time from the word line at 50 % to the read output at 50 %
-for a stored 0, 3.5 ns or less at the worst corner. The read bench (CI) gives 2.43 ns
+for a stored 0, 3.5 ns or less at the worst corner. The read bench (CI) gives 2.36 ns
 at ss, its worst corner, with the keeper and its reference extracted. Read access
 against temperature, with the keepers held off and armed, from the model (lines) and
 the transistor read of the same run (markers), datasheet runs:
@@ -195,21 +196,21 @@ The table is typed out by ``scripts/results_table.py --rst`` from CI's ``values.
    * - read_access
      - ≤ 3.5
      - ns
-     - 1.046
-     - 2.434
-     - 0.5493
-     - 1.07
-     - 2.174
+     - 1.056
+     - 2.36
+     - 0.5597
+     - 1.079
+     - 2.123
      - met
      - schematic
    * - read_access_stretch
      - ≤ 2
      - ns
-     - 1.046
-     - 2.434
-     - 0.5493
-     - 1.07
-     - 2.174
+     - 1.056
+     - 2.36
+     - 0.5597
+     - 1.079
+     - 2.123
      - missed (stretch)
      - schematic
    * - cal_cycles
@@ -245,11 +246,11 @@ The table is typed out by ``scripts/results_table.py --rst`` from CI's ``values.
    * - cal_threshold_error
      - reported
      - mV
-     - -48.15
-     - -43.93
-     - -31.85
-     - -44.26
-     - -55.01
+     - -48.92
+     - -45.4
+     - -31.55
+     - -43.58
+     - -56.85
      - reported
      - schematic
    * - comp_warning
@@ -267,7 +268,7 @@ The table is typed out by ``scripts/results_table.py --rst`` from CI's ``values.
      - %
      - \
      - \
-     - 4.446
+     - 4.961
      - \
      - \
      - missed
@@ -275,11 +276,11 @@ The table is typed out by ``scripts/results_table.py --rst`` from CI's ``values.
    * - read_snm
      - ≥ 120
      - mV
-     - 230.1
-     - 199
-     - 230.5
-     - 286.1
-     - 145
+     - 220.9
+     - 185.3
+     - 224.5
+     - 277.7
+     - 139.1
      - met
      - schematic
    * - idle_current
@@ -287,7 +288,7 @@ The table is typed out by ``scripts/results_table.py --rst`` from CI's ``values.
      - uA
      - \
      - \
-     - 3.002
+     - 3.001
      - \
      - \
      - met
@@ -295,7 +296,7 @@ The table is typed out by ``scripts/results_table.py --rst`` from CI's ``values.
    * - power_avg
      - ≤ 350
      - uW
-     - 319.8
+     - 321.1
      - \
      - \
      - \
@@ -315,7 +316,7 @@ The table is typed out by ``scripts/results_table.py --rst`` from CI's ``values.
    * - model_agreement
      - ≤ 15
      - %
-     - 0.1205
+     - 2.842
      - \
      - \
      - \
@@ -417,10 +418,10 @@ The table is typed out by ``scripts/results_table.py --rst`` from CI's ``values.
      - pA
      - \
      - \
-     - 0.4809
+     - 1.091
      - \
-     - -0.01483
-     - missed
+     - 0.08527
+     - met
      - schematic
    * - hold_reads
      - ≤ 0
@@ -436,40 +437,40 @@ The table is typed out by ``scripts/results_table.py --rst`` from CI's ``values.
      - ≥ 2.5
      - ns
      - 3.862
-     - 5.386
-     - 2.932
-     - 3.091
-     - 5.926
+     - 5.411
+     - 2.93
+     - 3.09
+     - 5.927
      - met
      - schematic
    * - write_phase_b
      - ≥ 2.5
      - ns
-     - 5.005
-     - 2.875
-     - 6.15
-     - 5.467
-     - 2.663
+     - 4.991
+     - 2.859
+     - 6.135
+     - 5.439
+     - 2.641
      - met
      - schematic
    * - phb_after_wz
      - ≤ 0.2
      - V
-     - 0.001683
-     - -0.0004614
-     - 0.002878
-     - -0.0005208
-     - 0.003215
+     - 0.001668
+     - 0.0001731
+     - 0.002283
+     - -0.0004991
+     - 0.003242
      - met
      - schematic
    * - access_timeout
      - ≥ 10
      - ns
-     - 19.3
-     - 26.43
-     - 15.18
-     - 14.57
-     - 29.55
+     - 19.31
+     - 26.45
+     - 15.23
+     - 14.58
+     - 29.52
      - met
      - schematic
    * - trip_margin
@@ -527,15 +528,15 @@ The table is typed out by ``scripts/results_table.py --rst`` from CI's ``values.
      - mV
      - \
      - \
-     - 15.09
-     - 58.47
-     - 64.99
+     - 21.62
+     - 47.87
+     - 52.6
      - met
      - schematic
    * - model_keepers_agreement
      - ≤ 15
      - %
-     - 3.254
+     - 4.198
      - \
      - \
      - \
@@ -550,9 +551,9 @@ Standby and power
 -----------------
 
 With EN low and the clock stopped, the macro draws 3.00 uA at ff and 85 C (idle
-bench, CI, whole macro on transistors), against 5 uA, and 2.96 uA when EN falls
+bench, CI, whole macro on transistors), against 5 uA, and 2.75 uA when EN falls
 after an armed hot read with the clock stopped high. Average power at 50 MHz with
-alternating reads and writes is 319.8 uW at tt (power bench, CI, whole macro on
+alternating reads and writes is 321.1 uW at tt (power bench, CI, whole macro on
 transistors), against 350 uW, and the comparator's bias is 2.29 uA.
 
 Real-number model
@@ -576,33 +577,33 @@ read of the same corner, datasheet runs:
 corner  temp   model, ns    transistors   error   model, ns    transistors   error
                held off     held off, ns          armed        armed, ns
 ======  =====  ===========  ============  ======  ===========  ============  ======
-tt      0 C    1.025        1.043         1.8 %   0.915        0.953         4.0 %
-tt      27 C   1.045        1.046         0.1 %   0.907        0.938         3.3 %
-tt      55 C   1.065        1.082         1.6 %   0.898        0.933         3.8 %
-tt      85 C   1.099        1.104         0.5 %   0.892        0.922         3.2 %
-ss      0 C    2.379        2.432         2.2 %   2.045        2.130         4.0 %
-ss      27 C   2.347        2.379         1.4 %   1.939        2.020         4.0 %
-ss      55 C   2.311        2.342         1.3 %   1.849        1.929         4.1 %
-ss      85 C   2.287        2.314         1.2 %   1.769        1.848         4.3 %
-ff      0 C    0.503        0.505         0.6 %   0.498        0.479         3.9 %
-ff      27 C   0.518        0.515         0.6 %   0.505        0.483         4.5 %
-ff      55 C   0.544        0.544         0.0 %   0.513        0.503         1.9 %
-ff      85 C   0.563        0.549         2.6 %   0.518        0.499         3.8 %
-sf      0 C    1.042        1.073         2.9 %   1.042        1.048         0.6 %
-sf      27 C   1.067        1.053         1.3 %   1.067        1.017         4.9 %
-sf      55 C   1.073        1.080         0.7 %   1.069        1.039         3.0 %
-sf      85 C   1.080        1.070         0.9 %   1.042        1.017         2.5 %
-fs      0 C    2.293        2.331         1.6 %   1.858        1.924         3.4 %
-fs      27 C   2.226        2.267         1.8 %   1.774        1.833         3.2 %
-fs      55 C   2.191        2.212         1.0 %   1.693        1.756         3.6 %
-fs      85 C   2.154        2.172         0.8 %   1.629        1.687         3.5 %
+tt      0 C    1.007        1.041         3.2 %   0.907        0.950         4.5 %
+tt      27 C   1.026        1.056         2.8 %   0.899        0.939         4.2 %
+tt      55 C   1.063        1.076         1.2 %   0.893        0.929         3.9 %
+tt      85 C   1.067        1.095         2.6 %   0.882        0.917         3.8 %
+ss      0 C    2.288        2.359         3.0 %   1.999        2.088         4.3 %
+ss      27 C   2.263        2.303         1.7 %   1.903        1.980         3.9 %
+ss      55 C   2.224        2.263         1.7 %   1.814        1.890         4.0 %
+ss      85 C   2.195        2.233         1.7 %   1.733        1.808         4.2 %
+ff      0 C    0.509        0.519         2.0 %   0.502        0.496         1.3 %
+ff      27 C   0.540        0.526         2.7 %   0.514        0.496         3.7 %
+ff      55 C   0.556        0.561         0.8 %   0.519        0.518         0.1 %
+ff      85 C   0.577        0.560         3.0 %   0.522        0.508         2.7 %
+sf      0 C    1.085        1.109         2.2 %   1.085        1.087         0.2 %
+sf      27 C   1.089        1.070         1.7 %   1.089        1.037         5.0 %
+sf      55 C   1.090        1.106         1.4 %   1.081        1.071         0.9 %
+sf      85 C   1.093        1.079         1.4 %   1.048        1.029         1.8 %
+fs      0 C    2.219        2.272         2.4 %   1.825        1.890         3.4 %
+fs      27 C   2.175        2.206         1.4 %   1.743        1.800         3.2 %
+fs      55 C   2.128        2.157         1.3 %   1.670        1.725         3.2 %
+fs      85 C   2.094        2.121         1.3 %   1.606        1.658         3.1 %
 ======  =====  ===========  ============  ======  ===========  ============  ======
 
 The armed reads here arm the keepers through a stand-in for the control gate, so
 they are a check of the model and not the comp bench's gain, which runs the real
 logic from a calibration at 27 C. The bitline's capacitance that the model takes is
-55 to 61 fF at the inverter's trip over the corners, the read current there 13 to
-48 uA.
+54 to 61 fF at the inverter's trip over the corners and temperatures, the read
+current there 14 to 57 uA.
 
 Logic
 -----
@@ -630,13 +631,13 @@ The array, row decoder, write drivers and logic are not drawn.
 =====================================  ==============  ============
 cell                                   size (um)       area (um^2)
 =====================================  ==============  ============
-replica                                224.1 x 19.2    4294.5
+replica                                232.7 x 19.2    4457.8
 comparator                             104.6 x 23.2    2428.9
 ladder                                 61.8 x 37.6     2327.7
 keeper with its latch (one column)     42.4 x 13.4     569.5
-strobe (replica bitline)               76.1 x 10.3     782.0
+strobe (replica bitline)               77.5 x 10.3     795.4
 senseref (sense reference)             50.1 x 34.9     1746.8
-core with sixteen keepers                              20693
+core with sixteen keepers                              20869
 =====================================  ==============  ============
 
 .. image:: core_layout.png
@@ -644,7 +645,7 @@ core with sixteen keepers                              20693
 Butterfly
 ---------
 
-The read margin with the read port on is 145 mV at fs, its worst corner (mean less
+The read margin with the read port on is 139 mV at fs, its worst corner (mean less
 three sigma over 30 samples, snm bench, CI, schematic), against 120 mV. The nominal
 butterfly there (snm bench, datasheet runs, schematic):
 

@@ -861,8 +861,9 @@ Keeper's decision in the model
 
 Bitline capacitance measured
    The model bench measures the bitline's capacitance as the difference of the
-   forced bitline's currents going up and down the triangle: 58 fF at the
-   read inverter's trip at tt, 55 to 61 fF over the corners (core extracted). A
+   forced bitline's currents going up and down the triangle: 59 fF at the
+   read inverter's trip at tt, 54 to 61 fF over the corners at 0 to 85 C (core
+   extracted, MN2 at 0.5/0.84). A
    lone selected cell adds about 9 fF to its bitline, an idle one 1.5 fF, and the
    column's devices and the 12 fF of wire the rest. The plan's 25 fF did not count
    the selected cell's channel and inner node, the read inverter's long pull-up

@@ -226,10 +226,11 @@ revised plan that hunted faults across its changed parts.
      - high
      - MP2 widened to 12/0.4 in two fingers against MN2 at 0.42/0.7 and MN3 at
        2.52/0.15, sized at ss and fs first with the stored-1 hold at ff and fs,
-       1.98 V and 85 C as a joint condition.
+       1.98 V and 85 C as a joint condition. MN2 later grew to 0.5/0.84, the same
+       ratio, for its off current's spread at fs (design notes).
      - ``snm`` (read_snm, 30 samples, every corner), ``hold_mismatch``, ``read``
        at ss, ``write`` at fs
-     - yes, 145 mV at fs the lowest
+     - yes, 139 mV at fs the lowest
    * - R16
      - The keeper's sense stage tripped beside the read inverter, so the keeper
        turned on when the read was over and saved 3.9 %.

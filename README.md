@@ -132,8 +132,8 @@ model bench (`scripts/model.py`) simulates the blocks at the corner through the
 sign-off's netlist, writes the parameters to its run folder, runs the model's read
 with the keepers held off and armed, and holds each against the transistor read of
 the same corner (`model_agreement`, and the project's own `model_keepers_agreement`).
-Over the five corners at 0, 27, 55 and 85 C the model's read agrees within 2.9 %
-held off and 4.9 % armed (`make datasheet-plots`, core extracted); the datasheet has
+Over the five corners at 0, 27, 55 and 85 C the model's read agrees within 3.2 %
+held off and 5.0 % armed (`make datasheet-plots`, core extracted); the datasheet has
 the table, and the design notes the model's first forms and their errors.
 
 The logic bench (`scripts/logic.py`) runs `tb/odiram_logic_tb.sv` around the model
@@ -148,7 +148,7 @@ slow and fast Liberty corners with a 5 % derate. The flow's own `make lvs` fails
 installed on this machine, so it is not run.
 
 The datasheet (`doc/datasheet.rst`) gives the pins, timing, operating range, the
-settle time that EN needs before RST_N (5.5 s, set by fs), the sensor levels against
+settle time that EN needs before RST_N (5.6 s, set by fs), the sensor levels against
 the taps, the sign-off table, standby and power, the model's agreement and the core's
 layout, with plots typed out by `scripts/datasheet_plots.py` from
 `make datasheet-plots`.
@@ -157,7 +157,7 @@ layout, with plots typed out by `scripts/datasheet_plots.py` from
 
 Every row of `signoff/odiram.toml` with its limit and the worst figure at each
 corner, from `signoff run signoff/odiram.toml` in `.ci/run` on a clean clone on
-2026-12-25, on this machine's eight cores with six runs at once (30 minutes,
+2026-12-25, on this machine's eight cores with six runs at once (25 minutes,
 SIGNOFF OPEN, its three planted faults caught; `signoff/core.toml` gave SIGNOFF
 PASS). The table is typed out by `scripts/results_table.py` from that run's
 `values.csv`; its last column is the sign-off's own label for the run, or the
@@ -174,19 +174,19 @@ the keepers armed against the transistors' armed read at tt.
 |---|---|---|---|---|---|---|---|---|---|
 | store_typical | ≤ 0 |  | 0 |  |  |  |  | met | schematic |
 | store | ≤ 0 |  | 0 | 0 | 0 | 0 | 0 | met | schematic |
-| read_access | ≤ 3.5 | ns | 1.046 | 2.434 | 0.5493 | 1.07 | 2.174 | met | schematic |
-| read_access_stretch | ≤ 2 | ns | 1.046 | 2.434 | 0.5493 | 1.07 | 2.174 | missed (stretch) | schematic |
+| read_access | ≤ 3.5 | ns | 1.056 | 2.36 | 0.5597 | 1.079 | 2.123 | met | schematic |
+| read_access_stretch | ≤ 2 | ns | 1.056 | 2.36 | 0.5597 | 1.079 | 2.123 | missed (stretch) | schematic |
 | cal_cycles | ≤ 32 | cycles | 20 | 20 | 20 | 30 | 20 | met | schematic |
 | cal_warning_after | ≤ 0 |  | 0 | 0 | 0 | 0 | 0 | met | schematic |
 | cal_offset | reported | mV | -47.31 to 53.69 |  |  |  |  | reported | schematic |
-| cal_threshold_error | reported | mV | -48.15 | -43.93 | -31.85 | -44.26 | -55.01 | reported | schematic |
+| cal_threshold_error | reported | mV | -48.92 | -45.4 | -31.55 | -43.58 | -56.85 | reported | schematic |
 | comp_warning | ≥ 1 |  |  |  | 1 |  |  | met | schematic |
-| comp_gain | ≥ 20 | % |  |  | 4.446 |  |  | missed | schematic |
-| read_snm | ≥ 120 | mV | 230.1 | 199 | 230.5 | 286.1 | 145 | met | schematic |
-| idle_current | ≤ 5 | uA |  |  | 3.002 |  |  | met | schematic |
-| power_avg | ≤ 350 | uW | 319.8 |  |  |  |  | met | schematic |
+| comp_gain | ≥ 20 | % |  |  | 4.961 |  |  | missed | schematic |
+| read_snm | ≥ 120 | mV | 220.9 | 185.3 | 224.5 | 277.7 | 139.1 | met | schematic |
+| idle_current | ≤ 5 | uA |  |  | 3.001 |  |  | met | schematic |
+| power_avg | ≤ 350 | uW | 321.1 |  |  |  |  | met | schematic |
 | power_comparator_bias | ≤ 5 | uA | 2.287 |  |  |  |  | met (stretch) | schematic |
-| model_agreement | ≤ 15 | % | 0.1205 |  |  |  |  | met | model against transistors |
+| model_agreement | ≤ 15 | % | 2.842 |  |  |  |  | met | model against transistors |
 | logic_bench | ≤ 0 |  | 0 |  |  |  |  | met | logic around the model, Icarus |
 | logic_reset | ≤ 0 |  | 0 |  |  |  |  | met | logic around the model, Icarus |
 | flow_violations | ≤ 0 |  | 0 |  |  |  |  | met | OpenROAD flow |
@@ -196,19 +196,19 @@ the keepers armed against the transistors' armed read at tt.
 | clock_stopped_high | ≤ 0 |  | 0 | 0 | 0 | 0 | 0 | met | schematic |
 | write | ≤ 0 |  |  | 0 |  | 0 | 0 | met | schematic |
 | hold_mismatch | ≤ 0 |  |  |  | 0 |  | 0 | met | schematic |
-| hold_sink_margin | ≥ 0 | pA |  |  | 0.4809 |  | -0.01483 | missed | schematic |
+| hold_sink_margin | ≥ 0 | pA |  |  | 1.091 |  | 0.08527 | met | schematic |
 | hold_reads | ≤ 0 |  | 0 | 0 | 0 | 0 | 0 | met | schematic |
-| write_phase_a | ≥ 2.5 | ns | 3.862 | 5.386 | 2.932 | 3.091 | 5.926 | met | schematic |
-| write_phase_b | ≥ 2.5 | ns | 5.005 | 2.875 | 6.15 | 5.467 | 2.663 | met | schematic |
-| phb_after_wz | ≤ 0.2 | V | 0.001683 | -0.0004614 | 0.002878 | -0.0005208 | 0.003215 | met | schematic |
-| access_timeout | ≥ 10 | ns | 19.3 | 26.43 | 15.18 | 14.57 | 29.55 | met | schematic |
+| write_phase_a | ≥ 2.5 | ns | 3.862 | 5.411 | 2.93 | 3.09 | 5.927 | met | schematic |
+| write_phase_b | ≥ 2.5 | ns | 4.991 | 2.859 | 6.135 | 5.439 | 2.641 | met | schematic |
+| phb_after_wz | ≤ 0.2 | V | 0.001668 | 0.0001731 | 0.002283 | -0.0004991 | 0.003242 | met | schematic |
+| access_timeout | ≥ 10 | ns | 19.31 | 26.45 | 15.23 | 14.58 | 29.52 | met | schematic |
 | trip_margin | ≤ 0 |  | 0 | 0 | 0 | 0 | 0 | met | schematic |
 | cal_mismatch | ≥ 1 |  |  |  | 1 |  |  | met | schematic |
 | cal_mismatch_quiet | ≤ 0 |  |  |  | 0 |  |  | met | schematic |
 | keepers_on | ≤ 0 |  |  |  | 0 | 0 | 0 | met | schematic |
 | keepers_one | ≤ 0 |  |  |  | 0 | 0 | 0 | met | schematic |
-| sense_threshold | ≥ 0 | mV |  |  | 15.09 | 58.47 | 64.99 | met | schematic |
-| model_keepers_agreement | ≤ 15 | % | 3.254 |  |  |  |  | met | model against transistors |
+| sense_threshold | ≥ 0 | mV |  |  | 21.62 | 47.87 | 52.6 | met | schematic |
+| model_keepers_agreement | ≤ 15 | % | 4.198 |  |  |  |  | met | model against transistors |
 
 ### Sensor levels
 
@@ -264,16 +264,17 @@ by netgen and extracted, and the planted layout fault fails LVS.
 
 | cell | size (um) | area (um^2) |
 |---|---|---|
-| replica | 224.1 x 19.2 | 4294.5 |
+| replica | 232.7 x 19.2 | 4457.8 |
 | comparator | 104.6 x 23.2 | 2428.9 |
 | ladder | 61.8 x 37.6 | 2327.7 |
 | keeper with its latch (one column) | 42.4 x 13.4 | 569.5 |
-| strobe (replica bitline) | 76.1 x 10.3 | 782.0 |
+| strobe (replica bitline) | 77.5 x 10.3 | 795.4 |
 | senseref (sense reference) | 50.1 x 34.9 | 1746.8 |
-| core with sixteen keepers | | 20693 |
+| core with sixteen keepers | | 20869 |
 
 The replica grew from 3084 um^2 with the rebalanced cell, because each dummy cell
-now carries a 12 um MP2 in two 6 um fingers and a 3 um MN1.
+now carries a 12 um MP2 in two 6 um fingers and a 3 um MN1, and to 4457.8 um^2 with
+MN2 at 0.5/0.84.
 
 The core's own row is the kick on VLEAK when the comparator is enabled and the
 tap moves from code 0 to 5, at 27 C. On the extracted cells it is 0.033 to 0.060
@@ -287,11 +288,11 @@ figures with the replica, ladder and comparator extracted:
 
 | corner | VLEAK | code kept | threshold error | cycles | warning after | largest kick |
 |---|---|---|---|---|---|---|
-| tt | 0.408 V | 3 | -48.2 mV | 20 | 0 | 3.0 mV |
-| ss | 0.367 V | 3 | -43.9 mV | 20 | 0 | 2.7 mV |
-| ff | 0.427 V | 3 | -31.9 mV | 20 | 0 | 3.6 mV |
-| sf | 0.085 V | 5 | -44.3 mV | 30 | 0 | 4.8 mV |
-| fs | 0.378 V | 3 | -55.0 mV | 20 | 0 | 2.5 mV |
+| tt | 0.408 V | 3 | -48.9 mV | 20 | 0 | 3.0 mV |
+| ss | 0.369 V | 3 | -45.4 mV | 20 | 0 | 2.7 mV |
+| ff | 0.427 V | 3 | -31.5 mV | 20 | 0 | 3.6 mV |
+| sf | 0.084 V | 5 | -43.6 mV | 30 | 0 | 4.8 mV |
+| fs | 0.380 V | 3 | -56.8 mV | 20 | 0 | 2.5 mV |
 
 The right code is the highest tap below VLEAK, and every corner keeps it. The
 first drawn comparator kept code 4 at ss and tt, because it dropped WARN 69 ns
@@ -309,9 +310,10 @@ only 818 ns after EN returns. The Design notes give the steps and the sizing
 attempts.
 
 With the keeper, its latch, the replica bitline and the reference drawn and
-extracted, the read access comes to 1.05 ns at tt and 2.43 ns at ss (the results
-table), and the comp bench gives a delay gain of 4.45 % at ff in that run, and
-2.97 % at sf and 22.0 % at fs (`make comp-skew`, the same netlists, extracted).
+extracted, the read access comes to 1.06 ns at tt and 2.36 ns at ss (the results
+table), and the comp bench gives a delay gain of 4.96 % at ff in that run (4.45 %
+before MN2 grew to 0.5/0.84), and 2.97 % at sf and 22.0 % at fs (`make comp-skew`,
+extracted, with MN2 at 0.42/0.7; not run again since).
 On the schematic the same cells gave -1.2 % at ff before the keeper's last
 redrawing, because the replica is set for its drawn wire; earlier forms saved up
 to 30.6 % on the schematic. Drawn in
@@ -329,41 +331,42 @@ logic are the OpenROAD flow, the model bench and the logic bench):
 
 | bench | runs | minutes, all runs | longest run, minutes |
 |---|---|---|---|
-| march | 5 | 81.8 | 16.79 |
-| keepers_one | 90 | 14.8 | 0.23 |
-| cal | 5 | 12.2 | 2.64 |
-| idle | 1 | 7.6 | 7.56 |
-| power | 1 | 5.9 | 5.86 |
-| rowdec | 5 | 4.6 | 0.98 |
-| write | 90 | 4.3 | 0.07 |
-| comp | 1 | 3.9 | 3.94 |
-| cal_mismatch | 30 | 3.9 | 0.17 |
-| hold | 5 | 3.6 | 0.90 |
-| hold_reads | 5 | 3.6 | 0.76 |
-| flow | 1 | 3.3 | 3.33 |
-| offset | 30 | 3.1 | 0.14 |
-| keepers_on | 3 | 2.8 | 0.97 |
-| model | 1 | 1.7 | 1.70 |
-| read | 5 | 1.0 | 0.27 |
-| snm | 150 | 0.9 | 0.01 |
-| hold_mismatch | 60 | 0.9 | 0.02 |
-| trip_margin | 5 | 0.8 | 0.17 |
-| logic | 1 | 0.3 | 0.32 |
-| all | 494 | 161.0 | |
+| march | 5 | 67.0 | 13.93 |
+| keepers_one | 90 | 11.0 | 0.16 |
+| cal | 5 | 8.7 | 1.94 |
+| idle | 1 | 6.1 | 6.08 |
+| power | 1 | 5.1 | 5.15 |
+| write | 90 | 4.6 | 0.07 |
+| rowdec | 5 | 3.8 | 0.83 |
+| flow | 1 | 3.5 | 3.55 |
+| hold | 5 | 3.5 | 0.83 |
+| comp | 1 | 3.4 | 3.45 |
+| hold_reads | 5 | 3.3 | 0.70 |
+| cal_mismatch | 30 | 3.1 | 0.11 |
+| offset | 30 | 2.9 | 0.14 |
+| keepers_on | 3 | 2.4 | 0.87 |
+| model | 1 | 1.7 | 1.67 |
+| snm | 150 | 1.0 | 0.01 |
+| read | 5 | 0.9 | 0.20 |
+| hold_mismatch | 60 | 0.8 | 0.02 |
+| trip_margin | 5 | 0.6 | 0.15 |
+| logic | 1 | 0.3 | 0.35 |
+| all | 494 | 134.0 | |
 
-CI's child processes (build, tests and both sign-offs) used 168.3 CPU minutes
-(164.5 user and 3.7 system, bash `times` at the end of `.ci/run`) against a budget
-of 100, so the budget is not met; `signoff/pending` keeps that. The benches that
-were there before took about 18 % longer than in the run before on the same
-netlists (the march 81.8 minutes against 69.0), as this machine's speed moves
-between runs: one 300 ns window of the march took 188 s and 235 s in two runs. The
-model, logic and flow benches and their two faults added about 7 minutes. The
-clocked sense added about 470 devices to the macro, about 9 % of its devices and so,
-by estimate, of the march's device evaluation, which is 79 % of its analysis at 6.7 Newton
-iterations a time point (design notes, the march's cost by part). A whole-macro run
-holds about 3 GB, so `.ci/run` runs no more jobs at once than the memory holds at
-3.5 GB each. The march runs on the trapezoidal rule under KLU with a 2 ns step
-ceiling; the design notes give the trials.
+CI's child processes (build, tests and both sign-offs) used 140.7 CPU minutes
+(137.1 user and 3.6 system, bash `times` at the end of `.ci/run`) against a budget
+of 100, so the budget is not met; `signoff/pending` keeps that. Three earlier
+clean-clone runs the same day, of the same benches with MN2 at 0.42/0.7 (two) and
+at 0.5/0.84 (one), used 168.3, 187.8 and 177.8 CPU minutes: this machine's speed
+moves CI's CPU time by a third between runs (one 300 ns window of the march took
+188 s and 235 s in two runs of the same deck). The model, logic and flow benches
+and their two faults add about 7 minutes. The clocked sense added about 470 devices
+to the macro, about 9 % of its devices and so, by estimate, of the march's device
+evaluation, which is 79 % of its analysis at 6.7 Newton iterations a time point
+(design notes, the march's cost by part). A whole-macro run holds about 3 GB, so
+`.ci/run` runs no more jobs at once than the memory holds at 3.5 GB each. The march
+runs on the trapezoidal rule under KLU with a 2 ns step ceiling; the design notes
+give the trials.
 
 ## Running it
 
