@@ -13,17 +13,16 @@ butterfly of the snm bench's run at the worst corner, and draws:
 
 import argparse
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
+from scripts.logic import MODEL_AND_LOGIC, run_bench
 from scripts.ngspice_run import value
 
 ROOT = Path(__file__).resolve().parent.parent
-SWEEP_SOURCES = [ROOT / "tb" / "odiram_model_cal_sweep_tb.sv", ROOT / "model" / "odiram_model.sv",
-                 ROOT / "rtl" / "odiram_ctrl.sv", ROOT / "rtl" / "odiram_cal.sv"]
+SWEEP_BENCH = ROOT / "tb" / "odiram_model_cal_sweep_tb.sv"
 CORNERS = ["tt", "ss", "ff", "sf", "fs"]
 COLOURS = {"tt": "black", "ss": "tab:blue", "ff": "tab:red", "sf": "tab:green", "fs": "tab:orange"}
 FIGURES = ["model_access_ns", "transistor_access_ns", "keepers_model_access_ns", "keepers_transistor_access_ns",
@@ -69,15 +68,9 @@ def parse_sweep(text):
 
 
 def calibration_sweep(params, folder, from_mv=0, to_mv=800, step_mv=10):
-    binary = Path(folder) / "cal_sweep.vvp"
-    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(binary), *map(str, SWEEP_SOURCES)], capture_output=True, text=True)
-    if compiled.returncode != 0:
-        raise RuntimeError(f"iverilog: {compiled.stderr.strip()[-300:]}")
-    ran = subprocess.run(["vvp", "-n", str(binary), f"+params={params}", f"+from_mv={from_mv}", f"+to_mv={to_mv}",
-                          f"+step_mv={step_mv}"], capture_output=True, text=True)
-    if ran.returncode != 0 or "FATAL" in ran.stdout + ran.stderr:
-        raise RuntimeError(f"the calibration sweep failed: {(ran.stdout + ran.stderr)[-300:]}")
-    return parse_sweep(ran.stdout)
+    log = run_bench(SWEEP_BENCH, MODEL_AND_LOGIC, params, folder,
+                    (f"+from_mv={from_mv}", f"+to_mv={to_mv}", f"+step_mv={step_mv}"))
+    return parse_sweep(log)
 
 
 def read_taps(params):

@@ -15,13 +15,13 @@ armed through a stand-in for the control gate.
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from scripts.comp import READ_DECK, body, read_deck, step_limit
+from scripts.logic import MODEL_AND_LOGIC, run_bench
 from scripts.ngspice_run import simulate, value
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -29,8 +29,7 @@ BLOCKS_DECK = ROOT / "benches" / "model_blocks.sp"
 INVERTER_DECK = ROOT / "benches" / "model_inverter.sp"
 ROWDEC_DECK = ROOT / "benches" / "rowdec.sp"
 OFFSET_DECK = ROOT / "benches" / "offset.sp"
-MODEL_SOURCES = [ROOT / "tb" / "odiram_model_read_tb.sv", ROOT / "model" / "odiram_model.sv",
-                 ROOT / "rtl" / "odiram_ctrl.sv", ROOT / "rtl" / "odiram_cal.sv"]
+READ_BENCH = ROOT / "tb" / "odiram_model_read_tb.sv"
 
 # the forced bitlines' ramps in benches/model_blocks.sp, in seconds
 RAMP = (2e-9, 12e-9, 22e-9)
@@ -258,20 +257,6 @@ def armed_read_deck(header, netlist):
     return deck("read with the keepers armed", header, netlist, text)
 
 
-def model_read(params_path, folder):
-    """Compile and run the model's read bench in Icarus; its printout."""
-    binary = folder / "model_read.vvp"
-    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(binary), *map(str, MODEL_SOURCES)],
-                              capture_output=True, text=True)
-    if compiled.returncode != 0:
-        raise RuntimeError(f"iverilog: {compiled.stderr.strip()}")
-    ran = subprocess.run(["vvp", "-n", str(binary), f"+params={params_path}"], capture_output=True, text=True, cwd=folder)
-    (folder / "model_read.log").write_text(ran.stdout + ran.stderr)
-    if ran.returncode != 0 or "FATAL" in ran.stdout + ran.stderr:
-        raise RuntimeError(f"the model's read failed: {(ran.stdout + ran.stderr).strip()[-300:]}")
-    return ran.stdout
-
-
 def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     folder, vdd = Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
@@ -309,7 +294,7 @@ def main():
     params["cmp_hysteresis_v"] = value(offset, "hysteresis_mv") / 1000
 
     write_params(params, folder / "model.params")
-    model = model_read(folder / "model.params", folder)
+    model = run_bench(READ_BENCH, MODEL_AND_LOGIC, folder / "model.params", folder)
     # the plain read's waveform is kept in the run folder for the datasheet's plot
     plain = read_deck(header, netlist, False)
     if plain.count("\nrun\n") != 1:

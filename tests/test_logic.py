@@ -24,3 +24,10 @@ def test_a_missing_figure_fails(tmp_path):
     log = logic.run_bench(CASES / "prints_two.sv", [], "none", tmp_path)
     with pytest.raises(ValueError):
         value(log, "reset_unknowns")
+
+
+def test_plus_arguments_reach_the_bench(tmp_path):
+    log = logic.run_bench(CASES / "echoes.sv", [], "none", tmp_path, ("+n=7",))
+    assert value(log, "failures") == 7
+    with pytest.raises(RuntimeError):
+        logic.run_bench(CASES / "echoes.sv", [], "none", tmp_path)
