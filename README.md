@@ -157,7 +157,7 @@ layout, with plots typed out by `scripts/datasheet_plots.py` from
 
 Every row of `signoff/odiram.toml` with its limit and the worst figure at each
 corner, from `signoff run signoff/odiram.toml` in `.ci/run` on a clean clone on
-2026-12-25, on this machine's eight cores with six runs at once (25 minutes,
+2026-12-25, on this machine's eight cores with six runs at once (22 minutes,
 SIGNOFF OPEN, its three planted faults caught; `signoff/core.toml` gave SIGNOFF
 PASS). The table is typed out by `scripts/results_table.py` from that run's
 `values.csv`; its last column is the sign-off's own label for the run, or the
@@ -331,42 +331,42 @@ logic are the OpenROAD flow, the model bench and the logic bench):
 
 | bench | runs | minutes, all runs | longest run, minutes |
 |---|---|---|---|
-| march | 5 | 67.0 | 13.93 |
-| keepers_one | 90 | 11.0 | 0.16 |
-| cal | 5 | 8.7 | 1.94 |
-| idle | 1 | 6.1 | 6.08 |
-| power | 1 | 5.1 | 5.15 |
-| write | 90 | 4.6 | 0.07 |
-| rowdec | 5 | 3.8 | 0.83 |
-| flow | 1 | 3.5 | 3.55 |
-| hold | 5 | 3.5 | 0.83 |
-| comp | 1 | 3.4 | 3.45 |
-| hold_reads | 5 | 3.3 | 0.70 |
-| cal_mismatch | 30 | 3.1 | 0.11 |
-| offset | 30 | 2.9 | 0.14 |
-| keepers_on | 3 | 2.4 | 0.87 |
-| model | 1 | 1.7 | 1.67 |
-| snm | 150 | 1.0 | 0.01 |
-| read | 5 | 0.9 | 0.20 |
-| hold_mismatch | 60 | 0.8 | 0.02 |
-| trip_margin | 5 | 0.6 | 0.15 |
-| logic | 1 | 0.3 | 0.35 |
-| all | 494 | 134.0 | |
+| march | 5 | 59.0 | 12.05 |
+| keepers_one | 90 | 12.0 | 0.20 |
+| cal | 5 | 5.8 | 1.29 |
+| idle | 1 | 4.6 | 4.58 |
+| power | 1 | 4.3 | 4.35 |
+| write | 90 | 4.1 | 0.06 |
+| rowdec | 5 | 3.6 | 0.79 |
+| hold_reads | 5 | 3.4 | 0.72 |
+| cal_mismatch | 30 | 3.3 | 0.14 |
+| flow | 1 | 3.0 | 2.98 |
+| hold | 5 | 2.9 | 0.64 |
+| comp | 1 | 2.8 | 2.77 |
+| offset | 30 | 2.6 | 0.11 |
+| keepers_on | 3 | 2.5 | 0.85 |
+| model | 1 | 1.3 | 1.34 |
+| hold_mismatch | 60 | 0.9 | 0.02 |
+| read | 5 | 0.7 | 0.14 |
+| trip_margin | 5 | 0.7 | 0.14 |
+| snm | 150 | 0.7 | 0.01 |
+| logic | 1 | 0.3 | 0.27 |
+| all | 494 | 118.6 | |
 
-CI's child processes (build, tests and both sign-offs) used 140.7 CPU minutes
-(137.1 user and 3.6 system, bash `times` at the end of `.ci/run`) against a budget
-of 100, so the budget is not met; `signoff/pending` keeps that. Three earlier
+CI's child processes (build, tests and both sign-offs) used 124.7 CPU minutes
+(121.5 user and 3.2 system, bash `times` at the end of `.ci/run`) against a budget
+of 100, so the budget is not met; `signoff/pending` keeps that. Four earlier
 clean-clone runs the same day, of the same benches with MN2 at 0.42/0.7 (two) and
-at 0.5/0.84 (one), used 168.3, 187.8 and 177.8 CPU minutes: this machine's speed
-moves CI's CPU time by a third between runs (one 300 ns window of the march took
-188 s and 235 s in two runs of the same deck). The model, logic and flow benches
-and their two faults add about 7 minutes. The clocked sense added about 470 devices
-to the macro, about 9 % of its devices and so, by estimate, of the march's device
-evaluation, which is 79 % of its analysis at 6.7 Newton iterations a time point
-(design notes, the march's cost by part). A whole-macro run holds about 3 GB, so
-`.ci/run` runs no more jobs at once than the memory holds at 3.5 GB each. The march
-runs on the trapezoidal rule under KLU with a 2 ns step ceiling; the design notes
-give the trials.
+at 0.5/0.84 (two), used 168.3, 187.8, 177.8 and 140.7 CPU minutes: this machine's
+speed moves CI's CPU time by half between runs (the march took 59.0 to 82.8 minutes
+for its five corners, and one 300 ns window of it 188 s and 235 s in two runs of the
+same deck). The model, logic and flow benches and their two faults add about 7
+minutes. The clocked sense added about 470 devices to the macro, about 9 % of its
+devices and so, by estimate, of the march's device evaluation, which is 79 % of its
+analysis at 6.7 Newton iterations a time point (design notes, the march's cost by
+part). A whole-macro run holds about 3 GB, so `.ci/run` runs no more jobs at once
+than the memory holds at 3.5 GB each. The march runs on the trapezoidal rule under
+KLU with a 2 ns step ceiling; the design notes give the trials.
 
 ## Running it
 
