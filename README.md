@@ -312,8 +312,8 @@ attempts.
 With the keeper, its latch, the replica bitline and the reference drawn and
 extracted, the read access comes to 1.06 ns at tt and 2.36 ns at ss (the results
 table), and the comp bench gives a delay gain of 4.96 % at ff in that run (4.45 %
-before MN2 grew to 0.5/0.84), and 2.97 % at sf and 22.0 % at fs (`make comp-skew`,
-extracted, with MN2 at 0.42/0.7; not run again since).
+before MN2 grew to 0.5/0.84), and 2.72 % at sf and 21.4 % at fs (`make comp-skew`,
+the same netlists, extracted).
 On the schematic the same cells gave -1.2 % at ff before the keeper's last
 redrawing, because the replica is set for its drawn wire; earlier forms saved up
 to 30.6 % on the schematic. Drawn in
