@@ -21,8 +21,9 @@ BENCHES = {"failures": ROOT / "tb" / "odiram_logic_tb.sv", "reset_unknowns": ROO
 
 def run_bench(bench, sources, params, folder, plusargs=()):
     """Compile one bench with the sources in Icarus and run it on the model's parameters and
-    any further plus arguments; its printout, also kept beside it as BENCH.log."""
-    folder = Path(folder)
+    any further plus arguments; its printout, also kept beside it as BENCH.log. vvp runs in
+    the folder, so the folder and the parameters are taken as absolute paths."""
+    folder, params = Path(folder).resolve(), Path(params).resolve()
     binary = folder / (Path(bench).stem + ".vvp")
     compiled = subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(bench), *map(str, sources)],
                               capture_output=True, text=True)

@@ -31,3 +31,12 @@ def test_plus_arguments_reach_the_bench(tmp_path):
     assert value(log, "failures") == 7
     with pytest.raises(RuntimeError):
         logic.run_bench(CASES / "echoes.sv", [], "none", tmp_path)
+
+
+def test_a_relative_folder_and_parameters_reach_the_bench(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "run").mkdir()
+    (tmp_path / "run" / "p.txt").write_text("x\n")
+    log = logic.run_bench(CASES / "echoes.sv", [], "run/p.txt", "run", ("+n=3",))
+    assert value(log, "failures") == 3
+    assert (tmp_path / "run" / "echoes.log").is_file()
