@@ -272,8 +272,8 @@ module odiram_model (
 
   // One column's read: BL stepped in time from the start of the word line's edge until RD
   // falls, or until BL has settled where the inverter cannot pull RD down. Returns the time
-  // of RD's fall after the word line's 50% point (or Never), BL at the fire, and whether
-  // the keeper came on.
+  // of RD's fall after the word line's 50% point (or Never), BL where the latch decides
+  // (t_kg), and whether the keeper came on.
   task automatic read_column(input logic s, input int n1, input int n0, input logic armed,
                              output real t_fall, output real v_fire, output logic keep);
     real t, v, dt, i, c, slope, target, q, i_inv, t_end;
@@ -294,7 +294,7 @@ module odiram_model (
         v_fire = v;
         keep = armed && v > v_sense;
       end
-      i = current_at(v, s, n1, n0, wl_on(t), keep && t >= t_kg);
+      i = current_at(v, s, n1, n0, wl_on(t), keep);
       c = at_v(TabC, v);
       dt = t < edge_t[n_edge-1] ? 0.002 : 0.010;
       if (i != 0.0 && 0.005 * c / (i > 0.0 ? i : -i) < dt) dt = 0.005 * c / (i > 0.0 ? i : -i);
@@ -312,7 +312,7 @@ module odiram_model (
       if (v < 0.0) v = 0.0;
       t += dt;
       // settled below the level where the inverter pulls down: RD stays high
-      if (t > edge_t[n_edge-1] && fired && (!keep || t > t_kg) && i_inv <= 0.0 && i * 1.0 / c < 0.001) return;
+      if (t > edge_t[n_edge-1] && fired && i_inv <= 0.0 && i / c < 0.001) return;
     end
   endtask
 
@@ -358,20 +358,19 @@ module odiram_model (
     always @(rd_due[g]) if (rd_due[g] == reads && acc_rd) rd[g] = 1'b0;
   end
 
-  // the end of an access starts the precharge, which takes BL to VSS and RD back high
-  always @(rise_due) if (rise_due == reads) rd = '1;
-
-  // ---------------------------------------------------------------- writes
-  real t_write_start = 0.0;
-  logic [3:0] write_row;
-
   always @(posedge acc_rd) begin : read_strobe
     real t_clk;
     t_clk = $realtime;
     #0.001 start_read(t_clk, a_q, !keep_n);
   end
 
+  // the end of an access starts the precharge, which takes BL to VSS and RD back high
   always @(negedge acc_rd) rise_due <= #(t_pre_after) reads;
+  always @(rise_due) if (rise_due == reads) rd = '1;
+
+  // ---------------------------------------------------------------- writes
+  real t_write_start = 0.0;
+  logic [3:0] write_row;
 
   // The row is read 1 ps after the strobe, once the address register has taken it, and
   // the word at the strobe's fall, from the data register that its rise loaded.

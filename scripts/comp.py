@@ -121,16 +121,41 @@ def ports(netlist_text, block, nets):
     return " ".join(nets[name.lower()] for name in names)
 
 
+# the read bench's two columns, their keepers' KEEP_N and FIRE_B tied to VDD
+HELD_COLUMN = r"(?im)^(XCOL\d+ \S+ \S+) VDD VDD (VREFK \S+ VDD 0 column)$"
+
+
+def arm_columns(text):
+    """The read bench with its two columns' keepers on KEEP_N and FIRE_B."""
+    if len(re.findall(HELD_COLUMN, text)) != 2:
+        raise ValueError("the read bench no longer has two columns with KEEP_N and FIRE_B tied to VDD")
+    return re.sub(HELD_COLUMN, r"\1 KEEP_N FIRE_B \2", text)
+
+
+def replica_strobe():
+    """Deck lines of the replica bitline that fires the keepers' latches, its row raised with
+    row 0 through stand-ins for rowdec's replica drivers, and of the keepers of the other 14
+    columns on KEEP_N and FIRE_B, with the wire estimates of both lines."""
+    return [
+        "* replica bitline, its row lines from stand-ins for rowdec's replica drivers",
+        "XBWLR WL_SRC 0 0 VDD VDD WLR sky130_fd_sc_hd__buf_4",
+        "XBWRR WR_SRC 0 0 VDD VDD WRR sky130_fd_sc_hd__buf_4",
+        "XSTB WLR WRR PRE FIRE_B VDD 0 strobe",
+        "CFIRE_B FIRE_B 0 15f $ wire estimate",
+        "",
+        "* KEEP_N and FIRE_B also drive the keepers of the other 14 columns",
+        *(f"XKLOAD{bit} 0 FIRE_B VREFK KEEP_N VDD 0 keeper" for bit in range(2, 16)),
+        "CKEEP_N KEEP_N 0 20f $ wire estimate",
+    ]
+
+
 def read_deck(header, netlist, keepers, netlist_text="", state=None):
     """The read bench, or with keepers a later copy of it behind the calibration logic and the control gate."""
     text = step_limit(body(READ_DECK))
     if not keepers:
         return f"* read, keepers held off\n.include {header}\n.include {netlist}\n{text}\n.end\n"
 
-    pattern = r"(?im)^(XCOL\d+ \S+ \S+) VDD VDD (VREFK \S+ VDD 0 column)$"
-    if len(re.findall(pattern, text)) != 2:
-        raise ValueError("the read bench no longer has two columns with KEEP_N and FIRE_B tied to VDD")
-    text = re.sub(pattern, r"\1 KEEP_N FIRE_B \2", text)
+    text = arm_columns(text)
     text = "\n".join(shift(line, SYNC_NS) if re.match(r"(?i)\s*(v\w+ .*pwl|meas |\.tran )", line) else line
                      for line in text.split("\n"))
 
@@ -168,15 +193,7 @@ def read_deck(header, netlist, keepers, netlist_text="", state=None):
         f"XCAL {ports(netlist_text, 'odiram_cal', cal_nets)} odiram_cal",
         f"XCTRL {ports(netlist_text, 'odiram_ctrl', ctrl_nets)} odiram_ctrl",
         "",
-        "* replica bitline, its row lines from stand-ins for rowdec's replica drivers",
-        "XBWLR WL_SRC 0 0 VDD VDD WLR sky130_fd_sc_hd__buf_4",
-        "XBWRR WR_SRC 0 0 VDD VDD WRR sky130_fd_sc_hd__buf_4",
-        "XSTB WLR WRR PRE FIRE_B VDD 0 strobe",
-        "CFIRE_B FIRE_B 0 15f $ wire estimate",
-        "",
-        "* KEEP_N and FIRE_B also drive the keepers of the other 14 columns",
-        *(f"XKLOAD{bit} 0 FIRE_B VREFK KEEP_N VDD 0 keeper" for bit in range(2, 16)),
-        "CKEEP_N KEEP_N 0 20f $ wire estimate",
+        *replica_strobe(),
         "CACC_RD ACC_RD 0 10f $ wire estimate",
         "",
         *(f".ic v({node})={level:.4g}" for node, level in (state or {}).items()),

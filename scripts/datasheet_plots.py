@@ -18,6 +18,7 @@ from pathlib import Path
 
 import numpy as np
 
+from scripts import butterfly
 from scripts.logic import MODEL_AND_LOGIC, run_bench
 from scripts.ngspice_run import value
 
@@ -166,11 +167,11 @@ def plot_all(runs, snm_folder, out):
     plt.close(fig)
 
     # butterfly at fs
-    q_of_qb = np.loadtxt(Path(snm_folder) / "butterfly_q_of_qb.txt", ndmin=2)
-    qb_of_q = np.loadtxt(Path(snm_folder) / "butterfly_qb_of_q.txt", ndmin=2)
+    q_in, qb_out = butterfly.load_curve(Path(snm_folder) / butterfly.QB_OF_Q)
+    qb_in, q_out = butterfly.load_curve(Path(snm_folder) / butterfly.Q_OF_QB)
     fig, ax = plt.subplots(figsize=(4.4, 4.0), dpi=80)
-    ax.plot(qb_of_q[:, 0], qb_of_q[:, 1], label="QB against Q")
-    ax.plot(q_of_qb[:, 1], q_of_qb[:, 0], label="Q against QB")
+    ax.plot(q_in, qb_out, label="QB against Q")
+    ax.plot(q_out, qb_in, label="Q against QB")
     ax.set_xlabel("Q (V)")
     ax.set_ylabel("QB (V)")
     ax.set_title("butterfly, read port on, fs (schematic)")

@@ -90,13 +90,13 @@ def main():
     for block in BLOCKS:
         results, logs = flow(block, folder)
         route = route_violations((logs / "5_2_route.log").read_text())
-        for corner in CORNERS:
-            text = timing(block, results, folder, corner)
+        texts = {corner: timing(block, results, folder, corner) for corner in CORNERS}
+        for corner, text in texts.items():
             block_slack = worse_slack(text)
             worst[corner] = min(worst[corner], block_slack)
-            if corner == "slow":
-                antennas = antenna_violations(text)
             print(f"{block}_slack_{corner}_ns = {block_slack:.4g}")
+        # the antenna check reads the routed layout, which is the same at both corners
+        antennas = antenna_violations(texts["slow"])
         print(f"{block}_violations = {route + antennas}")
         violations += route + antennas
     print(f"violations = {violations}")

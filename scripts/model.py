@@ -14,13 +14,12 @@ armed through a stand-in for the control gate.
 """
 
 import os
-import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from scripts.comp import READ_DECK, body, read_deck, step_limit
+from scripts.comp import READ_DECK, arm_columns, body, read_deck, replica_strobe, step_limit
 from scripts.logic import MODEL_AND_LOGIC, run_bench
 from scripts.ngspice_run import simulate, value
 
@@ -215,7 +214,7 @@ echo "t_b_end_ns = $&t_b_end"
 """
 
 
-def sensor_text(vdd_param="{vdd}"):
+def sensor_text():
     """Replica and the six taps, each selected through kit ties, solved as one operating point."""
     lines = ["VDD VDD 0 {vdd}", "XREP VLEAK VDD 0 replica", ".nodeset V(VLEAK)={vdd}",
              "XTIE 0 0 VDD VDD HI LO sky130_fd_sc_hd__conb_1"]
@@ -235,23 +234,12 @@ def armed_read_deck(header, netlist):
     """The read bench with the keepers armed: KEEP_N falls 0.2 ns ahead of the precharge's
     release, as the control gate and the row decoder order them, and the replica row, raised
     with row 0, fires the sense latches through the strobe, which also drives 14 more keepers."""
-    text = step_limit(body(READ_DECK))
-    pattern = r"(?im)^(XCOL\d+ \S+ \S+) VDD VDD (VREFK \S+ VDD 0 column)$"
-    if len(re.findall(pattern, text)) != 2:
-        raise ValueError("the read bench no longer has two columns with KEEP_N and FIRE_B tied to VDD")
-    text = re.sub(pattern, r"\1 KEEP_N FIRE_B \2", text)
+    text = arm_columns(step_limit(body(READ_DECK)))
     armed = [
         "* the keepers armed through a stand-in for the control gate",
         "VKN KN_SRC 0 PWL(0 {vdd} 1.9n {vdd} 2n 0 12n 0 12.1n {vdd})",
         "XBKN KN_SRC 0 0 VDD VDD KEEP_N sky130_fd_sc_hd__buf_4",
-        "CKEEP_N KEEP_N 0 20f $ wire estimate",
-        "* replica bitline, its row lines from stand-ins for rowdec's replica drivers",
-        "XBWLR WL_SRC 0 0 VDD VDD WLR sky130_fd_sc_hd__buf_4",
-        "XBWRR WR_SRC 0 0 VDD VDD WRR sky130_fd_sc_hd__buf_4",
-        "XSTB WLR WRR PRE FIRE_B VDD 0 strobe",
-        "CFIRE_B FIRE_B 0 15f $ wire estimate",
-        "* KEEP_N and FIRE_B also drive the keepers of the other 14 columns",
-        *(f"XKLOAD{bit} 0 FIRE_B VREFK KEEP_N VDD 0 keeper" for bit in range(2, 16)),
+        *replica_strobe(),
     ]
     text = text.replace(".control", "\n".join(armed) + "\n.control", 1)
     return deck("read with the keepers armed", header, netlist, text)
@@ -265,10 +253,11 @@ def main():
     blocks = simulate(deck("model blocks", header, netlist, body(BLOCKS_DECK)), folder / "blocks.sp")
     params = {"vdd_v": vdd}
     simulate(deck("model inverter", header, netlist, body(INVERTER_DECK)), folder / "inverter.sp")
-    params.update(block_parameters(read_table(folder / "blocks.txt"), read_inverter(folder / "inverter.txt"), vdd))
+    tables = read_table(folder / "blocks.txt")
+    params.update(block_parameters(tables, read_inverter(folder / "inverter.txt"), vdd))
     t_wl = value(blocks, "t_wl_ns")
     params["wl_edge_ns"] = EDGE
-    params["wl_on"] = word_line_edge(read_table(folder / "blocks.txt"), t_wl)
+    params["wl_on"] = word_line_edge(tables, t_wl)
     params["t_fire_ns"] = (value(blocks, "t_fire_s") - t_wl) * 1e9
     params["t_kg_ns"] = (value(blocks, "t_kg_s") - t_wl) * 1e9
     params["v_sense"] = value(blocks, "vref_v")
