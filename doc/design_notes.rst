@@ -879,6 +879,26 @@ Icarus and the model
    falling edge when RST_N starts at 0 from its declaration, so the benches start
    RST_N and EN unknown and drive them at 1 ns, as a supply's rise would.
 
+First runs of the logic's flow
+   The stock flow on ``odiram_ctrl`` first stopped in clock-tree synthesis: on a
+   60 um core the detailed placer could not legalise the hold buffers (DPL-0036),
+   and the resizer hit its buffer limit on 59 hold endpoints (RSZ-0060). The
+   endpoints were the data and address inputs, taken with no hold time against a
+   clock 0.31 ns late through its gate at the fast corner, and RST_N, which also
+   opens the strobes' latches and so met a clock-gating check at the falling edge.
+   The constraints now give the user's inputs 0.5 ns of hold (the datasheet's), RD
+   0.6 ns after the strobe's fall (the precharge starts 0.65 ns or more after it,
+   row decoder bench at ff), and RST_N, an asynchronous reset released while the
+   clock is low, no timed path; the die is 120 um. Both blocks then routed with no
+   violation (hand runs of the flow, then the flow bench).
+
+Icarus runner in a relative folder
+   Once the logic bench, the model's read and the calibration sweep shared one
+   Icarus runner, which runs vvp in the bench's folder, ``make datasheet-plots``
+   gave its folders as relative paths and vvp could not open the compiled bench.
+   The runner now takes the folder and the parameter file as absolute paths, and a
+   test runs it from a relative folder.
+
 Benches and tools
 -----------------
 

@@ -331,34 +331,34 @@ logic are the OpenROAD flow, the model bench and the logic bench):
 
 | bench | runs | minutes, all runs | longest run, minutes |
 |---|---|---|---|
-| march | 5 | 59.0 | 12.05 |
-| keepers_one | 90 | 12.0 | 0.20 |
-| cal | 5 | 5.8 | 1.29 |
-| idle | 1 | 4.6 | 4.58 |
-| power | 1 | 4.3 | 4.35 |
-| write | 90 | 4.1 | 0.06 |
-| rowdec | 5 | 3.6 | 0.79 |
-| hold_reads | 5 | 3.4 | 0.72 |
-| cal_mismatch | 30 | 3.3 | 0.14 |
-| flow | 1 | 3.0 | 2.98 |
-| hold | 5 | 2.9 | 0.64 |
-| comp | 1 | 2.8 | 2.77 |
-| offset | 30 | 2.6 | 0.11 |
-| keepers_on | 3 | 2.5 | 0.85 |
-| model | 1 | 1.3 | 1.34 |
+| march | 5 | 55.7 | 11.51 |
+| keepers_one | 90 | 10.9 | 0.15 |
+| cal | 5 | 5.4 | 1.31 |
+| idle | 1 | 5.2 | 5.24 |
+| power | 1 | 4.3 | 4.31 |
+| hold_reads | 5 | 4.1 | 0.92 |
+| rowdec | 5 | 4.0 | 0.92 |
+| write | 90 | 3.8 | 0.06 |
+| cal_mismatch | 30 | 3.3 | 0.15 |
+| comp | 1 | 3.1 | 3.15 |
+| hold | 5 | 3.1 | 0.69 |
+| flow | 1 | 2.9 | 2.91 |
+| keepers_on | 3 | 2.6 | 0.89 |
+| offset | 30 | 2.4 | 0.09 |
+| model | 1 | 1.4 | 1.40 |
 | hold_mismatch | 60 | 0.9 | 0.02 |
-| read | 5 | 0.7 | 0.14 |
+| read | 5 | 0.8 | 0.18 |
+| snm | 150 | 0.8 | 0.01 |
 | trip_margin | 5 | 0.7 | 0.14 |
-| snm | 150 | 0.7 | 0.01 |
-| logic | 1 | 0.3 | 0.27 |
-| all | 494 | 118.6 | |
+| logic | 1 | 0.2 | 0.25 |
+| all | 494 | 115.7 | |
 
-CI's child processes (build, tests and both sign-offs) used 124.7 CPU minutes
-(121.5 user and 3.2 system, bash `times` at the end of `.ci/run`) against a budget
-of 100, so the budget is not met; `signoff/pending` keeps that. Four earlier
+CI's child processes (build, tests and both sign-offs) used 121.7 CPU minutes
+(118.3 user and 3.4 system, bash `times` at the end of `.ci/run`) against a budget
+of 100, so the budget is not met; `signoff/pending` keeps that. Five earlier
 clean-clone runs the same day, of the same benches with MN2 at 0.42/0.7 (two) and
-at 0.5/0.84 (two), used 168.3, 187.8, 177.8 and 140.7 CPU minutes: this machine's
-speed moves CI's CPU time by half between runs (the march took 59.0 to 82.8 minutes
+at 0.5/0.84 (three), used 168.3, 187.8, 177.8, 140.7 and 124.7 CPU minutes: this
+machine's speed moves CI's CPU time by half between runs (the march took 55.7 to 82.8 minutes
 for its five corners, and one 300 ns window of it 188 s and 235 s in two runs of the
 same deck). The model, logic and flow benches and their two faults add about 7
 minutes. The clocked sense added about 470 devices to the macro, about 9 % of its
