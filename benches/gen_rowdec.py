@@ -106,6 +106,9 @@ def main(path):
                f"v(AQ0) v(TIMEOUT) {others}")
     out.append("* The print step would cap every step at 50 ps. Steps of up to 0.2 ns moved no figure")
     out.append("* by more than 1% and run in a third of the time.")
+    out.append("* KLU: the same figures at ss and a third less CPU; at tt phase A moved 1.4%, within")
+    out.append("* the 0.2 ns steps (design notes, the sign-off's CPU by bench)")
+    out.append(".options klu")
     out.append(f".tran 50p {STOP}n 0 0.2n")
     out.append("")
 

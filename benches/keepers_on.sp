@@ -122,7 +122,9 @@ XKLOAD15 0 FIRE_B VREFK KEEP_N VDD 0 keeper
 .save v(xcell1.q) v(xcell2.q) v(xcell3.q) v(xcell4.q) v(xcell5.q) v(xcell6.q) v(xcell7.q) v(xcell8.q) v(xcell9.q) v(xcell10.q) v(xcell11.q) v(xcell12.q) v(xcell13.q) v(xcell14.q) v(xcell15.q)
 * KLU gives the default solver's answer in three quarters of the time here
 .options klu
-.tran 10p 82n 0 50p
+* A 100 ps ceiling: a third less CPU than 50 ps, with the stored 1's RD within 0.4 mV and
+* KEEP_N's level in the read within 4 mV (ff)
+.tran 10p 82n 0 100p
 
 .control
 set num_threads=1

@@ -119,7 +119,10 @@ XTHR BLTD FIRE_T VREFK KEEP_N VDD 0 keeper
 
 .save v(VDD) v(BL) v(RD) v(FIRE_B) v(xcol.xkeep.kg) v(BLT) v(FIRE_T) v(xthr.kg) v(VREFK)
 * the read lasts the whole high half of the clock, 10 ns from the edge at 2.1 ns
-.tran 5p 12.1n 0 25p
+* KLU and a 50 ps step ceiling: a third less CPU than the default solver with 25 ps, the
+* bitline's peak within 0.6 mV and the sense offset within 0.01 mV (four samples at ff)
+.options klu
+.tran 5p 12.1n 0 50p
 
 .control
 set num_threads=1

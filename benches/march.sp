@@ -24,7 +24,8 @@ xdut vdd 0 clk rst_n en cs we a0 a1 a2 a3
 .options klu
 * The print step is 0.5 ns, and between edges the step may reach 2 ns: 6% less CPU
 * at tt with every DOUT edge within 0.1 ps (design notes, step ceilings)
-.tran 0.5n 1420n 0 2n
+* The run ends at the rising edge after the last read's sample (1359 ns)
+.tran 0.5n 1360n 0 2n
 .control
 set num_threads=1
 run

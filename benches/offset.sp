@@ -15,7 +15,9 @@ VLEAK VLEAK 0 PWL(0 {0.25*vdd - 0.15} 1u {0.25*vdd - 0.15} 19.75u {0.25*vdd + 0.
 
 .option gmin=1e-15
 
-.tran 2n 38.5u
+* 10 ns steps are 0.16 mV of the ramp: the offset and hysteresis came within 0.1 mV of
+* 2 ns steps, in a quarter of the time (tt, one sample)
+.tran 10n 38.5u
 
 .control
 set num_threads=1

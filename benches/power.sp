@@ -17,7 +17,8 @@ vddc vddc 0 {vdd}
 .option gmin=1e-15
 * KLU gives the default solver's answer in about half the time on the whole macro
 .options klu
-.tran 0.5n 440n
+* the run ends with the measured window; the stimulus's later cycles are not simulated
+.tran 0.5n 360n
 .control
 set num_threads=1
 run

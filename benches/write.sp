@@ -81,9 +81,12 @@ CRD RD 0 5f
 
 .save v(VDD) v(BL) v(WZ0) v(xcell0.q) v(xcell0.qb)
 * Gear with a 50 ps ceiling matched the old 5 ps trapezoidal run within 1 mV on Q
-* and 2 ps on the bitline edges (ten samples at fs), in a quarter of the time
+* and 2 ps on the bitline edges (ten samples at fs), in a quarter of the time. A 100 ps
+* ceiling under KLU gave Q within 0.2 mV and the edges within 2 ps of it (two samples at
+* fs), in 30% less time.
 .option method=gear
-.tran 50p 40n
+.options klu
+.tran 100p 40n
 
 .control
 set num_threads=1

@@ -10,9 +10,15 @@ from scripts.ngspice_run import simulate, value
 ROOT = Path(__file__).resolve().parent.parent
 CAL_DECK = ROOT / "benches" / "cal.sp"
 READ_DECK = ROOT / "benches" / "read.sp"
-# the search state is taken in a low clock phase after calibration, and the hot read
-# follows three clock cycles in which the warning passes the synchroniser
-STATE_TIME = "3.185u"
+# The search state is taken in a low clock phase once the search has ended, and the hot
+# read follows three clock cycles in which the warning passes the synchroniser. At 27 C
+# the search ends within 1.2 us at every corner (cal bench: 20 or 30 cycles from the
+# release of reset at 600 ns), so the run stops at 1.4 us; the cal bench's 2 us watch for
+# a warning after the search is a row of its own and is not repeated here.
+CAL_STOP = "1.4u"
+CAL_LAST = "1.39e-6"
+STATE_TIME = "1.385u"
+STATE_TIME_S = 1.385e-6
 SYNC_NS = 15
 SYNC_EDGES = (2.1, 7.1, 12.1)
 # the hot read may take 25 ps steps, and so does the read with the keepers held off
@@ -73,9 +79,18 @@ def state_nodes(netlist_text, instance="xcal", block="odiram_cal"):
     return nodes
 
 
+def search_only(text):
+    """The calibration deck cut short at CAL_STOP: its .tran and its samples at the end of the watch move there."""
+    text, runs = re.subn(r"(?m)^(\.tran\s+\S+\s+)3\.2u(\s)", rf"\g<1>{CAL_STOP}\2", text)
+    text, samples = re.subn(r"(?<![\w.])3\.19e-6\b", CAL_LAST, text)
+    if runs != 1 or samples == 0:
+        raise ValueError("the calibration deck no longer runs to 3.2 us with its samples at 3.19 us")
+    return text
+
+
 def cal_deck(header, netlist, nodes):
-    """The calibration bench, printing every flop node of the search once the clock is low at the end."""
-    text = body(CAL_DECK)
+    """The calibration bench up to CAL_STOP, printing every flop node of the search once the clock is low there."""
+    text = search_only(body(CAL_DECK))
     saves = "\n".join(f".save v({node})" for node in nodes)
     measures = "\n".join(f"meas tran state{index} find v({node}) at={STATE_TIME}\necho \"state{index} = $&state{index}\""
                           for index, node in enumerate(nodes))
@@ -220,6 +235,8 @@ def search_state(header, netlist, netlist_text, folder, vdd):
     cal = simulate(cal_deck(header, netlist, nodes), folder / "cal27.sp")
     if value(cal, "cal_fail") != 0:
         raise ValueError("the search at 27 C failed")
+    if not value(cal, "t_done") < STATE_TIME_S:
+        raise ValueError("the search at 27 C had not ended where its state is taken")
     if not clock_low(value(cal, "state_clk_v"), vdd):
         raise ValueError("the clock is not low where the search state is taken")
     return cal, {node: value(cal, f"state{index}") for index, node in enumerate(nodes)}

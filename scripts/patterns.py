@@ -22,12 +22,13 @@ def checkerboard(row):
 
 
 def march():
-    """Checkerboard written and read back, then its inverse."""
+    """Checkerboard written and read back, then its inverse, and one idle cycle in which the
+    last read is sampled."""
     cycles = [IDLE] * RESET_CYCLES
     for invert in (0, MASK):
         cycles += [(1, 1, row, checkerboard(row) ^ invert) for row in range(WORDS)]
         cycles += [(1, 0, row, checkerboard(row) ^ invert) for row in range(WORDS)]
-    return cycles + [IDLE] * 2
+    return cycles + [IDLE]
 
 
 def alternating(pairs=8):

@@ -117,6 +117,22 @@ def test_cal_deck_prints_each_state_node_in_a_low_clock_phase():
     assert f"meas tran state_clk find v(clk) at={comp.STATE_TIME}" in text
 
 
+def test_cal_deck_stops_after_the_search_with_its_samples_moved():
+    text = comp.cal_deck("header.spice", "cells.spice", ["xcal.x36.a_1108_47#"])
+    assert ".tran 1n 1.4u 0 5n" in text and "3.2u" not in text
+    assert "3.19e-6" not in text and "meas tran code0 find v(tap0) at=1.39e-6" in text
+    # the state is taken in a low phase of the cal bench's clock (rising at 10 ns + n x 20 ns)
+    phase = (comp.STATE_TIME_S * 1e9 - 10) % 20
+    assert 10.1 < phase < 20
+
+
+def test_search_only_fails_on_a_deck_of_another_length():
+    with pytest.raises(ValueError):
+        comp.search_only(".tran 1n 5u 0 5n\nmeas tran x find v(a) at=3.19e-6\n")
+    with pytest.raises(ValueError):
+        comp.search_only(".tran 1n 3.2u 0 5n\nmeas tran x find v(a) at=4e-6\n")
+
+
 def test_clock_low_takes_the_undershoot_and_rejects_a_high_or_garbled_level():
     assert comp.clock_low(0.0, 1.98)
     assert comp.clock_low(-2.9e-5, 1.98)

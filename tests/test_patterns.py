@@ -1,4 +1,5 @@
 import re
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -109,3 +110,10 @@ def test_preload_needs_an_instance_name():
     for name in ("", "x arr"):
         with pytest.raises(ValueError):
             patterns.preload(name)
+
+
+def test_march_deck_runs_past_the_last_sample_and_no_further_than_a_cycle():
+    deck = (Path(__file__).resolve().parent.parent / "benches" / "march.sp").read_text()
+    stop_ns = float(re.search(r"(?m)^\.tran\s+\S+\s+([\d.]+)n", deck).group(1))
+    last = max(at for at, _ in patterns.read_samples(patterns.march(), 20.0)) * 1e9
+    assert last < stop_ns <= last + patterns.PERIOD_NS
