@@ -68,6 +68,42 @@ Native-input read inverter
    lvt input instead, which trips near 0.64 V at ss and leaves 0.24 V under the
    bitline ceiling, short of the 0.3 V budget.
 
+Read inverter's trip and the bitline's load
+   The budgets ask for 0.3 V between the bitline's ceiling and the read
+   inverter's trip at ss and fs, and for 25 fF on the bitline. Copies of the
+   read bench at ss (1.62 V, 0 C) and fs (1.62 V, 85 C), schematic with the
+   keeper extracted, each with a forced-triangle deck of a whole column for the
+   bitline's capacitance at the trip (as in the model bench), gave:
+
+   ===========================  =========  =========  ========  =======  ========
+   read inverter, column        margin at  margin at  C_BL at   access   note
+                                ss, V      fs, V      ss        at ss
+   ===========================  =========  =========  ========  =======  ========
+   lvt 2.0/0.15, hvt 0.42/1.0   0.242      0.317      57.8 fF   2.36 ns  kept
+   pull-up length 2.0           0.235      0.317      61.4 fF   2.51 ns
+   pull-up length 0.5           0.208      0.302      56.0 fF   2.33 ns
+   pull-down 1.0 um             0.197      0.251      55.7 fF   2.88 ns
+   pull-down 4.0 um             0.274      0.345      61.7 fF   2.09 ns
+   pull-down 6.0 um             0.285                 65.6 fF   2.01 ns
+   pull-down 8.0 um             0.288                 69.6 fF   2.01 ns
+   precharge nfet 0.42 um       0.243                 57.5 fF   2.34 ns
+   column without its keeper    0.256                 48.9 fF   2.08 ns  analysis
+   ===========================  =========  =========  ========  =======  ========
+
+   A wider lvt pull-down brings the trip towards the lvt threshold at ss and
+   0 C (0.58 V with 8 um) while its gate lowers the ceiling, so the margin stops
+   near 0.29 V; the hvt pull-up's length barely moves the trip. The native input
+   (above) reaches 0.27 V of trip at 28 to 50 uA a column. The kept inverter
+   stays: every wider pull-down adds to a bitline already over its budget, and
+   its leakage into RD at ff was not measured.
+
+   The bitline cannot reach 25 fF with sixteen cells on it: a selected cell adds
+   about 9 fF and each idle one 1.5 fF (model bench), 31.5 fF in all, before the
+   12 fF of wire, the keeper's 9 fF (the difference with the keeper taken out)
+   and the inverter and precharge. The three levers on the column's own devices
+   (pull-up length, pull-down width, precharge width) save at most 2.1 fF, each
+   at a cost in margin or access.
+
 Keeper sense load gated by KEEP_N
    With the sense stage's pull-up gated by KEEP_N, SENSE could stay low from the
    previous read and fire the keeper at the start of the next one. The load's gate
@@ -336,6 +372,32 @@ Standby current in the row decoder
    pfet_01v8_hvt, and the 48 line drivers rest with their pull-ups off. Their
    pull-ups are now hvt, which brought the decoder's standby current to 2.0 uA and
    CLK to WL at ss from 1.00 to 1.06 ns.
+
+Decoder delay over its budget
+   CLK to WL was 1.206 ns at ss against the plan's 1.0 ns, the write cycle being
+   the slower (rowdec bench at ss, 1.62 V, 0 C, schematic, with the node
+   crossings printed). In the write cycle ACC_WR rose 0.405 ns after CLK, as it
+   carries the sixteen data-register clocks and the write drivers, ACTIVE 0.23 ns
+   later, WL_EN at 0.86 ns, WL_B at 0.95 ns and WL at 1.13 ns; in the read cycle
+   the address flops switched 0.46 to 0.49 ns after CLK, the predecode lines at
+   0.73 ns and WL_EN, held back to follow them, at 0.81 ns. Three levers were
+   tried on copies of the row decoder (hand runs of the ss deck):
+
+   * WL's driver from 1.2/2.4 to 2.0/4.8 um and its NAND3 from 1.0/0.65 to
+     1.5/1.0 um: 1.133 ns, 73 ps less, with unselected rows under 1.3 mV at every
+     corner and phase A and B unchanged (``signoff sim`` at all five corners:
+     0.773, 1.133, 0.658, 0.961 and 0.928 ns at tt, ss, ff, sf and fs). The
+     wider hvt pull-ups add about 3 nA of standby at ff. This is kept.
+   * With it, the read strobe's second inverter from 0.42/0.84 to 0.65/1.3 um:
+     WL_EN moved 8 ps and the write cycle not at all, 1.133 ns.
+   * With both, the predecode NOR from 1.2/6.0 to 1.6/8.0 um and the address
+     inverters from 1.0/2.0 to 1.5/3.0 um: the predecode lines moved by under
+     1 ps, as the address flops' clock to output sets them, 1.133 ns.
+
+   The rest is the write strobe's 0.4 ns through the data clocks and the address
+   flops' 0.47 ns, each followed by four gates. Reaching 1.0 ns would take the
+   data registers' clock off ACC_WR and the predecode before the address
+   registers, a change of the control logic and the decoder's plan.
 
 Large steps across the WZ edge
    With the WZ race mended, the CI march still read eleven words as 0xFFFF at tt
@@ -1058,6 +1120,53 @@ The march's cost by part
    costs about its share of the devices, some 9 %. The same deck took 188 s and
    235 s in two runs on this machine, which is how far its speed moves CI's CPU
    time between runs.
+
+Kit devices carry their model bins
+   Each MOSFET of the kit is a subcircuit that holds its own binned model cards
+   (48 for nfet_01v8, pfet_01v8 and pfet_01v8_hvt, 40 and 42 for the lvt
+   devices), because the cards read the instance's width. ngspice copies every
+   card into every instance: a deck of 1000 identical nfet_01v8 held 780 MB, and
+   the macro's decks hold about 3 GB. In a timing test of 1000 nfets, each
+   loading a resistor and a capacitor through 20 ns of gate pulses (hand runs,
+   tt), the kit's devices took 15.1 s of analysis against 7.9 s for the same
+   devices on one global copy of the cards with the instance's width written in,
+   with the same 4294 iterations and the same node voltages to seven digits, so
+   about half of each Newton iteration's device time is spent walking the unused
+   copies. The global copy is a test of the cost only: the sign-off loads the
+   kit's own library, and the project's netlists place the kit's devices.
+
+   Side by side runs do not add to it: six copies of a 400 ns march window at
+   once took 221 to 223 s of CPU each, against 225 s for one beside lighter runs
+   (hand runs, tt). The spread of CI's CPU time between runs on this machine
+   comes from the machine, not from the number of runs at once.
+
+The sign-off's CPU by bench
+   With the march at about 11 minutes a corner, the other benches had about 60
+   CPU minutes in the clean-clone run of the last model and flow commit, against
+   the 40 that the plan leaves them. Steps and solvers were tried bench by bench
+   on copies of the CI decks (hand runs, one corner each), keeping a change only
+   where every printed figure stayed within the bench's own accuracy:
+
+   ===========  ============================================  =====================  ============================================
+   bench        change                                        CPU                    figures
+   ===========  ============================================  =====================  ============================================
+   offset       10 ns steps, not 2 ns                         6.1 to 1.4 s           offset and hysteresis within 0.1 mV
+   keepers_one  KLU, 50 ps ceiling                            6.3-10.8 to 4.2-5.1 s  BL peak within 0.6 mV, offset within 0.01 mV
+   rowdec       KLU                                           48 to 33 s at ss       the same at ss; at tt phase A 1.4% shorter
+   keepers_on   100 ps ceiling, not 50 ps                     50 to 34 s at ff       errors 0, RD of a 1 within 0.4 mV
+   write        KLU, 100 ps ceiling                           2.6-3.0 to 1.9 s       Q within 0.2 mV, edges within 2 ps
+   power        run ends with the window                      267 to 213 s           the same 321.07 uW
+   comp, idle   search state taken at 1.385 us, not 3.185 us  77 to about 38 s each  the same code and figures (comp 4.96%)
+   march        one idle cycle at the end, not two (1360 ns)  about 3%               the last read is sampled at 1359 ns
+   hold_reads   2 or 5 ns ceiling                             no gain                not taken
+   hold         5 us ceiling                                  8% less                not taken
+   idle         50 ns ceiling                                 no gain                not taken
+   offset       KLU                                           slower                 not taken
+   ===========  ============================================  =====================  ============================================
+
+   The idle bench's quiet deck spends three quarters of its 809 time points in
+   the first 200 ns, where the macro resets, writes and reads, so its stopped
+   clock costs little.
 
 Power and standby figures that moved with the solver
    Under KLU the power bench gave 361.1 uW at tt against 354.9 uW under the
