@@ -166,15 +166,12 @@ def main(path):
     lines.append("* Each line carries sixteen cell gates and about 10 fF of wire. The NAND3 stays small")
     lines.append("* to spare the predecode lines. WZ carries the sixteen wide MN1 gates, whose Miller charge")
     lines.append("* slowed its fall until PHB overtook it in the march, so its driver is larger.")
-    lines.append("* WL's driver and NAND3 are 1.7 and 1.5 times WR's: the rise of WL sets the decoder's")
-    lines.append("* delay, 73 ps less at ss (rowdec bench).")
     lines.append("* The line drivers rest with their outputs low, and a short standard pfet leaks about")
     lines.append("* 50 nA/um at ff and 85 C, so their pull-ups are hvt (under 0.1 nA/um).")
-    sizes = {"WL": (1.5, 1.0, 2.0, 4.8), "WZ": (2.0, 1.3, 3.0, 6.0), "WR": (1.0, 0.65, 1.2, 2.4)}
     for row in range(ROWS):
         low, high = f"PL{row & 3}", f"PH{row >> 2}"
         for line, enable in (("WL", "WL_EN"), ("WZ", "WZ_EN"), ("WR", "WR_EN")):
-            gate_n, gate_p, driver_n, driver_p = sizes[line]
+            gate_n, gate_p, driver_n, driver_p = (2.0, 1.3, 3.0, 6.0) if line == "WZ" else (1.0, 0.65, 1.2, 2.4)
             nand(f"{line}_B{row}", [enable, low, high], gate_n, gate_p, f"{line}{row}")
             inv(f"{line}{row}", f"{line}_B{row}", driver_n, driver_p, pull_up=PHVT)
 
