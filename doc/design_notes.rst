@@ -387,9 +387,14 @@ Decoder delay over its budget
      1.5/1.0 um: 1.133 ns, 73 ps less, with unselected rows under 1.3 mV at every
      corner and phase A and B unchanged (``signoff sim`` at all five corners:
      0.773, 1.133, 0.658, 0.961 and 0.928 ns at tt, ss, ff, sf and fs). The
-     wider hvt pull-ups add about 3 nA of standby at ff. This is kept.
-   * With it, the read strobe's second inverter from 0.42/0.84 to 0.65/1.3 um:
-     WL_EN moved 8 ps and the write cycle not at all, 1.133 ns.
+     wider hvt pull-ups add about 3 nA of standby at ff, but the larger gates
+     on WL_EN and the predecode lines raised the power bench at tt from 321.1 to
+     324.8 uW (clean-clone CI runs before and after). At 50 MHz the read ends
+     with WL up at 1.2 ns and RD down 2.4 ns later, over 6 ns before the clock
+     falls, so the 73 ps buy nothing that the macro uses, and the drivers went
+     back to 1.2/2.4 um.
+   * With the wider WL driver, the read strobe's second inverter from 0.42/0.84
+     to 0.65/1.3 um: WL_EN moved 8 ps and the write cycle not at all, 1.133 ns.
    * With both, the predecode NOR from 1.2/6.0 to 1.6/8.0 um and the address
      inverters from 1.0/2.0 to 1.5/3.0 um: the predecode lines moved by under
      1 ps, as the address flops' clock to output sets them, 1.133 ns.
