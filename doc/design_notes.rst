@@ -601,6 +601,17 @@ Keeper sense node precharged on every cycle
    row (about 10 uW by its share), and the calibration logic's 18 uW, whose
    clock keeps running after the search has ended.
 
+WZ replica at a quarter of a row
+   The WZ replica that times PHB carried a whole row's sixteen MN1 gates and
+   14.4 fF of wire behind a 3.0/6.0 um driver, and switched them on every write.
+   A quarter of it, four MN1 gates and 3.6 fF behind a 0.75/1.5 um driver and a
+   1.0/0.65 um NAND3, falls as a row's WZ does: in copies of the rowdec bench at
+   the five corners (hand runs, schematic) phase A moved by at most 0.09 ns,
+   phase B by at most 0.04 ns (2.666 against 2.641 ns at fs, 2.823 against
+   2.859 ns at ss), and WZ at PHB's rise stayed under 3 mV. A copy of the power
+   bench at tt with the two decoders gave 310.96 uW against 321.07 uW. The
+   replica is now a quarter of a row.
+
 Sensor
 ------
 
