@@ -60,8 +60,8 @@ logic's timing assumes they change from 0.5 ns to 4 ns after an edge (the OpenRO
 flow's constraints, ``flow/odiram_ctrl.sdc``). The access runs while CLK is high and
 ends when CLK falls, which closes the output register, releases the keepers and
 starts the precharge; if CLK stays high, a timer ends it after 14.6 to 29.6 ns (row
-decoder bench, CI). A write drives the bitline to D with WL and WZ high for 2.9 to
-5.9 ns (phase A), then to not D with WL and WR high for 2.7 to 6.2 ns (phase B) at
+decoder bench, CI). A write drives the bitline to D with WL and WZ high for 3.0 to
+5.9 ns (phase A), then to not D with WL and WR high for 2.7 to 6.1 ns (phase B) at
 the 50 MHz clock (row decoder bench, CI, every corner; both at least 2.5 ns).
 
 The routed control block, timed at the slow Liberty corner (ss, 1.60 V, 100 C) with a
@@ -236,7 +236,7 @@ The table is typed out by ``scripts/results_table.py --rst`` from CI's ``values.
    * - cal_offset
      - reported
      - mV
-     - -47.31 to 53.69
+     - -47.41 to 53.6
      - \
      - \
      - \
@@ -296,7 +296,7 @@ The table is typed out by ``scripts/results_table.py --rst`` from CI's ``values.
    * - power_avg
      - ≤ 350
      - uW
-     - 321.1
+     - 311
      - \
      - \
      - \
@@ -436,37 +436,37 @@ The table is typed out by ``scripts/results_table.py --rst`` from CI's ``values.
    * - write_phase_a
      - ≥ 2.5
      - ns
-     - 3.862
-     - 5.411
-     - 2.93
-     - 3.09
-     - 5.927
+     - 3.833
+     - 5.409
+     - 2.962
+     - 3.084
+     - 5.914
      - met
      - schematic
    * - write_phase_b
      - ≥ 2.5
      - ns
-     - 4.991
-     - 2.859
-     - 6.135
-     - 5.439
-     - 2.641
+     - 5.004
+     - 2.823
+     - 6.147
+     - 5.464
+     - 2.666
      - met
      - schematic
    * - phb_after_wz
      - ≤ 0.2
      - V
-     - 0.001668
-     - 0.0001731
-     - 0.002283
-     - -0.0004991
-     - 0.003242
+     - 0.001856
+     - 2.908e-05
+     - -0.002567
+     - 8.254e-05
+     - 0.001811
      - met
      - schematic
    * - access_timeout
      - ≥ 10
      - ns
-     - 19.31
+     - 19.29
      - 26.45
      - 15.23
      - 14.58
@@ -528,9 +528,9 @@ The table is typed out by ``scripts/results_table.py --rst`` from CI's ``values.
      - mV
      - \
      - \
-     - 21.62
-     - 47.87
-     - 52.6
+     - 21.93
+     - 40.22
+     - 53.49
      - met
      - schematic
    * - model_keepers_agreement
@@ -551,9 +551,9 @@ Standby and power
 -----------------
 
 With EN low and the clock stopped, the macro draws 3.00 uA at ff and 85 C (idle
-bench, CI, whole macro on transistors), against 5 uA, and 2.75 uA when EN falls
+bench, CI, whole macro on transistors), against 5 uA, and 2.72 uA when EN falls
 after an armed hot read with the clock stopped high. Average power at 50 MHz with
-alternating reads and writes is 321.1 uW at tt (power bench, CI, whole macro on
+alternating reads and writes is 311.0 uW at tt (power bench, CI, whole macro on
 transistors), against 350 uW, and the comparator's bias is 2.29 uA.
 
 Real-number model

@@ -124,7 +124,8 @@ First review
      - medium
      - Budget raised to 300 uW, data registers clock-gated when not writing.
      - ``power`` (p_avg_uw, p_logic_uw)
-     - yes, 315.4 uW
+     - within the limit of 350 uW, not the budget: 311.0 uW at tt in the last
+       clean-clone CI run (``signoff/pending``, power_budget)
    * - R14
      - A whole-macro transient may take 10 to 30 CPU minutes a corner.
      - medium
@@ -250,8 +251,9 @@ revised plan that hunted faults across its changed parts.
        one, and the write bench by Gear with a 50 ps ceiling. Looser tolerances
        and device bypass moved figures and were not taken (design notes).
      - CI's own run on two cores, the bench times it prints
-     - yes for the total, 82.1 and 95.3 CPU minutes in two runs; the march at fs
-       took 13.9 min in the second
+     - no: 110.8 CPU minutes in the last clean-clone run on eight cores, six runs
+       at once, against 100 (82.1 and 95.3 in two earlier runs on two cores, 112.4
+       to 187.8 in eight others); ``signoff/pending`` keeps ci_cpu_time
    * - R18
      - VLEAK takes about a second to settle from a supply ramp, and no row showed
        it.
@@ -259,7 +261,8 @@ revised plan that hunted faults across its changed parts.
      - The settle time is measured at every corner and given in the datasheet as
        the wait from EN to RST_N.
      - the ``vleak`` settle figures in the design notes
-     - measured, 5.4 s at fs; the datasheet is not built yet
+     - measured, 5.4 s at fs; the datasheet asks for EN at least 5.6 s before
+       RST_N
    * - R19
      - CAL_FAIL is not a port of the macro, so a failed search cannot be seen.
      - low

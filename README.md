@@ -45,7 +45,8 @@ pulls RD down. A cell holding 1 leaves the bitline at VSS. RD is therefore the
 stored bit, and the output register takes it at the end of the access. A write
 first drives the bitline to D with WL and WZ high (phase A), then to not D with WL
 and WR high (phase B). The row decoder times the phases with a res_high_po and MIM
-delay line, and raises PHB only once a replica of WZ, loaded like a row, is down.
+delay line, and raises PHB only once a replica of WZ, a quarter of a row with a quarter
+of its driver, is down.
 After every access WR and WZ fall, the bitline is precharged to VSS with WL still
 high, and WL falls about 2 ns later, so the cell's internal node is discharged on
 every cycle. The access ends when CLK falls, or, if CLK stays high, when a small
@@ -157,7 +158,7 @@ layout, with plots typed out by `scripts/datasheet_plots.py` from
 
 Every row of `signoff/odiram.toml` with its limit and the worst figure at each
 corner, from `signoff run signoff/odiram.toml` in `.ci/run` on a clean clone on
-2026-12-25, on this machine's eight cores with six runs at once (22 minutes,
+2026-12-25, on this machine's eight cores with six runs at once (19 minutes,
 SIGNOFF OPEN, its three planted faults caught; `signoff/core.toml` gave SIGNOFF
 PASS). The table is typed out by `scripts/results_table.py` from that run's
 `values.csv`; its last column is the sign-off's own label for the run, or the
@@ -178,13 +179,13 @@ the keepers armed against the transistors' armed read at tt.
 | read_access_stretch | ≤ 2 | ns | 1.056 | 2.36 | 0.5597 | 1.079 | 2.123 | missed (stretch) | schematic |
 | cal_cycles | ≤ 32 | cycles | 20 | 20 | 20 | 30 | 20 | met | schematic |
 | cal_warning_after | ≤ 0 |  | 0 | 0 | 0 | 0 | 0 | met | schematic |
-| cal_offset | reported | mV | -47.31 to 53.69 |  |  |  |  | reported | schematic |
+| cal_offset | reported | mV | -47.41 to 53.6 |  |  |  |  | reported | schematic |
 | cal_threshold_error | reported | mV | -48.92 | -45.4 | -31.55 | -43.58 | -56.85 | reported | schematic |
 | comp_warning | ≥ 1 |  |  |  | 1 |  |  | met | schematic |
 | comp_gain | ≥ 20 | % |  |  | 4.961 |  |  | missed | schematic |
 | read_snm | ≥ 120 | mV | 220.9 | 185.3 | 224.5 | 277.7 | 139.1 | met | schematic |
 | idle_current | ≤ 5 | uA |  |  | 3.001 |  |  | met | schematic |
-| power_avg | ≤ 350 | uW | 321.1 |  |  |  |  | met | schematic |
+| power_avg | ≤ 350 | uW | 311 |  |  |  |  | met | schematic |
 | power_comparator_bias | ≤ 5 | uA | 2.287 |  |  |  |  | met (stretch) | schematic |
 | model_agreement | ≤ 15 | % | 2.842 |  |  |  |  | met | model against transistors |
 | logic_bench | ≤ 0 |  | 0 |  |  |  |  | met | logic around the model, Icarus |
@@ -198,16 +199,16 @@ the keepers armed against the transistors' armed read at tt.
 | hold_mismatch | ≤ 0 |  |  |  | 0 |  | 0 | met | schematic |
 | hold_sink_margin | ≥ 0 | pA |  |  | 1.091 |  | 0.08527 | met | schematic |
 | hold_reads | ≤ 0 |  | 0 | 0 | 0 | 0 | 0 | met | schematic |
-| write_phase_a | ≥ 2.5 | ns | 3.862 | 5.411 | 2.93 | 3.09 | 5.927 | met | schematic |
-| write_phase_b | ≥ 2.5 | ns | 4.991 | 2.859 | 6.135 | 5.439 | 2.641 | met | schematic |
-| phb_after_wz | ≤ 0.2 | V | 0.001668 | 0.0001731 | 0.002283 | -0.0004991 | 0.003242 | met | schematic |
-| access_timeout | ≥ 10 | ns | 19.31 | 26.45 | 15.23 | 14.58 | 29.52 | met | schematic |
+| write_phase_a | ≥ 2.5 | ns | 3.833 | 5.409 | 2.962 | 3.084 | 5.914 | met | schematic |
+| write_phase_b | ≥ 2.5 | ns | 5.004 | 2.823 | 6.147 | 5.464 | 2.666 | met | schematic |
+| phb_after_wz | ≤ 0.2 | V | 0.001856 | 2.908e-05 | -0.002567 | 8.254e-05 | 0.001811 | met | schematic |
+| access_timeout | ≥ 10 | ns | 19.29 | 26.45 | 15.23 | 14.58 | 29.52 | met | schematic |
 | trip_margin | ≤ 0 |  | 0 | 0 | 0 | 0 | 0 | met | schematic |
 | cal_mismatch | ≥ 1 |  |  |  | 1 |  |  | met | schematic |
 | cal_mismatch_quiet | ≤ 0 |  |  |  | 0 |  |  | met | schematic |
 | keepers_on | ≤ 0 |  |  |  | 0 | 0 | 0 | met | schematic |
 | keepers_one | ≤ 0 |  |  |  | 0 | 0 | 0 | met | schematic |
-| sense_threshold | ≥ 0 | mV |  |  | 21.62 | 47.87 | 52.6 | met | schematic |
+| sense_threshold | ≥ 0 | mV |  |  | 21.93 | 40.22 | 53.49 | met | schematic |
 | model_keepers_agreement | ≤ 15 | % | 4.198 |  |  |  |  | met | model against transistors |
 
 ### Sensor levels
@@ -331,42 +332,48 @@ logic are the OpenROAD flow, the model bench and the logic bench):
 
 | bench | runs | minutes, all runs | longest run, minutes |
 |---|---|---|---|
-| march | 5 | 55.7 | 11.51 |
-| keepers_one | 90 | 10.9 | 0.15 |
-| cal | 5 | 5.4 | 1.31 |
-| idle | 1 | 5.2 | 5.24 |
-| power | 1 | 4.3 | 4.31 |
-| hold_reads | 5 | 4.1 | 0.92 |
-| rowdec | 5 | 4.0 | 0.92 |
-| write | 90 | 3.8 | 0.06 |
-| cal_mismatch | 30 | 3.3 | 0.15 |
-| comp | 1 | 3.1 | 3.15 |
-| hold | 5 | 3.1 | 0.69 |
-| flow | 1 | 2.9 | 2.91 |
-| keepers_on | 3 | 2.6 | 0.89 |
-| offset | 30 | 2.4 | 0.09 |
-| model | 1 | 1.4 | 1.40 |
-| hold_mismatch | 60 | 0.9 | 0.02 |
-| read | 5 | 0.8 | 0.18 |
-| snm | 150 | 0.8 | 0.01 |
-| trip_margin | 5 | 0.7 | 0.14 |
-| logic | 1 | 0.2 | 0.25 |
-| all | 494 | 115.7 | |
+| march | 5 | 56.5 | 11.93 |
+| keepers_one | 90 | 7.4 | 0.11 |
+| cal | 5 | 5.9 | 1.47 |
+| idle | 1 | 5.7 | 5.67 |
+| power | 1 | 4.8 | 4.84 |
+| hold_reads | 5 | 3.1 | 0.65 |
+| cal_mismatch | 30 | 2.9 | 0.10 |
+| hold | 5 | 2.9 | 0.68 |
+| write | 90 | 2.7 | 0.04 |
+| flow | 1 | 2.7 | 2.66 |
+| rowdec | 5 | 2.5 | 0.55 |
+| comp | 1 | 2.4 | 2.39 |
+| keepers_on | 3 | 1.7 | 0.65 |
+| model | 1 | 1.1 | 1.08 |
+| offset | 30 | 0.8 | 0.04 |
+| hold_mismatch | 60 | 0.8 | 0.02 |
+| read | 5 | 0.7 | 0.14 |
+| snm | 150 | 0.7 | 0.01 |
+| trip_margin | 5 | 0.6 | 0.13 |
+| logic | 1 | 0.3 | 0.27 |
+| all | 494 | 106.2 | |
 
-CI's child processes (build, tests and both sign-offs) used 121.7 CPU minutes
-(118.3 user and 3.4 system, bash `times` at the end of `.ci/run`) against a budget
-of 100, so the budget is not met; `signoff/pending` keeps that. Five earlier
-clean-clone runs the same day, of the same benches with MN2 at 0.42/0.7 (two) and
-at 0.5/0.84 (three), used 168.3, 187.8, 177.8, 140.7 and 124.7 CPU minutes: this
-machine's speed moves CI's CPU time by half between runs (the march took 55.7 to 82.8 minutes
-for its five corners, and one 300 ns window of it 188 s and 235 s in two runs of the
-same deck). The model, logic and flow benches and their two faults add about 7
-minutes. The clocked sense added about 470 devices to the macro, about 9 % of its
-devices and so, by estimate, of the march's device evaluation, which is 79 % of its
-analysis at 6.7 Newton iterations a time point (design notes, the march's cost by
-part). A whole-macro run holds about 3 GB, so `.ci/run` runs no more jobs at once
-than the memory holds at 3.5 GB each. The march runs on the trapezoidal rule under
-KLU with a 2 ns step ceiling; the design notes give the trials.
+CI's child processes (build, tests and both sign-offs) used 110.8 CPU minutes
+(108.0 user and 2.8 system, bash `times` at the end of `.ci/run`) against a budget
+of 100, so the budget is not met; `signoff/pending` keeps that. The two clean-clone
+runs before it the same day, of the commits that trimmed the benches, used 112.4 and
+115.6 CPU minutes, and six runs earlier that day, before the trims, 121.7 to 187.8:
+this machine's speed moves CI's CPU time by up to half between runs of the same
+benches (the march took 55.7 to 82.8 minutes for its five corners). The trims (design
+notes, the sign-off's CPU by bench: wider step ceilings and KLU where every figure
+held, runs that end with their measurement, and the search state taken once the
+search has ended) brought the benches other than the march from 60.0 CPU minutes in the
+last run before them to 47.8 to 50.3 in the three after; the march's longest corner
+took 11.9 to 12.8 minutes in those three, about the plan's 12 a corner. Each kit MOSFET is a subcircuit that carries its own copy
+of its 40 to 48 binned model cards, and in a timing test the same devices on one
+shared copy of the cards took half the analysis time (design notes, kit devices
+carry their model bins); the sign-off loads the kit's own library, so that half
+stays. For the same reason a whole-macro run holds about 3 GB, and `.ci/run` runs
+no more jobs at once than the memory holds at 3.5 GB each; six runs side by side
+cost no more CPU each than one alone (hand runs of a march window). The march runs
+on the trapezoidal rule under KLU with a 2 ns step ceiling; the design notes give
+the trials.
 
 ## Running it
 
