@@ -356,8 +356,9 @@ logic are the OpenROAD flow, the model bench and the logic bench):
 
 CI's child processes (build, tests and both sign-offs) used 110.8 CPU minutes
 (108.0 user and 2.8 system, bash `times` at the end of `.ci/run`) against a budget
-of 100, so the budget is not met; `signoff/pending` keeps that. The two clean-clone
-runs before it the same day, of the commits that trimmed the benches, used 112.4 and
+of 100, so the budget is not met; `signoff/pending` keeps that. A clean-clone run of
+the commit after it, which changed only documents, gave the same figures in 117.3 CPU
+minutes (114.4 user and 3.0 system). The two clean-clone runs before it the same day, of the commits that trimmed the benches, used 112.4 and
 115.6 CPU minutes, and six runs earlier that day, before the trims, 121.7 to 187.8:
 this machine's speed moves CI's CPU time by up to half between runs of the same
 benches (the march took 55.7 to 82.8 minutes for its five corners). The trims (design
