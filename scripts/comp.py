@@ -15,10 +15,12 @@ READ_DECK = ROOT / "benches" / "read.sp"
 # the search ends within 1.2 us at every corner (cal bench: 20 or 30 cycles from the
 # release of reset at 600 ns), so the run stops at 1.4 us; the cal bench's 2 us watch for
 # a warning after the search is a row of its own and is not repeated here.
-CAL_STOP = "1.4u"
-CAL_LAST = "1.39e-6"
-STATE_TIME = "1.385u"
+CAL_STOP_US = 1.4
+CAL_STOP = f"{CAL_STOP_US:g}u"
+# the cal bench's samples at the end of its run lie 10 ns before its stop
+CAL_LAST = f"{CAL_STOP_US - 0.01:g}e-6"
 STATE_TIME_S = 1.385e-6
+STATE_TIME = f"{STATE_TIME_S * 1e6:g}u"
 SYNC_NS = 15
 SYNC_EDGES = (2.1, 7.1, 12.1)
 # the hot read may take 25 ps steps, and so does the read with the keepers held off

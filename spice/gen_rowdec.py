@@ -11,6 +11,9 @@ PFET = "sky130_fd_pr__pfet_01v8"
 NLVT = "sky130_fd_pr__nfet_01v8_lvt"
 PHVT = "sky130_fd_pr__pfet_01v8_hvt"
 
+# a row's WZ driver, nfet and pfet widths in um; the WZ replica is a share of it
+WZ_DRIVER = (3.0, 6.0)
+
 # phase A delay line, in um
 RESISTOR_LENGTH = 90
 CAP_SIDE = 5
@@ -153,13 +156,14 @@ def main(path):
     lines.append("* A whole row's copy switched sixteen MN1 gates on every write for the same edge; the")
     lines.append("* quarter saves about 10 uW at tt and moves phase B by under 0.04 ns (rowdec bench).")
     lines.append("* Its sense inverter trips low, so PHB rises only once the row's WZ is near VSS.")
-    replica_cells = ROWS // 4
+    # the row's WZ driver, its sixteen MN1 gates and its 14.4 fF of wire, each cut by share
+    share = 4
     nand("REPLICA_B", ["WZ_EN", "VDD", "VDD"], 1.0, 0.65, "REPB")
-    inv("WZ_REPLICA", "REPLICA_B", 3.0 / 4, 6.0 / 4, pull_up=PHVT)
+    inv("WZ_REPLICA", "REPLICA_B", WZ_DRIVER[0] / share, WZ_DRIVER[1] / share, pull_up=PHVT)
     width, length = access_size()
-    for cell in range(replica_cells):
+    for cell in range(ROWS // share):
         fet("n", "VSS", "WZ_REPLICA", "VSS", width, length, NLVT)
-    wire("WZ_REPLICA", "3.6f")
+    wire("WZ_REPLICA", f"{14.4 / share:g}f")
     inv("WZ_DOWN", "WZ_REPLICA", 1.0, 0.42, 0.3)
     nand("PHB_B", ["WZ_DOWN", "PHASE_B", "WRITE_2"], 1.0, 0.65, "PHBB")
     inv("PHB", "PHB_B", 1.5, 3.0)
@@ -174,7 +178,7 @@ def main(path):
     for row in range(ROWS):
         low, high = f"PL{row & 3}", f"PH{row >> 2}"
         for line, enable in (("WL", "WL_EN"), ("WZ", "WZ_EN"), ("WR", "WR_EN")):
-            gate_n, gate_p, driver_n, driver_p = (2.0, 1.3, 3.0, 6.0) if line == "WZ" else (1.0, 0.65, 1.2, 2.4)
+            gate_n, gate_p, driver_n, driver_p = (2.0, 1.3, *WZ_DRIVER) if line == "WZ" else (1.0, 0.65, 1.2, 2.4)
             nand(f"{line}_B{row}", [enable, low, high], gate_n, gate_p, f"{line}{row}")
             inv(f"{line}{row}", f"{line}_B{row}", driver_n, driver_p, pull_up=PHVT)
 
