@@ -251,9 +251,9 @@ revised plan that hunted faults across its changed parts.
        one, and the write bench by Gear with a 50 ps ceiling. Looser tolerances
        and device bypass moved figures and were not taken (design notes).
      - CI's own run on two cores, the bench times it prints
-     - no: 110.8 CPU minutes in the last clean-clone run on eight cores, six runs
-       at once, against 100 (82.1 and 95.3 in two earlier runs on two cores, 112.4
-       to 187.8 in eight others); ``signoff/pending`` keeps ci_cpu_time
+     - no: 108.7 CPU minutes in the last clean-clone run on eight cores, six runs
+       at once, against 100 (82.1 and 95.3 in two earlier runs on two cores, 110.8
+       to 187.8 in ten others); ``signoff/pending`` keeps ci_cpu_time
    * - R18
      - VLEAK takes about a second to settle from a supply ramp, and no row showed
        it.

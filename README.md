@@ -332,41 +332,42 @@ logic are the OpenROAD flow, the model bench and the logic bench):
 
 | bench | runs | minutes, all runs | longest run, minutes |
 |---|---|---|---|
-| march | 5 | 56.5 | 11.93 |
-| keepers_one | 90 | 7.4 | 0.11 |
-| cal | 5 | 5.9 | 1.47 |
-| idle | 1 | 5.7 | 5.67 |
-| power | 1 | 4.8 | 4.84 |
-| hold_reads | 5 | 3.1 | 0.65 |
+| march | 5 | 56.5 | 11.80 |
+| keepers_one | 90 | 6.8 | 0.10 |
+| cal | 5 | 6.8 | 1.76 |
+| idle | 1 | 4.9 | 4.87 |
+| power | 1 | 4.3 | 4.34 |
+| hold_reads | 5 | 3.2 | 0.68 |
 | cal_mismatch | 30 | 2.9 | 0.10 |
-| hold | 5 | 2.9 | 0.68 |
+| hold | 5 | 2.7 | 0.61 |
 | write | 90 | 2.7 | 0.04 |
-| flow | 1 | 2.7 | 2.66 |
-| rowdec | 5 | 2.5 | 0.55 |
-| comp | 1 | 2.4 | 2.39 |
-| keepers_on | 3 | 1.7 | 0.65 |
-| model | 1 | 1.1 | 1.08 |
-| offset | 30 | 0.8 | 0.04 |
-| hold_mismatch | 60 | 0.8 | 0.02 |
-| read | 5 | 0.7 | 0.14 |
-| snm | 150 | 0.7 | 0.01 |
+| flow | 1 | 2.6 | 2.62 |
+| rowdec | 5 | 2.5 | 0.52 |
+| comp | 1 | 2.1 | 2.09 |
+| keepers_on | 3 | 1.7 | 0.58 |
+| model | 1 | 1.0 | 0.97 |
+| read | 5 | 0.8 | 0.16 |
+| hold_mismatch | 60 | 0.7 | 0.02 |
+| offset | 30 | 0.6 | 0.03 |
 | trip_margin | 5 | 0.6 | 0.13 |
-| logic | 1 | 0.3 | 0.27 |
-| all | 494 | 106.2 | |
+| snm | 150 | 0.6 | 0.01 |
+| logic | 1 | 0.2 | 0.24 |
+| all | 494 | 104.2 | |
 
-CI's child processes (build, tests and both sign-offs) used 110.8 CPU minutes
-(108.0 user and 2.8 system, bash `times` at the end of `.ci/run`) against a budget
-of 100, so the budget is not met; `signoff/pending` keeps that. A clean-clone run of
-the commit after it, which changed only documents, gave the same figures in 117.3 CPU
-minutes (114.4 user and 3.0 system). The two clean-clone runs before it the same day, of the commits that trimmed the benches, used 112.4 and
-115.6 CPU minutes, and six runs earlier that day, before the trims, 121.7 to 187.8:
-this machine's speed moves CI's CPU time by up to half between runs of the same
-benches (the march took 55.7 to 82.8 minutes for its five corners). The trims (design
-notes, the sign-off's CPU by bench: wider step ceilings and KLU where every figure
-held, runs that end with their measurement, and the search state taken once the
-search has ended) brought the benches other than the march from 60.0 CPU minutes in the
-last run before them to 47.8 to 50.3 in the three after; the march's longest corner
-took 11.9 to 12.8 minutes in those three, about the plan's 12 a corner. Each kit MOSFET is a subcircuit that carries its own copy
+CI's child processes (build, tests and both sign-offs) used 108.7 CPU minutes
+(106.0 user and 2.7 system, bash `times` at the end of `.ci/run`) against a budget
+of 100, so the budget is not met; `signoff/pending` keeps that. Earlier clean-clone
+runs the same day gave the same figures in 110.8 CPU minutes (the last design
+change) and 117.3 (documents only after it); the two before those, of the commits
+that trimmed the benches, used 112.4 and 115.6, and six runs earlier that day,
+before the trims, 121.7 to 187.8: this machine's speed moves CI's CPU time by up to
+half between runs of the same benches (the march took 55.7 to 82.8 minutes for its
+five corners). The trims (design notes, the sign-off's CPU by bench: wider step
+ceilings and KLU where every figure held, runs that end with their measurement, and
+the search state taken once the search has ended) brought the benches other than
+the march from 60.0 CPU minutes in the last run before them to 47.7 to 50.3 in the
+five after; the march's longest corner took 11.8 to 12.8 minutes in those five,
+about the plan's 12 a corner. Each kit MOSFET is a subcircuit that carries its own copy
 of its 40 to 48 binned model cards, and in a timing test the same devices on one
 shared copy of the cards took half the analysis time (design notes, kit devices
 carry their model bins); the sign-off loads the kit's own library, so that half
