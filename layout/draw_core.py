@@ -29,6 +29,9 @@ MAX_STRING = 6.0       # one diffusion, so that taps between strings stay within
 RAIL_Y = -0.75         # bottom of a supply rail under a row, clear of the other contacts' met1
 RAIL = 0.3             # rail width
 RES_END = 2.08         # poly beyond the resistor body, holding the 0.19 x 2.0 contact
+SPINE = 0.34           # met3 spine width, via2 enclosure met3.4 on both sides
+SPINE_PITCH = 0.7      # met3 width and space, 0.3 each, with room
+TIER_GAP = 0.85        # from a channel's top to the next tier's row, over that row's rail
 
 
 def um(value):
@@ -71,9 +74,11 @@ class Cell:
         # signal tracks are not crossed by a supply stub at every source.
         self.rails = None          # {"n": "VSS", "p": "VDD"} to draw rails
         self.rail_columns = []     # (net, x) of each contact on a rail, in drawing order
+        self.y0 = 0.0              # height of the tier being drawn
 
     def box(self, layer, x1, y1, x2, y2):
         index = self.layout.layer(*LAYERS[layer])
+        y1, y2 = y1 + self.y0, y2 + self.y0
         self.cell.shapes(index).insert(db.Box(um(min(x1, x2)), um(min(y1, y2)), um(max(x1, x2)), um(max(y1, y2))))
 
     def square(self, layer, x, y, size):
@@ -92,7 +97,7 @@ class Cell:
         if pin:
             self.box("met2_pin", x1, y1, x2, y2)
         index = self.layout.layer(*LAYERS["met2_label"])
-        self.cell.shapes(index).insert(db.Text(net, db.Trans(um((x1 + x2) / 2), um((y1 + y2) / 2))))
+        self.cell.shapes(index).insert(db.Text(net, db.Trans(um((x1 + x2) / 2), um((y1 + y2) / 2 + self.y0))))
 
 
 # devices in a row
@@ -447,13 +452,21 @@ class Decap:
 
 # channel
 
-def route(cell, bottom):
-    """One met2 track per net (nets that never overlap share a row), met1 stubs, via1 at each meeting."""
+def route(cell, bottom, spines=None, ports=None):
+    """One met2 track per net (nets that never overlap share a row), met1 stubs, via1 at each meeting.
+
+    spines maps a net to the x of its met3 spine, which the net's track reaches; the track
+    centres are left in cell.centres for the spine's via2. ports are the nets that must
+    reach this channel, all of the cell's by default.
+    """
     nets = {}
     for net, x, _ in cell.up + cell.down:
         nets.setdefault(net, []).append(x)
+    for net, x in (spines or {}).items():
+        if net in nets:
+            nets[net].append(x)
     spans = {net: (min(xs) - 0.2, max(xs) + 0.2) for net, xs in nets.items()}
-    for port in cell.ports:
+    for port in cell.ports if ports is None else ports:
         if port not in spans:
             raise ValueError(f"port {port} has no connection")
     # A quiet net rides in the top rows between the supplies, so that no other
@@ -498,6 +511,7 @@ def route(cell, bottom):
     for net, x, y in cell.down:
         cell.box("met1", x - STUB / 2, centre[net] - 0.16, x + STUB / 2, y)
         cell.square("via", x, centre[net], 0.15)
+    cell.centres = centre
     return bottom + 0.4 + len(rows) * TRACK_PITCH + 0.4
 
 
@@ -580,53 +594,121 @@ def draw_ladder(layout, netlist):
     return cell
 
 
-def draw_keeper(layout, netlist):
-    """The latch drawn as a mirror about its input pair, each side's reset, stage-2 input and
-    latch half in the same place on its own side, so that DA and DB, and OUTA and KG, run
-    alike, with the keeper pair beside the input pair and the clock inverter at the end.
+def draw_tiers(cell, rows, x0):
+    """Rows of devices stacked bottom up, each with its own channel above it.
 
-    BL rides in the top rows between the supplies, so that no sense node runs beside it,
-    and the first stage's outputs DA and DB take short bottom rows of their own.
+    A net that reaches more than one channel is joined by a vertical met3 spine with a
+    via2 on each of its tracks. The spine stands where its tracks need the least
+    extension, near the middle of the net's stubs, and spines that run beside each other
+    keep the met3 pitch.
+    """
+    stubs = []
+    for row in rows:
+        scratch = Cell(cell.layout, "scratch", [])
+        scratch.rails = cell.rails
+        row.draw(scratch, x0)
+        stubs.append(list(scratch.up))
+        cell.layout.delete_cell(scratch.cell.cell_index())
+
+    tiers = {}
+    for index, tier in enumerate(stubs):
+        for net, x, _ in tier:
+            tiers.setdefault(net, {}).setdefault(index, []).append(x)
+    spines, taken = {}, []
+    for net in sorted((net for net in tiers if len(tiers[net]) > 1), key=lambda net: (-len(tiers[net]), net)):
+        low, high = min(tiers[net]), max(tiers[net])
+
+        def extension(x):
+            return sum(max(0.0, min(xs) - x) + max(0.0, x - max(xs)) for xs in tiers[net].values())
+
+        every = [x for xs in tiers[net].values() for x in xs]
+        grid = [round(min(every) + 0.05 * step, 3) for step in range(int((max(every) - min(every)) / 0.05) + 1)]
+        for x in sorted(grid, key=lambda x: (extension(x), abs(x - sum(every) / len(every)))):
+            if all(abs(x - other) >= SPINE_PITCH or top < low or bottom > high for other, bottom, top in taken):
+                spines[net] = x
+                taken.append((x, low, high))
+                break
+        else:
+            raise ValueError(f"{cell.cell.name}: no room for the spine of {net}")
+
+    base, landings = 0.0, {}
+    for index, row in enumerate(rows):
+        cell.y0 = base
+        cell.up, cell.down, cell.rail_columns = [], [], []
+        row.draw(cell, x0)
+        top = route(cell, stub_top(cell), {net: x for net, x in spines.items() if index in tiers[net]}, ports=[])
+        for net in spines:
+            if index in tiers[net]:
+                landings.setdefault(net, []).append(base + cell.centres[net])
+        base += top + TIER_GAP
+    cell.y0 = 0.0
+    missing = [port for port in cell.ports if port not in tiers]
+    if missing:
+        raise ValueError(f"{cell.cell.name}: ports with no connection: {' '.join(missing)}")
+
+    for net, x in spines.items():
+        ys = landings[net]
+        for y in ys:
+            cell.square("via2", x, y, 0.2)
+            cell.box("met2", x - 0.185, y - 0.14, x + 0.185, y + 0.14)
+        cell.box("met3", x - SPINE / 2, min(ys) - SPINE / 2, x + SPINE / 2, max(ys) + SPINE / 2)
+    return spines
+
+
+def draw_keeper(layout, netlist):
+    """The latch in four tiers at the column's pitch: the input pair with its tail, the
+    n devices of both stages, the second stage's pfets with the keeper pair, and the
+    clock inverter. Each stage keeps its nodes in its own channel, so only DA and DB
+    (first to second tier) and OUTA and KG (second to third) take short spines.
     """
     ports, devices = read_subckt(netlist, "keeper")
     cell = Cell(layout, "keeper", ports)
-    cell.quiet = ["BL"]
-    # the latch's nodes and its clock each take a row of their own, with an empty row
-    # between, as they span the mirrored cell side by side
-    cell.slow = ["DA", "DB", "OUTA", "KG", "FIRE"]
     cell.rails = SUPPLIES
     mos = {d[0]: d for d in devices}
-    row = Row()
 
-    def place(*names):
+    def place(row, *names):
         for name in names:
             row.add(mos.pop(name), SUPPLIES)
 
-    place("XMDUM", "XMLPA", "XMPA")
-    place("XMLA", "XMNA", "XMRA", "XMEQA")
-    # the input pair in one diffusion: each side two fingers about its own single drain
+    # input pair in one diffusion: each side two fingers about its own single drain
     # strip, so that DA and DB carry equal junctions (a common-centroid order gives one
     # side two drain strips and a dynamic offset; design notes, the drawn latch's
     # offset), with a shorted dummy at each end
+    pair = Row()
+    place(pair, *sorted(name for name in mos if name.startswith("XMT1")))
     first, second = mos.pop("XMIA"), mos.pop("XMIB")
     (drain_a, gate_a, tail, _), (drain_b, gate_b, _, _) = first[1], second[1]
     if first[3]["w"] != second[3]["w"] or first[3]["l"] != second[3]["l"]:
         raise ValueError("keeper: the input pair is not matched")
     length, width = first[3]["l"], first[3]["w"] / 2
-    items = row.group("p", "VDD")
-    items.append(String(first[2], width,
-                        [tail, tail, drain_a, tail, drain_b, tail, tail],
-                        [(tail, length), (gate_a, length), (gate_a, length),
-                         (gate_b, length), (gate_b, length), (tail, length)]))
-    # the keeper pair beside the input pair, so that BL stays a short net
-    place("XMKL", "XMKU", "XMT1")
-    place("XMEQB", "XMRB", "XMNB", "XMLB")
-    place("XMPB", "XMLPB", "XMFP")
-    place("XMFN")
+    pair.group("p", "VDD").append(String(first[2], width,
+                                         [tail, tail, drain_a, tail, drain_b, tail, tail],
+                                         [(tail, length), (gate_a, length), (gate_a, length),
+                                          (gate_b, length), (gate_b, length), (tail, length)]))
+
+    # resets and the split equaliser in one diffusion, each of DA and DB on two strips,
+    # then each input of the second stage sharing its diffusion with its latch device
+    lower = Row()
+    resets = [mos.pop(name) for name in ("XMEQA", "XMRB", "XMRA", "XMEQB")]
+    equaliser, reset_b, reset_a, _ = resets
+    if len({d[2] for d in resets}) != 1 or len({d[3]["w"] for d in resets}) != 1:
+        raise ValueError("keeper: the resets and the equaliser differ")
+    da, db = reset_a[1][0], reset_b[1][0]
+    lower.group("n", "VSS").append(String(reset_a[2], reset_a[3]["w"],
+                                          [da, db, reset_a[1][2], da, db],
+                                          [(d[1][1], d[3]["l"]) for d in resets]))
+    if {equaliser[1][0], equaliser[1][2]} != {da, db}:
+        raise ValueError("keeper: the equaliser does not join DA and DB")
+    place(lower, "XMNA", "XMLA", "XMNB", "XMLB")
+
+    upper = Row()
+    place(upper, "XMPA", "XMLPA", "XMLPB", "XMPB", "XMDUM", "XMKL", "XMKU")
+
+    clock = Row()
+    place(clock, "XMFN", "XMFP")
     if mos:
         raise ValueError(f"keeper: devices not placed: {sorted(mos)}")
-    row.draw(cell, 0.5)
-    route(cell, stub_top(cell))
+    draw_tiers(cell, [pair, lower, upper, clock], 0.3)
     return cell
 
 

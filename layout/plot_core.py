@@ -17,13 +17,15 @@ SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (67, 20), (68, 20), (69, 20),
 
 
 def assemble(folder):
-    """One layout with the replica along the bottom and the other cells in a row above it."""
+    """One layout with the replica along the bottom and the other cells in a row above it,
+    and each cell's name with the upper left corner where it is written."""
     core = db.Layout()
     core.dbu = 0.001
     top = core.create_cell("core")
     gap = int(GAP * 1000)
     x = y = shelf = 0
     limit = None
+    places = []
     for name in CELLS:
         part = db.Layout()
         part.read(str(Path(folder) / f"{name}.gds"))
@@ -36,12 +38,33 @@ def assemble(folder):
         if limit is not None and x + box.width() > limit:
             x, y, shelf = 0, y + shelf + gap, 0
         top.insert(db.CellInstArray(target.cell_index(), db.Trans(x - box.left, y - box.bottom)))
+        places.append((name, x, y + box.height()))
         limit = limit or box.width()
         if name == CELLS[0]:
             x, y, shelf = 0, box.height() + gap, 0
         else:
             x, shelf = x + box.width() + gap, max(shelf, box.height())
-    return core
+    return core, places
+
+
+def label(picture, places, box):
+    """Each cell's name written over the picture just above its upper left corner."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    image = plt.imread(picture)
+    height, width = image.shape[:2]
+    fig = plt.figure(figsize=(width / 100, height / 100), dpi=100)
+    ax = fig.add_axes([0, 0, 1, 1])
+    ax.imshow(image)
+    ax.set_axis_off()
+    for name, x, y in places:
+        column = (x / 1000 - box.left) / box.width() * width
+        row = (box.top - y / 1000 - 0.4) / box.height() * height
+        ax.text(column, row, name, fontsize=9, va="bottom", ha="left")
+    fig.savefig(picture, dpi=100)
+    plt.close(fig)
 
 
 def main(argv=None):
@@ -50,7 +73,7 @@ def main(argv=None):
     parser.add_argument("--out", default="doc/core_layout.png")
     parser.add_argument("--width", type=int, default=1200)
     args = parser.parse_args(argv)
-    core = assemble(args.gds)
+    core, places = assemble(args.gds)
     scratch = Path(args.out).with_name("core_layout_scratch.gds")
     core.write(str(scratch))
     view = lay.LayoutView()
@@ -62,10 +85,11 @@ def main(argv=None):
     view.max_hier()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
-    view.zoom_fit()
-    box = core.top_cell().dbbox()
-    height = int(args.width * box.height() / box.width()) + 20
+    box = core.top_cell().dbbox().enlarged(2.0, 4.0)
+    view.zoom_box(box)
+    height = int(args.width * box.height() / box.width())
     view.save_image(args.out, args.width, height)
+    label(args.out, places, box)
     print(f"{args.out}: {args.width} x {height} px")
 
 

@@ -217,7 +217,7 @@ def read_deck(header, netlist, keepers, netlist_text="", state=None):
         "* KLU gives the default solver's answer in 70% of the time here",
         ".options klu",
         ".option gmin=1e-15",
-        ".save v(warn) v(vleak) v(vref) v(keep_n) v(keep_en) v(cal_done) v(fire_b)",
+        ".save v(warn) v(vleak) v(vref) v(keep_n) v(keep_en) v(cal_done) v(fire_b) v(vrefk) v(xcol0.xkeep.kg)",
     ]
     text = text.replace(".control", "\n".join(logic) + "\n.control", 1)
     read_start = SYNC_NS + 3
@@ -227,8 +227,36 @@ meas tran warn_v find v(warn) at={read_start}n
 meas tran keep_n_v find v(keep_n) at={read_start}n
 echo "warn_level_v = $&warn_v"
 echo "keep_n_level_v = $&keep_n_v"
-.endc""", 1)
+{FIRE_MEASURES}.endc""", 1)
     return f"* read with the keepers on\n.include {header}\n.include {netlist}\n{text}\n.end\n"
+
+
+# The sense's budget at the fire: both bitlines and the reference when FIRE_B falls through
+# half, and column 0's keeper gate (a stored 0) through half after it.
+FIRE_MEASURES = """let t_fire = -999
+let t_gate = -999
+let bl0_fire = -999
+let bl1_fire = -999
+let vrefk_fire = -999
+meas tran t_fire when v(fire_b)=half fall=1
+meas tran t_gate when v(xcol0.xkeep.kg)=half fall=1
+meas tran bl0_fire find v(bl0) when v(fire_b)=half fall=1
+meas tran bl1_fire find v(bl1) when v(fire_b)=half fall=1
+meas tran vrefk_fire find v(vrefk) when v(fire_b)=half fall=1
+echo "t_wl_s = $&t_wl"
+echo "t_fire_s = $&t_fire"
+echo "t_gate_s = $&t_gate"
+echo "bl0_fire_v = $&bl0_fire"
+echo "bl1_fire_v = $&bl1_fire"
+echo "vrefk_fire_v = $&vrefk_fire"
+"""
+
+
+def fire_budget(wl, fire, gate):
+    """Picoseconds from WL's rise to the fire and from the fire to the keeper's gate, each through half."""
+    if not wl < fire < gate:
+        raise ValueError(f"the fire and the keeper's gate are out of order (WL {wl:g}, fire {fire:g}, gate {gate:g} s)")
+    return 1e12 * (fire - wl), 1e12 * (gate - fire)
 
 
 def search_state(header, netlist, netlist_text, folder, vdd):
@@ -262,6 +290,11 @@ def main():
     print(f"t_access_off_ns = {without_keepers:.6g}")
     print(f"delay_gain_pct = {delay_gain_pct(without_keepers, with_keepers):.6g}")
     print(f"rd_one_held = {int(value(hot, 'rd_one_min_v') > vdd / 2)}")
+    fire_after_wl, fire_to_gate = fire_budget(value(hot, "t_wl_s"), value(hot, "t_fire_s"), value(hot, "t_gate_s"))
+    print(f"fire_after_wl_ps = {fire_after_wl:.4g}")
+    print(f"fire_to_gate_ps = {fire_to_gate:.4g}")
+    for name in ("bl0_fire_v", "bl1_fire_v", "vrefk_fire_v"):
+        print(f"{name} = {value(hot, name):.4g}")
     return 0
 
 

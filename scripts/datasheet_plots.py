@@ -101,7 +101,7 @@ def plot_all(runs, snm_folder, out):
     ax.set_xlim(2.5, 7.5)
     ax.set_xlabel("time (ns)")
     ax.set_ylabel("V")
-    ax.set_title("read of a stored 0 at ss, 1.62 V, 0 C (transistors, drawn keeper extracted)")
+    ax.set_title("read of a stored 0 at ss, 1.62 V, 0 C\n(transistors, drawn keeper extracted)", fontsize=10)
     ax.legend()
     fig.tight_layout()
     fig.savefig(out / "read_waveform_ss.png")

@@ -7,19 +7,24 @@
 * replica bitline fires, stage 1 compares BL with VREF and stage 2 resolves, so KG falls
 * only where BL has passed VREF. The decision holds until FIRE_B returns high.
 
-* stage 2 clock, sized for the drawn FIRE line across both latch halves
-XMFN FIRE FIRE_B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* stage 2 clock, for the short FIRE line of the compact cell
+XMFN FIRE FIRE_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * The pfet is off while the latch rests, with the whole supply across it, so it is hvt:
 * a standard one leaks about 50 nA/um at ff and 85 C in every idle column.
-XMFP FIRE FIRE_B VDD VDD sky130_fd_pr__pfet_01v8_hvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMFP FIRE FIRE_B VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * stage 1, pfet pair because BL and VREF sit near 0.3 V
 * The pair's area sets the offset against the window above a stored 1. Until the
 * fire, its current flows into the reset devices, and the equaliser keeps DA and DB
 * from carrying the comparison made before BL has risen.
 * The tail is off whenever the keepers are not armed, with the pair and the resets on
-* below it, so it is hvt for the same reason, and wider to keep the armed current.
-XMT1 TAIL KEEP_N VDD VDD sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* below it, so it is hvt for the same reason. Its current sets how fast DB charges its
+* 2 to 3 fF after the fire, the largest share of the decision. Three 2 um devices,
+* since a 6 um hvt pfet given as fingers fails the kit model's parameter check at ff
+* and 85 C.
+XMT1A TAIL KEEP_N VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT1B TAIL KEEP_N VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT1C TAIL KEEP_N VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMIA DA BL TAIL VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMIB DB VREF TAIL VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMRA DA FIRE_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -31,16 +36,16 @@ XMEQB DB FIRE_B DA VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 p
 
 * stage 2, outputs precharged high and pulled down through the side whose D rises first
 * DA and DB need only pass an nfet threshold, so stage 1 decides at a low tail voltage.
-* MNA and MNB are long to cut their offset. The latch and its precharge are sized for
-* the drawn OUTA and KG, each over 10 fF of wire across the cell.
-XMPA OUTA FIRE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMPB KG FIRE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMNA SA DA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNB SB DB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMLA OUTA KG SA VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMLB KG OUTA SB VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMLPA OUTA KG VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMLPB KG OUTA VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* MNA and MNB are short and small, since their gates load DA and DB; stage 1's gain
+* divides their offset. Each input shares its diffusion with its latch device.
+XMPA OUTA FIRE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMPB KG FIRE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMNA SA DA VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMNB SB DB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMLA OUTA KG SA VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMLB KG OUTA SB VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMLPA OUTA KG VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMLPB KG OUTA VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * dummy of the keeper's gate on the other output
 XMDUM VDD OUTA VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
 

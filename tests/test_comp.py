@@ -141,3 +141,26 @@ def test_clock_low_takes_the_undershoot_and_rejects_a_high_or_garbled_level():
     assert not comp.clock_low(0.99, 1.98)
     assert not comp.clock_low(-999, 1.98)
     assert not comp.clock_low(-0.3, 1.98)
+
+
+def test_fire_budget_known_answer():
+    wl, fire, gate = 18.0e-9, 18.2e-9, 18.31e-9
+    after_wl, to_gate = comp.fire_budget(wl, fire, gate)
+    assert after_wl == pytest.approx(200.0)
+    assert to_gate == pytest.approx(110.0)
+
+
+def test_fire_budget_out_of_order_fails():
+    with pytest.raises(ValueError):
+        comp.fire_budget(18.0e-9, 18.31e-9, 18.2e-9)
+    with pytest.raises(ValueError):
+        comp.fire_budget(18.2e-9, 18.0e-9, 18.31e-9)
+
+
+def test_armed_read_prints_the_fire_budget():
+    state = {"xcal.x1.q": 1.0}
+    text = comp.read_deck("header.spice", "cells.spice", True, LOGIC.read_text(), state)
+    control = text[text.index(".control"):text.index(".endc")]
+    for name in ("t_fire_s", "t_gate_s", "bl0_fire_v", "bl1_fire_v", "vrefk_fire_v"):
+        assert f'echo "{name} = ' in control
+    assert "v(xcol0.xkeep.kg)" in text

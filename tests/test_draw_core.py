@@ -180,3 +180,31 @@ def test_strobe_and_reference_label_their_ports():
         ports, _ = draw_core.read_subckt(ROOT / "spice" / f"{name}.spice", name)
         labels = layout.layer(*draw_core.LAYERS["met2_label"])
         assert {shape.text.string for shape in cell.shapes(labels).each()} >= set(ports)
+
+
+def test_keeper_fits_the_column_pitch_with_one_spine_a_shared_net():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = draw_core.draw_keeper(layout, ROOT / "spice" / "keeper.spice").cell
+    assert cell.bbox().width() / 1000 <= 12.9
+    spines = layout.layer(*draw_core.LAYERS["met3"])
+    shapes = [shape.box for shape in cell.shapes(spines).each()]
+    # DA and DB join the pair's channel to the second tier's, OUTA and KG the second to the third
+    assert len(shapes) >= 4
+    xs = sorted(box.center().x for box in shapes)
+    assert all(b - a >= draw_core.SPINE_PITCH * 1000 - 1 for a, b in zip(xs, xs[1:]))
+
+
+def test_tiers_without_room_for_a_spine_fail():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = draw_core.Cell(layout, "narrow", ["A", "B"])
+    nets = {"n": "A", "p": "B"}
+    rows = []
+    for _ in range(2):
+        row = draw_core.Row()
+        row.add(("XM1", ["A", "B", "A"], "sky130_fd_pr__nfet_01v8", {"w": 0.42, "l": 0.15}), nets)
+        rows.append(row)
+    # B, on one gate a tier, has one place for its spine, within the met3 pitch of A's
+    with pytest.raises(ValueError, match="no room for the spine"):
+        draw_core.draw_tiers(cell, rows, 0.3)
