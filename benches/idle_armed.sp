@@ -41,7 +41,7 @@ vs_d14 s_d14 0 0
 vs_d15 s_d15 0 0
 
 * The current is averaged over the last microsecond, as in the idle bench.
-.save v(clk) v(en) i(vdd) v(xdut.keep_n) v(xdut.fire_b) v(xdut.vrefk)
+.save v(vdd) v(clk) v(en) i(vdd) v(xdut.keep_n) v(xdut.fire_b) v(xdut.vrefk) v(xdut.wl0) v(xdut.pre)
 * VLEAK rests on femtoamp currents, far below the default gmin of 1 pS
 .option gmin=1e-15
 * KLU gives the default solver's answer in about half the time on the whole macro
@@ -63,6 +63,20 @@ echo "keep_n_min_v = $&keep_n_min"
 echo "fire_b_min_v = $&fire_b_min"
 echo "keep_n_end_v = $&keep_n_end"
 echo "i_avg_a = $&i_avg"
+* the hot read's order in the macro: KEEP_N, the precharge's release, WL0, the fire
+let half = v(vdd)[0] / 2
+let t_keep = -999
+let t_pre = -999
+let t_wl = -999
+let t_fire = -999
+meas tran t_keep when v(xdut.keep_n)=half fall=1 td=80n
+meas tran t_pre when v(xdut.pre)=half fall=1 td=80n
+meas tran t_wl when v(xdut.wl0)=half rise=1 td=80n
+meas tran t_fire when v(xdut.fire_b)=half fall=1 td=80n
+echo "t_keep_s = $&t_keep"
+echo "t_pre_s = $&t_pre"
+echo "t_wl_s = $&t_wl"
+echo "t_fire_s = $&t_fire"
 .endc
 
 .end

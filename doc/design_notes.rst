@@ -291,6 +291,130 @@ The drawn latch's offset and speed
      compact two-row drawing of the latch, with its nodes of 1 to 2 fF, which the
      core's drawer does not make.
 
+Keeper drawn at the column's pitch
+   The one-row keeper was 42.4 um long, and every latch node crossed it, so the
+   extracted latch decided 266 ps after the fire against 107 ps on the schematic
+   (hand deck at ff, 1.98 V, 85 C: one keeper with fifteen more on FIRE_B, FIRE_B
+   from a 24/8 um inverter, VREF held at 0.233 V, BL ramped as a stored 0 of the read
+   bench, 0.33 V at the fire; FIRE_B through half to KG through half). The same deck
+   with 2 fF on one internal node at a time, on an earlier sizing of the schematic
+   latch, showed where the time goes: 2 fF on DB alone added 38 ps, on KG 12 ps, on SB
+   11 ps and on each other node under 2 ps, since a stored 0 leaves DB the faster side and DB must charge to an
+   nfet threshold before stage 2 moves. So the latch was resized first (three 2 um hvt
+   tail devices, stage-2 inputs 0.84/0.15 sharing their diffusion with 0.84 um latch
+   devices, 0.42 um precharge and latch pfets, a 0.5/1.5 um clock inverter): 62 ps on
+   the schematic, 100 ps with 2 fF on every internal node and 118 ps with 3 fF.
+
+   ``layout/draw_core.py`` now stacks the keeper in four tiers, each a row of devices
+   under its own met2 channel: the input pair with its tail, the n devices of both
+   stages (resets and the split equaliser in one diffusion, each of DA and DB on two
+   strips), the second stage's pfets with the keeper pair and the dummy, and the clock
+   inverter. A net in more than one channel is joined by a met3 spine. The cell is
+   11.31 x 23.04 um, under the 12.9 um pitch. Its own wire, from Magic's extraction
+   of the cell before and after (femtofarads, every coupling added to the node):
+
+   ======  ========  =======
+   node    one row   tiered
+   ======  ========  =======
+   DA      6.19      4.05
+   DB      7.13      4.97
+   SA      3.42      0.84
+   SB      2.38      0.77
+   OUTA    11.67     6.44
+   KG      13.10     6.48
+   FIRE    11.10     5.10
+   FIRE_B  12.88     6.25
+   TAIL    11.73     6.07
+   BL      7.00      4.67
+   ======  ========  =======
+
+   The extracted latch decides in 151 ps in the same deck. DA and DB still carry 4 to
+   5 fF on the tracks and spines that join their two tiers, and OUTA and KG 2 fF
+   between each other.
+   With sixteen cells side by side FIRE_B runs about 206 um; driven from the middle
+   on a 1 um met2 track (about 13 ohm to the far end, eight cells of about 12 fF each
+   and 20 fF of wire) the far column fires about 1 ps after the near one, an Elmore
+   estimate that was not simulated. The benches keep their 15 fF estimate for FIRE_B.
+
+Reference kicked by sixteen tails
+   With 1 pF on the divider's 89 kohm, the sixteen tails opening at KEEP_N's fall
+   lifted VREFK by about 64 mV at ff, and the divider recovers over 90 ns, so the
+   level at the fire depended on the reads before. The ``vrefk`` bench (five armed
+   reads of sixteen 0s at 50 MHz, keepers and reference extracted, ff) gave VREFK at
+   the fire falling from 0.298 to 0.264 V over the five reads, a spread of 34.7 mV and
+   still falling. With four 35 x 35 um MIM capacitors (about 10 pF) the kick is
+   6.7 mV and the spread 0.43 mV (``vrefk_history``, the project's own row, 10 mV at
+   most). The reference now settles in about 6 us after EN (five time constants of
+   128 kohm and 10 pF, an estimate), from above, which only keeps the keepers off;
+   EN already waits seconds for VLEAK.
+
+Threshold set by the reference's tap
+   The kick had set the threshold by accident: with a stiff reference at 4/34 of VDD
+   (0.233 V at 1.98 V) the latch's threshold fell under a stored 1's bitline, and
+   ``keepers_one`` at ff and fs turned keepers on for stored 1s (with KEEP_N buffered
+   in the cell, below). The threshold now
+   sits by design in the window that the ``sense_threshold`` row judges, between a
+   stored 1's highest bitline (0.27, 0.21 and 0.20 V at ff, sf and fs, 30 samples
+   each) and 0.40 V. The divider is 40 strips with VREFK at the sixth from the
+   footer, 0.297 V at 1.98 V and 0.243 V at 1.62 V; the drawer takes a tap only at an
+   even strip, so 5/34 was not available. Over 30 samples at ff, sf and fs the mean
+   offset is +19.9, +16.8 and +10.9 mV with a sigma of 18.2, 8.0 and 13.2 mV, and the
+   margin 9.6, 31.8 and 22.9 mV (signoff sim, extracted). With 0.15 um stage-2 inputs
+   a tap at 6/38 (0.313 V at 1.98 V) left 0.02 mV at ff and 6/36 missed by 14 mV,
+   since the window at ff is only 130 mV wide for a spread of 18 to 21 mV.
+
+Tail kick on a floating bitline
+   A stored 1's highest bitline at ff was 0.28 to 0.34 V in ``keepers_one`` with the
+   stiff reference, against 0.134 V with the keepers held off. Two kicks make most of
+   it. The tails rise after the precharge has let go of BL, so the pair's gate
+   charge lifts the floating bitline by 40 to 75 mV before WL rises; with the bench's
+   precharge released 0.4 ns after KEEP_N instead of 0.25 ns the highest bitline fell
+   to 0.22 to 0.24 V. And after the fire both latch outputs dip together before
+   stage 2 regenerates, KG to 1.1 to 1.5 V, so a stored 1's lower keeper conducts for
+   about 100 ps and adds 40 to 70 mV. The row decoder now releases the precharge from
+   the last tap of the read chain, 0.14 ns later than from ACTIVE at ff (PRE falls
+   0.11 ns before WL at ff and tt and 0.21 ns at ss, where a release 0.1 ns before the
+   word line's ramp costs the read nothing). The write phases, the time-out and the
+   decode are unchanged (``rowdec`` at all five corners). In the macro, with the
+   sixteen tails on KEEP_N, KEEP_N still falls only 92 ps before the release at ff
+   (the armed read of the ``idle`` bench), less than the 0.25 ns of the
+   ``keepers_one`` bench's stand-ins, so a stored 1's bitline in the macro carries more
+   of the tails' kick than that bench shows; a KEEP_N buffered in each cell fell
+   0.21 ns ahead (hand run of the rowdec deck with keep_en high and a light KEEP_N). With an hvt lower keeper the highest bitline was still 0.27
+   to 0.28 V, and with 0.84 um latch pfets 0.24 to 0.26 V, and a NAND of OUTA and the arming on
+   the upper keeper's gate, which blocked it, pushed the latch's offset to -70 to
+   -130 mV through its Miller charge on OUTA.
+
+Keepers' gain on the compact drawing
+   ``comp`` at ff (signoff sim, keeper, replica bitline and reference extracted), each
+   with the fire 181 to 183 ps after WL's 50% point unless noted:
+
+   * The first tiered cell with a 3/0.35 pair and the 1 pF reference: 20.9% (0.435
+     against 0.549 ns), FIRE_B to KG 139 ps, but ``sense_threshold`` missed at sf and
+     fs (-12.8 and -10.5 mV) with a sigma of 18 mV there.
+   * Larger or longer stage-2 inputs (0.84 or 1.26 um, 0.3 um long), a 4, 6 or 8 um
+     tail and a 2 or 3 um pair: 13.8 to 19.5%; the sigma fell to 7 to 12 mV with 0.3
+     um inputs but FIRE_B to KG rose to 157 to 195 ps. A 2 um lower keeper with a 3 um upper one gave
+     20.5% with ``sense_threshold`` at -2.3 mV at sf. A 2 um pair with 0.84/0.15 inputs
+     gave 18.0% with every margin met on the 1 pF reference, whose kick the
+     ``vrefk`` bench then showed to depend on the reads before.
+   * KEEP_N buffered in each cell, which sharpened the tails' edge: 21.6% at a stiff
+     4/34 reference (FIRE_B to KG 142 ps, the stored 0 77 mV over VREFK at the fire),
+     but stored 1s turned their keepers on; 18.1% at 6/38 with ``sense_threshold``
+     at -30 mV at ff.
+   * The fire 51 ps later (eight idle access devices on the replica bitline): the
+     stored 0 at 0.374 V at the fire and 13.7%.
+   * Kept: the 2 um pair with 0.84/0.18 inputs on the stiff 6/40 reference, 17.1%
+     (0.448 against 0.540 ns). At the fire a stored 0's bitline is 0.331 V, a stored
+     1's 0.188 V and VREFK 0.305 V, and KG falls through half 169 ps after FIRE_B.
+
+   A stored 0 crosses the threshold only near the fire, so the latch decides with a
+   few millivolts at first; for 20% the keeper's gate must fall by 0.34 ns after WL,
+   and with the threshold where the ``sense_threshold`` row needs it at ff that takes
+   a latch of about 130 ps with an 18 mV sigma, or a stored 1's bitline held lower
+   through the fire. The levers left are the precharge's release against KEEP_N in
+   the macro and the benches together, and the outputs' common dip after the fire.
+
 Replica bitline drawn in one row
    The strobe drawn by the row drawer, with 24 idle access devices on its bitline
    and twelve gates on each replica row line standing for a row's other cells, put
@@ -315,6 +439,14 @@ Standby leakage of the latch
    from 2.6 to 4.80 uA (signoff sim of the idle bench at ff, quiet case) against
    5 uA. Both are now hvt (tail 4 um, inverter pfet 3 um), which slowed the drawn
    latch's decision from about 275 to 305 ps (isolated deck, extracted).
+
+   With the reference's 10 pF the idle bench gave 4.55 uA at ff in the quiet case,
+   against 3.00 uA before (signoff sim at ff). One keeper of the new sizes draws 1.77
+   nA in standby against 1.75 nA before (hand deck at ff), so the rise is the
+   reference: once EN falls at 190 ns its decap charges towards VDD through the
+   divider's upper strips (about 0.86 Mohm, a time constant near 9 us), about 1.6 uA
+   over the bench's window at 1.2 to 2.2 us, which dies away within some 40 us. The
+   bench's figure keeps that charge and meets 5 uA; a longer window was not run.
 
 Threshold of a latch measured in a read bench
    A sixteenth keeper fired every 0.5 ns on a ramp did not flip at all once drawn:

@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before any circuit was designed, by reading it against the
 specification and working concrete cases through it. A second reading found six
-more cases (S1 to S6), a review of the first cut seven more (R15 to R21), and a
-review of the keepers seven more (R22 to R28).
+more cases (S1 to S6), a review of the first cut seven more (R15 to R21), a
+review of the keepers seven more (R22 to R28), and a review of the plan to draw the
+keeper at the column's pitch four more (R29 to R32).
 Every finding is listed below with its failing case, its
 severity, the fix taken and the bench or test that covers it. "Passes" gives the
 state of that bench or test in the sign-off run that the README's results table
@@ -383,3 +384,70 @@ is low.
        cross-coupled second stage until FIRE_B returns high.
      - ``hold`` (clock stopped high with ``keep_en`` high)
      - yes, at every corner
+
+Review of the compact keeper
+----------------------------
+
+The plan to draw the keeper at the column's pitch was read by hand estimates
+against the comp bench's armed read at ff and the budget of the keeper gate's latest
+useful time. Four findings held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 17 8
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Passes
+   * - R29
+     - ``comp`` at ff with the compact keeper extracted. The schematic latch took
+       110 ps with no wire, so 2 fF a node lands near 145 to 165 ps against the 150
+       ps that 20% leaves, and sixteen cells put FIRE_B over about 206 um.
+     - high
+     - The latch was resized before drawing (three 2 um hvt tail devices, 0.84 um
+       stage-2 inputs sharing their diffusion with the latch devices, 0.42 um
+       precharge and latch pfets, a 0.5/1.5 um clock inverter): 62 ps on the
+       schematic and 100 ps with 2 fF on every internal node. Drawn in four tiers,
+       11.3 um wide, the latch's nodes carry 0.8 to 6.5 fF and it decides in 151 ps
+       in the same hand deck. FIRE_B's far column was estimated, not simulated, at
+       about 1 ps behind the near one on a 1 um met2 track driven from the middle.
+     - ``comp`` at ff prints the fire and FIRE_B to the keeper's gate; design notes,
+       keeper drawn at the column's pitch
+     - no: 169 ps in ``comp``, where the stored 0 is only 26 mV over VREFK at the fire
+   * - R30
+     - ``keepers_one`` and ``sense_threshold`` with a stiff reference and a symmetric
+       latch. The margins rested on the tails' kick of VREFK and the one-row
+       drawing's offset; without them the threshold sat under a stored 1's bitline.
+     - high
+     - VREFK at 6/40 of VDD (0.297 V at 1.98 V, 0.243 V at 1.62 V), inside the window
+       between a stored 1's highest bitline and 0.40 V at ff, sf and fs. The mean
+       offset is +19.9, +16.8 and +10.9 mV with a sigma of 18.2, 8.0 and 13.2 mV; the
+       15 mV sigma is not met at ff. The row decoder releases the precharge later so
+       that less of the tails' rise reaches a floating bitline.
+     - ``sense_threshold`` and ``keepers_one`` at ff, sf and fs, 30 samples; design
+       notes, threshold set by the reference's tap
+     - yes: 9.6, 31.8 and 22.9 mV, no flip
+   * - R31
+     - Back-to-back armed reads of sixteen 0s at ff. The 1 pF reference's 64 mV kick
+       recovers over 90 ns, so VREFK at the fire fell from 0.298 to 0.264 V over five
+       reads.
+     - medium-high
+     - About 10 pF of MIM on VREFK (four 35 x 35 um plates in ``senseref``): a 6.7 mV
+       kick with a 0.43 mV spread over five reads.
+     - ``vrefk_history`` at ff (the ``vrefk`` bench, extracted), 10 mV at most
+     - yes
+   * - R32
+     - ``comp`` and the macro's armed read after the redraw. Fire time, VREFK and the
+       latch's delay are one budget: a stored 0 at least 50 mV over the threshold and
+       a stored 1's highest bitline three sigma under it at the fire.
+     - medium-high
+     - ``comp`` prints both bitlines and VREFK at the fire (0.331, 0.188 and 0.305 V
+       at ff), and the armed read of the ``idle`` bench prints the fire after WL0 in
+       the macro. The stored 1's side holds; the stored 0's 50 mV does not, since the
+       ``sense_threshold`` window at ff puts the threshold near 0.32 V. A fire 51 ps
+       later gave 13.7%.
+     - ``comp`` at ff; ``make comp-skew``; ``idle`` at ff
+     - no: 26 mV at ff; ``comp_gain`` stays in ``signoff/pending``

@@ -434,7 +434,8 @@ class Decap:
         x = x0 + 0.14 + 0.34
         while x + 0.1 + 0.34 <= x0 + 0.14 + self.w:
             y = cap_bottom + 0.34
-            while y + 0.1 + 0.34 <= cap_bottom + self.l:
+            # the top row keeps met4.3 under the plate's met4, which stops 0.2 short of its top
+            while y + 0.2 + 0.065 + 0.2 <= cap_bottom + self.l:
                 cell.square("via3", x + 0.1, y + 0.1, 0.2)
                 y += 0.6
             x += 0.6
@@ -615,6 +616,8 @@ def draw_tiers(cell, rows, x0):
         for net, x, _ in tier:
             tiers.setdefault(net, {}).setdefault(index, []).append(x)
     spines, taken = {}, []
+    ends = [x for tier in stubs for _, x, _ in tier]
+    grid = [round(min(ends) + 0.05 * step, 3) for step in range(int((max(ends) - min(ends)) / 0.05) + 1)]
     for net in sorted((net for net in tiers if len(tiers[net]) > 1), key=lambda net: (-len(tiers[net]), net)):
         low, high = min(tiers[net]), max(tiers[net])
 
@@ -622,7 +625,6 @@ def draw_tiers(cell, rows, x0):
             return sum(max(0.0, min(xs) - x) + max(0.0, x - max(xs)) for xs in tiers[net].values())
 
         every = [x for xs in tiers[net].values() for x in xs]
-        grid = [round(min(every) + 0.05 * step, 3) for step in range(int((max(every) - min(every)) / 0.05) + 1)]
         for x in sorted(grid, key=lambda x: (extension(x), abs(x - sum(every) / len(every)))):
             if all(abs(x - other) >= SPINE_PITCH or top < low or bottom > high for other, bottom, top in taken):
                 spines[net] = x
@@ -664,6 +666,12 @@ def draw_keeper(layout, netlist):
     ports, devices = read_subckt(netlist, "keeper")
     cell = Cell(layout, "keeper", ports)
     cell.rails = SUPPLIES
+    draw_tiers(cell, keeper_tiers(devices), 0.3)
+    return cell
+
+
+def keeper_tiers(devices):
+    """The keeper's four rows of devices, bottom up."""
     mos = {d[0]: d for d in devices}
 
     def place(row, *names):
@@ -708,8 +716,7 @@ def draw_keeper(layout, netlist):
     place(clock, "XMFN", "XMFP")
     if mos:
         raise ValueError(f"keeper: devices not placed: {sorted(mos)}")
-    draw_tiers(cell, [pair, lower, upper, clock], 0.3)
-    return cell
+    return [pair, lower, upper, clock]
 
 
 def draw_strobe(layout, netlist):

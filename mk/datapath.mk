@@ -18,3 +18,9 @@ spice/strobe.spice: spice/gen_strobe.py spice/gen_replica.py spice/bitcell.spice
 
 spice/senseref.spice: spice/gen_senseref.py
 	$(PYTHON) spice/gen_senseref.py
+
+# the keepers' reference under back-to-back armed reads
+netlists: benches/vrefk.sp
+
+benches/vrefk.sp: benches/gen_vrefk.py
+	$(PYTHON) $< $@

@@ -57,6 +57,13 @@ def armed(keep_n_min, fire_b_min, keep_n_end, vdd):
     return keep_n_min < vdd / 2 and fire_b_min < vdd / 2 and keep_n_end > vdd / 2
 
 
+def lead_ps(earlier, later, what):
+    """Picoseconds from one edge to the next, which must come later."""
+    if not later > earlier:
+        raise ValueError(f"{what}: the edges are out of order ({earlier:g} s, then {later:g} s)")
+    return 1e12 * (later - earlier)
+
+
 def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     folder, vdd = Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
@@ -78,6 +85,9 @@ def main():
     print(f"i_quiet_ua = {-quiet_a * 1e6:.6g}")
     print(f"i_armed_ua = {-armed_a * 1e6:.6g}")
     print(f"i_standby_ua = {standby_ua(quiet_a, armed_a):.6g}")
+    edges = {name: value(hot, f"t_{name}_s") for name in ("keep", "pre", "wl", "fire")}
+    print(f"keep_before_pre_ps = {lead_ps(edges['keep'], edges['pre'], 'KEEP_N and PRE'):.4g}")
+    print(f"fire_after_wl_ps = {lead_ps(edges['wl'], edges['fire'], 'WL0 and FIRE_B'):.4g}")
     return 0
 
 

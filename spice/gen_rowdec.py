@@ -111,6 +111,9 @@ def main(path):
     inv("WRITE_2", "WRITE_1", 0.65, 1.3)
     inv("WRITE_3", "WRITE_2", 1.0, 2.0)
     nand("ACTIVE", ["READ_3", "WRITE_1"], 2.0, 2.0, "ACTIVE")
+    lines.append("* The precharge lets go in a read only from the last tap of the read chain, so that the")
+    lines.append("* keepers' tails, opened by KEEP_N a gate after ACC_RD, have risen while BL is still held.")
+    nand("RELEASE", ["READ_7", "WRITE_1"], 1.0, 1.0, "RELEASE")
 
     comment("tail delays")
     lines.append("* Only the end of an access is delayed, so PRE rises about 1 ns and WL falls about 3 ns")
@@ -124,7 +127,7 @@ def main(path):
 
     comment("precharge driver")
     lines.append("* PRE carries sixteen precharge gates, so the series pfets are wide.")
-    nor("PRE", ["ACTIVE", "TAIL_1"], 1.5, 4.0, "PRE")
+    nor("PRE", ["RELEASE", "TAIL_1"], 1.5, 4.0, "PRE")
 
     comment("word line enable")
     lines.append("* Each enable line carries sixteen NAND3 inputs and the wire.")

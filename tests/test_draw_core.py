@@ -138,18 +138,34 @@ def test_slow_net_takes_the_bottom_row():
     assert found["A"][2] < found["B"][2]
 
 
-def test_keeper_pair_gives_each_side_one_drain_strip():
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell = draw_core.draw_keeper(layout, ROOT / "spice" / "keeper.spice")
-    # every upward stub of DA and DB from a diffusion column: one strip each in the pair
-    # string, beside the resets, equaliser halves and stage-2 gates
-    strips = {net: sum(1 for name, _, _ in cell.up if name == net) for net in ("DA", "DB")}
-    assert strips["DA"] == strips["DB"]
-    found = tracks(layout, cell.cell)
-    # BL rides above every sense net, and DA and DB below them
-    assert found["BL"][2] > max(found[net][2] for net in ("DA", "DB", "KG", "OUTA"))
-    assert max(found["DA"][2], found["DB"][2]) < min(found[net][2] for net in ("KG", "OUTA", "FIRE"))
+def nets_of(row):
+    """Every net that a row's strings and taps touch."""
+    found = set()
+    for _, items in row.groups:
+        for item in items:
+            if isinstance(item, draw_core.String):
+                found |= set(item.columns) | {net for net, _ in item.gates}
+            else:
+                found.add(item.net)
+    return found
+
+
+def test_keeper_pair_gives_each_side_one_drain_strip_and_keeps_stages_local():
+    ports, devices = draw_core.read_subckt(ROOT / "spice" / "keeper.spice", "keeper")
+    pair, lower, upper, clock = draw_core.keeper_tiers(devices)
+    strings = [item for _, items in pair.groups for item in items if isinstance(item, draw_core.String)]
+    pair_string = next(item for item in strings if "DA" in item.columns)
+    assert pair_string.columns.count("DA") == pair_string.columns.count("DB") == 1
+    # each of DA and DB has two strips among the resets and equaliser halves
+    resets = next(item for _, items in lower.groups for item in items
+                  if isinstance(item, draw_core.String) and "DB" in item.columns)
+    assert resets.columns.count("DA") == resets.columns.count("DB") == 2
+    # the first stage's outputs join only the first two tiers, the latch's only the middle two
+    tiers = [nets_of(row) for row in (pair, lower, upper, clock)]
+    assert [index for index, nets in enumerate(tiers) if "DA" in nets] == [0, 1]
+    assert [index for index, nets in enumerate(tiers) if "DB" in nets] == [0, 1]
+    assert [index for index, nets in enumerate(tiers) if "OUTA" in nets] == [1, 2]
+    assert [index for index, nets in enumerate(tiers) if "KG" in nets] == [1, 2]
 
 
 def test_keeper_refuses_an_unmatched_pair(tmp_path):
@@ -198,13 +214,13 @@ def test_keeper_fits_the_column_pitch_with_one_spine_a_shared_net():
 def test_tiers_without_room_for_a_spine_fail():
     layout = db.Layout()
     layout.dbu = 0.001
-    cell = draw_core.Cell(layout, "narrow", ["A", "B"])
-    nets = {"n": "A", "p": "B"}
+    cell = draw_core.Cell(layout, "narrow", ["A", "B", "C", "D"])
+    nets = {"n": "A", "p": "A"}
     rows = []
     for _ in range(2):
         row = draw_core.Row()
-        row.add(("XM1", ["A", "B", "A"], "sky130_fd_pr__nfet_01v8", {"w": 0.42, "l": 0.15}), nets)
+        row.add(("XM1", ["C", "B", "D"], "sky130_fd_pr__nfet_01v8", {"w": 0.42, "l": 0.15}), nets)
         rows.append(row)
-    # B, on one gate a tier, has one place for its spine, within the met3 pitch of A's
+    # four nets in both tiers need three met3 pitches, over a tap and one device of 1.6 um
     with pytest.raises(ValueError, match="no room for the spine"):
         draw_core.draw_tiers(cell, rows, 0.3)

@@ -49,3 +49,11 @@ def test_armed_refuses_a_level_that_is_no_logic_level():
         idle.armed(-999, 0.02, 1.97, 1.98)
     with pytest.raises(ValueError):
         idle.armed(0.01, 0.02, 19.7, 1.98)
+
+
+def test_lead_known_answer_and_order():
+    assert idle.lead_ps(80.2e-9, 80.41e-9, "edges") == pytest.approx(210.0)
+    with pytest.raises(ValueError):
+        idle.lead_ps(80.41e-9, 80.2e-9, "edges")
+    with pytest.raises(ValueError):
+        idle.lead_ps(80.2e-9, 80.2e-9, "edges")
