@@ -52,7 +52,7 @@ Timing
             :  WL up 0.66 to 1.21 ns after CLK (row decoder)
    WL   ____/‾‾‾‾\__          (precharge lets go of BL ahead of WL)
    BL   ____/‾‾‾‾‾‾\_         (stored 0: BL rises, RD falls)
-   RD   ‾‾‾‾‾‾\____/‾         WL to RD 0.56 to 2.36 ns over the corners
+   RD   ‾‾‾‾‾‾\____/‾         WL to RD 0.54 to 2.29 ns over the corners
    DOUT ==========X=========   changed after CLK falls
 
 A read and a write each take one cycle. Inputs are taken at the rising edge; the
@@ -137,7 +137,7 @@ Read access
 -----------
 
 The main figure is the time from the word line at 50 % to the read output at 50 %
-for a stored 0, 3.5 ns or less at the worst corner. The read bench (CI) gives 2.36 ns
+for a stored 0, 3.5 ns or less at the worst corner. The read bench (CI) gives 2.29 ns
 at ss, its worst corner, with the keeper and its reference extracted. Read access
 against temperature, with the keepers held off and armed, from the model (lines) and
 the transistor read of the same run (markers), datasheet runs:
@@ -196,21 +196,21 @@ The table is typed out by ``scripts/results_table.py --rst`` from CI's ``values.
    * - read_access
      - ≤ 3.5
      - ns
-     - 1.056
-     - 2.36
-     - 0.5597
-     - 1.079
-     - 2.123
+     - 1.023
+     - 2.291
+     - 0.5406
+     - 1.043
+     - 2.061
      - met
      - schematic
    * - read_access_stretch
      - ≤ 2
      - ns
-     - 1.056
-     - 2.36
-     - 0.5597
-     - 1.079
-     - 2.123
+     - 1.023
+     - 2.291
+     - 0.5406
+     - 1.043
+     - 2.061
      - missed (stretch)
      - schematic
    * - cal_cycles
@@ -268,7 +268,7 @@ The table is typed out by ``scripts/results_table.py --rst`` from CI's ``values.
      - %
      - \
      - \
-     - 4.961
+     - 17.06
      - \
      - \
      - missed
@@ -288,7 +288,7 @@ The table is typed out by ``scripts/results_table.py --rst`` from CI's ``values.
      - uA
      - \
      - \
-     - 3.001
+     - 4.551
      - \
      - \
      - met
@@ -296,7 +296,7 @@ The table is typed out by ``scripts/results_table.py --rst`` from CI's ``values.
    * - power_avg
      - ≤ 350
      - uW
-     - 311
+     - 308.5
      - \
      - \
      - \
@@ -316,7 +316,7 @@ The table is typed out by ``scripts/results_table.py --rst`` from CI's ``values.
    * - model_agreement
      - ≤ 15
      - %
-     - 2.842
+     - 2.955
      - \
      - \
      - \
@@ -418,9 +418,9 @@ The table is typed out by ``scripts/results_table.py --rst`` from CI's ``values.
      - pA
      - \
      - \
-     - 1.091
+     - 2.331
      - \
-     - 0.08527
+     - 0.2191
      - met
      - schematic
    * - hold_reads
@@ -436,41 +436,41 @@ The table is typed out by ``scripts/results_table.py --rst`` from CI's ``values.
    * - write_phase_a
      - ≥ 2.5
      - ns
-     - 3.833
+     - 3.909
      - 5.409
-     - 2.962
-     - 3.084
-     - 5.914
+     - 2.96
+     - 3.067
+     - 5.935
      - met
      - schematic
    * - write_phase_b
      - ≥ 2.5
      - ns
-     - 5.004
-     - 2.823
-     - 6.147
-     - 5.464
-     - 2.666
+     - 4.994
+     - 2.857
+     - 6.145
+     - 5.478
+     - 2.617
      - met
      - schematic
    * - phb_after_wz
      - ≤ 0.2
      - V
-     - 0.001856
-     - 2.908e-05
-     - -0.002567
-     - 8.254e-05
-     - 0.001811
+     - 0.0005204
+     - 0.001823
+     - -0.001079
+     - -0.01126
+     - 0.006781
      - met
      - schematic
    * - access_timeout
      - ≥ 10
      - ns
-     - 19.29
-     - 26.45
-     - 15.23
-     - 14.58
-     - 29.52
+     - 19.3
+     - 26.51
+     - 15.21
+     - 14.59
+     - 29.54
      - met
      - schematic
    * - trip_margin
@@ -528,15 +528,25 @@ The table is typed out by ``scripts/results_table.py --rst`` from CI's ``values.
      - mV
      - \
      - \
-     - 21.93
-     - 40.22
-     - 53.49
+     - 9.559
+     - 31.83
+     - 22.91
+     - met
+     - schematic
+   * - vrefk_history
+     - ≤ 10
+     - mV
+     - \
+     - \
+     - 0.4349
+     - \
+     - \
      - met
      - schematic
    * - model_keepers_agreement
      - ≤ 15
      - %
-     - 4.198
+     - 5.414
      - \
      - \
      - \
@@ -550,10 +560,12 @@ attempts made on them.
 Standby and power
 -----------------
 
-With EN low and the clock stopped, the macro draws 3.00 uA at ff and 85 C (idle
-bench, CI, whole macro on transistors), against 5 uA, and 2.72 uA when EN falls
-after an armed hot read with the clock stopped high. Average power at 50 MHz with
-alternating reads and writes is 311.0 uW at tt (power bench, CI, whole macro on
+With EN low and the clock stopped, the macro draws 4.55 uA at ff and 85 C (idle
+bench, CI, whole macro on transistors), against 5 uA, and 4.27 uA when EN falls
+after an armed hot read with the clock stopped high. Both figures are averaged from
+1.2 to 2.2 us, when about 1.6 uA still charges the keepers' 10 pF reference towards
+VDD after EN's fall; that part dies away within some 40 us, and the rest is about
+3.0 uA. Average power at 50 MHz with alternating reads and writes is 308.5 uW at tt (power bench, CI, whole macro on
 transistors), against 350 uW, and the comparator's bias is 2.29 uA.
 
 Real-number model
@@ -577,33 +589,33 @@ read of the same corner, datasheet runs:
 corner  temp   model, ns    transistors   error   model, ns    transistors   error
                held off     held off, ns          armed        armed, ns
 ======  =====  ===========  ============  ======  ===========  ============  ======
-tt      0 C    1.007        1.041         3.2 %   0.907        0.950         4.5 %
-tt      27 C   1.026        1.056         2.8 %   0.899        0.939         4.2 %
-tt      55 C   1.063        1.076         1.2 %   0.893        0.929         3.9 %
-tt      85 C   1.067        1.095         2.6 %   0.882        0.917         3.8 %
-ss      0 C    2.288        2.359         3.0 %   1.999        2.088         4.3 %
-ss      27 C   2.263        2.303         1.7 %   1.903        1.980         3.9 %
-ss      55 C   2.224        2.263         1.7 %   1.814        1.890         4.0 %
-ss      85 C   2.195        2.233         1.7 %   1.733        1.808         4.2 %
-ff      0 C    0.509        0.519         2.0 %   0.502        0.496         1.3 %
-ff      27 C   0.540        0.526         2.7 %   0.514        0.496         3.7 %
-ff      55 C   0.556        0.561         0.8 %   0.519        0.518         0.1 %
-ff      85 C   0.577        0.560         3.0 %   0.522        0.508         2.7 %
-sf      0 C    1.085        1.109         2.2 %   1.085        1.087         0.2 %
-sf      27 C   1.089        1.070         1.7 %   1.089        1.037         5.0 %
-sf      55 C   1.090        1.106         1.4 %   1.081        1.071         0.9 %
-sf      85 C   1.093        1.079         1.4 %   1.048        1.029         1.8 %
-fs      0 C    2.219        2.272         2.4 %   1.825        1.890         3.4 %
-fs      27 C   2.175        2.206         1.4 %   1.743        1.800         3.2 %
-fs      55 C   2.128        2.157         1.3 %   1.670        1.725         3.2 %
-fs      85 C   2.094        2.121         1.3 %   1.606        1.658         3.1 %
+tt      0 C    0.975        1.008         3.3 %   0.771        0.817         5.7 %
+tt      27 C   0.993        1.024         3.0 %   0.762        0.806         5.4 %
+tt      55 C   1.029        1.042         1.3 %   0.759        0.796         4.7 %
+tt      85 C   1.032        1.061         2.7 %   0.748        0.786         4.8 %
+ss      0 C    2.219        2.290         3.1 %   1.774        1.851         4.2 %
+ss      27 C   2.196        2.236         1.8 %   1.677        1.753         4.3 %
+ss      55 C   2.158        2.196         1.7 %   1.604        1.672         4.0 %
+ss      85 C   2.129        2.168         1.8 %   1.532        1.601         4.3 %
+ff      0 C    0.492        0.502         1.9 %   0.406        0.427         4.9 %
+ff      27 C   0.523        0.508         2.9 %   0.411        0.428         3.8 %
+ff      55 C   0.538        0.543         0.8 %   0.414        0.441         6.0 %
+ff      85 C   0.558        0.540         3.2 %   0.418        0.435         3.8 %
+sf      0 C    1.050        1.075         2.3 %   0.984        1.039         5.3 %
+sf      27 C   1.053        1.035         1.8 %   0.941        0.978         3.8 %
+sf      55 C   1.055        1.071         1.5 %   0.901        0.950         5.2 %
+sf      85 C   1.058        1.043         1.4 %   0.867        0.904         4.1 %
+fs      0 C    2.151        2.207         2.5 %   1.637        1.700         3.7 %
+fs      27 C   2.109        2.142         1.5 %   1.565        1.617         3.3 %
+fs      55 C   2.064        2.094         1.4 %   1.491        1.548         3.7 %
+fs      85 C   2.031        2.059         1.4 %   1.437        1.487         3.4 %
 ======  =====  ===========  ============  ======  ===========  ============  ======
 
 The armed reads here arm the keepers through a stand-in for the control gate, so
 they are a check of the model and not the comp bench's gain, which runs the real
 logic from a calibration at 27 C. The bitline's capacitance that the model takes is
-54 to 61 fF at the inverter's trip over the corners and temperatures, the read
-current there 14 to 57 uA.
+52 to 59 fF at the inverter's trip over the corners and temperatures, the read
+current there 14 to 57 uA (datasheet runs with the compact keeper).
 
 Logic
 -----
@@ -634,10 +646,10 @@ cell                                   size (um)       area (um^2)
 replica                                232.7 x 19.2    4457.8
 comparator                             104.6 x 23.2    2428.9
 ladder                                 61.8 x 37.6     2327.7
-keeper with its latch (one column)     42.4 x 13.4     569.5
+keeper with its latch (one column)     11.3 x 23.0     260.6
 strobe (replica bitline)               77.5 x 10.3     795.4
-senseref (sense reference)             50.1 x 34.9     1746.8
-core with sixteen keepers                              20869
+senseref (sense reference)             183.7 x 42.1    7741.5
+core with sixteen keepers                              21920
 =====================================  ==============  ============
 
 .. image:: core_layout.png

@@ -375,7 +375,8 @@ Tail kick on a floating bitline
    the last tap of the read chain, 0.14 ns later than from ACTIVE at ff (PRE falls
    0.11 ns before WL at ff and tt and 0.21 ns at ss, where a release 0.1 ns before the
    word line's ramp costs the read nothing). The write phases, the time-out and the
-   decode are unchanged (``rowdec`` at all five corners). In the macro, with the
+   decode are unchanged (``rowdec`` at all five corners), and the march read back
+   every bit at all five corners (clean-clone CI run). In the macro, with the
    sixteen tails on KEEP_N, KEEP_N still falls only 92 ps before the release at ff
    (the armed read of the ``idle`` bench), less than the 0.25 ns of the
    ``keepers_one`` bench's stand-ins, so a stored 1's bitline in the macro carries more

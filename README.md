@@ -72,9 +72,11 @@ turns the keepers on during reads.
 Each column's keeper is two PMOS in series from VDD to the bitline. The upper one
 conducts during reads while the warning is kept (KEEP_N low). The lower one is
 driven by a clocked double-tail latch in the same cell, which compares the bitline
-with VREFK, 4/34 of VDD (0.233 V at 1.98 V) from a divider with about 1 pF on it
-that runs whenever EN is high. KEEP_N opens the latch's first stage a few gates
-before the precharge lets go of the bitline. A replica bitline (`strobe`), four
+with VREFK, 6/40 of VDD (0.297 V at 1.98 V) from a divider with about 10 pF of MIM
+on it that runs whenever EN is high, so that the sixteen latches opening and deciding
+move it by a few millivolts whatever the reads before. KEEP_N opens the latch's first
+stage before the precharge lets go of the bitline, which the row decoder releases
+from the last tap of its read chain. A replica bitline (`strobe`), four
 cells holding 0 on a bitline of their own whose row rises with the selected one
 while the keepers are armed, fires all sixteen latches through FIRE_B, and a latch
 whose bitline has passed VREFK pulls its keeper's gate low until the access ends.
@@ -133,8 +135,8 @@ model bench (`scripts/model.py`) simulates the blocks at the corner through the
 sign-off's netlist, writes the parameters to its run folder, runs the model's read
 with the keepers held off and armed, and holds each against the transistor read of
 the same corner (`model_agreement`, and the project's own `model_keepers_agreement`).
-Over the five corners at 0, 27, 55 and 85 C the model's read agrees within 3.2 %
-held off and 5.0 % armed (`make datasheet-plots`, core extracted); the datasheet has
+Over the five corners at 0, 27, 55 and 85 C the model's read agrees within 3.3 %
+held off and 6.0 % armed (`make datasheet-plots`, core extracted); the datasheet has
 the table, and the design notes the model's first forms and their errors.
 
 The logic bench (`scripts/logic.py`) runs `tb/odiram_logic_tb.sv` around the model
@@ -158,9 +160,9 @@ layout, with plots typed out by `scripts/datasheet_plots.py` from
 
 Every row of `signoff/odiram.toml` with its limit and the worst figure at each
 corner, from `signoff run signoff/odiram.toml` in `.ci/run` on a clean clone on
-2026-12-25, on this machine's eight cores with six runs at once (19 minutes,
-SIGNOFF OPEN, its three planted faults caught; `signoff/core.toml` gave SIGNOFF
-PASS). The table is typed out by `scripts/results_table.py` from that run's
+2026-12-25, on this machine's eight cores with six runs at once (20.6 minutes,
+SIGNOFF OPEN with `comp_gain` alone failing, its three planted faults caught;
+`signoff/core.toml` gave SIGNOFF PASS with its planted fault caught). The table is typed out by `scripts/results_table.py` from that run's
 `values.csv`; its last column is the sign-off's own label for the run, or the
 model, the logic bench or the flow where a row's figure comes from them. The
 replica, ladder, comparator, keeper, replica bitline and sense reference are
@@ -175,19 +177,19 @@ the keepers armed against the transistors' armed read at tt.
 |---|---|---|---|---|---|---|---|---|---|
 | store_typical | ≤ 0 |  | 0 |  |  |  |  | met | schematic |
 | store | ≤ 0 |  | 0 | 0 | 0 | 0 | 0 | met | schematic |
-| read_access | ≤ 3.5 | ns | 1.056 | 2.36 | 0.5597 | 1.079 | 2.123 | met | schematic |
-| read_access_stretch | ≤ 2 | ns | 1.056 | 2.36 | 0.5597 | 1.079 | 2.123 | missed (stretch) | schematic |
+| read_access | ≤ 3.5 | ns | 1.023 | 2.291 | 0.5406 | 1.043 | 2.061 | met | schematic |
+| read_access_stretch | ≤ 2 | ns | 1.023 | 2.291 | 0.5406 | 1.043 | 2.061 | missed (stretch) | schematic |
 | cal_cycles | ≤ 32 | cycles | 20 | 20 | 20 | 30 | 20 | met | schematic |
 | cal_warning_after | ≤ 0 |  | 0 | 0 | 0 | 0 | 0 | met | schematic |
 | cal_offset | reported | mV | -47.41 to 53.6 |  |  |  |  | reported | schematic |
 | cal_threshold_error | reported | mV | -48.92 | -45.4 | -31.55 | -43.58 | -56.85 | reported | schematic |
 | comp_warning | ≥ 1 |  |  |  | 1 |  |  | met | schematic |
-| comp_gain | ≥ 20 | % |  |  | 4.961 |  |  | missed | schematic |
+| comp_gain | ≥ 20 | % |  |  | 17.06 |  |  | missed | schematic |
 | read_snm | ≥ 120 | mV | 220.9 | 185.3 | 224.5 | 277.7 | 139.1 | met | schematic |
-| idle_current | ≤ 5 | uA |  |  | 3.001 |  |  | met | schematic |
-| power_avg | ≤ 350 | uW | 311 |  |  |  |  | met | schematic |
+| idle_current | ≤ 5 | uA |  |  | 4.551 |  |  | met | schematic |
+| power_avg | ≤ 350 | uW | 308.5 |  |  |  |  | met | schematic |
 | power_comparator_bias | ≤ 5 | uA | 2.287 |  |  |  |  | met (stretch) | schematic |
-| model_agreement | ≤ 15 | % | 2.842 |  |  |  |  | met | model against transistors |
+| model_agreement | ≤ 15 | % | 2.955 |  |  |  |  | met | model against transistors |
 | logic_bench | ≤ 0 |  | 0 |  |  |  |  | met | logic around the model, Icarus |
 | logic_reset | ≤ 0 |  | 0 |  |  |  |  | met | logic around the model, Icarus |
 | flow_violations | ≤ 0 |  | 0 |  |  |  |  | met | OpenROAD flow |
@@ -197,19 +199,20 @@ the keepers armed against the transistors' armed read at tt.
 | clock_stopped_high | ≤ 0 |  | 0 | 0 | 0 | 0 | 0 | met | schematic |
 | write | ≤ 0 |  |  | 0 |  | 0 | 0 | met | schematic |
 | hold_mismatch | ≤ 0 |  |  |  | 0 |  | 0 | met | schematic |
-| hold_sink_margin | ≥ 0 | pA |  |  | 1.091 |  | 0.08527 | met | schematic |
+| hold_sink_margin | ≥ 0 | pA |  |  | 2.331 |  | 0.2191 | met | schematic |
 | hold_reads | ≤ 0 |  | 0 | 0 | 0 | 0 | 0 | met | schematic |
-| write_phase_a | ≥ 2.5 | ns | 3.833 | 5.409 | 2.962 | 3.084 | 5.914 | met | schematic |
-| write_phase_b | ≥ 2.5 | ns | 5.004 | 2.823 | 6.147 | 5.464 | 2.666 | met | schematic |
-| phb_after_wz | ≤ 0.2 | V | 0.001856 | 2.908e-05 | -0.002567 | 8.254e-05 | 0.001811 | met | schematic |
-| access_timeout | ≥ 10 | ns | 19.29 | 26.45 | 15.23 | 14.58 | 29.52 | met | schematic |
+| write_phase_a | ≥ 2.5 | ns | 3.909 | 5.409 | 2.96 | 3.067 | 5.935 | met | schematic |
+| write_phase_b | ≥ 2.5 | ns | 4.994 | 2.857 | 6.145 | 5.478 | 2.617 | met | schematic |
+| phb_after_wz | ≤ 0.2 | V | 0.0005204 | 0.001823 | -0.001079 | -0.01126 | 0.006781 | met | schematic |
+| access_timeout | ≥ 10 | ns | 19.3 | 26.51 | 15.21 | 14.59 | 29.54 | met | schematic |
 | trip_margin | ≤ 0 |  | 0 | 0 | 0 | 0 | 0 | met | schematic |
 | cal_mismatch | ≥ 1 |  |  |  | 1 |  |  | met | schematic |
 | cal_mismatch_quiet | ≤ 0 |  |  |  | 0 |  |  | met | schematic |
 | keepers_on | ≤ 0 |  |  |  | 0 | 0 | 0 | met | schematic |
 | keepers_one | ≤ 0 |  |  |  | 0 | 0 | 0 | met | schematic |
-| sense_threshold | ≥ 0 | mV |  |  | 21.93 | 40.22 | 53.49 | met | schematic |
-| model_keepers_agreement | ≤ 15 | % | 4.198 |  |  |  |  | met | model against transistors |
+| sense_threshold | ≥ 0 | mV |  |  | 9.559 | 31.83 | 22.91 | met | schematic |
+| vrefk_history | ≤ 10 | mV |  |  | 0.4349 |  |  | met | schematic |
+| model_keepers_agreement | ≤ 15 | % | 5.414 |  |  |  |  | met | model against transistors |
 
 ### Sensor levels
 
@@ -236,8 +239,8 @@ tt, same runs). EN must be high for that long before RST_N rises.
 The replica, comparator, ladder, keeper, replica bitline (`strobe`) and sense
 reference (`senseref`) are drawn by `layout/draw_core.py` with
 klayout.db from the sizes in their committed netlists (`make layout` writes
-build/gds). Each cell is one row of transistors under a met2 channel, with the
-resistor arrays and the MIM decap above it. A device with `nf` is drawn as that
+build/gds). Each cell but the keeper is one row of transistors under a met2
+channel, with the resistor arrays and the MIM decap above it. A device with `nf` is drawn as that
 many fingers in one diffusion, and with an even count the terminal that the
 netlist gives the smaller junction area is the shared inner strip (MP2's VDD side
 in the replica, as QB in the array cell). The comparator's input pair is split
@@ -248,19 +251,17 @@ channel with an empty row on each side, and VLEAK runs between the supply tracks
 Each ladder is one res_high_po array with a shorted dummy strip at each end, and
 the replica's sixteen cells sit
 in a row, every other one mirrored, with a dummy cell at each end. The bitcells
-follow the ordinary logic rules. The keeper's latch is drawn as a mirror about its
-input pair, each side's two fingers about its own drain strip with a shorted dummy
-at each end, each side's reset, half of the split equaliser, stage-2 input and
-latch half in the same place on its own side, and the keeper pair beside the input
-pair so that BL stays short; BL rides between the supply tracks, the first
-stage's outputs, the latch's nodes and its clock take bottom rows of their own, and
-the supplies run on met1 rails under the row. Drawn in one row, every node of the
-latch still carries 6 to 13 fF of wire, and the cell is 42 um long, about seven
-column pitches, so sixteen of them do not sit at the array's pitch as drawn (design
-notes, the drawn latch's offset and speed). The replica bitline is its four cells
-and four idle access devices in a row with the detector and the strobe buffer, and
-the reference is its footer with a 34-strip res_high_po array and a 22 x 22 um MIM
-decap. `signoff run signoff/core.toml` finds every cell clean in Magic DRC, matched
+follow the ordinary logic rules. The keeper is stacked in four tiers, each a row
+of devices under its own channel, so that it fits the column's 12.9 um pitch: the
+input pair (each side's two fingers about its own drain strip, with a shorted dummy
+at each end) with the tail, the n devices of both stages, the second stage's pfets
+with the keeper pair, and the clock inverter. A net in two channels is joined by a
+met3 spine. The latch's nodes carry 0.8 to 6.5 fF of the cell's wire, against 2.4
+to 13.1 fF in the one-row cell it replaced (design notes, keeper drawn at the
+column's pitch). The replica bitline is its four cells and four idle access devices
+in a row with the detector and the strobe buffer, and the reference is its footer
+with a 40-strip res_high_po array and four 35 x 35 um MIM
+decaps. `signoff run signoff/core.toml` finds every cell clean in Magic DRC, matched
 by netgen and extracted, and the planted layout fault fails LVS.
 
 | cell | size (um) | area (um^2) |
@@ -268,14 +269,19 @@ by netgen and extracted, and the planted layout fault fails LVS.
 | replica | 232.7 x 19.2 | 4457.8 |
 | comparator | 104.6 x 23.2 | 2428.9 |
 | ladder | 61.8 x 37.6 | 2327.7 |
-| keeper with its latch (one column) | 42.4 x 13.4 | 569.5 |
+| keeper with its latch (one column) | 11.3 x 23.0 | 260.6 |
 | strobe (replica bitline) | 77.5 x 10.3 | 795.4 |
-| senseref (sense reference) | 50.1 x 34.9 | 1746.8 |
-| core with sixteen keepers | | 20869 |
+| senseref (sense reference) | 183.7 x 42.1 | 7741.5 |
+| core with sixteen keepers | | 21920 |
 
 The replica grew from 3084 um^2 with the rebalanced cell, because each dummy cell
 now carries a 12 um MP2 in two 6 um fingers and a 3 um MN1, and to 4457.8 um^2 with
 MN2 at 0.5/0.84.
+
+The keeper is 11.3 um across, under the 12.9 um pitch at which the replica draws
+its cells, so sixteen sit side by side under the array; drawn in one row it was
+42.4 x 13.4 um. The sense reference grew from 1746.8 um^2 for its 10 pF of MIM,
+about the area of the 206 x 25 um strip that the sixteen keepers take.
 
 The core's own row is the kick on VLEAK when the comparator is enabled and the
 tap moves from code 0 to 5, at 27 C. On the extracted cells it is 0.033 to 0.060
@@ -311,16 +317,19 @@ only 818 ns after EN returns. The Design notes give the steps and the sizing
 attempts.
 
 With the keeper, its latch, the replica bitline and the reference drawn and
-extracted, the read access comes to 1.06 ns at tt and 2.36 ns at ss (the results
-table), and the comp bench gives a delay gain of 4.96 % at ff in that run (4.45 %
-before MN2 grew to 0.5/0.84), and 2.72 % at sf and 21.4 % at fs (`make comp-skew`,
-the same netlists, extracted).
-On the schematic the same cells gave -1.2 % at ff before the keeper's last
-redrawing, because the replica is set for its drawn wire; earlier forms saved up
-to 30.6 % on the schematic. Drawn in
-one row, the latch decides about 0.3 ns after the fire against 0.11 ns on the
-schematic, so at ff the keeper comes on only once the read inverter has begun to
-fall; at fs, where the read takes 2.2 ns, that lag matters far less (design notes).
+extracted, the read access comes to 1.02 ns at tt and 2.29 ns at ss (the results
+table), and the comp bench gives a delay gain of 17.1 % at ff in that run
+(0.448 ns with the keepers on against 0.540 ns held off), and 12.3 % at sf and 27.3 %
+at fs (`make comp-skew`, the same netlists, extracted). At ff the fire comes 181 ps
+after WL's 50% point, with a stored 0's bitline at 0.331 V, a stored 1's at 0.188 V
+and VREFK at 0.305 V, and the keeper's gate falls through half 169 ps after the
+fire. In the macro's own armed read at ff (the idle bench, schematic, through the
+row decoder's replica row) the fire comes 163 ps after WL0 and KEEP_N falls 92 ps
+before the precharge lets go. The tiered latch decides in 151 ps in an isolated deck against 266 ps for the
+one-row cell, but the `sense_threshold` row puts its threshold near 0.32 V at ff, so
+a stored 0 is only a few millivolts over it at the fire and the latch decides late;
+`comp_gain` stays in `signoff/pending` with its recorded attempts (design notes,
+keepers' gain on the compact drawing).
 
 ![core layout](doc/core_layout.png)
 
@@ -332,42 +341,41 @@ logic are the OpenROAD flow, the model bench and the logic bench):
 
 | bench | runs | minutes, all runs | longest run, minutes |
 |---|---|---|---|
-| march | 5 | 56.5 | 11.80 |
-| keepers_one | 90 | 6.8 | 0.10 |
-| cal | 5 | 6.8 | 1.76 |
-| idle | 1 | 4.9 | 4.87 |
-| power | 1 | 4.3 | 4.34 |
-| hold_reads | 5 | 3.2 | 0.68 |
+| march | 5 | 58.8 | 12.39 |
+| keepers_one | 90 | 8.1 | 0.13 |
+| cal | 5 | 6.1 | 1.27 |
+| idle | 1 | 6.0 | 6.02 |
+| power | 1 | 5.6 | 5.58 |
+| hold_reads | 5 | 3.3 | 0.70 |
+| hold | 5 | 3.1 | 0.71 |
 | cal_mismatch | 30 | 2.9 | 0.10 |
-| hold | 5 | 2.7 | 0.61 |
-| write | 90 | 2.7 | 0.04 |
-| flow | 1 | 2.6 | 2.62 |
-| rowdec | 5 | 2.5 | 0.52 |
-| comp | 1 | 2.1 | 2.09 |
-| keepers_on | 3 | 1.7 | 0.58 |
-| model | 1 | 1.0 | 0.97 |
-| read | 5 | 0.8 | 0.16 |
-| hold_mismatch | 60 | 0.7 | 0.02 |
-| offset | 30 | 0.6 | 0.03 |
+| write | 90 | 2.7 | 0.05 |
+| flow | 1 | 2.7 | 2.73 |
+| comp | 1 | 2.6 | 2.64 |
+| rowdec | 5 | 2.6 | 0.60 |
+| keepers_on | 3 | 1.6 | 0.55 |
+| model | 1 | 1.3 | 1.32 |
+| read | 5 | 0.8 | 0.18 |
+| hold_mismatch | 60 | 0.8 | 0.02 |
+| snm | 150 | 0.7 | 0.01 |
+| offset | 30 | 0.6 | 0.02 |
 | trip_margin | 5 | 0.6 | 0.13 |
-| snm | 150 | 0.6 | 0.01 |
 | logic | 1 | 0.2 | 0.24 |
-| all | 494 | 104.2 | |
+| vrefk | 1 | 0.2 | 0.15 |
+| all | 495 | 111.3 | |
 
-CI's child processes (build, tests and both sign-offs) used 108.7 CPU minutes
-(106.0 user and 2.7 system, bash `times` at the end of `.ci/run`) against a budget
-of 100, so the budget is not met; `signoff/pending` keeps that. Earlier clean-clone
-runs the same day gave the same figures in 110.8 CPU minutes (the last design
-change) and 117.3 (documents only after it); the two before those, of the commits
-that trimmed the benches, used 112.4 and 115.6, and six runs earlier that day,
-before the trims, 121.7 to 187.8: this machine's speed moves CI's CPU time by up to
-half between runs of the same benches (the march took 55.7 to 82.8 minutes for its
-five corners). The trims (design notes, the sign-off's CPU by bench: wider step
-ceilings and KLU where every figure held, runs that end with their measurement, and
-the search state taken once the search has ended) brought the benches other than
-the march from 60.0 CPU minutes in the last run before them to 47.7 to 50.3 in the
-five after; the march's longest corner took 11.8 to 12.8 minutes in those five,
-about the plan's 12 a corner. Each kit MOSFET is a subcircuit that carries its own copy
+CI's child processes (build, tests and both sign-offs) used 116.6 CPU minutes
+(113.5 user and 3.1 system, bash `times` at the end of `.ci/run`) against a budget
+of 100, so the budget is not met; `signoff/pending` keeps that. The last clean-clone
+runs before the compact keeper used 108.7 to 117.3 CPU minutes for the same benches
+less `vrefk` (0.2 minutes), and earlier ones up to 187.8: this machine's speed moves
+CI's CPU time by up to half between runs of the same benches (the march took 55.7 to
+82.8 minutes for its five corners, 58.8 in this run). The trims (design notes, the
+sign-off's CPU by bench: wider step ceilings and KLU where every figure held, runs
+that end with their measurement, and the search state taken once the search has
+ended) brought the benches other than the march from 60.0 CPU minutes to 47.7 to
+50.3; they took 52.5 here, the idle bench's armed read and `keepers_one` a little
+longer with the new latch. Each kit MOSFET is a subcircuit that carries its own copy
 of its 40 to 48 binned model cards, and in a timing test the same devices on one
 shared copy of the cards took half the analysis time (design notes, kit devices
 carry their model bins); the sign-off loads the kit's own library, so that half
