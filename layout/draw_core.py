@@ -660,8 +660,8 @@ def draw_tiers(cell, rows, x0):
 def draw_keeper(layout, netlist):
     """The latch in four tiers at the column's pitch: the input pair with its tail, the
     n devices of both stages, the second stage's pfets with the keeper pair, and the
-    clock inverter. Each stage keeps its nodes in its own channel, so only DA and DB
-    (first to second tier) and OUTA and KG (second to third) take short spines.
+    clock inverter. DA and DB join only the first two tiers and OUTA and KG only the
+    middle two; BL, KEEP_N, FIRE, FIRE_B and the supplies take spines across the others.
     """
     ports, devices = read_subckt(netlist, "keeper")
     cell = Cell(layout, "keeper", ports)

@@ -111,8 +111,8 @@ def main(path):
     inv("WRITE_2", "WRITE_1", 0.65, 1.3)
     inv("WRITE_3", "WRITE_2", 1.0, 2.0)
     nand("ACTIVE", ["READ_3", "WRITE_1"], 2.0, 2.0, "ACTIVE")
-    lines.append("* The precharge lets go in a read only from the last tap of the read chain, so that the")
-    lines.append("* keepers' tails, opened by KEEP_N a gate after ACC_RD, have risen while BL is still held.")
+    lines.append("* The precharge lets go in a read only from the last tap of the read chain, so that KEEP_N,")
+    lines.append("* a gate after ACC_RD, leads it and more of the keepers' tails' rise meets a held BL.")
     nand("RELEASE", ["READ_7", "WRITE_1"], 1.0, 1.0, "RELEASE")
 
     comment("tail delays")

@@ -2,8 +2,9 @@
 .subckt keeper BL FIRE_B VREF KEEP_N VDD VSS
 
 * The latch rests in reset while FIRE_B is high, with KG high. KEEP_N opens the first
-* stage's tail at the start of an armed read, while the precharge still holds BL, so the
-* pair's channels form before BL floats and firing moves only DA and DB. When the
+* stage's tail at the start of an armed read, ahead of the precharge's release, so that
+* most of the pair's channel charge is drawn while BL is still held; the part that comes
+* after the release lifts BL by some tens of millivolts at ff. When the
 * replica bitline fires, stage 1 compares BL with VREF and stage 2 resolves, so KG falls
 * only where BL has passed VREF. The decision holds until FIRE_B returns high.
 
