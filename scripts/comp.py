@@ -252,11 +252,16 @@ echo "vrefk_fire_v = $&vrefk_fire"
 """
 
 
+def lead_ps(earlier, later, what):
+    """Picoseconds from one edge to the next, which must come later."""
+    if not later > earlier:
+        raise ValueError(f"{what}: the edges are out of order ({earlier:g} s, then {later:g} s)")
+    return 1e12 * (later - earlier)
+
+
 def fire_budget(wl, fire, gate):
     """Picoseconds from WL's rise to the fire and from the fire to the keeper's gate, each through half."""
-    if not wl < fire < gate:
-        raise ValueError(f"the fire and the keeper's gate are out of order (WL {wl:g}, fire {fire:g}, gate {gate:g} s)")
-    return 1e12 * (fire - wl), 1e12 * (gate - fire)
+    return lead_ps(wl, fire, "WL and FIRE_B"), lead_ps(fire, gate, "FIRE_B and the keeper's gate")
 
 
 def search_state(header, netlist, netlist_text, folder, vdd):

@@ -9,7 +9,7 @@ import os
 import sys
 from pathlib import Path
 
-from scripts.comp import body, search_state
+from scripts.comp import body, lead_ps, search_state
 from scripts.ngspice_run import simulate, value
 from scripts.patterns import preload
 
@@ -55,13 +55,6 @@ def armed(keep_n_min, fire_b_min, keep_n_end, vdd):
         if not -0.1 * vdd <= level <= 1.1 * vdd:
             raise ValueError(f"{level} is not a logic level at {vdd} V")
     return keep_n_min < vdd / 2 and fire_b_min < vdd / 2 and keep_n_end > vdd / 2
-
-
-def lead_ps(earlier, later, what):
-    """Picoseconds from one edge to the next, which must come later."""
-    if not later > earlier:
-        raise ValueError(f"{what}: the edges are out of order ({earlier:g} s, then {later:g} s)")
-    return 1e12 * (later - earlier)
 
 
 def main():
