@@ -336,6 +336,12 @@ Keeper drawn at the column's pitch
    and 20 fF of wire) the far column fires about 1 ps after the near one, an Elmore
    estimate that was not simulated. The benches keep their 15 fF estimate for FIRE_B.
 
+Hvt tail in fingers
+   The tail was first written as one 6 um hvt pfet with two or three fingers. At ff and
+   85 C ngspice stopped on the kit's bin for 5 to 7 um (u0 negative and Dsub negative in
+   its parameter check), while the same width as one finger ran. The tail is three 2 um
+   devices, which also keeps the tier 2 um tall.
+
 Reference kicked by sixteen tails
    With 1 pF on the divider's 89 kohm, the sixteen tails opening at KEEP_N's fall
    lifted VREFK by about 64 mV at ff, and the divider recovers over 90 ns, so the
@@ -1024,6 +1030,19 @@ Slow release of the extracted comparator
 
    The comparator keeps its sizes. The ss code was then mended in the search
    logic (see Search wait of three cycles).
+
+Via3 under the edge of a larger MIM plate
+   Drawn at 35 x 35 um, the reference's MIM plates failed Magic's m4.3 (met4 enclosure
+   of via3, 0.065 um) 232 times along their top row of vias, since the top plate's met4
+   stops 0.2 um short of the capacitor's edge and the via array's last row reached to
+   0.24 um of it; at 22 um the rows had happened to stop short. The via array now ends
+   a full enclosure under the met4 (core DRC clean; the replica's decap lost no row).
+
+Spines without room in the tiered keeper
+   The first placement of met3 spines only looked at x positions between a net's own
+   stubs, and with the KEEP_N buffer tried in the keeper BL found none that kept the
+   met3 pitch from the spines beside it (``draw_core.py`` stopped with "no room for the
+   spine of BL"). Spines now take any x across the cell, nearest the net's stubs first.
 
 Model and logic
 ---------------

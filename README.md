@@ -160,7 +160,7 @@ layout, with plots typed out by `scripts/datasheet_plots.py` from
 
 Every row of `signoff/odiram.toml` with its limit and the worst figure at each
 corner, from `signoff run signoff/odiram.toml` in `.ci/run` on a clean clone on
-2026-12-25, on this machine's eight cores with six runs at once (20.6 minutes,
+2026-12-25, on this machine's eight cores with six runs at once (18.9 minutes,
 SIGNOFF OPEN with `comp_gain` alone failing, its three planted faults caught;
 `signoff/core.toml` gave SIGNOFF PASS with its planted fault caught). The table is typed out by `scripts/results_table.py` from that run's
 `values.csv`; its last column is the sign-off's own label for the run, or the
@@ -341,41 +341,41 @@ logic are the OpenROAD flow, the model bench and the logic bench):
 
 | bench | runs | minutes, all runs | longest run, minutes |
 |---|---|---|---|
-| march | 5 | 58.8 | 12.39 |
-| keepers_one | 90 | 8.1 | 0.13 |
-| cal | 5 | 6.1 | 1.27 |
-| idle | 1 | 6.0 | 6.02 |
-| power | 1 | 5.6 | 5.58 |
+| march | 5 | 54.6 | 11.41 |
+| keepers_one | 90 | 7.6 | 0.11 |
+| cal | 5 | 5.7 | 1.25 |
+| idle | 1 | 5.3 | 5.33 |
+| power | 1 | 4.6 | 4.62 |
 | hold_reads | 5 | 3.3 | 0.70 |
-| hold | 5 | 3.1 | 0.71 |
-| cal_mismatch | 30 | 2.9 | 0.10 |
-| write | 90 | 2.7 | 0.05 |
-| flow | 1 | 2.7 | 2.73 |
-| comp | 1 | 2.6 | 2.64 |
-| rowdec | 5 | 2.6 | 0.60 |
-| keepers_on | 3 | 1.6 | 0.55 |
-| model | 1 | 1.3 | 1.32 |
-| read | 5 | 0.8 | 0.18 |
+| cal_mismatch | 30 | 3.1 | 0.11 |
+| hold | 5 | 2.8 | 0.60 |
+| write | 90 | 2.7 | 0.04 |
+| flow | 1 | 2.6 | 2.60 |
+| rowdec | 5 | 2.5 | 0.55 |
+| comp | 1 | 2.2 | 2.21 |
+| keepers_on | 3 | 1.7 | 0.59 |
+| model | 1 | 1.0 | 0.95 |
 | hold_mismatch | 60 | 0.8 | 0.02 |
-| snm | 150 | 0.7 | 0.01 |
-| offset | 30 | 0.6 | 0.02 |
+| read | 5 | 0.8 | 0.16 |
+| offset | 30 | 0.7 | 0.03 |
 | trip_margin | 5 | 0.6 | 0.13 |
-| logic | 1 | 0.2 | 0.24 |
-| vrefk | 1 | 0.2 | 0.15 |
-| all | 495 | 111.3 | |
+| snm | 150 | 0.6 | 0.01 |
+| logic | 1 | 0.2 | 0.23 |
+| vrefk | 1 | 0.1 | 0.14 |
+| all | 495 | 103.5 | |
 
-CI's child processes (build, tests and both sign-offs) used 116.6 CPU minutes
-(113.5 user and 3.1 system, bash `times` at the end of `.ci/run`) against a budget
-of 100, so the budget is not met; `signoff/pending` keeps that. The last clean-clone
-runs before the compact keeper used 108.7 to 117.3 CPU minutes for the same benches
-less `vrefk` (0.2 minutes), and earlier ones up to 187.8: this machine's speed moves
-CI's CPU time by up to half between runs of the same benches (the march took 55.7 to
-82.8 minutes for its five corners, 58.8 in this run). The trims (design notes, the
+CI's child processes (build, tests and both sign-offs) used 107.9 CPU minutes
+(105.0 user and 2.9 system, bash `times` at the end of `.ci/run`) against a budget
+of 100, so the budget is not met; `signoff/pending` keeps that. The clean-clone run
+of the commit before, with the same netlists, used 116.6, and the last runs before
+the compact keeper 108.7 to 117.3 for the same benches less `vrefk` (0.1 minutes);
+earlier ones used up to 187.8: this machine's speed moves CI's CPU time by up to half
+between runs of the same benches (the march took 55.7 to 82.8 minutes for its five
+corners before, 58.8 and 54.6 in the last two runs). The trims (design notes, the
 sign-off's CPU by bench: wider step ceilings and KLU where every figure held, runs
 that end with their measurement, and the search state taken once the search has
 ended) brought the benches other than the march from 60.0 CPU minutes to 47.7 to
-50.3; they took 52.5 here, the idle bench's armed read and `keepers_one` a little
-longer with the new latch. Each kit MOSFET is a subcircuit that carries its own copy
+50.3; they took 48.9 in this run. Each kit MOSFET is a subcircuit that carries its own copy
 of its 40 to 48 binned model cards, and in a timing test the same devices on one
 shared copy of the cards took half the analysis time (design notes, kit devices
 carry their model bins); the sign-off loads the kit's own library, so that half
