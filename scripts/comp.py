@@ -232,14 +232,21 @@ echo "keep_n_level_v = $&keep_n_v"
 
 
 # The sense's budget at the fire: both bitlines and the reference when FIRE_B falls through
-# half, and column 0's keeper gate (a stored 0) through half after it.
+# half, and column 0's keeper gate (a stored 0) through half after it. The stand-ins fire the
+# replica bitline whatever the warning, but the keeper's gate can fall only in an armed read,
+# so its measure runs only once KEEP_N has fallen; a die whose warning stayed low then
+# prints its warning and access rather than stopping on that measure.
 FIRE_MEASURES = """let t_fire = -999
 let t_gate = -999
 let bl0_fire = -999
 let bl1_fire = -999
 let vrefk_fire = -999
+let keep_n_low = 999
+meas tran keep_n_low min v(keep_n)
 meas tran t_fire when v(fire_b)=half fall=1
-meas tran t_gate when v(xcol0.xkeep.kg)=half fall=1
+if keep_n_low < half
+  meas tran t_gate when v(xcol0.xkeep.kg)=half fall=1
+end
 meas tran bl0_fire find v(bl0) when v(fire_b)=half fall=1
 meas tran bl1_fire find v(bl1) when v(fire_b)=half fall=1
 meas tran vrefk_fire find v(vrefk) when v(fire_b)=half fall=1
@@ -289,15 +296,20 @@ def main():
     hot = simulate(read_deck(header, netlist, True, netlist_text, state), folder / "read_on.sp")
     cold = simulate(read_deck(header, netlist, False), folder / "read_off.sp")
     with_keepers, without_keepers = value(hot, "t_access_ns"), value(cold, "t_access_ns")
+    armed = 0 <= value(hot, "keep_n_level_v") < vdd / 2
     print(f"warning_hot = {int(value(hot, 'warn_level_v') > vdd / 2)}")
-    print(f"keepers_enabled = {int(0 <= value(hot, 'keep_n_level_v') < vdd / 2)}")
+    print(f"keepers_enabled = {int(armed)}")
     print(f"t_access_on_ns = {with_keepers:.6g}")
     print(f"t_access_off_ns = {without_keepers:.6g}")
     print(f"delay_gain_pct = {delay_gain_pct(without_keepers, with_keepers):.6g}")
     print(f"rd_one_held = {int(value(hot, 'rd_one_min_v') > vdd / 2)}")
-    fire_after_wl, fire_to_gate = fire_budget(value(hot, "t_wl_s"), value(hot, "t_fire_s"), value(hot, "t_gate_s"))
+    if armed:
+        fire_after_wl, fire_to_gate = fire_budget(value(hot, "t_wl_s"), value(hot, "t_fire_s"), value(hot, "t_gate_s"))
+    else:
+        fire_after_wl, fire_to_gate = lead_ps(value(hot, "t_wl_s"), value(hot, "t_fire_s"), "WL and FIRE_B"), None
     print(f"fire_after_wl_ps = {fire_after_wl:.4g}")
-    print(f"fire_to_gate_ps = {fire_to_gate:.4g}")
+    if fire_to_gate is not None:
+        print(f"fire_to_gate_ps = {fire_to_gate:.4g}")
     for name in ("bl0_fire_v", "bl1_fire_v", "vrefk_fire_v"):
         print(f"{name} = {value(hot, name):.4g}")
     return 0

@@ -164,3 +164,13 @@ def test_armed_read_prints_the_fire_budget():
     for name in ("t_fire_s", "t_gate_s", "bl0_fire_v", "bl1_fire_v", "vrefk_fire_v"):
         assert f'echo "{name} = ' in control
     assert "v(xcol0.xkeep.kg)" in text
+
+
+def test_keeper_gate_is_measured_only_once_keep_n_has_fallen():
+    text = comp.read_deck("header.spice", "cells.spice", True, LOGIC.read_text(), {"xcal.x1.q": 1.0})
+    control = text[text.index(".control"):text.index(".endc")]
+    guard = control.index("if keep_n_low < half")
+    gate = control.index("meas tran t_gate ")
+    assert control.index("meas tran keep_n_low min v(keep_n)") < guard < gate < control.index("end", gate)
+    # the fire itself does not wait for the arming
+    assert control.index("meas tran t_fire ") < guard
