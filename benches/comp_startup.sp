@@ -1,8 +1,8 @@
 * Odiram comparator start-up: WARN after EN rises, tap 0 selected
 * Three ladder and comparator pairs, VLEAK held 60, 100 and 200 mV under the
-* nominal tap 0. The lower trip lies about 50 mV of hysteresis under the tap, so
-* 60 mV lies about 10 mV past it; nearer the trip the start is slower still (design
-* notes, a short EN pulse). The search samples WARN 818 to 838 ns after EN returns;
+* nominal tap 0. The lower trip lies 20 to 60 mV under tap 0 (the most at 1.62 V,
+* where the tail is starved near the top of the ladder), so 60 mV lies at or past it;
+* nearer the trip the start is slower still (design notes, a short EN pulse). The search samples WARN 818 to 838 ns after EN returns;
 * this bench gives the time it must cover.
 
 VDD VDD 0 {vdd}

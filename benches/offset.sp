@@ -9,8 +9,8 @@ XCMP VLEAK VREF HI WARN VDD 0 comparator
 XLOAD WARN 0 0 VDD VDD WARN_B sky130_fd_sc_hd__inv_1
 
 * VLEAK ramped 150 mV either side of the nominal tap at 16 mV/us, up and back down
-* The lower trip lies about 50 mV of hysteresis under the offset, so the ramp must
-* reach well past -100 mV.
+* The lower trip lies about 22 mV of hysteresis under the offset, which reaches about
+* 50 mV at three sigma, so the ramp must reach well past -75 mV.
 VLEAK VLEAK 0 PWL(0 {0.25*vdd - 0.15} 1u {0.25*vdd - 0.15} 19.75u {0.25*vdd + 0.15} 38.5u {0.25*vdd - 0.15})
 
 .option gmin=1e-15

@@ -43,12 +43,12 @@ module odiram_cal (
   // After reset the count starts at WaitStart, and after each code change it
   // returns there. warn is sampled on the edge that leaves Decide - 2, 60 ns
   // after the code changed, because the drawn comparator takes up to 42 ns to
-  // release warn at ss. After en returns the count starts at 0, so warn is
-  // sampled 818 to 838 ns after the rise of en, two synchroniser edges and 40
-  // counts. The drawn comparator, off while en is low, raised warn 626 ns
-  // after en returned at fs, 1.62 V, 85 C with VLEAK 60 mV under the tap, the
-  // slowest of the comparator start-up bench (extracted), and later as VLEAK
-  // nears its lower trip.
+  // release warn at ss with 46 mV of overdrive. After en returns the count
+  // starts at 0, so warn is sampled 818 to 838 ns after the rise of en, two
+  // synchroniser edges and 40 counts. The drawn comparator, off while en is
+  // low, raised warn 382 ns after en returned at ss, 1.62 V, 85 C with VLEAK
+  // 60 mV under the tap, the slowest of the comparator start-up bench
+  // (extracted), and later as VLEAK nears its lower trip.
   localparam int CountBits = 6;
   localparam logic [CountBits-1:0] Decide = 6'd40;
   localparam logic [CountBits-1:0] WaitStart = Decide - 6'd4;

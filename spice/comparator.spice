@@ -8,7 +8,10 @@
 XMP1 ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMN1 ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* bias, about 0.4 uA at tt from 1.9 Mohm of res_high_po into a long nfet diode
+* bias, about 0.6 uA at tt from 1.1 Mohm of res_high_po into a long nfet diode
+* The standard Vt pair lifts N1 higher while WARN is high, so the first stage has
+* further to slew on a release. This current holds the release at ss inside the
+* search's wait.
 XMP2 RT ENB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XR1 RT R1 VSS sky130_fd_pr__res_high_po w=0.35 l=100
 XR2 R1 R2 VSS sky130_fd_pr__res_high_po w=0.35 l=100
@@ -21,15 +24,7 @@ XR8 R7 R8 VSS sky130_fd_pr__res_high_po w=0.35 l=100
 XR9 R8 R9 VSS sky130_fd_pr__res_high_po w=0.35 l=100
 XR10 R9 R10 VSS sky130_fd_pr__res_high_po w=0.35 l=100
 XR11 R10 R11 VSS sky130_fd_pr__res_high_po w=0.35 l=100
-XR12 R11 R12 VSS sky130_fd_pr__res_high_po w=0.35 l=100
-XR13 R12 R13 VSS sky130_fd_pr__res_high_po w=0.35 l=100
-XR14 R13 R14 VSS sky130_fd_pr__res_high_po w=0.35 l=100
-XR15 R14 R15 VSS sky130_fd_pr__res_high_po w=0.35 l=100
-XR16 R15 R16 VSS sky130_fd_pr__res_high_po w=0.35 l=100
-XR17 R16 R17 VSS sky130_fd_pr__res_high_po w=0.35 l=100
-XR18 R17 R18 VSS sky130_fd_pr__res_high_po w=0.35 l=100
-XR19 R18 R19 VSS sky130_fd_pr__res_high_po w=0.35 l=100
-XR20 R19 NB VSS sky130_fd_pr__res_high_po w=0.35 l=100
+XR12 R11 NB VSS sky130_fd_pr__res_high_po w=0.35 l=100
 XMN2 NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMN3 NB ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
@@ -38,11 +33,15 @@ XMN4 PB NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.
 XMP3 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP4 PB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* input pair, lvt for headroom at ss with taps up to 0.35 VDD
-* small gates keep the kick on VLEAK low
+* input pair, small gates to keep the kick on VLEAK low
+* The pair is standard Vt. With the coarse tap and VLEAK a few tens of mV above VSS,
+* an lvt pair left TAIL so low that N1 could not rise past the gain stage's trip,
+* and the warning never rose at ff and 85 C. With both inputs near the highest tap
+* at 1.62 V the tail is starved and the hysteresis grows to 30 to 60 mV, but the
+* upper trip holds.
 XMP5 TAIL PB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP6 N1 VLEAK TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP7 NM VREF TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP6 N1 VLEAK TAIL VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP7 NM VREF TAIL VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMN5 NM NM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMN6 N1 NM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMN7 N1 HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -52,10 +51,11 @@ XMN8 N2 N1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58
 XMP8 N2 PB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP9 N2 EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* hysteresis, about a sixth of the tail current into the diode side while WARN is low
-* Once the search keeps a tap, VLEAK must fall about half a fine step below it
-* before WARN rises, so a kick on VLEAK cannot bring the warning back.
-XMP11 HS PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* hysteresis, about a twelfth of the tail current into the diode side while WARN is low
+* Once the search keeps a tap, VLEAK must fall about 22 mV below it before WARN
+* rises, three times the largest kick on VLEAK, yet little enough that the coarse
+* tap still warns over a VLEAK of about 12 mV at ff, 1.62 V and 85 C.
+XMP11 HS PB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMP12 NM WARN HS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * start-up hold on N1

@@ -5,10 +5,10 @@ import argparse
 import sys
 from pathlib import Path
 
-UNIT = "w=0.35 l=25"
-TOTAL = 80
+UNIT = "w=0.35 l=12.5"
+TOTAL = 160
 # units from VSS up to each tap, code 0 first
-TAPS = (28, 24, 20, 16, 12, 2)
+TAPS = (56, 48, 40, 32, 24, 6)
 
 
 def write(out):

@@ -13,12 +13,11 @@ module odiram_cal_tb;
   bit         checking = 1'b0;
 
   // comparator model, off while en is low and for StartupNs after en rises
-  // StartupNs lies above the slowest start of the drawn comparator that was
-  // seen: 626 ns at fs, 1.62 V, 85 C with VLEAK 60 mV under the tap
-  // (comparator start-up bench, extracted) and 721 ns at 50 mV, near its lower
-  // trip (a hand run of the same circuit). warn rises 3 ns after the tap passes
-  // VLEAK but falls only 50 ns after the tap moves back above it, as the drawn
-  // comparator does at a few tens of mV.
+  // StartupNs lies well above the slowest start of the drawn comparator in the
+  // start-up bench, 382 ns at ss, 1.62 V, 85 C with VLEAK 60 mV under the tap
+  // (extracted), since the start is slower still nearer its lower trip. warn
+  // rises 3 ns after the tap passes VLEAK but falls only 50 ns after the tap
+  // moves back above it, as the drawn comparator does at a few tens of mV.
   localparam realtime StartupNs = 760.0;
   localparam realtime ReleaseNs = 50.0;
   logic    warn, comparator_on = 1'b1, slow_warn = 1'b0;

@@ -4,7 +4,7 @@ from scripts import trip_margin
 
 
 def test_aimed_code_is_the_highest_tap_under_vleak():
-    # taps at 1.8 V: 0.63, 0.54, 0.45, 0.36, 0.27, 0.045
+    # taps at 1.8 V: 0.63, 0.54, 0.45, 0.36, 0.27, 0.0675
     assert trip_margin.aimed_code(0.39, 1.8) == 3
     assert trip_margin.aimed_code(0.50, 1.8) == 2
     assert trip_margin.aimed_code(0.08, 1.8) == 5
