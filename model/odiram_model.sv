@@ -27,14 +27,25 @@
 //   t_b_end after the access strobe falls. The word takes d_q only if both phases last
 //   at least MinPhaseNs, the length with which the write bench writes every corner;
 //   a shorter write leaves the word unknown.
-// The read's tables hold at the block run's supply vdd_v; VDD scales only the sensor.
-// Sensor: VLEAK = (VDD / vdd_v) v(T) + vleak_shift_v, v(T) being the straight lines
-//   through the replica's settled level at 27 C, 55 C and 85 C (the one from 27 C to
-//   55 C taken on below 27 C); tap k is (VDD / vdd_v) tap_v[k]. Leakage pulls VLEAK
-//   down as the die heats. The comparator
-//   drops WARN once VLEAK - tap > vos and raises it once VLEAK - tap < vos - hyst (the
-//   offset bench's two trips), after CmpReleaseNs and CmpRiseNs, and holds WARN low
-//   while EN is low and for CmpStartNs after EN rises.
+// The read's tables hold at the block run's supply vdd_v; VDD moves only the sensor.
+// Sensor: the replica's source (MP1's off current, gate current and GIDL) grows e-fold
+//   per SourceScaleV of the voltage across it, and the sink's current falls off as
+//   1 - exp(-VLEAK / Vt) near VSS, Vt = kT/q. Their balance gives
+//     VLEAK + SourceScaleV ln(1 - exp(-VLEAK / Vt)) = VDD - drop(VDD, T) + level_shift_v
+//   Well above VSS the log term vanishes and VLEAK is VDD less a drop that hardly moves
+//   with supply; as the drop nears VDD, VLEAK sits on a floor that falls towards 0 V
+//   but never reaches it. The right-hand side (VLEAK's unfloored level) is taken at each
+//   supply and temperature of the block run's table (sensor_supply_v by sensor_temp_c,
+//   VLEAK from operating points) through the same equation, and interpolated linearly
+//   in VDD and T between them (carried on from the end segments outside). level_shift_v
+//   moves a die's replica, the same at every supply and temperature, as a sink stronger
+//   or weaker by a fixed factor would; shift_to() gives the shift that puts VLEAK at a
+//   given level at 27 C and the present VDD. Tap k is (VDD / vdd_v) tap_v[k]. Leakage
+//   pulls VLEAK down as the die heats.
+// Comparator: it drops WARN once VLEAK - tap > vos and raises it once VLEAK - tap
+//   < vos - hyst (the offset bench's two trips, at tap 2 for the fine taps, codes 0 to 4,
+//   and at the coarse tap for code 5), after CmpReleaseNs and CmpRiseNs, and holds WARN
+//   low while EN is low and for CmpStartNs after EN rises.
 //
 // Icarus has no real-valued nets (wreal or a user nettype), so VDD and VSS are real
 // variable ports, driven by continuous assignment from the bench.
@@ -59,18 +70,24 @@ module odiram_model (
   // ---------------------------------------------------------------- environment
   // the die's temperature and its replica's shift from the block run, set by a bench
   real temp_c = 27.0;
-  real vleak_shift_v = 0.0;
+  real level_shift_v = 0.0;
 
   // ---------------------------------------------------------------- fixed timing
   // From recorded runs, not from the block runs: the comparator's start-up after EN
-  // (626 ns at fs, 1.62 V, 85 C, the slowest of the comparator start-up bench, extracted,
+  // (382 ns at ss, 1.62 V, 85 C, the slowest of the comparator start-up bench, extracted,
   // rounded up), its rise at tens of mV of overdrive and its release near its trip (the
-  // extracted comparator released in 28 to 34 ns at tt and ss, rounded up to 50 ns).
-  localparam real CmpStartNs = 650.0;
+  // extracted comparator released in 34 to 42 ns at tt and ss with 46 mV of overdrive,
+  // rounded up to 50 ns).
+  localparam real CmpStartNs = 400.0;
   localparam real CmpRiseNs = 3.0;
   localparam real CmpReleaseNs = 50.0;
   // each write phase of the write bench, which writes at every corner with mismatch
   localparam real MinPhaseNs = 2.5;
+  // The replica's source current grows e-fold per 0.28 V. At this scale the drop, floor
+  // included, moves by 24 mV on average and 61 mV at most from 1.62 to 1.98 V, over the
+  // five corners at 27, 55 and 85 C (operating points, replica extracted).
+  localparam real SourceScaleV = 0.28;
+  localparam real BoltzmannVPerK = 8.617333e-5;
 
   // ---------------------------------------------------------------- parameters
   localparam int MaxGrid = 256;
@@ -88,8 +105,16 @@ module odiram_model (
   real c_rd[0:MaxSlopes-1];       // fF
   real vdd_v, v_trip, v_sense;
   real t_clk_wl, t_phase_a, t_b_end, t_pre_after, t_timeout, t_fire, t_kg;
-  real vleak_27, vleak_55, vleak_85, vos, hyst;
   real tap_v[0:5];
+  // trips by tap code: the fine taps' at codes 0 to 4, the coarse tap's at code 5
+  real vos[0:5], hyst[0:5];
+  real vos_fine, hyst_fine, vos_coarse, hyst_coarse;
+  localparam int MaxSensor = 8;
+  int  n_supply = 0, n_temp = 0, n_level = 0;
+  real sensor_supply[0:MaxSensor-1];
+  real sensor_temp[0:MaxSensor-1];
+  real sensor_vleak[0:MaxSensor*MaxSensor-1];
+  real unfloored[0:MaxSensor*MaxSensor-1];  // by temperature, then supply
   localparam int MaxEdge = 256;
   int  n_edge = 0;
   real edge_t[0:MaxEdge-1];  // ns from the word line's 50% point
@@ -97,13 +122,13 @@ module odiram_model (
 
   // Every parameter by name: the seven tables over the bitline grid, then the scalars and
   // short lists. Icarus compares strings with ==, not in a case statement.
-  localparam int NumNames = 28;
+  localparam int NumNames = 30;
   string names[0:NumNames-1] = '{
       "c_bl_ff", "i_sel0_ua", "i_sel1_ua", "i_idle1_ua", "i_idle0_ua", "i_keep_ua", "i_inv_ua",
       "v_grid", "inv_slope_v_per_ns", "c_rd_ff", "tap_v", "vdd_v", "v_trip", "v_sense",
       "t_clk_wl_ns", "t_phase_a_ns", "t_b_end_ns", "t_pre_after_ns", "t_timeout_ns",
-      "t_fire_ns", "t_kg_ns", "vleak_27_v", "vleak_85_v", "cmp_offset_v", "cmp_hysteresis_v",
-      "wl_edge_ns", "wl_on", "vleak_55_v"};
+      "t_fire_ns", "t_kg_ns", "sensor_supply_v", "sensor_temp_c", "cmp_offset_v", "cmp_hysteresis_v",
+      "wl_edge_ns", "wl_on", "vleak_table_v", "cmp_offset_coarse_v", "cmp_hysteresis_coarse_v"};
   localparam logic [NumNames-1:0] AllLoaded = '1;
   logic [NumNames-1:0] loaded = '0;
 
@@ -129,13 +154,15 @@ module odiram_model (
     else if (id == 18) t_timeout = x;
     else if (id == 19) t_fire = x;
     else if (id == 20) t_kg = x;
-    else if (id == 21) vleak_27 = x;
-    else if (id == 22) vleak_85 = x;
-    else if (id == 23) vos = x;
-    else if (id == 24) hyst = x;
+    else if (id == 21) begin sensor_supply[k] = x; n_supply = count; end
+    else if (id == 22) begin sensor_temp[k] = x; n_temp = count; end
+    else if (id == 23) vos_fine = x;
+    else if (id == 24) hyst_fine = x;
     else if (id == 25) begin edge_t[k] = x; n_edge = count; end
     else if (id == 26) edge_on[k] = x;
-    else vleak_55 = x;
+    else if (id == 27) begin sensor_vleak[k] = x; n_level = count; end
+    else if (id == 28) vos_coarse = x;
+    else hyst_coarse = x;
   endtask
 
   task automatic load_params(input string path);
@@ -156,7 +183,7 @@ module odiram_model (
       if (got != 1) $fatal(1, "odiram_model: %s has a line that is not 'name count values'", path);
       id = name_index(name);
       if (id < 0) $fatal(1, "odiram_model: unknown parameter %s", name);
-      if (count < 1 || count > MaxGrid || (id == 10 && count != 6))
+      if (count < 1 || count > MaxGrid || (id == 10 && count != 6) || ((id == 21 || id == 22) && count > MaxSensor))
         $fatal(1, "odiram_model: %s has %0d values", name, count);
       for (int k = 0; k < count; k++) begin
         got = $fscanf(fd, "%f", x);
@@ -171,6 +198,28 @@ module odiram_model (
     for (int k = 1; k < n_grid; k++)
       if (v_grid[k] - v_grid[k-1] < 0.999 * grid_step || v_grid[k] - v_grid[k-1] > 1.001 * grid_step)
         $fatal(1, "odiram_model: %s has a bitline grid that is not uniform", path);
+    load_sensor(path);
+  endtask
+
+  // the sensor's table: rising supplies and temperatures, VLEAK above VSS at each
+  task automatic load_sensor(input string path);
+    if (n_supply < 2 || n_temp < 2 || n_level != n_supply * n_temp)
+      $fatal(1, "odiram_model: %s has a sensor table of %0d levels for %0d supplies by %0d temperatures",
+             path, n_level, n_supply, n_temp);
+    for (int k = 1; k < n_supply; k++)
+      if (sensor_supply[k] <= sensor_supply[k-1]) $fatal(1, "odiram_model: %s has supplies out of order", path);
+    for (int k = 1; k < n_temp; k++)
+      if (sensor_temp[k] <= sensor_temp[k-1]) $fatal(1, "odiram_model: %s has temperatures out of order", path);
+    for (int t = 0; t < n_temp; t++)
+      for (int s = 0; s < n_supply; s++) begin
+        if (sensor_vleak[t * n_supply + s] <= 0.0)
+          $fatal(1, "odiram_model: %s has VLEAK at or below VSS at %g V and %g C", path, sensor_supply[s], sensor_temp[t]);
+        unfloored[t * n_supply + s] = unfloored_level(sensor_vleak[t * n_supply + s], sensor_temp[t]);
+      end
+    for (int k = 0; k < 6; k++) begin
+      vos[k] = k == 5 ? vos_coarse : vos_fine;
+      hyst[k] = k == 5 ? hyst_coarse : hyst_fine;
+    end
   endtask
 
   initial begin : load
@@ -216,6 +265,65 @@ module odiram_model (
 
   function automatic real supply_scale();
     return VDD / vdd_v;
+  endfunction
+
+  // ---------------------------------------------------------------- sensor equations
+  function automatic real thermal_voltage(input real temp);
+    return BoltzmannVPerK * (temp + 273.15);
+  endfunction
+
+  // VLEAK + SourceScaleV ln(1 - exp(-VLEAK / Vt)); 1 - exp(-u) is taken as u where
+  // it would lose its digits
+  function automatic real unfloored_level(input real vleak, input real temp);
+    real u;
+    u = vleak / thermal_voltage(temp);
+    return vleak + SourceScaleV * (u < 1.0e-6 ? $ln(u) : $ln(1.0 - $exp(-u)));
+  endfunction
+
+  // The inverse, by bisection: the level rises monotonically with VLEAK, and VLEAK lies
+  // above 0 and less than 1 V above the level (or above 0, for a level below it).
+  function automatic real floored(input real level, input real temp);
+    real low, high, middle;
+    low = 0.0;
+    high = (level > 0.0 ? level : 0.0) + 1.0;
+    for (int k = 0; k < 80; k++) begin
+      middle = 0.5 * (low + high);
+      if (unfloored_level(middle, temp) < level) low = middle;
+      else high = middle;
+    end
+    return 0.5 * (low + high);
+  endfunction
+
+  // segment of a rising list that holds x, the end segments carried on beyond it
+  function automatic int segment(input real x, input int n, input bit of_supply);
+    int k;
+    k = 0;
+    while (k < n - 2 && x > (of_supply ? sensor_supply[k+1] : sensor_temp[k+1])) k++;
+    return k;
+  endfunction
+
+  function automatic real level_at(input real supply, input real temp);
+    int s, t;
+    real fs, ft, low, high;
+    s = segment(supply, n_supply, 1'b1);
+    t = segment(temp, n_temp, 1'b0);
+    fs = (supply - sensor_supply[s]) / (sensor_supply[s+1] - sensor_supply[s]);
+    ft = (temp - sensor_temp[t]) / (sensor_temp[t+1] - sensor_temp[t]);
+    low = unfloored[t * n_supply + s] + fs * (unfloored[t * n_supply + s + 1] - unfloored[t * n_supply + s]);
+    high = unfloored[(t + 1) * n_supply + s] + fs * (unfloored[(t + 1) * n_supply + s + 1] - unfloored[(t + 1) * n_supply + s]);
+    return low + ft * (high - low);
+  endfunction
+
+  // VLEAK of this die at a supply and temperature; 0 until the parameters are read
+  function automatic real vleak_at(input real supply, input real temp);
+    if (n_level == 0) return 0.0;
+    return floored(level_at(supply, temp) + level_shift_v, temp);
+  endfunction
+
+  // the shift that puts this die's VLEAK at vleak at 27 C and the present VDD
+  function automatic real shift_to(input real vleak);
+    if (vleak <= 0.0) $fatal(1, "odiram_model: a replica cannot sit at %g V, at or below VSS", vleak);
+    return unfloored_level(vleak, 27.0) - level_at(VDD, 27.0);
   endfunction
 
   // ---------------------------------------------------------------- logic, as synthesised
@@ -402,13 +510,6 @@ module odiram_model (
     return 0;
   endfunction
 
-  function automatic real vleak_now();
-    real v;
-    if (temp_c <= 55.0) v = vleak_27 + (vleak_55 - vleak_27) * (temp_c - 27.0) / 28.0;
-    else v = vleak_55 + (vleak_85 - vleak_55) * (temp_c - 55.0) / 30.0;
-    return supply_scale() * v + vleak_shift_v;
-  endfunction
-
   always @(posedge EN) begin
     en_rises++;
     cmp_due <= #(CmpStartNs) en_rises;
@@ -421,13 +522,15 @@ module odiram_model (
     warn_changes++;
   end
 
-  always @(tap_sel or cmp_ready or temp_c or vleak_shift_v or VDD or warn_state) begin : compare
+  always @(tap_sel or cmp_ready or temp_c or level_shift_v or VDD or warn_state) begin : compare
     logic target;
-    vleak_v = vleak_now();
-    vref_v = supply_scale() * tap_v[code_of(tap_sel)];
+    int code;
+    code = code_of(tap_sel);
+    vleak_v = vleak_at(VDD, temp_c);
+    vref_v = supply_scale() * tap_v[code];
     if (!cmp_ready) target = 1'b0;
-    else if (warn_state) target = (vleak_v - vref_v) <= vos;
-    else target = (vleak_v - vref_v) < vos - hyst;
+    else if (warn_state) target = (vleak_v - vref_v) <= vos[code];
+    else target = (vleak_v - vref_v) < vos[code] - hyst[code];
     if (target == warn_state) begin
       if (pending) begin
         pending = 1'b0;

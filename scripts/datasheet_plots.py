@@ -68,7 +68,7 @@ def parse_sweep(text):
     return np.array(rows)
 
 
-def calibration_sweep(params, folder, from_mv=0, to_mv=800, step_mv=10):
+def calibration_sweep(params, folder, from_mv=10, to_mv=800, step_mv=10):
     log = run_bench(SWEEP_BENCH, MODEL_AND_LOGIC, params, folder,
                     (f"+from_mv={from_mv}", f"+to_mv={to_mv}", f"+step_mv={step_mv}"))
     return parse_sweep(log)
@@ -147,24 +147,7 @@ def plot_all(runs, snm_folder, out):
     fig.savefig(out / "vleak_taps.png")
     plt.close(fig)
 
-    # calibration sweep on the model
-    fig, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 5.0), dpi=80)
-    for corner in CORNERS:
-        run = runs.get((corner, 27.0))
-        if run is None:
-            continue
-        sweep = calibration_sweep(run["folder"] / "model.params", run["folder"])
-        np.savetxt(run["folder"] / "cal_sweep.csv", sweep, delimiter=",", header="vleak27_v,code,cycles,cal_fail,warn_temp_c")
-        top.step(sweep[:, 0], sweep[:, 1], where="mid", color=COLOURS[corner], label=corner)
-        bottom.plot(sweep[:, 0], sweep[:, 4], ".", color=COLOURS[corner], ms=3)
-    top.set_ylabel("kept code")
-    top.legend(fontsize=7)
-    top.set_title("calibration on the model: search at 27 C, then heated")
-    bottom.set_ylabel("warning at (C)")
-    bottom.set_xlabel("VLEAK at 27 C (V)")
-    fig.tight_layout()
-    fig.savefig(out / "calibration.png")
-    plt.close(fig)
+    plot_calibration(runs, out)
 
     # butterfly at fs
     q_in, qb_out = butterfly.load_curve(Path(snm_folder) / butterfly.QB_OF_Q)
@@ -178,6 +161,42 @@ def plot_all(runs, snm_folder, out):
     ax.legend(fontsize=7)
     fig.tight_layout()
     fig.savefig(out / "butterfly_fs.png")
+    plt.close(fig)
+
+
+def plot_calibration(runs, out):
+    """The calibration sweep on each corner's 27 C parameters, drawn into calibration.png;
+    each sweep's rows are kept beside its run as cal_sweep.csv."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    fig, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 5.0), dpi=80)
+    drawn = 0
+    for corner in CORNERS:
+        run = runs.get((corner, 27.0))
+        if run is None:
+            continue
+        drawn += 1
+        sweep = calibration_sweep(run["folder"] / "model.params", run["folder"])
+        np.savetxt(run["folder"] / "cal_sweep.csv", sweep, delimiter=",", header="vleak27_v,code,cycles,cal_fail,warn_temp_c")
+        top.step(sweep[:, 0], sweep[:, 1], where="mid", color=COLOURS[corner], label=corner)
+        bottom.plot(sweep[:, 0], sweep[:, 4], ".", color=COLOURS[corner], ms=3)
+        quiet = np.isnan(sweep[:, 4])
+        bottom.plot(sweep[quiet, 0], np.full(quiet.sum(), 88.0), "x", color=COLOURS[corner], ms=3)
+    if not drawn:
+        plt.close(fig)
+        raise ValueError("no model run at 27 C for the calibration sweep")
+    top.set_ylabel("kept code")
+    top.legend(fontsize=7)
+    top.set_title("calibration on the model: search at 27 C, then heated")
+    bottom.axhline(85.0, color="grey", lw=0.8, ls=":")
+    bottom.text(0.35, 88.0, "x: no warning by 85 C", fontsize=7, va="center")
+    bottom.set_ylim(top=92.0)
+    bottom.set_ylabel("warning at (C)")
+    bottom.set_xlabel("VLEAK at 27 C (V)")
+    fig.tight_layout()
+    fig.savefig(Path(out) / "calibration.png")
     plt.close(fig)
 
 

@@ -5,15 +5,17 @@ The blocks are simulated through $SIGNOFF_HEADER and $SIGNOFF_NETLIST: the cell'
 and idle currents, the word line's turn-on, the bitline's capacitance, RD's charge on
 three bitline ramps, the keeper's current and its latch's timing (benches/model_blocks.sp),
 the read inverter's static transfer and output current (benches/model_inverter.sp), CLK to
-WL and the write phases (the row decoder bench), VLEAK at 27, 55 and 85 C and at the run's
-temperature with the ladder's taps, and the comparator's offset and hysteresis (the offset
-bench). The parameters go to model.params in the run folder, Icarus runs the model's read
-bench on them with the keepers held off and armed, and each read is held against the
-transistors' read of the same corner: the read bench, and the read bench with the keepers
-armed through a stand-in for the control gate.
+WL and the write phases (the row decoder bench), VLEAK at 1.62, 1.8 and 1.98 V and at 27,
+55 and 85 C (and the run's own supply and temperature) with the ladder's taps, and the
+comparator's offset and hysteresis at tap 2 and at the coarse tap (the offset bench, and a
+copy of it on tap 5). The parameters go to model.params in the run folder, Icarus runs the
+model's read bench on them with the keepers held off and armed, and each read is held
+against the transistors' read of the same corner: the read bench, and the read bench with
+the keepers armed through a stand-in for the control gate.
 """
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -38,6 +40,11 @@ STORED_ONE_TOP = 0.4
 EDGE = np.round(np.arange(-0.4, 1.0 + 1e-9, 0.01), 3)
 SETTLED = 1.95e-9
 GRID_POINTS = 91
+# the sensor's table: the specification's supply range with its nominal, and the temperatures
+# between which the model interpolates
+SENSOR_SUPPLIES = (1.62, 1.8, 1.98)
+SENSOR_TEMPS = (27.0, 55.0, 85.0)
+FINE_TAP, COARSE_TAP = 2, 5
 COLUMNS = ["time", "blc", "rdc", "i_s0", "bls1", "i_s1", "i_i1", "i_i0", "i_c", "blk1", "i_k1", "i_k0",
            "blt1", "rdt1", "blt2", "rdt2", "blt3", "rdt3"]
 
@@ -214,19 +221,80 @@ echo "t_b_end_ns = $&t_b_end"
 """
 
 
-def sensor_text():
-    """Replica and the six taps, each selected through kit ties, solved as one operating point."""
-    lines = ["VDD VDD 0 {vdd}", "XREP VLEAK VDD 0 replica", ".nodeset V(VLEAK)={vdd}",
-             "XTIE 0 0 VDD VDD HI LO sky130_fd_sc_hd__conb_1"]
+def sensor_text(supplies, tap_supply):
+    """A replica at each supply, and the six taps at one of them, each tap selected through
+    kit ties, solved as one operating point. Prints vleak_v_K for supply K and tapN_v."""
+    lines = []
+    for index, supply in enumerate(supplies):
+        lines += [f"VDD{index} VDD{index} 0 {supply:g}", f"XREP{index} VLEAK{index} VDD{index} 0 replica",
+                  f".nodeset V(VLEAK{index})={supply:g}"]
+    tie = f"VDD{supplies.index(tap_supply)}"
+    lines.append(f"XTIE 0 0 {tie} {tie} HI LO sky130_fd_sc_hd__conb_1")
     for code in range(6):
         selects = " ".join("HI" if bit == code else "LO" for bit in range(6))
-        lines.append(f"XLAD{code} {selects} HI VREF{code} VDD 0 ladder")
+        lines.append(f"XLAD{code} {selects} HI VREF{code} {tie} 0 ladder")
     lines += ["* VLEAK rests on femtoamp currents, far below the default gmin of 1 pS",
-              ".option gmin=1e-15", ".control", "set num_threads=1", "op",
-              'let vleak = v(vleak)', 'echo "vleak_v = $&vleak"']
+              ".option gmin=1e-15", ".control", "set num_threads=1", "op"]
+    for index in range(len(supplies)):
+        lines += [f"let vleak{index} = v(vleak{index})", f'echo "vleak_v_{index} = $&vleak{index}"']
     for code in range(6):
         lines += [f"let tap{code} = v(vref{code})", f'echo "tap{code}_v = $&tap{code}"']
     lines += [".endc"]
+    return "\n".join(lines)
+
+
+def sensor_table(levels):
+    """The model's sensor parameters from VLEAK by (temperature, supply): the supplies, the
+    temperatures and the levels, temperature by temperature. Every pair must be there and
+    VLEAK above VSS."""
+    temps = sorted({temp for temp, _ in levels})
+    supplies = sorted({supply for _, supply in levels})
+    if len(temps) < 2 or len(supplies) < 2:
+        raise ValueError("the sensor needs two supplies and two temperatures at least")
+    table = []
+    for temp in temps:
+        for supply in supplies:
+            if (temp, supply) not in levels:
+                raise ValueError(f"no VLEAK at {supply:g} V and {temp:g} C")
+            if not levels[(temp, supply)] > 0:
+                raise ValueError(f"VLEAK is {levels[(temp, supply)]:g} V at {supply:g} V and {temp:g} C")
+            table.append(levels[(temp, supply)])
+    return {"sensor_supply_v": supplies, "sensor_temp_c": temps, "vleak_table_v": table}
+
+
+def ladder_line(lines):
+    """Index and fields of the deck's one ladder, whose six selects must pick one tap."""
+    found = [index for index, line in enumerate(lines) if line.split()[:1] == ["XLAD"]]
+    if len(found) != 1:
+        raise ValueError(f"the deck has {len(found)} ladders, not one")
+    fields = lines[found[0]].split()
+    if len(fields) < 8 or sorted(fields[1:7]) != ["HI"] + ["LO"] * 5:
+        raise ValueError(f"the ladder's selects do not pick one tap: {lines[found[0]]}")
+    return found[0], fields
+
+
+def selected_tap(text):
+    """The tap code that the offset deck selects."""
+    _, fields = ladder_line(text.split("\n"))
+    return fields[1:7].index("HI")
+
+
+def tap_deck(text, code, fraction):
+    """The offset deck with tap 'code' selected and VLEAK's ramp centred on that fraction of
+    VDD, in place of the tap that the deck names."""
+    lines = text.split("\n")
+    index, fields = ladder_line(lines)
+    fields[1:7] = ["HI" if bit == code else "LO" for bit in range(6)]
+    lines[index] = " ".join(fields)
+    ramps = [index for index, line in enumerate(lines) if line.startswith("VLEAK VLEAK 0 PWL(")]
+    if len(ramps) != 1:
+        raise ValueError(f"the deck has {len(ramps)} VLEAK ramps, not one")
+    centre = re.compile(r"\{(\d*\.?\d+)\*vdd ([-+]) (\d*\.?\d+)\}")
+    ramp = lines[ramps[0]]
+    ends = centre.findall(ramp)
+    if {sign for _, sign, _ in ends} != {"-", "+"} or len({middle for middle, _, _ in ends}) != 1:
+        raise ValueError(f"the VLEAK ramp is not centred on one fraction of VDD: {ramp}")
+    lines[ramps[0]] = centre.sub(lambda found: f"{{{fraction:.6g}*vdd {found[2]} {found[3]}}}", ramp)
     return "\n".join(lines)
 
 
@@ -267,20 +335,34 @@ def main():
     for name in ("t_clk_wl_ns", "t_phase_a_ns", "t_b_end_ns", "t_pre_after_ns", "t_timeout_ns"):
         params[name] = value(rowdec, name)
 
-    # VLEAK at 27 C, 55 C and 85 C for the model, and at the run's own temperature for the datasheet
+    # VLEAK over the supply range and 27 to 85 C for the model, with the run's own supply and
+    # temperature, the latter also for the datasheet; the taps at 27 C and the run's supply
     run_temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
+    supplies = sorted({*SENSOR_SUPPLIES, vdd})
     vleak_at = {}
-    for temp in sorted({27.0, 55.0, 85.0, run_temp}):
-        sensor = simulate(deck(f"replica and taps at {temp:g} C", header, netlist, sensor_text(), f"{temp:g}"),
-                          folder / f"sensor{temp:g}.sp")
-        vleak_at[temp] = value(sensor, "vleak_v")
+    for temp in sorted({*SENSOR_TEMPS, run_temp}):
+        sensor = simulate(deck(f"replica at each supply and taps at {temp:g} C", header, netlist,
+                               sensor_text(supplies, vdd), f"{temp:g}"), folder / f"sensor{temp:g}.sp")
+        for index, supply in enumerate(supplies):
+            vleak_at[(temp, supply)] = value(sensor, f"vleak_v_{index}")
         if temp == 27.0:
             params["tap_v"] = [value(sensor, f"tap{code}_v") for code in range(6)]
-    params["vleak_27_v"], params["vleak_55_v"], params["vleak_85_v"] = vleak_at[27.0], vleak_at[55.0], vleak_at[85.0]
+    params.update(sensor_table(vleak_at))
 
-    offset = simulate(deck("comparator offset", header, netlist, body(OFFSET_DECK)), folder / "offset.sp")
-    params["cmp_offset_v"] = value(offset, "vos_mv") / 1000
-    params["cmp_hysteresis_v"] = value(offset, "hysteresis_mv") / 1000
+    # the comparator's trips at a fine tap and at the coarse tap, code 5's own
+    fine_text = body(OFFSET_DECK)
+    if selected_tap(fine_text) != FINE_TAP:
+        raise ValueError(f"the offset bench no longer selects tap {FINE_TAP}")
+    coarse_text = tap_deck(fine_text, COARSE_TAP, params["tap_v"][COARSE_TAP] / vdd)
+    if selected_tap(coarse_text) != COARSE_TAP:
+        raise ValueError(f"the coarse offset deck does not select tap {COARSE_TAP}")
+    trips = {}
+    for label, title, text in (("", "comparator offset at tap 2", fine_text),
+                               ("_coarse", "comparator offset at the coarse tap", coarse_text)):
+        offset = simulate(deck(title, header, netlist, text), folder / f"offset{label}.sp")
+        trips[label] = value(offset, "vos_mv"), value(offset, "hysteresis_mv")
+        params[f"cmp_offset{label}_v"] = trips[label][0] / 1000
+        params[f"cmp_hysteresis{label}_v"] = trips[label][1] / 1000
 
     write_params(params, folder / "model.params")
     model = run_bench(READ_BENCH, MODEL_AND_LOGIC, folder / "model.params", folder)
@@ -299,9 +381,15 @@ def main():
     print(f"i_read_at_trip_ua = {np.interp(params['v_trip'], params['v_grid'], params['i_sel0_ua']):.6g}")
     print(f"v_trip = {params['v_trip']:.6g}")
     print(f"t_clk_wl_ns = {params['t_clk_wl_ns']:.6g}")
-    print(f"vleak_27_v = {params['vleak_27_v']:.6g}")
-    print(f"vleak_85_v = {params['vleak_85_v']:.6g}")
-    print(f"vleak_v = {vleak_at[run_temp]:.6g}")
+    print(f"vleak_27_v = {vleak_at[(27.0, vdd)]:.6g}")
+    print(f"vleak_85_v = {vleak_at[(85.0, vdd)]:.6g}")
+    print(f"vleak_v = {vleak_at[(run_temp, vdd)]:.6g}")
+    for (temp, supply), level in sorted(vleak_at.items()):
+        name = f"vleak_{temp:g}c_{supply:.2f}v".replace(".", "p").replace("-", "m")
+        print(f"{name} = {level:.6g}")
+    for label, (offset_mv, hysteresis_mv) in trips.items():
+        print(f"cmp_offset{label}_mv = {offset_mv:.6g}")
+        print(f"cmp_hysteresis{label}_mv = {hysteresis_mv:.6g}")
     print(f"keeper_current_at_trip_ua = {np.interp(params['v_trip'], params['v_grid'], params['i_keep_ua']):.6g}")
     # a stored 1 that the armed transistors lose is the keepers rows' to judge; printed here
     print(f"keepers_stored_one_held = {int(value(armed, 'rd_one_min_v') > vdd / 2)}")

@@ -46,20 +46,21 @@ module odiram_logic_tb;
       fail($sformatf("unknown output %b %b %b %b %b", dout, warn, cal_done, cal_fail, tap));
 
   // ------------------------------------------------------------------ replica positions
-  // Code p is the first quiet one where VLEAK lies above tap p by more than the upper
-  // trip (vos) and below tap p-1 by more than the lower trip (vos - hyst); the position
-  // is the middle of that window. Position 6 lies below tap 5's lower trip.
+  // Code p is the first quiet one where VLEAK lies above tap p by more than its upper
+  // trip (vos) and below tap p-1 by more than that tap's lower trip (vos - hyst); the
+  // position is the middle of that window. Position 6 lies halfway between VSS and tap
+  // 5's lower trip, since VLEAK never reaches VSS.
   function automatic real vleak_for(input int position);
     real low, high;
-    if (position == 6) return dut.tap_v[5] + dut.vos - dut.hyst - 0.02;
-    low = dut.tap_v[position] + dut.vos;
-    high = position == 0 ? low + 0.1 : dut.tap_v[position - 1] + dut.vos - dut.hyst;
+    if (position == 6) return (dut.tap_v[5] + dut.vos[5] - dut.hyst[5]) / 2.0;
+    low = dut.tap_v[position] + dut.vos[position];
+    high = position == 0 ? low + 0.1 : dut.tap_v[position - 1] + dut.vos[position - 1] - dut.hyst[position - 1];
     return (low + high) / 2.0;
   endfunction
 
   task automatic place_replica(input int position);
     dut.temp_c = 27.0;
-    dut.vleak_shift_v = vleak_for(position) - dut.vleak_27;
+    dut.level_shift_v = dut.shift_to(vleak_for(position));
   endtask
 
   // reset with EN at the given level; EN high is held for the comparator's start-up first

@@ -1,7 +1,8 @@
 // Calibration over replica voltages and temperatures, on the real-number model. For each
-// VLEAK at 27 C from +from_mv to +to_mv in +step_mv steps (the die's replica shifted from the
-// block run's level), EN is cycled as at power-up, the search runs at 27 C, and the die is
-// then heated in 1 C steps to 85 C with the kept code held, 100 ns a step. One line each:
+// VLEAK at 27 C from +from_mv to +to_mv in +step_mv steps (the die's replica shifted from
+// the block run's, the same at every supply and temperature), EN is cycled as at power-up,
+// the search runs at 27 C, and the die is then heated in 1 C steps to 85 C with the kept
+// code held, 100 ns a step. One line each:
 //   cal <vleak at 27 C, mV> <kept code> <cycles to cal_done> <cal_fail> <warning temperature, C>
 // where the warning temperature is the first at which WARN is high, or -1 if it stays low.
 `timescale 1ns / 1ps
@@ -32,7 +33,7 @@ module odiram_model_cal_sweep_tb;
     en = 1'b0;
     for (int mv = from_mv; mv <= to_mv; mv += step_mv) begin
       dut.temp_c = 27.0;
-      dut.vleak_shift_v = mv / 1000.0 - dut.vleak_27;
+      dut.level_shift_v = dut.shift_to(mv / 1000.0);
       rst_n = 1'b0;
       en = 1'b0;
       repeat (2) @(posedge clk);

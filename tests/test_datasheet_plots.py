@@ -45,3 +45,9 @@ def test_taps_from_the_parameters(tmp_path):
     params.write_text("vdd_v 1 1.8\n")
     with pytest.raises(ValueError):
         datasheet_plots.read_taps(params)
+
+
+def test_calibration_needs_a_run_at_27_c(tmp_path):
+    with pytest.raises(ValueError):
+        datasheet_plots.plot_calibration({("tt", 85.0): {"folder": tmp_path}}, tmp_path)
+    assert not (tmp_path / "calibration.png").exists()

@@ -98,3 +98,67 @@ def test_tables_and_parameters_refuse_garbled_input(tmp_path):
     path.write_text("v-sweep v(rd) i(vrdh)\n0 1.8\n")
     with pytest.raises(ValueError):
         model.read_inverter(path)
+
+
+def test_sensor_table_runs_temperature_by_temperature():
+    levels = {(85.0, 1.98): 0.217, (27.0, 1.62): 0.232, (85.0, 1.62): 0.029, (27.0, 1.98): 0.584}
+    table = model.sensor_table(levels)
+    assert table["sensor_supply_v"] == [1.62, 1.98]
+    assert table["sensor_temp_c"] == [27.0, 85.0]
+    assert table["vleak_table_v"] == [0.232, 0.584, 0.029, 0.217]
+    # the same levels given in the other order
+    assert model.sensor_table(dict(reversed(list(levels.items())))) == table
+
+
+def test_sensor_table_refuses_a_gap_or_a_level_at_vss():
+    levels = {(27.0, 1.62): 0.232, (27.0, 1.98): 0.584, (85.0, 1.62): 0.029, (85.0, 1.98): 0.217}
+    with pytest.raises(ValueError):
+        model.sensor_table({key: level for key, level in levels.items() if key != (85.0, 1.62)})
+    for bad in (0.0, -0.01, float("nan")):
+        with pytest.raises(ValueError):
+            model.sensor_table(levels | {(85.0, 1.62): bad})
+    with pytest.raises(ValueError):
+        model.sensor_table({(27.0, 1.62): 0.232, (27.0, 1.98): 0.584})
+
+
+def test_offset_deck_moves_to_the_coarse_tap():
+    text = model.body(model.OFFSET_DECK)
+    assert model.selected_tap(text) == 2
+    coarse = model.tap_deck(text, 5, 0.0375)
+    assert model.selected_tap(coarse) == 5
+    ladder = next(line for line in coarse.split("\n") if line.startswith("XLAD"))
+    assert ladder.split()[1:8] == ["LO", "LO", "LO", "LO", "LO", "HI", "HI"]
+    ramp = next(line for line in coarse.split("\n") if line.startswith("VLEAK VLEAK 0 PWL("))
+    assert "0.25*vdd" not in ramp
+    assert ramp.count("{0.0375*vdd - 0.15}") == 3 and ramp.count("{0.0375*vdd + 0.15}") == 1
+    # only the ladder and the ramp change
+    changed = [pair for pair in zip(text.split("\n"), coarse.split("\n")) if pair[0] != pair[1]]
+    assert len(changed) == 2
+
+
+def test_offset_deck_with_a_garbled_ladder_or_ramp_fails():
+    ladder = "XLAD LO LO HI LO LO LO HI VREF VDD 0 ladder"
+    ramp = "VLEAK VLEAK 0 PWL(0 {0.25*vdd - 0.15} 1u {0.25*vdd + 0.15})"
+    assert model.selected_tap(f"{ladder}\n{ramp}") == 2
+    for text in (ramp, f"{ladder}\n{ladder}\n{ramp}", f"{ladder.replace('HI', 'LO', 1)}\n{ramp}",
+                 f"{ladder.replace('LO', 'HI', 1)}\n{ramp}"):
+        with pytest.raises(ValueError):
+            model.selected_tap(text)
+        with pytest.raises(ValueError):
+            model.tap_deck(text, 5, 0.0375)
+    for bad_ramp in ("", "VLEAK VLEAK 0 PWL(0 0.3 1u 0.6)", ramp.replace("0.25*vdd +", "0.2*vdd +"),
+                     ramp.replace("+", "-")):
+        with pytest.raises(ValueError):
+            model.tap_deck(f"{ladder}\n{bad_ramp}", 5, 0.0375)
+
+
+def test_sensor_deck_has_a_replica_at_each_supply_and_the_taps_at_one():
+    lines = model.sensor_text([1.62, 1.8, 1.98], 1.8).split("\n")
+    assert [line for line in lines if line.startswith("VDD")] == ["VDD0 VDD0 0 1.62", "VDD1 VDD1 0 1.8",
+                                                                  "VDD2 VDD2 0 1.98"]
+    assert "XREP2 VLEAK2 VDD2 0 replica" in lines
+    ladders = [line for line in lines if line.startswith("XLAD")]
+    assert len(ladders) == 6 and all(line.endswith("VDD1 0 ladder") for line in ladders)
+    assert ladders[5].split()[1:7] == ["LO"] * 5 + ["HI"]
+    with pytest.raises(ValueError):
+        model.sensor_text([1.62, 1.98], 1.8)
