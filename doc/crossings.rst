@@ -44,7 +44,8 @@ The four benches and their netlists:
 The whole run took 17 minutes on two cores on 2026-12-25, beside other jobs, on
 the netlists of the merged tree: the keepers with their own sense precharge, the
 self-timed end of the access and the redrawn comparator. Every figure below
-comes from that one run.
+comes from that one run, except the comparator's offset, which was run again on
+the present comparator (below).
 
 Results
 -------
@@ -77,20 +78,28 @@ corner          t_clk_wl_ns  t_phase_a_ns  t_phase_b_ns  wz_at_phb_v  t_pre_afte
 ``fs_1v98``     0.716        5.386         3.617         -0.00027     0.769           1.924         0.237               0.0020           0.00063             28.0
 ==============  ===========  ============  ============  ===========  ==============  ============  ==================  ===============  ==================  ============
 
-Comparator offset, 30 mismatch samples (mV). Every sample crossed both trip
-points, and the lowest lower trip lay 93 mV under the tap (``fs_0c``), 57 mV
-inside the ramp:
+Comparator offset, 30 mismatch samples (mV). The comparator was changed after
+the run above (standard-Vt input pair, half the hysteresis current, twelve bias
+strips; design notes, warning over the supply on a fast die), so the offset bench
+alone was run again on 2026-12-26 with the same corners and samples::
+
+   signoff sim benches/crossings.toml offset \
+     --corner ss_1v98,ff_1v62,sf_0c,fs_0c,ff_rc_high,ss_rc_low,fs_1v98 -j 3 \
+     --out build/crossings-offset
+
+Every sample crossed both trip points, and the lowest lower trip lay 47 mV under
+the tap (``sf_0c``), 103 mV inside the ramp:
 
 ==============  ========  =============  ====  =======  ================
 corner          measured  vos range      mean  3 sigma  hysteresis range
 ==============  ========  =============  ====  =======  ================
-``ss_1v98``     30        -30.3 to 32.8  -3.6  42.0     40.2 to 49.2
-``ff_1v62``     30        -31.2 to 31.6  -4.9  41.8     42.9 to 51.4
-``sf_0c``       30        -30.1 to 33.3  -3.1  42.0     39.1 to 48.1
-``fs_0c``       30        -31.8 to 30.8  -5.5  41.8     46.9 to 61.8
-``ff_rc_high``  30        -30.7 to 32.0  -4.3  41.6     42.2 to 50.1
-``ss_rc_low``   30        -30.6 to 32.6  -3.8  41.9     40.7 to 50.2
-``fs_1v98``     30        -32.9 to 29.8  -6.7  41.9     43.2 to 51.4
+``ss_1v98``     30        -19.6 to 17.0  0.3   31.4     22.3 to 25.8
+``ff_1v62``     30        -20.3 to 16.9  -0.2  31.4     23.0 to 26.7
+``sf_0c``       30        -19.0 to 17.8  0.9   31.2     27.3 to 31.0
+``fs_0c``       30        -19.3 to 17.2  0.5   31.0     23.4 to 27.6
+``ff_rc_high``  30        -20.2 to 16.8  -0.2  31.3     22.5 to 26.1
+``ss_rc_low``   30        -19.4 to 17.5  0.4   31.2     25.9 to 29.6
+``fs_1v98``     30        -20.8 to 16.4  -0.7  31.5     22.2 to 25.7
 ==============  ========  =============  ====  =======  ================
 
 Hold, both stored values with the clock stopped low and, after a read of a 0 and

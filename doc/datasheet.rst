@@ -108,26 +108,73 @@ Sensor levels and taps
 
 VLEAK falls as the die heats, because the lvt sink's leakage grows faster than the
 long pfet's off current. Its settled level (operating point of the replica, datasheet
-runs, replica extracted) against the taps at 27 C (the ladder, extracted):
+runs, replica extracted) against the taps at 27 C (the cal bench's runs of
+2026-12-26, ``signoff sim`` at 27 C, ladder extracted):
 
 ======  =======  =======  =======  =======  ===========================================
 corner  0 C      27 C     55 C     85 C     taps 0 to 5 at 27 C
 ======  =======  =======  =======  =======  ===========================================
-tt      0.596 V  0.407 V  0.224 V  0.067 V  0.629 0.539 0.449 0.359 0.270 0.045 V
-ss      0.635 V  0.368 V  0.199 V  0.078 V  0.566 0.485 0.404 0.323 0.243 0.040 V
-ff      0.622 V  0.426 V  0.223 V  0.051 V  0.692 0.593 0.494 0.395 0.297 0.049 V
-sf      0.266 V  0.083 V  0.019 V  0.012 V  0.566 0.485 0.404 0.323 0.242 0.040 V
-fs      0.822 V  0.380 V  0.210 V  0.105 V  0.566 0.485 0.404 0.323 0.243 0.040 V
+tt      0.596 V  0.407 V  0.224 V  0.067 V  0.629 0.539 0.449 0.359 0.270 0.067 V
+ss      0.635 V  0.368 V  0.199 V  0.078 V  0.566 0.485 0.404 0.323 0.243 0.061 V
+ff      0.622 V  0.426 V  0.223 V  0.051 V  0.692 0.593 0.494 0.395 0.297 0.074 V
+sf      0.266 V  0.083 V  0.019 V  0.012 V  0.566 0.485 0.404 0.323 0.242 0.061 V
+fs      0.822 V  0.380 V  0.210 V  0.105 V  0.566 0.485 0.404 0.324 0.243 0.061 V
 ======  =======  =======  =======  =======  ===========================================
 
-The taps are fractions of VDD (0.349, 0.299, 0.250, 0.200, 0.150 and 0.025), so a
-supply that drifts after calibration moves taps and VLEAK together. The comparator
-warns once VLEAK falls under the kept tap by its offset and hysteresis; with the
-code found at 27 C and held, heating brings the warning at ff by 85 C (comp bench,
-CI). The model's calibration sweep (``calibration.png``) gives the code kept and the
-temperature at which the warning rises for every VLEAK at 27 C from 0 to 0.8 V: from
-about 30 C to above 80 C, depending on where VLEAK lies between two taps, and at
-once where VLEAK lies below every tap and the search has failed.
+The taps are fractions of VDD (0.350, 0.300, 0.250, 0.200, 0.150 and 0.0375). VLEAK
+is not: at a given temperature the replica holds it a nearly fixed drop under VDD, so
+it moves about 0.97 V for each volt of supply while the fine taps move 0.15 to 0.35 V.
+A fast die at 27 C therefore sits under every fine tap at 1.62 and 1.8 V and keeps
+the coarse tap (code 5). The search must run at the supply at which the macro then
+works. A supply that falls after calibration brings VLEAK nearer the kept tap and
+can raise the warning early, and one that rises delays the warning.
+
+The comparator's upper trip lies within 3 mV of the tap from 40 mV to 0.6 V, and its
+hysteresis is 20 to 23 mV, growing near the top of the ladder at 1.62 V (29 mV at
+0.45 V), at every corner at 27 and 85 C (hand sweeps of the schematic comparator
+against an ideal reference). The comparator warns once VLEAK falls under the kept
+tap by its offset and hysteresis. With the code found at 27 C and held, heating to
+85 C raises the warning at every corner and supply below. The codes come from the
+cal bench (``signoff sim`` at 27 C and each supply, sensor extracted, 2026-12-26),
+and the hot columns from a hand deck of the extracted replica, ladder and comparator
+at 85 C with that code held, read 1.2 us after EN rises. At ff the comp bench in CI
+judges the same at 1.62, 1.8 and 1.98 V (``comp_warning_supply`` and
+``comp_warning``).
+
+======  ======  ===========  ====  ===========  ========  ==========
+corner  supply  VLEAK, 27 C  code  VLEAK, 85 C  kept tap  WARN, 85 C
+======  ======  ===========  ====  ===========  ========  ==========
+tt      1.62 V  0.233 V      5     0.031 V      0.061 V   high
+tt      1.80 V  0.409 V      3     0.072 V      0.359 V   high
+tt      1.98 V  0.586 V      2     0.216 V      0.494 V   high
+ss      1.62 V  0.370 V      3     0.084 V      0.323 V   high
+ss      1.80 V  0.548 V      2     0.228 V      0.449 V   high
+ss      1.98 V  0.726 V      0     0.401 V      0.692 V   high
+ff      1.62 V  0.087 V      5     0.015 V      0.061 V   high
+ff      1.80 V  0.254 V      5     0.023 V      0.067 V   high
+ff      1.98 V  0.428 V      3     0.056 V      0.395 V   high
+sf      1.62 V  0.085 V      5     0.015 V      0.061 V   high
+sf      1.80 V  0.252 V      5     0.024 V      0.067 V   high
+sf      1.98 V  0.427 V      3     0.059 V      0.395 V   high
+fs      1.62 V  0.381 V      3     0.109 V      0.324 V   high
+fs      1.80 V  0.558 V      2     0.260 V      0.449 V   high
+fs      1.98 V  0.736 V      0     0.430 V      0.692 V   high
+======  ======  ===========  ====  ===========  ========  ==========
+
+At ss and fs at 1.8 V the search keeps code 2 although VLEAK lies 9 and 19 mV over
+tap 1, because the extracted comparator releases WARN too slowly at that overdrive
+for the search's 60 ns wait (the comparator's release in the design notes).
+
+The model's calibration sweep (``calibration.png``, datasheet runs) gives the code
+kept and the temperature at which the warning rises for every VLEAK at 27 C from
+10 mV to 0.8 V, on each corner's parameters at its own supply. A die that keeps a
+fine tap warns from 28 C, when VLEAK lies just over the tap, to 78 C near the top of
+the sweep. One that keeps the coarse tap (VLEAK from about 70 to 290 mV) warns from
+35 to 84 C, and one whose VLEAK lies under the coarse tap ends the search with
+CAL_FAIL and warns at once. At fs two dies on the coarse tap, with VLEAK near 0.24 V,
+do not warn by 85 C, although their VLEAK keeps falling as they heat further. Each
+die of the sweep is the corner's replica moved by a fixed shift in the model, not a
+transistor run of its own.
 
 .. image:: vleak_taps.png
 
@@ -577,12 +624,15 @@ and ``odiram_cal``) and the analog blocks as equations: the bitline charged by t
 selected cell's read current, the idle cells' leakage and, once armed and decided,
 the keeper, against the bitline's capacitance, with the word line's turn-on; the
 read inverter drawing RD's charge; the decoder delay and the two write phases; VLEAK
-against temperature and the taps; the comparator's offset, hysteresis, rise, release
-and start-up. Its parameters come from block simulations that the model bench makes
-at the same corner (the cell's currents against the bitline, the bitline's
-capacitance, the inverter's static transfer and output current, the keeper's current,
-the latch's timing, CLK to WL and the write phases, VLEAK at 27, 55 and 85 C, the taps,
-and the comparator's offset and hysteresis). The model's read against the transistor
+against supply and temperature, from the balance of the replica's source, which grows
+e-fold for each 0.28 V across it, against a sink that falls off within a few kT/q of
+VSS, so that VLEAK never reaches 0 V; the taps; the comparator's offset, hysteresis,
+rise, release and start-up, with the coarse tap's own trips at code 5. Its parameters
+come from block simulations that the model bench makes at the same corner (the cell's
+currents against the bitline, the bitline's capacitance, the inverter's static
+transfer and output current, the keeper's current, the latch's timing, CLK to WL and
+the write phases, VLEAK at 1.62, 1.8 and 1.98 V and at 27, 55 and 85 C, the taps, and
+the comparator's offset and hysteresis at tap 2 and at the coarse tap). The model's read against the transistor
 read of the same corner, datasheet runs:
 
 ======  =====  ===========  ============  ======  ===========  ============  ======

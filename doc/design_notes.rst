@@ -945,6 +945,74 @@ Search judged too soon after a short EN pulse
    checks. These EN cases run on the RTL only; the cal bench runs the
    synthesised search on transistors from reset with EN held high.
 
+Warning over the supply on a fast die
+   With the code found at 27 C and held, the warning never rose at ff and 85 C at
+   1.62 or 1.8 V. The replica holds VLEAK a nearly fixed drop under VDD at a given
+   temperature (1.529, 1.540 and 1.547 V at ff and 27 C under 1.62, 1.8 and 1.98 V,
+   operating points of the replica's schematic), so VLEAK follows the supply at
+   about 0.97 V per V while the fine taps follow it at 0.15 to 0.35 V per V. A fast
+   die at 27 C sits at 0.09 V at 1.62 V and 0.25 V at 1.8 V, under every fine tap,
+   and the search kept the coarse tap, then 2/80 of VDD (40 and 45 mV). There the
+   comparator could not warn. With both inputs a few tens of mV above VSS its lvt
+   pair left TAIL only about 60 mV above the mirror (0.63 against 0.57 V at ff,
+   1.8 V, 85 C), so N1 could not rise past the gain stage's trip, and WARN rose only
+   with VLEAK 146 mV under VSS (hand sweep of the schematic comparator against an
+   ideal 45 mV reference). Its 43 mV of hysteresis was as large as the tap itself.
+
+   Three changes to the comparator's low end were tried in hand sweeps of the
+   schematic against an ideal reference, with VLEAK ramped down and back at
+   16 mV/us:
+
+   * lvt mirror and gain stage with the lvt pair. The trips at a 60 mV tap came
+     within 15 mV at ff, but at fs, 1.62 V and 85 C the warning never rose, and at
+     fs and 27 C the lower trip moved 122 mV.
+   * lvt gain stage alone. At fs and 1.62 V both trips moved up by about 100 mV, so
+     the warning rose with VLEAK still above the tap.
+   * Standard-Vt pair with the rest as drawn. The upper trip lies within -0.3 to
+     +2.9 mV of the reference from 40 mV to 0.6 V at every corner at 1.62 and
+     1.98 V, at 27 and 85 C, and at ss and 0 C. Kept.
+
+   The hysteresis source went from 0.42/5 to 0.42/10, half the current, which gives
+   20 to 23 mV (0.42/8 gave 25 to 28 mV and 0.42/12 18 to 21 mV). Near the top of
+   the ladder at 1.62 V the tail is starved and the hysteresis grows, to 29 mV at
+   0.45 V and up to 60 mV at 0.6 V, but the upper trip still holds within 3 mV. The coarse tap then moved to 0.0375 of VDD,
+   in the middle of the fast die's window at 1.62 V between VLEAK at 27 C (85 mV,
+   replica extracted) and at 85 C (12 mV): it clears 24 mV under VLEAK at 27 C and
+   warns 27 mV over it at 85 C. The ladder's serpentine only lands taps on even
+   units, so the ladder is now 160 strips of 12.5 um with the same total
+   resistance, 106.6 x 25.1 um against 61.8 x 37.6 um.
+
+   The standard pair raises TAIL by about 0.2 V, and N1 sits near TAIL while WARN
+   is high (1.39 V at ss, 1.62 V, 27 C), so a release has further to slew. With
+   the old bias the cal bench kept code 4 at ss, where VLEAK lies 46 mV over tap 3,
+   and the schematic released in 26.7 ns against 15.5 ns. The bias resistor went
+   from twenty strips to twelve, which raises the comparator's current at tt from
+   1.87 to 2.84 uA (hand deck, schematic, EN high). The release at ss with 46 mV of
+   overdrive is then 18.9 ns on the schematic and 41.9 ns extracted (33.4 ns before),
+   and the cal bench keeps the right code at every corner (``signoff sim``, sensor
+   extracted). The extracted release against overdrive at ss, 1.62 V, 27 C (hand
+   deck, tap stepped from code 2 to 3, VLEAK held by an ideal source):
+
+   =========  =======
+   overdrive  release
+   =========  =======
+   8 mV       114.2 ns
+   13 mV      86.8 ns
+   23 mV      62.1 ns
+   30 mV      53.2 ns
+   46 mV      41.9 ns
+   =========  =======
+
+   So a die within about 25 mV over the right tap at ss can still get the next
+   code, against about 20 mV before.
+
+   With these changes the comp bench at ff (``signoff sim``, sensor, keeper and
+   strobe extracted) keeps code 5 at 1.62 V (VLEAK 87 mV at 27 C) and at 1.8 V
+   (254 mV) and code 3 at 1.98 V (428 mV), and WARN is high at 85 C at all three.
+   The ``comp_warning_supply`` row holds it at 1.62 and 1.8 V. The model's sensor
+   had scaled VLEAK with VDD, as the plan assumed, which is why its calibration
+   sweep showed these dies warning.
+
 Core layout
 -----------
 

@@ -114,7 +114,7 @@ First review
      - medium
      - The search returns to code 0 while EN is low and, after EN rises, judges
        code 0 on WARN as it stands 818 ns later, past the comparator's start-up
-       (626 ns at worst over the corners, extracted).
+       (382 ns at worst over the corners, extracted).
      - ``tb/odiram_cal_tb.sv`` (EN low at reset release, one-cycle EN pulse at each
        code, a second pulse during the start-up, EN pulsed after the search);
        the logic bench around the model (EN low at reset, one-cycle EN pulses at each
@@ -199,10 +199,18 @@ simulated with the shortest bench that shows it where the part exists.
      - The kept tap has no margin, so a later comparator kick can raise the warning
        at 27 C after calibration.
      - medium
-     - The comparator has hysteresis of about half a fine step (40 to 53 mV), so a
-       kept tap needs VLEAK to move half a step past it before WARN changes.
+     - The comparator has about 22 mV of hysteresis (21 to 24 mV, three times the
+       largest kick), so a kept tap needs VLEAK to move that far past it before WARN
+       changes.
      - ``cal`` (warning_after), ``trip_margin`` (VLEAK 2 mV short of the kept tap's
        trip, kicked by EN and a tap change, every corner at 27 C)
+     - yes
+   * - S7
+     - A fast die calibrated at 1.62 or 1.8 V keeps code 5, where the comparator
+       cannot warn.
+     - high
+     - Standard-Vt input pair, 22 mV hysteresis, coarse tap at 0.0375 VDD.
+     - ``comp_warning_supply`` (``comp`` at ff, 1.62 and 1.8 V)
      - yes
 
 Review of the first cut

@@ -58,16 +58,22 @@ The replica ties Q of sixteen dummy cells together on VLEAK, with QB at VDD and 
 cell's sink connected. In this PDK the off current of the long MP1 is mostly gate
 current and GIDL, which hardly changes with temperature, while the lvt sink grows
 about twenty times from 27 C to 85 C. VLEAK therefore falls as the die heats (from
-0.43 V to 0.05 V at ff), the opposite of what the cell family's paper describes,
-so the comparator warns when VLEAK falls below the kept tap. At power-up
-`odiram_cal` steps from the highest tap (code 0) downwards and keeps the first
-code whose warning is low, judging each code three cycles after the tap moves.
-If EN falls during the search, the search returns to code 0 and judges it again
-only about 820 ns after EN rises, since the comparator holds its warning low for
-up to about 0.6 us after enable. The comparator has about half a fine step of
-hysteresis, so a kick on VLEAK cannot raise the warning at the kept tap. With the
-code held, heating the die at ff brings VLEAK four fine steps down and the warning
-turns the keepers on during reads.
+0.43 V to 0.05 V at ff and 1.98 V), the opposite of what the cell family's paper
+describes, so the comparator warns when VLEAK falls below the kept tap. At a given
+temperature the replica holds VLEAK a nearly fixed drop under VDD, so it follows
+the supply about four times as fast as the fine taps do. A fast die at 27 C sits
+at 0.43 V at 1.98 V but at 0.25 V at 1.8 V and 0.09 V at 1.62 V, under every fine
+tap, and keeps the coarse tap (code 5, 0.0375 of VDD). The comparator's input pair
+is standard Vt, so that it still decides with both inputs a few tens of
+millivolts above VSS. At power-up `odiram_cal` steps from the highest tap (code 0)
+downwards and keeps the first code whose warning is low, judging each code three
+cycles after the tap moves. If EN falls during the search, the search returns to
+code 0 and judges it again only about 820 ns after EN rises, since the comparator
+holds its warning low for up to about 0.4 us after enable. The comparator has
+about 22 mV of hysteresis, three times the largest kick on VLEAK, so a kick cannot
+raise the warning at the kept tap. With the code held, heating a fast die to 85 C
+brings the warning at 1.62, 1.8 and 1.98 V (the comp bench's `comp_warning` and
+`comp_warning_supply` rows), and the warning turns the keepers on during reads.
 
 Each column's keeper is two PMOS in series from VDD to the bitline. The upper one
 conducts during reads while the warning is kept (KEEP_N low). The lower one is
@@ -130,7 +136,8 @@ cell's read current (scaled by the word line's turn-on), the idle cells' leakage
 in an armed read once the latch has decided, the keeper's current, against the
 bitline's capacitance; RD falling once the read inverter's pull-down has drawn its
 charge; CLK to WL, the two write phases and the access timer; VLEAK against
-temperature and the taps; the comparator's offset, hysteresis and start-up. The
+supply and temperature and the taps; the comparator's offset, hysteresis and
+start-up, with the coarse tap's own trips. The
 model bench (`scripts/model.py`) simulates the blocks at the corner through the
 sign-off's netlist, writes the parameters to its run folder, runs the model's read
 with the keepers held off and armed, and holds each against the transistor read of
@@ -229,7 +236,7 @@ temp=27`, not part of the sign-off run):
 | fs, 1.62 V | 0.378 V | 0.102 V (85 C) |
 
 The ladder's taps sit at 0.35, 0.30, 0.25, 0.20 and 0.15 of VDD (the fine taps,
-codes 0 to 4) and 0.025 of VDD (the coarse tap, code 5). VLEAK settles slowly
+codes 0 to 4) and 0.0375 of VDD (the coarse tap, code 5). VLEAK settles slowly
 because it rests on femtoamp currents: from a 10 us supply ramp at 27 C it is
 within VDD/100 of its final value after 5.4 s at fs, the slowest corner (1.2 s at
 tt, same runs). EN must be high for that long before RST_N rises.
@@ -311,7 +318,7 @@ slows as VLEAK nears the tap (56.6 ns at 22.9 mV of overdrive and 90.6 ns at 8.0
 mV at ss, hand-run deck of the extracted ladder and comparator), so a die whose
 VLEAK lies within about 20 mV above the right tap at ss can still get the next
 code; `signoff/pending` keeps that. After EN the comparator holds WARN low until
-its bias is up, 387 to 626 ns over the corners with VLEAK 60 mV under the tap
+its bias is up, 240 to 382 ns over the corners with VLEAK 60 mV under the tap
 (`make comp-startup`, extracted), and the search judges its first code again
 only 818 ns after EN returns. The Design notes give the steps and the sizing
 attempts.
