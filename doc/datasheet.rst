@@ -204,7 +204,7 @@ idle) hold the schematic of every cell. Rows that come from the model, the logic
 around it, or the flow say so.
 
 The table is typed out by ``scripts/results_table.py --rst`` from CI's ``values.csv``
-(clean-clone run of 2026-12-25, SIGNOFF OPEN with the rows below that are missed in
+(clean-clone run of 2026-12-26, SIGNOFF OPEN with the rows below that are missed in
 ``signoff/pending``).
 
 .. list-table::
@@ -283,7 +283,7 @@ The table is typed out by ``scripts/results_table.py --rst`` from CI's ``values.
    * - cal_offset
      - reported
      - mV
-     - -47.41 to 53.6
+     - -31.1 to 31.55
      - \
      - \
      - \
@@ -293,14 +293,24 @@ The table is typed out by ``scripts/results_table.py --rst`` from CI's ``values.
    * - cal_threshold_error
      - reported
      - mV
-     - -48.92
-     - -45.4
-     - -31.55
-     - -43.58
-     - -56.85
+     - -49.86
+     - -46.36
+     - -32.57
+     - -24.39
+     - -57.73
      - reported
      - schematic
    * - comp_warning
+     - ≥ 1
+     - \
+     - \
+     - \
+     - 1
+     - \
+     - \
+     - met
+     - schematic
+   * - comp_warning_supply
      - ≥ 1
      - \
      - \
@@ -343,7 +353,7 @@ The table is typed out by ``scripts/results_table.py --rst`` from CI's ``values.
    * - power_avg
      - ≤ 350
      - uW
-     - 308.5
+     - 310.8
      - \
      - \
      - \
@@ -353,7 +363,7 @@ The table is typed out by ``scripts/results_table.py --rst`` from CI's ``values.
    * - power_comparator_bias
      - ≤ 5
      - uA
-     - 2.287
+     - 3.621
      - \
      - \
      - \
@@ -612,8 +622,8 @@ bench, CI, whole macro on transistors), against 5 uA, and 4.27 uA when EN falls
 after an armed hot read with the clock stopped high. Both figures are averaged from
 1.2 to 2.2 us, when about 1.6 uA still charges the keepers' 10 pF reference towards
 VDD after EN's fall; that part dies away within some 40 us, and the rest is about
-3.0 uA. Average power at 50 MHz with alternating reads and writes is 308.5 uW at tt (power bench, CI, whole macro on
-transistors), against 350 uW, and the comparator's bias is 2.29 uA.
+3.0 uA. Average power at 50 MHz with alternating reads and writes is 310.8 uW at tt (power bench, CI, whole macro on
+transistors), against 350 uW, and the comparator's bias is 3.62 uA.
 
 Real-number model
 -----------------
@@ -694,12 +704,12 @@ The array, row decoder, write drivers and logic are not drawn.
 cell                                   size (um)       area (um^2)
 =====================================  ==============  ============
 replica                                232.7 x 19.2    4457.8
-comparator                             104.6 x 23.2    2428.9
-ladder                                 61.8 x 37.6     2327.7
+comparator                             104.6 x 18.8    1960.5
+ladder                                 106.6 x 25.1    2680.9
 keeper with its latch (one column)     11.3 x 23.0     260.6
 strobe (replica bitline)               77.5 x 10.3     795.4
 senseref (sense reference)             183.7 x 42.1    7741.5
-core with sixteen keepers                              21920
+core with sixteen keepers                              21806
 =====================================  ==============  ============
 
 .. image:: core_layout.png

@@ -167,8 +167,9 @@ layout, with plots typed out by `scripts/datasheet_plots.py` from
 
 Every row of `signoff/odiram.toml` with its limit and the worst figure at each
 corner, from `signoff run signoff/odiram.toml` in `.ci/run` on a clean clone on
-2026-12-25, on this machine's eight cores with six runs at once (18.9 minutes,
-SIGNOFF OPEN with `comp_gain` alone failing, its three planted faults caught;
+2026-12-26, on this machine's eight cores with six runs at once (35 minutes for the
+whole of `.ci/run`, SIGNOFF OPEN with `comp_gain` alone failing, its three planted
+faults caught;
 `signoff/core.toml` gave SIGNOFF PASS with its planted fault caught). The table is typed out by `scripts/results_table.py` from that run's
 `values.csv`; its last column is the sign-off's own label for the run, or the
 model, the logic bench or the flow where a row's figure comes from them. The
@@ -188,14 +189,15 @@ the keepers armed against the transistors' armed read at tt.
 | read_access_stretch | ≤ 2 | ns | 1.023 | 2.291 | 0.5406 | 1.043 | 2.061 | missed (stretch) | schematic |
 | cal_cycles | ≤ 32 | cycles | 20 | 20 | 20 | 30 | 20 | met | schematic |
 | cal_warning_after | ≤ 0 |  | 0 | 0 | 0 | 0 | 0 | met | schematic |
-| cal_offset | reported | mV | -47.41 to 53.6 |  |  |  |  | reported | schematic |
-| cal_threshold_error | reported | mV | -48.92 | -45.4 | -31.55 | -43.58 | -56.85 | reported | schematic |
+| cal_offset | reported | mV | -31.1 to 31.55 |  |  |  |  | reported | schematic |
+| cal_threshold_error | reported | mV | -49.86 | -46.36 | -32.57 | -24.39 | -57.73 | reported | schematic |
 | comp_warning | ≥ 1 |  |  |  | 1 |  |  | met | schematic |
+| comp_warning_supply | ≥ 1 |  |  |  | 1 |  |  | met | schematic |
 | comp_gain | ≥ 20 | % |  |  | 17.06 |  |  | missed | schematic |
 | read_snm | ≥ 120 | mV | 220.9 | 185.3 | 224.5 | 277.7 | 139.1 | met | schematic |
 | idle_current | ≤ 5 | uA |  |  | 4.551 |  |  | met | schematic |
-| power_avg | ≤ 350 | uW | 308.5 |  |  |  |  | met | schematic |
-| power_comparator_bias | ≤ 5 | uA | 2.287 |  |  |  |  | met (stretch) | schematic |
+| power_avg | ≤ 350 | uW | 310.8 |  |  |  |  | met | schematic |
+| power_comparator_bias | ≤ 5 | uA | 3.621 |  |  |  |  | met (stretch) | schematic |
 | model_agreement | ≤ 15 | % | 2.955 |  |  |  |  | met | model against transistors |
 | logic_bench | ≤ 0 |  | 0 |  |  |  |  | met | logic around the model, Icarus |
 | logic_reset | ≤ 0 |  | 0 |  |  |  |  | met | logic around the model, Icarus |
@@ -274,12 +276,12 @@ by netgen and extracted, and the planted layout fault fails LVS.
 | cell | size (um) | area (um^2) |
 |---|---|---|
 | replica | 232.7 x 19.2 | 4457.8 |
-| comparator | 104.6 x 23.2 | 2428.9 |
-| ladder | 61.8 x 37.6 | 2327.7 |
+| comparator | 104.6 x 18.8 | 1960.5 |
+| ladder | 106.6 x 25.1 | 2680.9 |
 | keeper with its latch (one column) | 11.3 x 23.0 | 260.6 |
 | strobe (replica bitline) | 77.5 x 10.3 | 795.4 |
 | senseref (sense reference) | 183.7 x 42.1 | 7741.5 |
-| core with sixteen keepers | | 21920 |
+| core with sixteen keepers | | 21806 |
 
 The replica grew from 3084 um^2 with the rebalanced cell, because each dummy cell
 now carries a 12 um MP2 in two 6 um fingers and a 3 um MN1, and to 4457.8 um^2 with
@@ -291,8 +293,8 @@ its cells, so sixteen sit side by side under the array; drawn in one row it was
 about the area of the 206 x 25 um strip that the sixteen keepers take.
 
 The core's own row is the kick on VLEAK when the comparator is enabled and the
-tap moves from code 0 to 5, at 27 C. On the extracted cells it is 0.033 to 0.060
-of a fine step (0.060 at sf), against a limit of 0.2. The sixteen MP2 gates of
+tap moves from code 0 to 5, at 27 C. On the extracted cells it is 0.058 to 0.083
+of a fine step (0.083 at sf, the CI run above), against a limit of 0.2. The sixteen MP2 gates of
 the replica load VLEAK far more than the old cell's did. `signoff/odiram.toml`
 simulates the six cells as extracted wherever a bench places them directly. The
 whole-macro benches place `odiram`, which holds the schematic of every cell.
@@ -302,11 +304,11 @@ figures with the replica, ladder and comparator extracted:
 
 | corner | VLEAK | code kept | threshold error | cycles | warning after | largest kick |
 |---|---|---|---|---|---|---|
-| tt | 0.408 V | 3 | -48.9 mV | 20 | 0 | 3.0 mV |
-| ss | 0.369 V | 3 | -45.4 mV | 20 | 0 | 2.7 mV |
-| ff | 0.427 V | 3 | -31.5 mV | 20 | 0 | 3.6 mV |
-| sf | 0.084 V | 5 | -43.6 mV | 30 | 0 | 4.8 mV |
-| fs | 0.380 V | 3 | -56.8 mV | 20 | 0 | 2.5 mV |
+| tt | 0.409 V | 3 | -49.9 mV | 20 | 0 | 5.4 mV |
+| ss | 0.370 V | 3 | -46.4 mV | 20 | 0 | 4.7 mV |
+| ff | 0.428 V | 3 | -32.6 mV | 20 | 0 | 6.1 mV |
+| sf | 0.085 V | 5 | -24.4 mV | 30 | 0 | 6.7 mV |
+| fs | 0.381 V | 3 | -57.7 mV | 20 | 0 | 4.7 mV |
 
 The right code is the highest tap below VLEAK, and every corner keeps it. The
 first drawn comparator kept code 4 at ss and tt, because it dropped WARN 69 ns
@@ -314,10 +316,10 @@ after the tap moved, against 12 ns on the schematic, while the search waited two
 cycles. Its high-impedance nodes N1 and N2 carried 14 and 12 fF of wire. With the
 placement and routing described above they carry 3.7 and 5.0 fF, and the search
 now samples WARN three cycles, 60 ns, after each tap change. The release still
-slows as VLEAK nears the tap (56.6 ns at 22.9 mV of overdrive and 90.6 ns at 8.0
-mV at ss, hand-run deck of the extracted ladder and comparator), so a die whose
-VLEAK lies within about 20 mV above the right tap at ss can still get the next
-code; `signoff/pending` keeps that. After EN the comparator holds WARN low until
+slows as VLEAK nears the tap (41.9 ns at 46 mV of overdrive, 62.1 ns at 23 mV and
+114.2 ns at 8 mV at ss, hand-run deck of the extracted ladder and comparator), so
+a die whose VLEAK lies within about 25 mV above the right tap at ss can still get
+the next code; `signoff/pending` keeps that. After EN the comparator holds WARN low until
 its bias is up, 240 to 382 ns over the corners with VLEAK 60 mV under the tap
 (`make comp-startup`, extracted), and the search judges its first code again
 only 818 ns after EN returns. The Design notes give the steps and the sizing
@@ -348,41 +350,44 @@ logic are the OpenROAD flow, the model bench and the logic bench):
 
 | bench | runs | minutes, all runs | longest run, minutes |
 |---|---|---|---|
-| march | 5 | 54.6 | 11.41 |
-| keepers_one | 90 | 7.6 | 0.11 |
-| cal | 5 | 5.7 | 1.25 |
-| idle | 1 | 5.3 | 5.33 |
-| power | 1 | 4.6 | 4.62 |
-| hold_reads | 5 | 3.3 | 0.70 |
-| cal_mismatch | 30 | 3.1 | 0.11 |
-| hold | 5 | 2.8 | 0.60 |
-| write | 90 | 2.7 | 0.04 |
-| flow | 1 | 2.6 | 2.60 |
-| rowdec | 5 | 2.5 | 0.55 |
-| comp | 1 | 2.2 | 2.21 |
-| keepers_on | 3 | 1.7 | 0.59 |
-| model | 1 | 1.0 | 0.95 |
-| hold_mismatch | 60 | 0.8 | 0.02 |
-| read | 5 | 0.8 | 0.16 |
-| offset | 30 | 0.7 | 0.03 |
-| trip_margin | 5 | 0.6 | 0.13 |
-| snm | 150 | 0.6 | 0.01 |
-| logic | 1 | 0.2 | 0.23 |
-| vrefk | 1 | 0.1 | 0.14 |
-| all | 495 | 103.5 | |
+| march | 5 | 86.4 | 17.98 |
+| keepers_one | 90 | 12.5 | 0.20 |
+| cal | 5 | 12.1 | 2.73 |
+| idle | 1 | 11.8 | 11.76 |
+| comp | 3 | 9.4 | 3.65 |
+| power | 1 | 5.1 | 5.14 |
+| cal_mismatch | 30 | 4.2 | 0.18 |
+| hold_reads | 5 | 4.2 | 0.87 |
+| rowdec | 5 | 3.7 | 0.79 |
+| write | 90 | 3.6 | 0.06 |
+| hold | 5 | 3.5 | 0.77 |
+| flow | 1 | 3.2 | 3.19 |
+| keepers_on | 3 | 2.5 | 0.96 |
+| model | 1 | 1.6 | 1.59 |
+| read | 5 | 1.3 | 0.43 |
+| hold_mismatch | 60 | 1.2 | 0.02 |
+| offset | 30 | 1.0 | 0.04 |
+| snm | 150 | 0.9 | 0.01 |
+| trip_margin | 5 | 0.8 | 0.18 |
+| logic | 1 | 0.3 | 0.27 |
+| vrefk | 1 | 0.2 | 0.17 |
+| all | 497 | 169.4 | |
 
-CI's child processes (build, tests and both sign-offs) used 107.9 CPU minutes
-(105.0 user and 2.9 system, bash `times` at the end of `.ci/run`) against a budget
-of 100, so the budget is not met; `signoff/pending` keeps that. The clean-clone run
-of the commit before, with the same netlists, used 116.6, and the last runs before
-the compact keeper 108.7 to 117.3 for the same benches less `vrefk` (0.1 minutes);
-earlier ones used up to 187.8: this machine's speed moves CI's CPU time by up to half
-between runs of the same benches (the march took 55.7 to 82.8 minutes for its five
-corners before, 58.8 and 54.6 in the last two runs). The trims (design notes, the
+CI's child processes (build, tests and both sign-offs) used 175.9 CPU minutes
+(171.8 user and 4.0 system, bash `times` at the end of `.ci/run`) against a budget
+of 100, so the budget is not met; `signoff/pending` keeps that. This machine ran
+slower than in the runs before: the clean-clone run of the commit before the
+comparator's change used 107.9, with the march at 54.6 minutes against 86.4 here and
+keepers_one, which holds no part of the sensor, at 7.6 against 12.5. The cal bench
+at tt took 108 s on the commit before and 110 s on this one, run side by side by
+hand, so the comparator's change costs no time of its own; the two comp runs that
+`comp_warning_supply` adds took 6.3 of these minutes. Earlier runs used 107.9 to
+187.8 for nearly the same benches: this machine's speed moves CI's CPU time by up to
+two thirds between runs of the same benches. The trims (design notes, the
 sign-off's CPU by bench: wider step ceilings and KLU where every figure held, runs
 that end with their measurement, and the search state taken once the search has
 ended) brought the benches other than the march from 60.0 CPU minutes to 47.7 to
-50.3; they took 48.9 in this run. Each kit MOSFET is a subcircuit that carries its own copy
+50.3 in the runs of that time. Each kit MOSFET is a subcircuit that carries its own copy
 of its 40 to 48 binned model cards, and in a timing test the same devices on one
 shared copy of the cards took half the analysis time (design notes, kit devices
 carry their model bins); the sign-off loads the kit's own library, so that half
