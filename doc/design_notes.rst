@@ -1200,6 +1200,15 @@ Icarus runner in a relative folder
 Benches and tools
 -----------------
 
+Comp bench stopped on an unarmed hot read
+   At ff with 1.62 and 1.8 V, where the warning stayed low, the comp bench exited
+   with "meas tran t_gate ... failed!" instead of printing ``warning_hot = 0``. Its
+   stand-ins fire the replica bitline whatever the warning, but column 0's keeper
+   gate falls only in an armed read, and a failed measure stops every command
+   bench. The gate's measure now runs only once KEEP_N has fallen, and the bench
+   prints the warning, the access and the fire for an unarmed read (a test checks
+   the guard's place in the deck).
+
 Offset ramp short of the lower trip
    The offset bench first ramped VLEAK 80 mV either side of the tap. The lower
    trip lies about 50 mV of hysteresis under the offset, so in three crossing
