@@ -329,7 +329,8 @@ With the keeper, its latch, the replica bitline and the reference drawn and
 extracted, the read access comes to 1.02 ns at tt and 2.29 ns at ss (the results
 table), and the comp bench gives a delay gain of 17.1 % at ff in that run
 (0.448 ns with the keepers on against 0.540 ns held off), and 12.3 % at sf and 27.3 %
-at fs (`make comp-skew`, the same netlists, extracted). At ff the fire comes 181 ps
+at fs (`make comp-skew`, extracted, run again on the present comparator with the same
+figures). At ff the fire comes 181 ps
 after WL's 50% point, with a stored 0's bitline at 0.331 V, a stored 1's at 0.188 V
 and VREFK at 0.305 V, and the keeper's gate falls through half 169 ps after the
 fire. In the macro's own armed read at ff (the idle bench, schematic, through the
@@ -415,7 +416,10 @@ make test        # builds everything and runs the pytest and Icarus tests
 ```
 
 `make comp-skew` runs the comp bench at sf and fs, the two skewed hot corners, for
-the keepers' gain there; it is not part of CI.
+the keepers' gain there; it is not part of CI. Sign-off also runs each corner at the
+supplies of the `comp_warning_supply` row, so it gives the warning and the gain at
+1.8 V as well (the warning high at both corners, and 16.0 % at sf and 30.3 % at fs
+in its last run).
 
 `make datasheet-plots` runs the model bench at every corner and 0, 27, 55 and 85 C,
 the butterfly at fs and the model's calibration sweep, and draws the datasheet's
