@@ -376,8 +376,10 @@ logic are the OpenROAD flow, the model bench and the logic bench):
 
 CI's child processes (build, tests and both sign-offs) used 175.9 CPU minutes
 (171.8 user and 4.0 system, bash `times` at the end of `.ci/run`) against a budget
-of 100, so the budget is not met; `signoff/pending` keeps that. This machine ran
-slower than in the runs before: the clean-clone run of the commit before the
+of 100, so the budget is not met; `signoff/pending` keeps that. A second clean-clone
+run, of the commit after it with the same netlists and benches, used 165.2 (161.4 user
+and 3.7 system, 32 minutes, the same sign-off table). This machine ran slower than in
+the runs before: the clean-clone run of the commit before the
 comparator's change used 107.9, with the march at 54.6 minutes against 86.4 here and
 keepers_one, which holds no part of the sensor, at 7.6 against 12.5. The cal bench
 at tt took 108 s on the commit before and 110 s on this one, run side by side by
