@@ -5,9 +5,10 @@ import sys
 from pathlib import Path
 
 from scripts.ngspice_run import simulate, value
+from spice import gen_ladder
 
-# tap fractions of the ladder supply, code 0 highest (see the ladder)
-TAP_FRACTIONS = [28 / 80, 24 / 80, 20 / 80, 16 / 80, 12 / 80, 3 / 80]
+# tap fractions of the ladder supply, code 0 highest, from the ladder's generator
+TAP_FRACTIONS = [units / gen_ladder.TOTAL for units in gen_ladder.TAPS]
 EDGE_NS = 0.1
 EN_NS = 100
 # The tap falls at 2.5 mV/us. At a few mV of overdrive the comparator takes about
