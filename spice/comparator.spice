@@ -8,7 +8,7 @@
 XMP1 ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMN1 ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* bias, about 0.6 uA at tt from 1.1 Mohm of res_high_po into a long nfet diode
+* bias, about 0.9 uA at tt from 1.2 Mohm of res_high_po into a long nfet diode
 * The standard Vt pair lifts N1 higher while WARN is high, so the first stage has
 * further to slew on a release. This current holds the release at ss inside the
 * search's wait.
