@@ -47,6 +47,14 @@ build/logic/%.spice: build/logic/%.json rtl/%.sv scripts/yosys_to_spice.py
 	$(PYTHON) scripts/yosys_to_spice.py $< --top $* --rtl rtl/$*.sv --kit $(SC_HD_SPICE) \
 	  $(if $(DRIVE_$*),--drive $(DRIVE_$*)) -o $@
 
+# The wired view of each block, for the wired power bench: every kit cell that the block uses
+# extracted from the kit's layout by signoff, and a wire estimate on every net.
+logic: $(patsubst rtl/%.sv,build/logic/%_wired.spice,$(wildcard rtl/*.sv))
+
+build/logic/%_wired.spice: build/logic/%.spice scripts/wired_logic.py
+	signoff extract signoff/odiram.toml $$(grep -o 'sky130_fd_sc_hd__[a-z0-9_]*' $< | sort -u)
+	$(PYTHON) -m scripts.wired_logic $< --cells build/extracted --kit $(SC_HD_SPICE) -o $@
+
 rtl-test: rtl/odiram_ctrl.sv tb/odiram_ctrl_tb.sv
 	@mkdir -p build/rtl
 	$(IVERILOG) -g2012 -Wall -Wno-timescale -o build/rtl/odiram_ctrl_tb.vvp tb/odiram_ctrl_tb.sv rtl/odiram_ctrl.sv

@@ -10,6 +10,7 @@ BITS, WORDS = 16, 16
 PERIOD_NS = 20.0
 EDGE_NS = 0.1
 RESET_CYCLES = 3
+SEARCH_WAIT = 24
 CHECKERBOARD = 0x5555
 MASK = (1 << BITS) - 1
 
@@ -31,13 +32,19 @@ def march():
     return cycles + [IDLE]
 
 
-def alternating(pairs=8):
-    """Writes and reads in turn over every word, each read returning the word written just before."""
-    cycles = [IDLE] * RESET_CYCLES
+def alternating(pairs=8, wait=0):
+    """Writes and reads in turn over every word, each read returning the word written just before,
+    after wait idle cycles from the release of reset."""
+    cycles = [IDLE] * (RESET_CYCLES + wait)
     for index in range(pairs):
         row, data = index % WORDS, checkerboard(index) ^ (MASK if index % 4 >= 2 else 0)
         cycles += [(1, 1, row, data), (1, 0, row, data)]
     return cycles + [IDLE] * 2
+
+
+def calibrated():
+    """The alternating sequence once the tap search has ended, which takes 20 cycles at tt."""
+    return alternating(wait=SEARCH_WAIT)
 
 
 def standby():
@@ -48,7 +55,8 @@ def standby():
 
 
 # Each sequence with whether its clock stops after the last cycle, with EN falling then.
-SEQUENCES = {"march": (march, False), "alternating": (alternating, False), "standby": (standby, True)}
+SEQUENCES = {"march": (march, False), "alternating": (alternating, False), "calibrated": (calibrated, False),
+             "standby": (standby, True)}
 
 
 def preload(array):

@@ -117,3 +117,16 @@ def test_march_deck_runs_past_the_last_sample_and_no_further_than_a_cycle():
     stop_ns = float(re.search(r"(?m)^\.tran\s+\S+\s+([\d.]+)n", deck).group(1))
     last = max(at for at, _ in patterns.read_samples(patterns.march(), 20.0)) * 1e9
     assert last < stop_ns <= last + patterns.PERIOD_NS
+
+
+def test_calibrated_window_opens_on_the_first_write():
+    cycles = patterns.calibrated()
+    first = next(index for index, cycle in enumerate(cycles) if cycle[0])
+    assert first == patterns.RESET_CYCLES + patterns.SEARCH_WAIT == 27
+    assert cycles[first][1] == 1 and cycles[first + 1][1] == 0
+    assert cycles[first:first + 16] == patterns.alternating()[patterns.RESET_CYCLES:patterns.RESET_CYCLES + 16]
+    # the wired power bench averages from that edge over the sixteen accesses
+    deck = (Path(__file__).resolve().parents[1] / "benches" / "power_wired.sp").read_text()
+    start = patterns.rise_ns(first, 20.0)
+    assert start == 560.0
+    assert f"from={start:g}n to={start + 16 * patterns.PERIOD_NS:g}n" in deck
