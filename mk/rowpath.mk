@@ -40,8 +40,10 @@ build/logic/%.json: rtl/%.sv mk/rowpath.mk
 	  write_json $@"
 
 # The strobes run to the rows and to every write driver, keep_n to every keeper, and the address
-# flops set most of the decoder delay at ss. A size-4 flop is slower here.
+# flops set most of the decoder delay at ss. A size-4 flop is slower here. The search's gated
+# clock reaches eleven flops.
 DRIVE_odiram_ctrl := a_q:2 acc_rd acc_wr keep_n
+DRIVE_odiram_cal := search_clk
 
 build/logic/%.spice: build/logic/%.json rtl/%.sv scripts/yosys_to_spice.py
 	$(PYTHON) scripts/yosys_to_spice.py $< --top $* --rtl rtl/$*.sv --kit $(SC_HD_SPICE) \

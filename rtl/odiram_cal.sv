@@ -56,12 +56,22 @@ module odiram_cal (
   logic [2:0] code;
   logic [CountBits-1:0] count;
 
+  // search clock, stopped once the search has ended
+  // The latch takes the enable while clk is low, so search_clk cannot glitch.
+  // Its driver is upsized in the netlist (mk/rowpath.mk): a minimum AND gate
+  // gave the eleven flops an edge so slow that the count raced at tt.
+  logic search_on;
+  (* keep *) logic search_clk;
+
+  always_latch
+    if (!clk) search_on = !cal_done;
+
+  assign search_clk = clk && search_on;
+
   // Code 0 is taken again after en returns, because the comparator restarts
   // with warn low and its hysteresis can keep warn low at a tap just above
   // VLEAK. The search from code 0 meets the same start as at power-up.
-  // The search flops share clk with the synchronisers. A clock gated by
-  // cal_done was tried and raced at tt (design notes, a short EN pulse).
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge search_clk or negedge rst_n) begin
     if (!rst_n) begin
       code     <= 3'd0;
       count    <= WaitStart;

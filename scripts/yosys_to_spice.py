@@ -103,9 +103,10 @@ def sized_name(kind, size):
 
 
 def upsize_drivers(module, requests, kit_ports):
-    """Swap the cell driving each output port for a stronger size of the same cell.
+    """Swap the cell driving each output port or named net for a stronger size of the same cell.
 
-    A request is PORT or PORT:SIZE, the size being 4 unless given.
+    A request is NAME or NAME:SIZE, the size being 4 unless given. A named net is one that the
+    RTL keeps, such as a gated clock.
     """
     cells = module["cells"]
     for request in requests:
@@ -114,14 +115,21 @@ def upsize_drivers(module, requests, kit_ports):
         if not size.isdigit():
             raise NetlistError(f"bad drive request {request}")
         port = module["ports"].get(name)
-        if not port or port.get("direction") != "output":
-            raise NetlistError(f"{name} is not an output port")
-        for bit in port["bits"]:
+        net = module.get("netnames", {}).get(name)
+        if port:
+            if port.get("direction") != "output":
+                raise NetlistError(f"{name} is not an output port")
+            bits = port["bits"]
+        elif net and not net.get("hide_name"):
+            bits = net["bits"]
+        else:
+            raise NetlistError(f"{name} is neither an output port nor a named net")
+        for bit in bits:
             drivers = [cell for cell in cells.values()
                        for pin, bits in cell.get("connections", {}).items()
                        if bit in bits and cell.get("port_directions", {}).get(pin) == "output"]
             if len(drivers) != 1:
-                raise NetlistError(f"port {name} has {len(drivers)} drivers")
+                raise NetlistError(f"{name} has {len(drivers)} drivers")
             cell = drivers[0]
             strong = sized_name(cell["type"], size)
             if strong not in kit_ports or kit_ports[strong] != kit_ports.get(cell["type"]):
@@ -206,7 +214,7 @@ def main(argv=None):
     parser.add_argument("--kit", required=True, help="sky130_fd_sc_hd.spice")
     parser.add_argument("-o", "--output", required=True)
     parser.add_argument("--drive", nargs="*", default=[],
-                        help="output ports given stronger drivers, as PORT or PORT:SIZE")
+                        help="output ports or named nets given stronger drivers, as NAME or NAME:SIZE")
     args = parser.parse_args(argv)
 
     try:

@@ -129,3 +129,16 @@ def test_drive_refuses_inputs_and_missing_variants(port):
     design, order, kit = load()
     with pytest.raises(converter.NetlistError):
         converter.upsize_drivers(with_directions(design)["modules"]["tiny_logic"], [port], kit)
+
+
+def test_drive_upsizes_the_driver_of_a_named_net():
+    design, order, kit = load()
+    kit["sky130_fd_sc_hd__and2_4"] = kit["sky130_fd_sc_hd__and2_1"]
+    module = with_directions(design)["modules"]["tiny_logic"]
+    module["netnames"] = {"gated": {"hide_name": 0, "bits": [8]}, "$auto$hidden": {"hide_name": 1, "bits": [8]}}
+    converter.upsize_drivers(module, ["gated"], kit)
+    text = converter.to_spice(design, "tiny_logic", kit, order)
+    assert "n8 sky130_fd_sc_hd__and2_4" in text
+    assert "hit sky130_fd_sc_hd__and2_1" in text
+    with pytest.raises(converter.NetlistError, match="named net"):
+        converter.upsize_drivers(module, ["$auto$hidden"], kit)
