@@ -200,8 +200,10 @@ Every row of the sign-off configuration with its limit and the worst figure at e
 corner in CI. "schematic" is what sign-off reports for this configuration; the
 drawn core is simulated extracted wherever a bench places its cells directly (the
 read, keeper, cal and comp benches), and the whole-macro benches (march, power,
-idle) hold the schematic of every cell. Rows that come from the model, the logic
-around it, or the flow say so.
+idle) hold the schematic of every cell. The logic is the kit's cell netlists, without
+junctions or wiring, in every bench but ``power_wired``, which places each of its
+cells as the extracted layout with 1.5 fF of routing per sink. Rows that come from
+the model, the logic around it, or the flow say so.
 
 The table is typed out by ``scripts/results_table.py --rst`` from CI's ``values.csv``
 (clean-clone run of 2026-12-26, SIGNOFF OPEN with the rows below that are missed in
@@ -294,10 +296,10 @@ The table is typed out by ``scripts/results_table.py --rst`` from CI's ``values.
      - reported
      - mV
      - -49.86
-     - -46.36
-     - -32.57
-     - -24.39
-     - -57.73
+     - -46.37
+     - -32.61
+     - -24.41
+     - -57.72
      - reported
      - schematic
    * - comp_warning
@@ -325,7 +327,7 @@ The table is typed out by ``scripts/results_table.py --rst`` from CI's ``values.
      - %
      - \
      - \
-     - 17.06
+     - 16.49
      - \
      - \
      - missed
@@ -353,7 +355,7 @@ The table is typed out by ``scripts/results_table.py --rst`` from CI's ``values.
    * - power_avg
      - ≤ 350
      - uW
-     - 310.8
+     - 316.7
      - \
      - \
      - \
@@ -423,7 +425,7 @@ The table is typed out by ``scripts/results_table.py --rst`` from CI's ``values.
    * - flow_slack_fast
      - ≥ 0
      - ns
-     - 0.2071
+     - 0.2087
      - \
      - \
      - \
@@ -560,6 +562,16 @@ The table is typed out by ``scripts/results_table.py --rst`` from CI's ``values.
      - \
      - met
      - schematic
+   * - power_avg_wired
+     - ≤ 350
+     - uW
+     - 358.8
+     - \
+     - \
+     - \
+     - \
+     - missed
+     - schematic
    * - keepers_on
      - ≤ 0
      - \
@@ -622,8 +634,16 @@ bench, CI, whole macro on transistors), against 5 uA, and 4.27 uA when EN falls
 after an armed hot read with the clock stopped high. Both figures are averaged from
 1.2 to 2.2 us, when about 1.6 uA still charges the keepers' 10 pF reference towards
 VDD after EN's fall; that part dies away within some 40 us, and the rest is about
-3.0 uA. Average power at 50 MHz with alternating reads and writes is 310.8 uW at tt (power bench, CI, whole macro on
-transistors), against 350 uW, and the comparator's bias is 3.62 uA.
+3.0 uA.
+
+Average power at 50 MHz with alternating reads and writes, measured once the tap
+search has ended and with the logic's cells as their extracted layouts and 1.5 fF
+of routing per sink, is 358.8 uW at tt (power_wired bench, CI, whole macro on
+transistors, drawn core extracted), of which the logic takes 112.5 uW. This fails
+the limit of 350 uW. With the logic as the kit's cell netlists, which carry no
+junctions or wiring, the power bench gives 316.7 uW at tt (CI, averaged while the search
+still runs), and that figure leaves out most of the charge that the logic switches.
+The comparator's bias is 3.62 uA.
 
 Real-number model
 -----------------

@@ -751,6 +751,60 @@ WZ replica at a quarter of a row
    bench at tt with the two decoders gave 310.96 uW against 321.07 uW. The
    replica is now a quarter of a row.
 
+Average power with the logic's junctions and wiring
+   The power bench places ``odiram_ctrl`` and ``odiram_cal`` as the kit's cell
+   netlists, which carry no junction areas and no wire, so most of the charge
+   that the logic switches on every cycle was missing from its 310.8 uW. The
+   ``power_wired`` bench places wired views of both blocks instead: every kit
+   cell that a block uses is extracted from the kit's layout by ``signoff
+   extract``, and every net carries 1.5 fF of routing per sink, the stock flow's
+   routed extraction of both blocks (949 fF on 626 sinks). It averages 16 cycles
+   of alternating writes and reads once the tap search has ended. On the circuit
+   as it stood it gave 382.6 uW at tt, 134.8 uW of it in the logic (``signoff
+   sim``, drawn core extracted).
+
+   A copy of that deck with a 0 V source in the supply of each logic cell (hand
+   run, tt, 1.2 fF per sink) split the logic's 133.7 uW as follows: the sixteen
+   output flops and the keepers' arm flop 35.8, the sixteen data flops 27.1, the
+   two strobe drivers 16.4, the four address flops 11.5 and the two strobe
+   latches 5.7 in ``odiram_ctrl``, and 33.7 in the sixteen flops of
+   ``odiram_cal``, whose clock kept running after the search. One output flop
+   takes about 43 fJ per clock cycle with its data still and 86 fJ with its data
+   changing on every cycle (a single extracted ``dfrtn_1`` in a hand deck), so
+   the data path's registers leave little to save at the same activity.
+
+   The calibration's eleven search flops now run on a clock that a latch and an
+   ``and2_4`` stop once ``cal_done`` is high. The minimum AND of the first gated
+   clock raced (a short EN pulse, above); the upsized driver did not, and ``cal``
+   keeps the same codes in the same cycles at every corner (``signoff sim``).
+   ``power_wired`` then gave 358.8 uW, the logic 112.4 uW, still over 350 uW
+   (``signoff sim`` and the clean-clone CI run). The power bench, which averages
+   while the search still runs, rose from 310.8 to 316.7 uW in CI, which fits the
+   gate's latch and AND switching on every cycle of the search; no split of that
+   bench was run to confirm it. ``comp`` at ff went from 17.1 to 16.5 %, the read
+   with the keepers on from 0.448 to 0.451 ns: the gate takes eleven flop clock
+   pins off CLK, so the bench's CLK edge is faster, and a hand copy of the read
+   deck with 11 fF added on CLK gave 0.4475 ns, 17.2 %.
+
+   The rest lies in the core. A split copy of the same deck gave the row decoder
+   95.5 uW, the write drivers 92.5, the array 29.0, the columns 13.3, the timer
+   6.3 and the sense reference 3.1. Inside the decoder the WZ and WR enables
+   took 12.7 uW, the WL drivers 12.5, the WZ drivers 10.4, the WZ replica with
+   PHB 10.2, the strobe buffers 9.7, the WL enable 8.9, the WR drivers 8.6, the
+   tail delays 7.3, the phase A delay 5.3, the precharge driver 4.7 and the
+   predecode 3.9. The timer's capacitor halved with twice the resistance gave
+   358.2 uW (hand run), so its charge is not where its 6.3 uW goes, and it was
+   not kept. Levers not yet tried are enables gated into the low predecode, so
+   that each access swings four row gates instead of sixteen, and tail delays
+   with less crowbar current. The write drivers' XNOR gates are also kit cells;
+   their junctions would add about 3 uW (a single extracted ``xnor2_1`` against
+   the kit's netlist in a hand deck), which no bench counts yet.
+
+   The wired view is placed by ``power_wired`` alone. The keepers' benches and
+   the macro's other benches still place the kit's netlists, so the keepers'
+   timing in the macro with the logic's junctions and wiring is not measured
+   here.
+
 Sensor
 ------
 

@@ -5,8 +5,8 @@ The plan was reviewed before any circuit was designed, by reading it against the
 specification and working concrete cases through it. A second reading found six
 more cases (S1 to S6), a review of the first cut seven more (R15 to R21), a
 review of the keepers seven more (R22 to R28), and a review of the plan to draw the
-keeper at the column's pitch four more (R29 to R32).
-Every finding is listed below with its failing case, its
+keeper at the column's pitch four more (R29 to R32). S7 and S8 were found later
+in sign-off runs. Every finding is listed below with its failing case, its
 severity, the fix taken and the bench or test that covers it. "Passes" gives the
 state of that bench or test in the sign-off run that the README's results table
 records, with the drawn cells extracted wherever a bench places them directly. A
@@ -212,6 +212,13 @@ simulated with the shortest bench that shows it where the part exists.
      - Standard-Vt input pair, 22 mV hysteresis, coarse tap at 0.0375 VDD.
      - ``comp_warning_supply`` (``comp`` at ff, 1.62 and 1.8 V)
      - yes
+   * - S8
+     - The power bench's logic cells lack junctions and wiring, so power at tt
+       reads 310.8 uW where the wired logic gives 382.6 uW.
+     - high
+     - Calibration search clock stopped after the search (358.8 uW).
+     - ``power_wired`` (power_avg_wired at tt)
+     - no
 
 Review of the first cut
 -----------------------

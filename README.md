@@ -167,9 +167,9 @@ layout, with plots typed out by `scripts/datasheet_plots.py` from
 
 Every row of `signoff/odiram.toml` with its limit and the worst figure at each
 corner, from `signoff run signoff/odiram.toml` in `.ci/run` on a clean clone on
-2026-12-26, on this machine's eight cores with six runs at once (35 minutes for the
-whole of `.ci/run`, SIGNOFF OPEN with `comp_gain` alone failing, its three planted
-faults caught;
+2026-12-26, on this machine's eight cores with six runs at once (47 minutes for the
+whole of `.ci/run`, SIGNOFF OPEN with `comp_gain` and `power_avg_wired` failing, its
+three planted faults caught;
 `signoff/core.toml` gave SIGNOFF PASS with its planted fault caught). The table is typed out by `scripts/results_table.py` from that run's
 `values.csv`; its last column is the sign-off's own label for the run, or the
 model, the logic bench or the flow where a row's figure comes from them. The
@@ -177,9 +177,13 @@ replica, ladder, comparator, keeper, replica bitline and sense reference are
 simulated as extracted wherever a bench places them directly (read, hold, write,
 cal, offset, comp, model, the calibration inside idle, and the sensor and keeper
 rows); the whole-macro benches (march, power, idle) place `odiram`, which holds the
-schematic of every cell. A row that is missed stands in `signoff/pending` with its
-reason. `model_keepers_agreement` is the project's own row: the model's read with
-the keepers armed against the transistors' armed read at tt.
+schematic of every cell. The logic in every bench is the kit's cell netlists, which
+carry no junctions or wiring, except in `power_wired`, which places each kit cell of
+the logic as its extracted layout with 1.5 fF of routing per sink. A row that is
+missed stands in `signoff/pending` with its reason. Two rows are the project's own:
+`model_keepers_agreement`, the model's read with the keepers armed against the
+transistors' armed read at tt, and `power_avg_wired`, the average power at tt with
+the logic wired.
 
 | row | limit | unit | tt | ss | ff | sf | fs | status | from |
 |---|---|---|---|---|---|---|---|---|---|
@@ -190,20 +194,20 @@ the keepers armed against the transistors' armed read at tt.
 | cal_cycles | ≤ 32 | cycles | 20 | 20 | 20 | 30 | 20 | met | schematic |
 | cal_warning_after | ≤ 0 |  | 0 | 0 | 0 | 0 | 0 | met | schematic |
 | cal_offset | reported | mV | -31.1 to 31.55 |  |  |  |  | reported | schematic |
-| cal_threshold_error | reported | mV | -49.86 | -46.36 | -32.57 | -24.39 | -57.73 | reported | schematic |
+| cal_threshold_error | reported | mV | -49.86 | -46.37 | -32.61 | -24.41 | -57.72 | reported | schematic |
 | comp_warning | ≥ 1 |  |  |  | 1 |  |  | met | schematic |
 | comp_warning_supply | ≥ 1 |  |  |  | 1 |  |  | met | schematic |
-| comp_gain | ≥ 20 | % |  |  | 17.06 |  |  | missed | schematic |
+| comp_gain | ≥ 20 | % |  |  | 16.49 |  |  | missed | schematic |
 | read_snm | ≥ 120 | mV | 220.9 | 185.3 | 224.5 | 277.7 | 139.1 | met | schematic |
 | idle_current | ≤ 5 | uA |  |  | 4.551 |  |  | met | schematic |
-| power_avg | ≤ 350 | uW | 310.8 |  |  |  |  | met | schematic |
+| power_avg | ≤ 350 | uW | 316.7 |  |  |  |  | met | schematic |
 | power_comparator_bias | ≤ 5 | uA | 3.621 |  |  |  |  | met (stretch) | schematic |
 | model_agreement | ≤ 15 | % | 2.955 |  |  |  |  | met | model against transistors |
 | logic_bench | ≤ 0 |  | 0 |  |  |  |  | met | logic around the model, Icarus |
 | logic_reset | ≤ 0 |  | 0 |  |  |  |  | met | logic around the model, Icarus |
 | flow_violations | ≤ 0 |  | 0 |  |  |  |  | met | OpenROAD flow |
 | flow_slack_slow | ≥ 0 | ns | 0.4051 |  |  |  |  | met | OpenROAD flow |
-| flow_slack_fast | ≥ 0 | ns | 0.2071 |  |  |  |  | met | OpenROAD flow |
+| flow_slack_fast | ≥ 0 | ns | 0.2087 |  |  |  |  | met | OpenROAD flow |
 | hold | ≤ 0 |  | 0 | 0 | 0 | 0 | 0 | met | schematic |
 | clock_stopped_high | ≤ 0 |  | 0 | 0 | 0 | 0 | 0 | met | schematic |
 | write | ≤ 0 |  |  | 0 |  | 0 | 0 | met | schematic |
@@ -217,6 +221,7 @@ the keepers armed against the transistors' armed read at tt.
 | trip_margin | ≤ 0 |  | 0 | 0 | 0 | 0 | 0 | met | schematic |
 | cal_mismatch | ≥ 1 |  |  |  | 1 |  |  | met | schematic |
 | cal_mismatch_quiet | ≤ 0 |  |  |  | 0 |  |  | met | schematic |
+| power_avg_wired | ≤ 350 | uW | 358.8 |  |  |  |  | missed | schematic |
 | keepers_on | ≤ 0 |  |  |  | 0 | 0 | 0 | met | schematic |
 | keepers_one | ≤ 0 |  |  |  | 0 | 0 | 0 | met | schematic |
 | sense_threshold | ≥ 0 | mV |  |  | 9.559 | 31.83 | 22.91 | met | schematic |
@@ -327,12 +332,14 @@ attempts.
 
 With the keeper, its latch, the replica bitline and the reference drawn and
 extracted, the read access comes to 1.02 ns at tt and 2.29 ns at ss (the results
-table), and the comp bench gives a delay gain of 17.1 % at ff in that run
-(0.448 ns with the keepers on against 0.540 ns held off), and 12.3 % at sf and 27.3 %
-at fs (`make comp-skew`, extracted, run again on the present comparator with the same
-figures). At ff the fire comes 181 ps
-after WL's 50% point, with a stored 0's bitline at 0.331 V, a stored 1's at 0.188 V
-and VREFK at 0.305 V, and the keeper's gate falls through half 169 ps after the
+table), and the comp bench gives a delay gain of 16.5 % at ff in that run
+(0.451 ns with the keepers on against 0.540 ns held off). It gave 17.1 % before the
+calibration's search clock was gated, when eleven more flop clock pins loaded CLK;
+a hand copy of the same read deck with 11 fF added on CLK gives 0.4475 ns, 17.2 %.
+The comp bench at sf and fs gave 12.3 % and 27.3 % (`make comp-skew`, extracted),
+on the circuit before that gate, and was not run again. At ff the fire comes 181 ps
+after WL's 50% point, with a stored 0's bitline at 0.325 V, a stored 1's at 0.182 V
+and VREFK at 0.305 V, and the keeper's gate falls through half 170 ps after the
 fire. In the macro's own armed read at ff (the idle bench, schematic, through the
 row decoder's replica row) the fire comes 163 ps after WL0 and KEEP_N falls 92 ps
 before the precharge lets go. The tiered latch decides in 151 ps in an isolated deck against 266 ps for the
@@ -351,40 +358,37 @@ logic are the OpenROAD flow, the model bench and the logic bench):
 
 | bench | runs | minutes, all runs | longest run, minutes |
 |---|---|---|---|
-| march | 5 | 86.4 | 17.98 |
-| keepers_one | 90 | 12.5 | 0.20 |
-| cal | 5 | 12.1 | 2.73 |
-| idle | 1 | 11.8 | 11.76 |
-| comp | 3 | 9.4 | 3.65 |
-| power | 1 | 5.1 | 5.14 |
-| cal_mismatch | 30 | 4.2 | 0.18 |
-| hold_reads | 5 | 4.2 | 0.87 |
-| rowdec | 5 | 3.7 | 0.79 |
-| write | 90 | 3.6 | 0.06 |
-| hold | 5 | 3.5 | 0.77 |
-| flow | 1 | 3.2 | 3.19 |
-| keepers_on | 3 | 2.5 | 0.96 |
-| model | 1 | 1.6 | 1.59 |
-| read | 5 | 1.3 | 0.43 |
+| march | 5 | 92.6 | 19.12 |
+| cal | 5 | 14.8 | 3.26 |
+| power_wired | 1 | 13.7 | 13.66 |
+| keepers_one | 90 | 13.1 | 0.24 |
+| comp | 3 | 10.5 | 3.70 |
+| idle | 1 | 8.0 | 8.02 |
+| power | 1 | 6.1 | 6.12 |
+| hold_reads | 5 | 4.2 | 0.89 |
+| cal_mismatch | 30 | 3.9 | 0.16 |
+| write | 90 | 3.9 | 0.06 |
+| hold | 5 | 3.8 | 0.91 |
+| rowdec | 5 | 3.7 | 0.84 |
+| flow | 1 | 3.5 | 3.53 |
+| keepers_on | 3 | 2.5 | 0.87 |
+| model | 1 | 2.0 | 1.97 |
+| read | 5 | 1.5 | 0.40 |
 | hold_mismatch | 60 | 1.2 | 0.02 |
+| snm | 150 | 1.0 | 0.01 |
 | offset | 30 | 1.0 | 0.04 |
-| snm | 150 | 0.9 | 0.01 |
-| trip_margin | 5 | 0.8 | 0.18 |
-| logic | 1 | 0.3 | 0.27 |
-| vrefk | 1 | 0.2 | 0.17 |
-| all | 497 | 169.4 | |
+| trip_margin | 5 | 0.8 | 0.17 |
+| logic | 1 | 0.3 | 0.30 |
+| vrefk | 1 | 0.3 | 0.28 |
+| all | 498 | 192.4 | |
 
-CI's child processes (build, tests and both sign-offs) used 175.9 CPU minutes
-(171.8 user and 4.0 system, bash `times` at the end of `.ci/run`) against a budget
-of 100, so the budget is not met; `signoff/pending` keeps that. A second clean-clone
-run, of the commit after it with the same netlists and benches, used 165.2 (161.4 user
-and 3.7 system, 32 minutes, the same sign-off table). This machine ran slower than in
-the runs before: the clean-clone run of the commit before the
-comparator's change used 107.9, with the march at 54.6 minutes against 86.4 here and
-keepers_one, which holds no part of the sensor, at 7.6 against 12.5. The cal bench
-at tt took 108 s on the commit before and 110 s on this one, run side by side by
-hand, so the comparator's change costs no time of its own; the two comp runs that
-`comp_warning_supply` adds took 6.3 of these minutes. Earlier runs used 107.9 to
+CI's child processes (build, tests and both sign-offs) used 200.7 CPU minutes
+(196.1 user and 4.6 system, bash `times` at the end of `.ci/run`) against a budget
+of 100, so the budget is not met; `signoff/pending` keeps that. The `power_wired`
+bench, new in this run, took 13.7 of those minutes against 6.1 for the power bench,
+as it runs 880 ns to wait out the search against 360 ns, with the logic's extracted
+cells, and the march took 92.6 against 86.4 in the run before. The two clean-clone runs before it, of the
+comparator's change, used 175.9 and 165.2. Earlier runs used 107.9 to
 187.8 for nearly the same benches: this machine's speed moves CI's CPU time by up to
 two thirds between runs of the same benches. The trims (design notes, the
 sign-off's CPU by bench: wider step ceilings and KLU where every figure held, runs
