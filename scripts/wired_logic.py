@@ -7,6 +7,8 @@ import re
 import sys
 from pathlib import Path
 
+from scripts.yosys_to_spice import NetlistError, read_kit_ports
+
 SUPPLIES = {"VDD", "VSS"}
 CELL_SUPPLY_PINS = {"VPWR", "VPB", "VGND", "VNB"}
 
@@ -92,19 +94,6 @@ def read_extracted(text, cell):
     return ports, body
 
 
-def kit_cell_ports(path, cells):
-    """{cell: [pins]} from the kit's cell netlist."""
-    wanted, found = set(cells), {}
-    for line in joined_lines(Path(path).read_text()):
-        fields = line.split()
-        if fields[0].lower() == ".subckt" and len(fields) > 1 and fields[1] in wanted:
-            found[fields[1]] = [pin for pin in fields[2:] if "=" not in pin]
-    missing = wanted - set(found)
-    if missing:
-        raise WiringError("cells not in the kit netlist: " + ", ".join(sorted(missing)))
-    return found
-
-
 def wire_loads(ports, instances, kit_ports, per_sink_ff=WIRE_PER_SINK_FF):
     """{net: fF}, the estimate per sink times the net's sinks.
 
@@ -185,8 +174,8 @@ def main(argv=None):
             if not path.is_file():
                 raise WiringError(f"no extracted netlist {path}")
             extracted[cell] = path.read_text()
-        result = wired(text, extracted, kit_cell_ports(args.kit, cells))
-    except (WiringError, OSError) as error:
+        result = wired(text, extracted, read_kit_ports(args.kit, cells))
+    except (WiringError, NetlistError, OSError) as error:
         print(f"wired_logic: {error}", file=sys.stderr)
         return 1
     Path(args.output).write_text(result)

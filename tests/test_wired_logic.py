@@ -2,9 +2,8 @@ from pathlib import Path
 
 import pytest
 
-import sys
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
-import wired_logic
+from scripts import wired_logic
+from scripts.yosys_to_spice import read_kit_ports
 
 CASES = Path(__file__).parent / "cases"
 WIRED = CASES / "wired"
@@ -12,7 +11,7 @@ CELLS = ["sky130_fd_sc_hd__and2_1", "sky130_fd_sc_hd__dfxtp_1"]
 
 
 def kit():
-    return wired_logic.kit_cell_ports(CASES / "tiny_kit.spice", CELLS)
+    return read_kit_ports(CASES / "tiny_kit.spice", CELLS)
 
 
 def extracted():
