@@ -352,42 +352,44 @@ keepers' gain on the compact drawing).
 
 ### Simulation time
 
-Time of each bench's runs in that CI run, each ngspice run on one thread and six
+Time of each bench's runs in a second clean-clone CI run, of 26c0d79 (the same netlists
+and benches, the same results table, 44 minutes), each ngspice run on one thread and six
 runs at a time, as `scripts/bench_times.py` prints it in `.ci/run` (flow, model and
 logic are the OpenROAD flow, the model bench and the logic bench):
 
 | bench | runs | minutes, all runs | longest run, minutes |
 |---|---|---|---|
-| march | 5 | 92.6 | 19.12 |
-| cal | 5 | 14.8 | 3.26 |
-| power_wired | 1 | 13.7 | 13.66 |
-| keepers_one | 90 | 13.1 | 0.24 |
-| comp | 3 | 10.5 | 3.70 |
-| idle | 1 | 8.0 | 8.02 |
-| power | 1 | 6.1 | 6.12 |
-| hold_reads | 5 | 4.2 | 0.89 |
-| cal_mismatch | 30 | 3.9 | 0.16 |
-| write | 90 | 3.9 | 0.06 |
-| hold | 5 | 3.8 | 0.91 |
-| rowdec | 5 | 3.7 | 0.84 |
-| flow | 1 | 3.5 | 3.53 |
-| keepers_on | 3 | 2.5 | 0.87 |
-| model | 1 | 2.0 | 1.97 |
-| read | 5 | 1.5 | 0.40 |
-| hold_mismatch | 60 | 1.2 | 0.02 |
-| snm | 150 | 1.0 | 0.01 |
+| march | 5 | 72.1 | 15.04 |
+| power_wired | 1 | 14.4 | 14.35 |
+| keepers_one | 90 | 11.9 | 0.23 |
+| cal | 5 | 11.1 | 2.54 |
+| idle | 1 | 8.4 | 8.42 |
+| comp | 3 | 8.1 | 2.81 |
+| power | 1 | 6.4 | 6.43 |
+| cal_mismatch | 30 | 4.5 | 0.20 |
+| hold | 5 | 4.4 | 1.05 |
+| write | 90 | 4.2 | 0.07 |
+| hold_reads | 5 | 4.0 | 0.86 |
+| flow | 1 | 3.9 | 3.89 |
+| rowdec | 5 | 3.7 | 0.81 |
+| keepers_on | 3 | 2.6 | 0.92 |
+| model | 1 | 1.8 | 1.83 |
 | offset | 30 | 1.0 | 0.04 |
-| trip_margin | 5 | 0.8 | 0.17 |
-| logic | 1 | 0.3 | 0.30 |
-| vrefk | 1 | 0.3 | 0.28 |
-| all | 498 | 192.4 | |
+| hold_mismatch | 60 | 1.0 | 0.03 |
+| trip_margin | 5 | 1.0 | 0.26 |
+| snm | 150 | 0.9 | 0.01 |
+| read | 5 | 0.9 | 0.21 |
+| logic | 1 | 0.3 | 0.28 |
+| vrefk | 1 | 0.2 | 0.18 |
+| all | 498 | 166.9 | |
 
-CI's child processes (build, tests and both sign-offs) used 200.7 CPU minutes
-(196.1 user and 4.6 system, bash `times` at the end of `.ci/run`) against a budget
+CI's child processes (build, tests and both sign-offs) used 174.7 CPU minutes in that
+run (170.4 user and 4.2 system, bash `times` at the end of `.ci/run`) against a budget
 of 100, so the budget is not met; `signoff/pending` keeps that. The `power_wired`
-bench, new in this run, took 13.7 of those minutes against 6.1 for the power bench,
+bench, new in these runs, took 14.4 of those minutes against 6.4 for the power bench,
 as it runs 880 ns to wait out the search against 360 ns, with the logic's extracted
-cells, and the march took 92.6 against 86.4 in the run before. The two clean-clone runs before it, of the
+cells. The run of eacd8d2 used 200.7 (196.1 user and 4.6 system, 47 minutes, the
+march at 92.6 minutes against 72.1 here). The two clean-clone runs before them, of the
 comparator's change, used 175.9 and 165.2. Earlier runs used 107.9 to
 187.8 for nearly the same benches: this machine's speed moves CI's CPU time by up to
 two thirds between runs of the same benches. The trims (design notes, the
