@@ -89,11 +89,12 @@ def main(path):
         inv(f"AB{bit}", f"A{bit}", 1.0, 2.0)
 
     comment("predecode, low pair and high pair")
-    lines.append("* Each line drives twelve NAND3 inputs and the wire, so the series pfets are wide.")
+    lines.append("* Each line drives twelve NAND3 inputs and the wire. Every address bit that changes swings")
+    lines.append("* the series pfets, so they stay at 3 um, where twice the width gained 31 ps at ss.")
     for pair, prefix in ((0, "PL"), (2, "PH")):
         for code in range(4):
             literals = [f"A{pair + bit}" if not (code >> bit) & 1 else f"AB{pair + bit}" for bit in range(2)]
-            nor(f"{prefix}{code}", literals, 1.2, 6.0, f"{prefix}{code}")
+            nor(f"{prefix}{code}", literals, 1.2, 3.0, f"{prefix}{code}")
             wire(f"{prefix}{code}")
 
     comment("strobe buffers")
@@ -117,12 +118,13 @@ def main(path):
 
     comment("tail delays")
     lines.append("* Only the end of an access is delayed, so PRE rises about 1 ns and WL falls about 3 ns")
-    lines.append("* after the strobe. Long channels set the delay.")
+    lines.append("* after the strobe. Long channels set the delay, and two stages of 1.4 um switch less gate")
+    lines.append("* than four of 0.9 um for about the same delay.")
     inv("TAIL_0", "ACTIVE", 0.42, 0.42)
     inv("TAIL_1", "TAIL_0", 0.42, 0.42, 1.2)
     chain = "TAIL_1"
-    for stage in range(2, 6):
-        inv(f"TAIL_{stage}", chain, 0.42, 0.42, 0.9)
+    for stage in range(2, 4):
+        inv(f"TAIL_{stage}", chain, 0.42, 0.42, 1.4)
         chain = f"TAIL_{stage}"
 
     comment("precharge driver")
@@ -175,13 +177,14 @@ def main(path):
     comment("row drivers")
     lines.append("* Each line carries sixteen cell gates and about 10 fF of wire. The NAND3 stays small")
     lines.append("* to spare the predecode lines. WZ carries the sixteen wide MN1 gates, whose Miller charge")
-    lines.append("* slowed its fall until PHB overtook it in the march, so its driver is larger.")
+    lines.append("* slowed its fall until PHB overtook it in the march, so its driver and its NAND3's pfets")
+    lines.append("* are larger. The NAND3's nfets only start phase A and stay small to spare WZ_EN.")
     lines.append("* The line drivers rest with their outputs low, and a short standard pfet leaks about")
     lines.append("* 50 nA/um at ff and 85 C, so their pull-ups are hvt (under 0.1 nA/um).")
     for row in range(ROWS):
         low, high = f"PL{row & 3}", f"PH{row >> 2}"
         for line, enable in (("WL", "WL_EN"), ("WZ", "WZ_EN"), ("WR", "WR_EN")):
-            gate_n, gate_p, driver_n, driver_p = (2.0, 1.3, *WZ_DRIVER) if line == "WZ" else (1.0, 0.65, 1.2, 2.4)
+            gate_n, gate_p, driver_n, driver_p = (1.0, 1.3, *WZ_DRIVER) if line == "WZ" else (1.0, 0.65, 1.2, 2.4)
             nand(f"{line}_B{row}", [enable, low, high], gate_n, gate_p, f"{line}{row}")
             inv(f"{line}{row}", f"{line}_B{row}", driver_n, driver_p, pull_up=PHVT)
 
