@@ -41,11 +41,12 @@ The four benches and their netlists:
 * ``offset`` (sensor) simulates the extracted comparator and ladder, with the
   row's 30 fixed-seed mismatch samples at each crossing.
 
-The whole run took 17 minutes on two cores on 2026-12-25, beside other jobs, on
-the netlists of the merged tree: the keepers with their own sense precharge, the
-self-timed end of the access and the redrawn comparator. Every figure below
-comes from that one run, except the comparator's offset, which was run again on
-the present comparator (below).
+The whole run first took 17 minutes on two cores on 2026-12-25. After the write
+driver and the row decoder were changed for power (design notes, write drivers
+and decoder trimmed for the wired power), ``read``, ``rowdec`` and ``hold`` were
+run again on 2026-12-26 on the netlists of 9b4cad5, with the same corners and
+``-j 7`` in place of ``-j 2``, and the comparator's offset was run again on the
+present comparator (below). Every figure below comes from those runs.
 
 Results
 -------
@@ -55,13 +56,13 @@ Read, one column with keepers off (times in ns, levels in V):
 ==============  ===========  ==========  =========  ===========  ============  ============  ============
 corner          t_access_ns  bl_final_v  rd_trip_v  bl_margin_v  bl_one_max_v  rd_one_min_v  q_zero_max_v
 ==============  ===========  ==========  =========  ===========  ============  ============  ============
-``ss_1v98``     1.100        1.210       0.661      0.548        0.142         1.980         0.0014
-``ff_1v62``     0.933        0.994       0.452      0.542        0.126         1.618         0.0013
-``sf_0c``       1.064        0.973       0.513      0.460        0.130         1.620         0.0011
-``fs_0c``       2.359        0.872       0.644      0.228        0.108         1.620         0.0014
-``ff_rc_high``  0.541        1.320       0.486      0.835        0.160         1.975         0.0016
-``ss_rc_low``   2.443        0.882       0.640      0.243        0.110         1.620         0.0010
-``fs_1v98``     1.113        1.227       0.625      0.602        0.141         1.980         0.0019
+``ss_1v98``     1.041        1.216       0.662      0.555        0.140         1.980         0.0016
+``ff_1v62``     0.931        0.996       0.453      0.543        0.124         1.618         0.0015
+``sf_0c``       1.075        0.971       0.513      0.457        0.126         1.619         0.0012
+``fs_0c``       2.209        0.879       0.644      0.235        0.105         1.620         0.0016
+``ff_rc_high``  0.541        1.322       0.485      0.836        0.159         1.975         0.0018
+``ss_rc_low``   2.291        0.886       0.640      0.245        0.108         1.619         0.0012
+``fs_1v98``     1.062        1.237       0.625      0.612        0.140         1.980         0.0023
 ==============  ===========  ==========  =========  ===========  ============  ============  ============
 
 Row decoder (times in ns, levels in V):
@@ -69,13 +70,13 @@ Row decoder (times in ns, levels in V):
 ==============  ===========  ============  ============  ===========  ==============  ============  ==================  ===============  ==================  ============
 corner          t_clk_wl_ns  t_phase_a_ns  t_phase_b_ns  wz_at_phb_v  t_pre_after_ns  t_wl_tail_ns  t_pre_before_wl_ns  unselected_wl_v  unselected_wz_wr_v  t_timeout_ns
 ==============  ===========  ============  ============  ===========  ==============  ============  ==================  ===============  ==================  ============
-``ss_1v98``     0.804        4.588         4.308         0.00293      0.831           1.981         0.282               0.0014           0.00074             23.6
-``ff_1v62``     0.884        3.214         5.473         0.00647      0.870           2.453         0.302               0.0017           0.00045             15.8
-``sf_0c``       1.080        2.889         5.568         0.00013      1.064           2.890         0.414               0.0009           0.00037             14.1
-``fs_0c``       0.932        5.712         2.829         0.00014      0.957           2.528         0.323               0.0012           0.00045             28.0
-``ff_rc_high``  0.667        4.883         4.210         -0.01059     0.667           1.689         0.241               0.0025           0.00069             25.9
-``ss_rc_low``   1.223        3.361         4.932         0.00004      1.221           3.121         0.457               0.0012           0.00054             16.1
-``fs_1v98``     0.716        5.386         3.617         -0.00027     0.769           1.924         0.237               0.0020           0.00063             28.0
+``ss_1v98``     0.813        4.541         4.295         -0.02368     0.871           1.963         0.131               0.0016           0.00076             23.6
+``ff_1v62``     0.885        3.094         5.572         -0.00632     0.910           2.588         0.168               0.0019           0.00068             15.8
+``sf_0c``       1.126        2.921         5.627         -0.00103     1.103           3.036         0.295               0.0010           0.00031             14.2
+``fs_0c``       0.961        5.634         2.880         0.00074      0.992           2.670         0.152               0.0014           0.00059             28.0
+``ff_rc_high``  0.652        4.830         4.234         0.01106      0.699           1.754         0.124               0.0019           0.00079             25.8
+``ss_rc_low``   1.252        3.248         4.936         -0.00270     1.261           3.248         0.275               0.0009           0.00041             16.2
+``fs_1v98``     0.706        5.295         3.632         -0.00937     0.801           2.002         0.082               0.0019           0.00062             28.1
 ==============  ===========  ============  ============  ===========  ==============  ============  ==================  ===============  ==================  ============
 
 Comparator offset, 30 mismatch samples (mV). The comparator was changed after
@@ -127,13 +128,13 @@ Offset bench at ``sf_0c``, hysteresis near zero
    run above.
 
 Read at ``fs_0c`` and ``ss_rc_low``
-   The read access met the 3.5 ns limit everywhere, but at 2.36 and 2.44 ns it
+   The read access met the 3.5 ns limit everywhere, but at 2.21 and 2.29 ns it
    missed the 2.0 ns stretch row at these two crossings. The bitline ceiling lay
-   0.228 and 0.243 V above the read inverter's trip, under the 0.3 V budget,
+   0.235 and 0.245 V above the read inverter's trip, under the 0.3 V budget,
    which the pending list already records at ss.
 
 Row decoder at ``ss_rc_low`` and ``sf_0c``
-   CLK to WL took 1.22 and 1.08 ns, over the 1.0 ns budget, which the pending
-   list already records at ss (1.20 ns). The write phases kept at least 2.5 ns
-   everywhere, the shortest being phase B at ``fs_0c`` (2.83 ns) and phase A at
-   ``sf_0c`` (2.89 ns), and the access time-out stayed at 14.1 ns or more.
+   CLK to WL took 1.25 and 1.13 ns, over the 1.0 ns budget, which the pending
+   list already records at ss (1.24 ns). The write phases kept at least 2.5 ns
+   everywhere, the shortest being phase B at ``fs_0c`` (2.88 ns) and phase A at
+   ``sf_0c`` (2.92 ns), and the access time-out stayed at 14.2 ns or more.

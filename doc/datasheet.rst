@@ -59,10 +59,12 @@ A read and a write each take one cycle. Inputs are taken at the rising edge; the
 logic's timing assumes they change from 0.5 ns to 4 ns after an edge (the OpenROAD
 flow's constraints, ``flow/odiram_ctrl.sdc``). The access runs while CLK is high and
 ends when CLK falls, which closes the output register, releases the keepers and
-starts the precharge; if CLK stays high, a timer ends it after 14.6 to 29.6 ns (row
-decoder bench, CI). A write drives the bitline to D with WL and WZ high for 3.0 to
-5.9 ns (phase A), then to not D with WL and WR high for 2.7 to 6.1 ns (phase B) at
-the 50 MHz clock (row decoder bench, CI, every corner; both at least 2.5 ns).
+starts the precharge; if CLK stays high, a timer ends it after 14.6 to 29.5 ns (row
+decoder bench, CI). A write drives the bitline to D with WL and WZ high for 2.9 to
+5.8 ns (phase A). In phase B, with WL and WR high for 2.7 to 6.1 ns, the driver pulls
+the bitline of a written 1 to VSS and leaves that of a written 0 floating, where the
+cell holds it as in a read (row decoder bench, CI, every corner, at the 50 MHz clock;
+both phases at least 2.5 ns).
 
 The routed control block, timed at the slow Liberty corner (ss, 1.60 V, 100 C) with a
 5 % derate, changes DOUT 3.3 ns after CLK falls (a hand run of OpenROAD's path report
@@ -206,8 +208,9 @@ cells as the extracted layout with 1.5 fF of routing per sink. Rows that come fr
 the model, the logic around it, or the flow say so.
 
 The table is typed out by ``scripts/results_table.py --rst`` from CI's ``values.csv``
-(clean-clone run of 2026-12-26, SIGNOFF OPEN with the rows below that are missed in
-``signoff/pending``).
+(clean-clone run of 9b4cad5 on 2026-12-26, in which only ``comp_gain`` was missed;
+its verdict was SIGNOFF FAIL because ``signoff/pending`` still listed
+``power_avg_wired``, which the run met, and that row was then removed).
 
 .. list-table::
    :header-rows: 1
@@ -327,7 +330,7 @@ The table is typed out by ``scripts/results_table.py --rst`` from CI's ``values.
      - %
      - \
      - \
-     - 16.49
+     - 16.5
      - \
      - \
      - missed
@@ -347,7 +350,7 @@ The table is typed out by ``scripts/results_table.py --rst`` from CI's ``values.
      - uA
      - \
      - \
-     - 4.551
+     - 4.412
      - \
      - \
      - met
@@ -355,7 +358,7 @@ The table is typed out by ``scripts/results_table.py --rst`` from CI's ``values.
    * - power_avg
      - ≤ 350
      - uW
-     - 316.7
+     - 300.9
      - \
      - \
      - \
@@ -365,7 +368,7 @@ The table is typed out by ``scripts/results_table.py --rst`` from CI's ``values.
    * - power_comparator_bias
      - ≤ 5
      - uA
-     - 3.621
+     - 3.62
      - \
      - \
      - \
@@ -375,7 +378,7 @@ The table is typed out by ``scripts/results_table.py --rst`` from CI's ``values.
    * - model_agreement
      - ≤ 15
      - %
-     - 2.955
+     - 2.958
      - \
      - \
      - \
@@ -477,9 +480,9 @@ The table is typed out by ``scripts/results_table.py --rst`` from CI's ``values.
      - pA
      - \
      - \
-     - 2.331
+     - 0.4386
      - \
-     - 0.2191
+     - 0.03901
      - met
      - schematic
    * - hold_reads
@@ -495,38 +498,38 @@ The table is typed out by ``scripts/results_table.py --rst`` from CI's ``values.
    * - write_phase_a
      - ≥ 2.5
      - ns
-     - 3.909
-     - 5.409
-     - 2.96
-     - 3.067
-     - 5.935
+     - 3.805
+     - 5.292
+     - 2.914
+     - 2.932
+     - 5.794
      - met
      - schematic
    * - write_phase_b
      - ≥ 2.5
      - ns
-     - 4.994
-     - 2.857
-     - 6.145
-     - 5.478
-     - 2.617
+     - 4.984
+     - 2.885
+     - 6.12
+     - 5.562
+     - 2.68
      - met
      - schematic
    * - phb_after_wz
      - ≤ 0.2
      - V
-     - 0.0005204
-     - 0.001823
-     - -0.001079
-     - -0.01126
-     - 0.006781
+     - -0.01423
+     - 0.001306
+     - 0.00986
+     - 0.001918
+     - -0.00518
      - met
      - schematic
    * - access_timeout
      - ≥ 10
      - ns
-     - 19.3
-     - 26.51
+     - 19.26
+     - 26.5
      - 15.21
      - 14.59
      - 29.54
@@ -565,12 +568,12 @@ The table is typed out by ``scripts/results_table.py --rst`` from CI's ``values.
    * - power_avg_wired
      - ≤ 350
      - uW
-     - 358.8
+     - 344.1
      - \
      - \
      - \
      - \
-     - missed
+     - met
      - schematic
    * - keepers_on
      - ≤ 0
@@ -597,9 +600,9 @@ The table is typed out by ``scripts/results_table.py --rst`` from CI's ``values.
      - mV
      - \
      - \
-     - 9.559
-     - 31.83
-     - 22.91
+     - 13.52
+     - 34.05
+     - 20.85
      - met
      - schematic
    * - vrefk_history
@@ -615,7 +618,7 @@ The table is typed out by ``scripts/results_table.py --rst`` from CI's ``values.
    * - model_keepers_agreement
      - ≤ 15
      - %
-     - 5.414
+     - 5.411
      - \
      - \
      - \
@@ -629,20 +632,20 @@ attempts made on them.
 Standby and power
 -----------------
 
-With EN low and the clock stopped, the macro draws 4.55 uA at ff and 85 C (idle
-bench, CI, whole macro on transistors), against 5 uA, and 4.27 uA when EN falls
+With EN low and the clock stopped, the macro draws 4.41 uA at ff and 85 C (idle
+bench, CI, whole macro on transistors), against 5 uA, and 3.99 uA when EN falls
 after an armed hot read with the clock stopped high. Both figures are averaged from
 1.2 to 2.2 us, when about 1.6 uA still charges the keepers' 10 pF reference towards
 VDD after EN's fall; that part dies away within some 40 us, and the rest is about
-3.0 uA.
+2.8 uA by difference.
 
 Average power at 50 MHz with alternating reads and writes, measured once the tap
 search has ended and with the logic's cells as their extracted layouts and 1.5 fF
-of routing per sink, is 358.8 uW at tt (power_wired bench, CI, whole macro on
-transistors, drawn core extracted), of which the logic takes 112.5 uW. This fails
-the limit of 350 uW. With the logic as the kit's cell netlists, which carry no
-junctions or wiring, the power bench gives 316.7 uW at tt (CI, averaged while the search
-still runs), and that figure leaves out most of the charge that the logic switches.
+of routing per sink, is 344.1 uW at tt (power_wired bench, CI, whole macro on
+transistors, drawn core extracted), of which the logic takes 112.1 uW, against the
+limit of 350 uW. With the logic as the kit's cell netlists, which carry no junctions
+or wiring, the power bench gives 300.9 uW at tt (CI, averaged while the search still
+runs), and that figure leaves out most of the charge that the logic switches.
 The comparator's bias is 3.62 uA.
 
 Real-number model

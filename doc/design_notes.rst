@@ -805,6 +805,53 @@ Average power with the logic's junctions and wiring
    timing in the macro with the logic's junctions and wiring is not measured
    here.
 
+Write drivers and decoder trimmed for the wired power
+   At 358.8 uW the wired macro was still over 350 uW, and the write drivers took
+   92.5 uW of it. Every write swung each column's bitline to VDD once, in phase A
+   for a 1 and in phase B for a 0. A written 0 is already in the cell after phase
+   A, so phase B only has to leave it there. Three drivers were tried, each with
+   ``signoff sim`` of the power benches at tt.
+
+   * The bitline of a written 0 held at VSS through phase B. The cell then sources
+     its read current into the driver for the whole phase (the bitline sat at
+     0.17 V at fs in a hand copy of the write bench), and ``power_wired`` rose to
+     421.9 uW (the power bench 385.6 against 316.7 uW). Not kept.
+   * The bitline of a written 0 left floating in phase B, so that the cell raises
+     it only as far as in a read. The pull-up and the pull-down need gates of
+     their own, a NAND2 and an AOI22 on D, PHB and their complements, now
+     transistors with junction areas where the ``xnor2_1`` was the kit's netlist
+     without them. With 0.65 and 1.0 um gates ``power_wired`` gave 355.2 uW.
+   * The same driver with minimum gates, each of which drives one gate of the
+     output stage, and three trims in the row decoder. Kept.
+
+   The parts were split in hand copies of the power bench's deck at tt (kit
+   netlists for the logic), against 312.8 uW for the floating driver alone: the
+   predecode's series pfets at 3 instead of 6 um gave 311.7 uW, the tail delay as
+   two stages of 1.4 um instead of four of 0.9 um 312.0 uW, both with the WZ row
+   gates' nfets at 1.0 instead of 2.0 um 309.4 uW, and the minimum gates in the
+   driver on top 300.9 uW. The predecode's pfets at 2 um gave another 1.7 uW but
+   moved CLK to WL at ss from 1.206 to 1.368 ns, and the row gates' address pfets
+   at 0.42 um gave 0.3 uW; neither was kept. ``power_wired`` then gave 344.1 uW,
+   the logic 112.1 uW of it (``signoff sim``, drawn core extracted).
+
+   In phase B a written 0's cell has WL and WR high, WZ low and a floating
+   bitline that starts at VSS, which is a read of a stored 0, so the read margin
+   covers it. PHB still rises only once WZ is down, so the rising bitline cannot
+   reach Q through MN1, and a written 0 now rests on phase A alone. After the
+   change (``signoff sim``, schematic) the row decoder bench gave phase A 2.914 ns
+   at ff, phase B 2.680 ns at fs, WZ under 10 mV at PHB's rise, CLK to WL 1.237 ns
+   at ss and unselected row lines under 2.2 mV at every corner, the write bench
+   wrote both values at fs, ss and sf with 30 samples each, and the march passed
+   at every corner.
+
+   The clean-clone CI run of 9b4cad5 gave the same 344.1 uW, the power bench
+   300.9 uW, and every row that held before still held. ``hold_sink_margin``, three
+   sigma under the mean of 30 samples, moved from 2.33 and 0.22 pA to 0.44 and
+   0.04 pA at ff and fs. Its static cells are not joined to the write driver, but
+   the driver's new devices come before them in the deck, so the draw of mismatch
+   moved; with seeds 2 and 3 the netlists before and after the change gave 0.13 to
+   0.18 pA at fs alike (``signoff sim``).
+
 Sensor
 ------
 

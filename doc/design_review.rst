@@ -213,12 +213,13 @@ simulated with the shortest bench that shows it where the part exists.
      - ``comp_warning_supply`` (``comp`` at ff, 1.62 and 1.8 V)
      - yes
    * - S8
-     - The power bench's logic cells lack junctions and wiring, so power at tt
-       reads 310.8 uW where the wired logic gives 382.6 uW.
+     - Logic cells without junctions or wiring: 310.8 uW on the power bench,
+       382.6 uW wired, at tt.
      - high
-     - Calibration search clock stopped after the search (358.8 uW).
-     - ``power_wired`` (power_avg_wired at tt)
-     - no
+     - Search clock stopped after calibration; a written 0's bitline floats in
+       phase B; smaller write-driver and decoder gates.
+     - ``power_wired``, ``write``, ``march``
+     - yes, 344.1 uW
 
 Review of the first cut
 -----------------------

@@ -43,10 +43,12 @@ A read raises WL and WR of one row. A cell holding 0 has QB high, so MP2 charges
 bitline through MN2 and MN3, and the column's read inverter, skewed to trip low,
 pulls RD down. A cell holding 1 leaves the bitline at VSS. RD is therefore the
 stored bit, and the output register takes it at the end of the access. A write
-first drives the bitline to D with WL and WZ high (phase A), then to not D with WL
-and WR high (phase B). The row decoder times the phases with a res_high_po and MIM
-delay line, and raises PHB only once a replica of WZ, a quarter of a row with a quarter
-of its driver, is down.
+first drives the bitline to D with WL and WZ high (phase A). In phase B, with WL
+and WR high, a 1 is finished by pulling the bitline to VSS, which takes QB down,
+while for a 0 the driver lets the bitline float and the cell holds it as in a
+read. The row decoder times the phases with a res_high_po and MIM delay line, and
+raises PHB only once a replica of WZ, a quarter of a row with a quarter of its
+driver, is down.
 After every access WR and WZ fall, the bitline is precharged to VSS with WL still
 high, and WL falls about 2 ns later, so the cell's internal node is discharged on
 every cycle. The access ends when CLK falls, or, if CLK stays high, when a small
@@ -167,11 +169,13 @@ layout, with plots typed out by `scripts/datasheet_plots.py` from
 
 Every row of `signoff/odiram.toml` with its limit and the worst figure at each
 corner, from `signoff run signoff/odiram.toml` in `.ci/run` on a clean clone on
-2026-12-26, on this machine's eight cores with six runs at once (47 minutes for the
-whole of `.ci/run`, SIGNOFF OPEN with `comp_gain` and `power_avg_wired` failing, its
-three planted faults caught;
-`signoff/core.toml` gave SIGNOFF PASS with its planted fault caught). The table is typed out by `scripts/results_table.py` from that run's
-`values.csv`; its last column is the sign-off's own label for the run, or the
+2026-12-26 of 9b4cad5, on this machine's eight cores with six runs at once (28
+minutes for the whole of `.ci/run`, its three planted faults caught, and
+`signoff/core.toml` SIGNOFF PASS with its planted fault caught). Only `comp_gain`
+was missed. That run's verdict was SIGNOFF FAIL because `signoff/pending` still
+listed `power_avg_wired`, which the run met; the row was then removed, and the
+design and benches are unchanged since. The table is typed out by
+`scripts/results_table.py` from that run's `values.csv`; its last column is the sign-off's own label for the run, or the
 model, the logic bench or the flow where a row's figure comes from them. The
 replica, ladder, comparator, keeper, replica bitline and sense reference are
 simulated as extracted wherever a bench places them directly (read, hold, write,
@@ -197,12 +201,12 @@ the logic wired.
 | cal_threshold_error | reported | mV | -49.86 | -46.37 | -32.61 | -24.41 | -57.72 | reported | schematic |
 | comp_warning | ≥ 1 |  |  |  | 1 |  |  | met | schematic |
 | comp_warning_supply | ≥ 1 |  |  |  | 1 |  |  | met | schematic |
-| comp_gain | ≥ 20 | % |  |  | 16.49 |  |  | missed | schematic |
+| comp_gain | ≥ 20 | % |  |  | 16.5 |  |  | missed | schematic |
 | read_snm | ≥ 120 | mV | 220.9 | 185.3 | 224.5 | 277.7 | 139.1 | met | schematic |
-| idle_current | ≤ 5 | uA |  |  | 4.551 |  |  | met | schematic |
-| power_avg | ≤ 350 | uW | 316.7 |  |  |  |  | met | schematic |
-| power_comparator_bias | ≤ 5 | uA | 3.621 |  |  |  |  | met (stretch) | schematic |
-| model_agreement | ≤ 15 | % | 2.955 |  |  |  |  | met | model against transistors |
+| idle_current | ≤ 5 | uA |  |  | 4.412 |  |  | met | schematic |
+| power_avg | ≤ 350 | uW | 300.9 |  |  |  |  | met | schematic |
+| power_comparator_bias | ≤ 5 | uA | 3.62 |  |  |  |  | met (stretch) | schematic |
+| model_agreement | ≤ 15 | % | 2.958 |  |  |  |  | met | model against transistors |
 | logic_bench | ≤ 0 |  | 0 |  |  |  |  | met | logic around the model, Icarus |
 | logic_reset | ≤ 0 |  | 0 |  |  |  |  | met | logic around the model, Icarus |
 | flow_violations | ≤ 0 |  | 0 |  |  |  |  | met | OpenROAD flow |
@@ -212,21 +216,21 @@ the logic wired.
 | clock_stopped_high | ≤ 0 |  | 0 | 0 | 0 | 0 | 0 | met | schematic |
 | write | ≤ 0 |  |  | 0 |  | 0 | 0 | met | schematic |
 | hold_mismatch | ≤ 0 |  |  |  | 0 |  | 0 | met | schematic |
-| hold_sink_margin | ≥ 0 | pA |  |  | 2.331 |  | 0.2191 | met | schematic |
+| hold_sink_margin | ≥ 0 | pA |  |  | 0.4386 |  | 0.03901 | met | schematic |
 | hold_reads | ≤ 0 |  | 0 | 0 | 0 | 0 | 0 | met | schematic |
-| write_phase_a | ≥ 2.5 | ns | 3.909 | 5.409 | 2.96 | 3.067 | 5.935 | met | schematic |
-| write_phase_b | ≥ 2.5 | ns | 4.994 | 2.857 | 6.145 | 5.478 | 2.617 | met | schematic |
-| phb_after_wz | ≤ 0.2 | V | 0.0005204 | 0.001823 | -0.001079 | -0.01126 | 0.006781 | met | schematic |
-| access_timeout | ≥ 10 | ns | 19.3 | 26.51 | 15.21 | 14.59 | 29.54 | met | schematic |
+| write_phase_a | ≥ 2.5 | ns | 3.805 | 5.292 | 2.914 | 2.932 | 5.794 | met | schematic |
+| write_phase_b | ≥ 2.5 | ns | 4.984 | 2.885 | 6.12 | 5.562 | 2.68 | met | schematic |
+| phb_after_wz | ≤ 0.2 | V | -0.01423 | 0.001306 | 0.00986 | 0.001918 | -0.00518 | met | schematic |
+| access_timeout | ≥ 10 | ns | 19.26 | 26.5 | 15.21 | 14.59 | 29.54 | met | schematic |
 | trip_margin | ≤ 0 |  | 0 | 0 | 0 | 0 | 0 | met | schematic |
 | cal_mismatch | ≥ 1 |  |  |  | 1 |  |  | met | schematic |
 | cal_mismatch_quiet | ≤ 0 |  |  |  | 0 |  |  | met | schematic |
-| power_avg_wired | ≤ 350 | uW | 358.8 |  |  |  |  | missed | schematic |
+| power_avg_wired | ≤ 350 | uW | 344.1 |  |  |  |  | met | schematic |
 | keepers_on | ≤ 0 |  |  |  | 0 | 0 | 0 | met | schematic |
 | keepers_one | ≤ 0 |  |  |  | 0 | 0 | 0 | met | schematic |
-| sense_threshold | ≥ 0 | mV |  |  | 9.559 | 31.83 | 22.91 | met | schematic |
+| sense_threshold | ≥ 0 | mV |  |  | 13.52 | 34.05 | 20.85 | met | schematic |
 | vrefk_history | ≤ 10 | mV |  |  | 0.4349 |  |  | met | schematic |
-| model_keepers_agreement | ≤ 15 | % | 5.414 |  |  |  |  | met | model against transistors |
+| model_keepers_agreement | ≤ 15 | % | 5.411 |  |  |  |  | met | model against transistors |
 
 ### Sensor levels
 
@@ -341,7 +345,7 @@ on the circuit before that gate, and was not run again. At ff the fire comes 181
 after WL's 50% point, with a stored 0's bitline at 0.325 V, a stored 1's at 0.182 V
 and VREFK at 0.305 V, and the keeper's gate falls through half 170 ps after the
 fire. In the macro's own armed read at ff (the idle bench, schematic, through the
-row decoder's replica row) the fire comes 163 ps after WL0 and KEEP_N falls 92 ps
+row decoder's replica row) the fire comes 168 ps after WL0 and KEEP_N falls 110 ps
 before the precharge lets go. The tiered latch decides in 151 ps in an isolated deck against 266 ps for the
 one-row cell, but the `sense_threshold` row puts its threshold near 0.32 V at ff, so
 a stored 0 is only a few millivolts over it at the fire and the latch decides late;
@@ -352,48 +356,47 @@ keepers' gain on the compact drawing).
 
 ### Simulation time
 
-Time of each bench's runs in a second clean-clone CI run, of 26c0d79 (the same netlists
-and benches, the same results table, 44 minutes), each ngspice run on one thread and six
-runs at a time, as `scripts/bench_times.py` prints it in `.ci/run` (flow, model and
-logic are the OpenROAD flow, the model bench and the logic bench):
+Time of each bench's runs in the clean-clone CI run of the results table, of 9b4cad5
+(28 minutes), each ngspice run on one thread and six runs at a time, as
+`scripts/bench_times.py` prints it in `.ci/run` (flow, model and logic are the
+OpenROAD flow, the model bench and the logic bench):
 
 | bench | runs | minutes, all runs | longest run, minutes |
 |---|---|---|---|
-| march | 5 | 72.1 | 15.04 |
-| power_wired | 1 | 14.4 | 14.35 |
-| keepers_one | 90 | 11.9 | 0.23 |
-| cal | 5 | 11.1 | 2.54 |
-| idle | 1 | 8.4 | 8.42 |
-| comp | 3 | 8.1 | 2.81 |
-| power | 1 | 6.4 | 6.43 |
-| cal_mismatch | 30 | 4.5 | 0.20 |
-| hold | 5 | 4.4 | 1.05 |
-| write | 90 | 4.2 | 0.07 |
-| hold_reads | 5 | 4.0 | 0.86 |
-| flow | 1 | 3.9 | 3.89 |
-| rowdec | 5 | 3.7 | 0.81 |
-| keepers_on | 3 | 2.6 | 0.92 |
-| model | 1 | 1.8 | 1.83 |
-| offset | 30 | 1.0 | 0.04 |
-| hold_mismatch | 60 | 1.0 | 0.03 |
-| trip_margin | 5 | 1.0 | 0.26 |
-| snm | 150 | 0.9 | 0.01 |
-| read | 5 | 0.9 | 0.21 |
-| logic | 1 | 0.3 | 0.28 |
-| vrefk | 1 | 0.2 | 0.18 |
-| all | 498 | 166.9 | |
+| march | 5 | 55.6 | 11.97 |
+| power_wired | 1 | 9.3 | 9.33 |
+| keepers_one | 90 | 8.3 | 0.15 |
+| idle | 1 | 6.9 | 6.92 |
+| cal | 5 | 6.0 | 1.35 |
+| comp | 3 | 5.7 | 1.99 |
+| power | 1 | 4.9 | 4.87 |
+| hold_reads | 5 | 3.4 | 0.71 |
+| cal_mismatch | 30 | 3.3 | 0.13 |
+| write | 90 | 2.9 | 0.05 |
+| hold | 5 | 2.8 | 0.68 |
+| flow | 1 | 2.7 | 2.69 |
+| rowdec | 5 | 2.4 | 0.58 |
+| keepers_on | 3 | 1.7 | 0.59 |
+| model | 1 | 1.1 | 1.13 |
+| hold_mismatch | 60 | 0.8 | 0.02 |
+| offset | 30 | 0.7 | 0.03 |
+| read | 5 | 0.7 | 0.15 |
+| trip_margin | 5 | 0.6 | 0.13 |
+| snm | 150 | 0.6 | 0.01 |
+| logic | 1 | 0.2 | 0.24 |
+| vrefk | 1 | 0.2 | 0.22 |
+| all | 498 | 121.1 | |
 
-CI's child processes (build, tests and both sign-offs) used 174.7 CPU minutes in that
-run (170.4 user and 4.2 system, bash `times` at the end of `.ci/run`) against a budget
+CI's child processes (build, tests and both sign-offs) used 126.6 CPU minutes in that
+run (123.3 user and 3.3 system, bash `times` at the end of `.ci/run`) against a budget
 of 100, so the budget is not met; `signoff/pending` keeps that. The `power_wired`
-bench, new in these runs, took 14.4 of those minutes against 6.4 for the power bench,
-as it runs 880 ns to wait out the search against 360 ns, with the logic's extracted
-cells. The run of eacd8d2 used 200.7 (196.1 user and 4.6 system, 47 minutes, the
-march at 92.6 minutes against 72.1 here). The two clean-clone runs before them, of the
-comparator's change, used 175.9 and 165.2. Earlier runs used 107.9 to
-187.8 for nearly the same benches: this machine's speed moves CI's CPU time by up to
-two thirds between runs of the same benches. The trims (design notes, the
-sign-off's CPU by bench: wider step ceilings and KLU where every figure held, runs
+bench took 9.3 of those minutes against 4.9 for the power bench, as it runs 880 ns to
+wait out the search against 360 ns, with the logic's extracted cells. The two runs
+before it, of 26c0d79 and eacd8d2, nearly the same benches with the older write
+driver and row decoder, used 174.7 and 200.7 (the march at 72.1 and 92.6 minutes
+against 55.6 here), and earlier runs 107.9 to 187.8 for nearly the same benches: this
+machine's speed moves CI's CPU time by up to two thirds between runs of the same
+benches. The trims (design notes, the sign-off's CPU by bench: wider step ceilings and KLU where every figure held, runs
 that end with their measurement, and the search state taken once the search has
 ended) brought the benches other than the march from 60.0 CPU minutes to 47.7 to
 50.3 in the runs of that time. Each kit MOSFET is a subcircuit that carries its own copy
