@@ -6,7 +6,8 @@ low-power radio's baseband. Each word is one row of single-ended 5T loadless cel
 so every access reads or writes a whole word. A replica of sixteen dummy cells tracks
 the leakage that slows the read of a stored 0, a comparator holds it against one tap
 of a six-tap ladder chosen at power-up by a search in logic, and when the die runs hot
-the warning arms clocked PMOS keepers on the bitlines that restore read speed.
+the warning arms clocked PMOS keepers on the bitlines, meant to restore read speed
+(in the macro's own hot read they save 5 to 7 %; Read access).
 
 Every figure below names the run that made it and whether it comes from the
 schematic, from the drawn core (replica, ladder, comparator, keeper with its latch,
@@ -194,6 +195,38 @@ the transistor read of the same run (markers), datasheet runs:
 .. image:: read_temperature.png
 
 .. image:: read_waveform_ss.png
+
+The keepers' delay gain in the sign-off table (``comp_gain``, 16.5 % at ff, CI) is
+the comp bench's: a read bench whose stand-ins for the row decoder raise the replica
+row together with the read's word line, with the read edge placed so that KEEP_N
+falls about 0.2 ns before the precharge lets go. In the macro the row decoder raises
+the replica row only once KEEP_N is down, and the keepers save far less. Hand copies
+of the idle bench's armed read (CI run's deck, ff, 1.98 V, 85 C, code 3 held, a
+stored 0 in row 0 over rows of 1s) give:
+
+==========  ==========  ===========  =========  ============  ===========  ===========  =====
+keeper      control     KEEP_N vs    fire       stored 0's    keeper's     access       saved
+            logic       release      after WL   BL at fire    gate after   armed /
+                                                              WL           held off
+==========  ==========  ===========  =========  ============  ===========  ===========  =====
+schematic   kit         90 ps        169 ps     0.225 V       none         480.5 /      6.5 %
+            netlists    before                                             514.1 ps
+schematic   wired       70 ps        195 ps     0.255 V       none         514.6 /      7.4 %
+                        before                                             555.9 ps
+extracted   kit         55 ps        508 ps     0.550 V       672 ps       517.9 /      5.9 %
+            netlists    after                                              550.1 ps
+extracted   wired       76 ps        506 ps     0.563 V       670 ps       545.8 /      5.3 %
+                        after                                              576.4 ps
+==========  ==========  ===========  =========  ============  ===========  ===========  =====
+
+"extracted" is the drawn keeper, replica bitline and reference; "wired" is the
+control logic's cells as their extracted layouts with 1.5 fF of routing per sink.
+VREFK is 0.303 to 0.305 V at the fire. With the schematic keeper a stored 0's
+bitline is still under VREFK at the fire and no latch turns its keeper on; with the
+drawn keeper, whose load makes KEEP_N fall after the release, the replica row rises
+211 to 213 ps after WL and the latch decides after RD has fallen. The idle bench in
+CI, with the schematic keeper, the logic as the kit's netlists and the checkerboard
+stored, has the fire 168 ps after WL0 and KEEP_N 110 ps before the release.
 
 Sign-off table
 --------------
@@ -696,7 +729,7 @@ fs      85 C   2.031        2.059         1.4 %   1.437        1.487         3.4
 
 The armed reads here arm the keepers through a stand-in for the control gate, so
 they are a check of the model and not the comp bench's gain, which runs the real
-logic from a calibration at 27 C. The bitline's capacitance that the model takes is
+logic from a calibration at 27 C, nor the macro's own armed read (Read access). The bitline's capacitance that the model takes is
 52 to 59 fF at the inverter's trip over the corners and temperatures, the read
 current there 14 to 57 uA (datasheet runs with the compact keeper).
 

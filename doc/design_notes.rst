@@ -422,6 +422,38 @@ Keepers' gain on the compact drawing
    through the fire. The levers left are the precharge's release against KEEP_N in
    the macro and the benches together, and the outputs' common dip after the fire.
 
+Keepers late in the macro's own read
+   ``comp`` judges the keepers in a read bench whose stand-ins raise the replica row
+   (WLR, WRR) from the same source as WL0, with the read edge placed so that KEEP_N
+   leads the precharge's release by about 0.2 ns. In the macro the row decoder gates
+   the replica row with KEEP, the inverse of KEEP_N, and releases the precharge a
+   fixed chain after ACC_RD. Hand copies of the ``idle`` bench's armed read from the
+   clean-clone CI run of 27f18a3 (ff, 1.98 V, 85 C, code 3 held from that run's
+   search state, a stored 0 in row 0 over rows of 1s as in the read bench, one
+   ngspice thread each), with the keepers armed and with KEEP_EN tied low:
+
+   * Schematic keeper, replica bitline and reference, logic as the kit's netlists:
+     KEEP_N falls 90 ps before the release and the fire comes 169 ps after WL0, but
+     a stored 0's bitline is then 0.225 V, under VREFK's 0.303 V, so its latch
+     decides against the keeper, whose gate dips to 1.48 V and rises again. The
+     armed read takes 480.5 ps against 514.1 ps held off, 6.5 %.
+   * The same with the control logic wired (its kit cells extracted, 1.5 fF of
+     routing per sink): KEEP_N 70 ps before the release, the fire 195 ps after WL0,
+     the bitline 0.255 V at the fire, no keeper on; 514.6 against 555.9 ps, 7.4 %.
+   * The drawn keeper, replica bitline and reference extracted, logic as the kit's
+     netlists: KEEP_N, loaded by the sixteen drawn keepers, falls through half 55 ps
+     after the release and is still at 0.55 V 0.16 ns after WL0, so KEEP rises late,
+     WLR rises 213 ps after WL0 and the fire comes 508 ps after it. The keeper's gate
+     falls 672 ps after WL0, after RD0 (518 ps). 517.9 against 550.1 ps, 5.9 %.
+   * The drawn cells with the control logic wired: KEEP_N 76 ps after the release,
+     WLR 211 ps and the fire 506 ps after WL0, the gate 670 ps; 545.8 against
+     576.4 ps, 5.3 %.
+
+   In none of these does a keeper that its latch turned on shorten the read. Not
+   fixed: ``comp_gain`` stays in ``signoff/pending``. The levers left are a KEEP_N
+   driver sized for the sixteen drawn keepers, a later release of the precharge in
+   the macro, and a replica row that does not wait for KEEP.
+
 Replica bitline drawn in one row
    The strobe drawn by the row drawer, with 24 idle access devices on its bitline
    and twelve gates on each replica row line standing for a row's other cells, put

@@ -6,8 +6,9 @@ specification and working concrete cases through it. A second reading found six
 more cases (S1 to S6), a review of the first cut seven more (R15 to R21), a
 review of the keepers seven more (R22 to R28), and a review of the plan to draw the
 keeper at the column's pitch four more (R29 to R32). S7 and S8 were found later
-in sign-off runs. Every finding is listed below with its failing case, its
-severity, the fix taken and the bench or test that covers it. "Passes" gives the
+in sign-off runs, and S9 in hand copies of a sign-off deck. Every finding is listed
+below with its failing case, its severity, the fix taken and the bench or test that
+covers it. "Passes" gives the
 state of that bench or test in the sign-off run that the README's results table
 records, with the drawn cells extracted wherever a bench places them directly. A
 test that is not built yet is marked so, and the item
@@ -220,6 +221,13 @@ simulated with the shortest bench that shows it where the part exists.
        phase B; smaller write-driver and decoder gates.
      - ``power_wired``, ``write``, ``march``
      - yes, 344.1 uW
+   * - S9
+     - Comp bench's stand-ins raise the replica row with WL; in the macro it waits
+       for KEEP_N, which the drawn keepers slow, so latches decide after RD.
+     - high
+     - None yet.
+     - not built; hand copies of ``idle``'s armed read
+     - no, 5.9 % at ff
 
 Review of the first cut
 -----------------------

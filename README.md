@@ -7,8 +7,9 @@ cells tracks the leakage of a stored 0, a comparator checks it against one tap o
 a six-tap res_high_po ladder, and when the die runs hot and leaky the warning turns
 on PMOS keepers on the bitlines. The tap is chosen at power-up by a small search in
 SystemVerilog. Every circuit is hand-written SPICE simulated in ngspice, and the
-logic is synthesised to sky130_fd_sc_hd and simulated as the kit's transistors, so
-the whole macro runs on transistors.
+logic is synthesised to sky130_fd_sc_hd and simulated as the kit's cell netlists,
+which carry no junctions or wiring (the `power_wired` bench places each cell as its
+extracted layout with a wire estimate), so the whole macro runs on transistors.
 
 ```
             A[3:0] CS WE D[15:0]       CLK RST_N EN
@@ -83,14 +84,16 @@ driven by a clocked double-tail latch in the same cell, which compares the bitli
 with VREFK, 6/40 of VDD (0.297 V at 1.98 V) from a divider with about 10 pF of MIM
 on it that runs whenever EN is high, so that the sixteen latches opening and deciding
 move it by a few millivolts whatever the reads before. KEEP_N opens the latch's first
-stage before the precharge lets go of the bitline, which the row decoder releases
-from the last tap of its read chain. A replica bitline (`strobe`), four
-cells holding 0 on a bitline of their own whose row rises with the selected one
-while the keepers are armed, fires all sixteen latches through FIRE_B, and a latch
-whose bitline has passed VREFK pulls its keeper's gate low until the access ends.
-The latch draws current only from KEEP_N's fall to its decision, so nothing in it
-is biased while the keepers are not armed, and EN low raises KEEP_N at once. The
-control logic arms the keepers with keep_en taken at a falling clock edge.
+stage. The row decoder releases the precharge from the last tap of its read chain,
+so that KEEP_N, a gate after ACC_RD, can lead the release; with the drawn keepers'
+load on KEEP_N it falls 55 ps after the release at ff (under Core layout). A
+replica bitline (`strobe`), four cells holding 0 on a bitline of their own whose row
+rises with the selected one once KEEP_N is down, fires all sixteen latches through
+FIRE_B, and a latch whose bitline has passed VREFK pulls its keeper's gate low
+until the access ends. The latch draws current only from KEEP_N's fall to its
+decision, so nothing in it is biased while the keepers are not armed, and EN low
+raises KEEP_N at once. The control logic arms the keepers with keep_en taken at a
+falling clock edge.
 
 | port | direction | function |
 |---|---|---|
@@ -344,13 +347,41 @@ The comp bench at sf and fs gave 12.3 % and 27.3 % (`make comp-skew`, extracted)
 on the circuit before that gate, and was not run again. At ff the fire comes 181 ps
 after WL's 50% point, with a stored 0's bitline at 0.325 V, a stored 1's at 0.182 V
 and VREFK at 0.305 V, and the keeper's gate falls through half 170 ps after the
-fire. In the macro's own armed read at ff (the idle bench, schematic, through the
-row decoder's replica row) the fire comes 168 ps after WL0 and KEEP_N falls 110 ps
-before the precharge lets go. The tiered latch decides in 151 ps in an isolated deck against 266 ps for the
-one-row cell, but the `sense_threshold` row puts its threshold near 0.32 V at ff, so
-a stored 0 is only a few millivolts over it at the fire and the latch decides late;
-`comp_gain` stays in `signoff/pending` with its recorded attempts (design notes,
-keepers' gain on the compact drawing).
+fire.
+
+These gains are the comp bench's. Its stand-ins for the row decoder raise the
+replica row together with the read's WL, and its read edge is placed so that
+KEEP_N falls about 0.2 ns before the precharge lets go. In the macro the row
+decoder raises the replica row only once KEEP_N is down, and the keepers save far
+less. In the idle bench's armed read at ff (CI, whole macro with the keeper as its
+schematic and the logic as the kit's cell netlists, which carry no junctions or
+wiring) the fire comes 168 ps after WL0 and KEEP_N falls 110 ps before the
+precharge lets go. Hand copies of that armed read at ff and 85 C, with code 3 held
+and a stored 0 over rows of 1s as in the read bench, give (access from WL0 to RD0;
+the control logic "wired" is its cells as their extracted layouts with 1.5 fF of
+routing per sink, as in `power_wired`):
+
+| keeper, replica bitline, reference | control logic | KEEP_N against the release | fire after WL0 | stored 0's BL at the fire | keeper's gate after WL0 | access armed / held off | saved |
+|---|---|---|---|---|---|---|---|
+| schematic | kit netlists | 90 ps before | 169 ps | 0.225 V | does not fall | 480.5 / 514.1 ps | 6.5 % |
+| schematic | wired | 70 ps before | 195 ps | 0.255 V | does not fall | 514.6 / 555.9 ps | 7.4 % |
+| extracted | kit netlists | 55 ps after | 508 ps | 0.550 V | 672 ps | 517.9 / 550.1 ps | 5.9 % |
+| extracted | wired | 76 ps after | 506 ps | 0.563 V | 670 ps | 545.8 / 576.4 ps | 5.3 % |
+
+VREFK is 0.303 to 0.305 V at the fire. With the schematic keeper the stored 0's
+bitline is still under VREFK at the fire, so its latch never turns the keeper on.
+With the drawn keeper, whose load makes KEEP_N fall after the precharge lets go,
+the replica row rises 211 to 213 ps after WL0, the fire comes about 0.5 ns after
+it, and the latch decides after RD0 has fallen. None of these savings comes from a
+keeper turned on by its latch. The search logic is the kit's netlists in all four,
+with its state from the CI run.
+
+On the comp bench itself the tiered latch decides in 151 ps in an isolated deck
+against 266 ps for the one-row cell, but the `sense_threshold` row puts its threshold
+near 0.32 V at ff, so a stored 0 is only a few millivolts over it at the fire and the
+latch decides late. `comp_gain` stays in `signoff/pending` with its recorded attempts
+(design notes, keepers' gain on the compact drawing; keepers late in the macro's own
+read).
 
 ![core layout](doc/core_layout.png)
 
