@@ -7,7 +7,7 @@ so every access reads or writes a whole word. A replica of sixteen dummy cells t
 the leakage that slows the read of a stored 0, a comparator holds it against one tap
 of a six-tap ladder chosen at power-up by a search in logic, and when the die runs hot
 the warning arms clocked PMOS keepers on the bitlines, meant to restore read speed
-(in the macro's own hot read they save 5 to 7 %; Read access).
+(in the macro's own hot read at ff they save 5 to 7 %; Read access).
 
 Every figure below names the run that made it and whether it comes from the
 schematic, from the drawn core (replica, ladder, comparator, keeper with its latch,
@@ -729,9 +729,10 @@ fs      85 C   2.031        2.059         1.4 %   1.437        1.487         3.4
 
 The armed reads here arm the keepers through a stand-in for the control gate, so
 they are a check of the model and not the comp bench's gain, which runs the real
-logic from a calibration at 27 C, nor the macro's own armed read (Read access). The bitline's capacitance that the model takes is
-52 to 59 fF at the inverter's trip over the corners and temperatures, the read
-current there 14 to 57 uA (datasheet runs with the compact keeper).
+logic from a calibration at 27 C, nor the macro's own armed read (Read access).
+The bitline's capacitance that the model takes is 52 to 59 fF at the inverter's trip
+over the corners and temperatures, the read current there 14 to 57 uA (datasheet
+runs with the compact keeper).
 
 Logic
 -----
