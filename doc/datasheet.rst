@@ -224,9 +224,7 @@ control logic's cells as their extracted layouts with 1.5 fF of routing per sink
 VREFK is 0.303 to 0.305 V at the fire. With the schematic keeper a stored 0's
 bitline is still under VREFK at the fire and no latch turns its keeper on; with the
 drawn keeper, whose load makes KEEP_N fall after the release, the replica row rises
-211 to 213 ps after WL and the latch decides after RD has fallen. The idle bench in
-CI, with the schematic keeper, the logic as the kit's netlists and the checkerboard
-stored, has the fire 168 ps after WL0 and KEEP_N 110 ps before the release.
+211 to 213 ps after WL and the latch decides after RD has fallen.
 
 Sign-off table
 --------------

@@ -349,32 +349,17 @@ after WL's 50% point, with a stored 0's bitline at 0.325 V, a stored 1's at 0.18
 and VREFK at 0.305 V, and the keeper's gate falls through half 170 ps after the
 fire.
 
-These gains are the comp bench's. Its stand-ins for the row decoder raise the
-replica row together with the read's WL, and its read edge is placed so that
-KEEP_N falls about 0.2 ns before the precharge lets go. In the macro the row
-decoder raises the replica row only once KEEP_N is down, and the keepers save far
-less. In the idle bench's armed read at ff (CI, whole macro with the keeper as its
-schematic and the logic as the kit's cell netlists, which carry no junctions or
-wiring) the fire comes 168 ps after WL0 and KEEP_N falls 110 ps before the
-precharge lets go. Hand copies of that armed read at ff and 85 C, with code 3 held
-and a stored 0 over rows of 1s as in the read bench, give (access from WL0 to RD0;
-the control logic "wired" is its cells as their extracted layouts with 1.5 fF of
-routing per sink, as in `power_wired`):
-
-| keeper, replica bitline, reference | control logic | KEEP_N against the release | fire after WL0 | stored 0's BL at the fire | keeper's gate after WL0 | access armed / held off | saved |
-|---|---|---|---|---|---|---|---|
-| schematic | kit netlists | 90 ps before | 169 ps | 0.225 V | does not fall | 480.5 / 514.1 ps | 6.5 % |
-| schematic | wired | 70 ps before | 195 ps | 0.255 V | does not fall | 514.6 / 555.9 ps | 7.4 % |
-| extracted | kit netlists | 55 ps after | 508 ps | 0.550 V | 672 ps | 517.9 / 550.1 ps | 5.9 % |
-| extracted | wired | 76 ps after | 506 ps | 0.563 V | 670 ps | 545.8 / 576.4 ps | 5.3 % |
-
-VREFK is 0.303 to 0.305 V at the fire. With the schematic keeper the stored 0's
-bitline is still under VREFK at the fire, so its latch never turns the keeper on.
-With the drawn keeper, whose load makes KEEP_N fall after the precharge lets go,
-the replica row rises 211 to 213 ps after WL0, the fire comes about 0.5 ns after
-it, and the latch decides after RD0 has fallen. None of these savings comes from a
-keeper turned on by its latch. The search logic is the kit's netlists in all four,
-with its state from the CI run.
+These gains are the comp bench's, whose stand-ins for the row decoder raise the
+replica row together with the read's WL, with KEEP_N falling about 0.2 ns before the
+precharge lets go. In the macro the row decoder raises the replica row only once
+KEEP_N is down, and the keepers save far less: 5.3 to 7.4 % at ff in hand copies of
+the idle bench's armed read (datasheet, read access). In the idle bench's armed read
+at ff (CI, whole macro with the keeper as its schematic and the logic as the kit's
+cell netlists, which carry no junctions or wiring) the fire comes 168 ps after WL0
+and KEEP_N falls 110 ps before the precharge lets go. In the hand copies with that
+keeper a stored 0's bitline is still under VREFK at the fire, so no keeper turns on;
+with the drawn keeper, KEEP_N falls 55 ps after the release, the fire comes about
+0.5 ns after WL0, and the latch decides after RD0 has fallen.
 
 On the comp bench itself the tiered latch decides in 151 ps in an isolated deck
 against 266 ps for the one-row cell, but the `sense_threshold` row puts its threshold
