@@ -8,11 +8,10 @@ review of the keepers seven more (R22 to R28), and a review of the plan to draw 
 keeper at the column's pitch four more (R29 to R32). S7 and S8 were found later
 in sign-off runs, and S9 in hand copies of a sign-off deck. Every finding is listed
 below with its failing case, its severity, the fix taken and the bench or test that
-covers it. "Passes" gives the
-state of that bench or test in the sign-off run that the README's results table
-records, with the drawn cells extracted wherever a bench places them directly. A
-test that is not built yet is marked so, and the item
-stands in ``signoff/pending``.
+covers it. "Passes" gives the state of that bench or test in the sign-off run that
+the README's results table records, with the drawn cells extracted wherever a bench
+places them directly. A test that is not built yet is marked so, and the item stands
+in ``signoff/pending``.
 
 First review
 ------------
