@@ -201,8 +201,9 @@ the comp bench's: a read bench whose stand-ins for the row decoder raise the rep
 row together with the read's word line, with the read edge placed so that KEEP_N
 falls about 0.2 ns before the precharge lets go. In the macro the row decoder raises
 the replica row only once KEEP_N is down, and the keepers save far less. Hand copies
-of the idle bench's armed read (CI run's deck, ff, 1.98 V, 85 C, code 3 held, a
-stored 0 in row 0 over rows of 1s) give:
+of the idle bench's armed read (the deck of the clean-clone run of 27f18a3, whose
+circuits and figures are those of CI, at ff, 1.98 V, 85 C, code 3 held, a stored 0
+in row 0 over rows of 1s) give:
 
 ==========  ==========  ===========  =========  ============  ===========  ===========  =====
 keeper      control     KEEP_N vs    fire       stored 0's    keeper's     access       saved
